@@ -1,0 +1,57 @@
+# dactyl: 16 x 16-bit 8T SRAM macro on IHP SG13G2.
+#   make        build the control logic from source and run the checkerboard at typical
+#   make test   the Python tests, then `signoff run` on each configuration in signoff/
+#   make generated   retype the generated netlists and stimulus (committed beside their scripts)
+SHELL := /bin/bash
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CTRL_SP := build/ctrl/dactyl_ctrl.sp
+CTRL_JSON := build/ctrl/dactyl_ctrl.json
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all ctrl checkerboard test pytest signoff generated clean
+
+all: checkerboard
+
+ctrl: $(CTRL_SP)
+
+$(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.ys
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -s rtl/synth_ctrl.ys
+
+$(CTRL_SP): $(CTRL_JSON) scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_JSON) $(CTRL_SP)
+
+checkerboard: ctrl
+	signoff sim signoff/dactyl.toml checkerboard --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration's last line is its verdict; only SIGNOFF PASS is signed off, and SIGNOFF OPEN
+# (every failure listed in signoff/pending) passes CI. Any other verdict fails.
+signoff: ctrl
+	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || rc=1; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+
+test: pytest signoff
+
+generated:
+	$(PYTHON) cells/gen_array.py cells/dactyl_array.sp
+	$(PYTHON) cells/gen_macro.py cells/dactyl_macro.sp
+	$(PYTHON) benches/gen_stim.py checkerboard benches/checkerboard_stim.inc
+	$(PYTHON) benches/gen_stim.py access benches/access_stim.inc
+	$(PYTHON) benches/gen_stim.py energy benches/energy_stim.inc
+	$(PYTHON) benches/gen_ic.py access benches/access_ic.inc
+	$(PYTHON) benches/gen_ic.py leakage benches/leakage_ic.inc
+	$(PYTHON) benches/gen_macro_save.py benches/macro_save.inc
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Read energy on the checkerboard (architecture section 5): post script of the energy bench, which
+runs the checkerboard deck.
+
+Reads $SIGNOFF_DIR/cb.txt. For each scored read cycle of the plan (ten reads, each moving all 16
+outputs), the charge delivered by the macro's two supplies VDDA and VDD from one CLK rise to the next,
+times VDD. Prints e_read_pj (the mean of the ten), e_read_max_pj and e_write_pj (the mean of the
+ten writes), in pJ. The bench's own drivers and loads are on a supply of their own and not counted.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import checkerboard_plan as plan  # noqa: E402
+from wave import WaveError, crossings, fmt, integrate, need, read_wrdata, run_dir  # noqa: E402
+
+
+def energies(w):
+    cyc = plan.cycles()
+    t = need(w, "time")
+    vdd = float(np.median(need(w, "vdd")))
+    if not vdd > 0.3:
+        raise WaveError(f"VDD reads {vdd} V")
+    rises = crossings(t, need(w, "clk"), 0.5 * vdd, "rise")
+    if len(rises) != len(cyc):
+        raise WaveError(f"{len(rises)} CLK rising edges, the plan has {len(cyc)} cycles")
+    ends = np.append(rises[1:], t[-1])
+    i_tot = -(need(w, "vvdd#branch") + need(w, "vvdda#branch"))   # delivered current
+    reads, writes = [], []
+    for k, c in enumerate(cyc):
+        e = vdd * integrate(t, i_tot, rises[k], ends[k])
+        if c["op"] == "read" and c["scored"]:
+            reads.append(e)
+        elif c["op"] == "write":
+            writes.append(e)
+    if not reads or not writes:
+        raise WaveError("no read or write cycles")
+    if min(reads) <= 0 or min(writes) <= 0:
+        raise WaveError("a cycle's supply energy is not positive")
+    return np.mean(reads) * 1e12, max(reads) * 1e12, np.mean(writes) * 1e12
+
+
+def main():
+    try:
+        w = read_wrdata(os.path.join(run_dir(), "cb.txt"))
+        e_r, e_rmax, e_w = energies(w)
+        out = [fmt("e_read_pj", e_r), fmt("e_read_max_pj", e_rmax), fmt("e_write_pj", e_w)]
+    except WaveError as e:
+        sys.stderr.write(f"energy_meas: {e}\n")
+        return 1
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

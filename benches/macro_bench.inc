@@ -1,0 +1,24 @@
+* The macro benches' common part: the datasheet's timing parameters, the macro with its control
+* logic's netlist of kit cells, its supplies and its output loads. A deck includes its own stimulus
+* (CLK and the inputs, from kit inverters and buffers behind 50 ohm) and this file.
+*
+* Datasheet timing: period 20 ns below 1.075 V, 10 ns from there up (lowest 10 ns supply: 1.08 V);
+* inputs held thold after CLK rises and set up tsetup before it, both at the source (the post
+* scripts print what the macro's pins saw).
+.param tper = {vdd < 1.075 ? 20n : 10n}
+.param thold = 0.4n
+.param tsetup = {vdd < 1.075 ? 2n : 1n}
+.param tedge = 100p
+
+.include cells/dactyl_macro.sp
+.include build/ctrl/dactyl_ctrl.sp
+
+* supplies: the macro's array (VDDA) and periphery (VDD) apart from the bench's drivers (VDRV)
+Vvdda VDDA 0 {vdd}
+Vvdd VDD 0 {vdd}
+Vvdrv VDRV 0 {vdd}
+
+Xm CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VDD 0 dactyl_macro
+
+.include benches/qload.inc

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Static noise margin of a bitcell from its two inverter curves (the butterfly).
+
+Reads, from the folder $SIGNOFF_DIR (or --dir DIR):
+  hold_q.txt   Q swept, QB measured: rows "Q QB"   (curve f: QB = f(Q))
+  hold_qb.txt  QB swept, Q measured: rows "QB Q"   (curve g: Q = g(QB))
+and prints "snm_mv = X": the side, in mV, of the largest square that fits in the smaller lobe,
+then each lobe's (snm_q0_mv: Q = 0 held, upper left; snm_q1_mv: Q = 1 held, lower right).
+
+Method (exact for monotone curves, the same square as the 45-degree rotation method): in the
+plane (x = Q, y = QB) a square with sides parallel to the axes lies inside a lobe exactly when two
+opposite corners do, one on each curve, both on one line x - y = c. Along that line the square's
+side is the difference of the x where the line meets curve f and where it meets curve g:
+    d(c) = x_f(c) - x_g(c).
+The upper-left lobe (Q = 0 held) is max d, the lower-right lobe (Q = 1 held) is max(-d); the SNM is
+the smaller. Between samples both curves are taken as straight lines, so d is piecewise linear in
+c and its largest value lies on a sample of either curve: d is evaluated at all of them.
+
+Input that is missing, not finite, too short, not swept upwards, or not an inverter curve
+(output rising with input) is refused with a message on stderr and a non-zero exit.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+MIN_POINTS = 20        # a 5 mV sweep of 0.9 V gives 181
+RISE_TOL = 1e-3        # V: an output may rise by this much between samples (solver noise)
+
+
+class CurveError(ValueError):
+    pass
+
+
+def read_curve(path):
+    """Two columns (swept input, measured output) from a text file; '#' starts a comment."""
+    if not os.path.isfile(path):
+        raise CurveError(f"missing curve file: {path}")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            parts = line.split()
+            if len(parts) != 2:
+                raise CurveError(f"{path}:{n}: expected 2 columns, got {len(parts)}")
+            try:
+                rows.append((float(parts[0]), float(parts[1])))
+            except ValueError:
+                raise CurveError(f"{path}:{n}: not a number: {line!r}")
+    if not rows:
+        raise CurveError(f"{path}: no data")
+    return np.array(rows)
+
+
+def check_curve(vin, vout, name):
+    if len(vin) < MIN_POINTS:
+        raise CurveError(f"{name}: {len(vin)} points, need at least {MIN_POINTS}")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise CurveError(f"{name}: non-finite value")
+    if np.any(np.diff(vin) <= 0):
+        raise CurveError(f"{name}: swept input is not strictly increasing")
+    if np.any(np.diff(vout) > RISE_TOL):
+        raise CurveError(f"{name}: output rises with input; not an inverter curve")
+    span = vin[-1] - vin[0]
+    if vout[0] - vout[-1] < 0.5 * span:
+        raise CurveError(f"{name}: output swings less than half the sweep; not an inverter curve")
+
+
+def snm_lobes(q_in, qb_out, qb_in, q_out):
+    """Largest square side in each lobe: (upper-left lobe, Q = 0 held; lower-right, Q = 1 held).
+
+    f: QB = f(Q) sampled as (q_in, qb_out); g: Q = g(QB) sampled as (qb_in, q_out).
+    A lobe that does not exist gives a value of 0 or below.
+    """
+    q_in, qb_out, qb_in, q_out = (np.asarray(a, dtype=float) for a in (q_in, qb_out, qb_in, q_out))
+    check_curve(q_in, qb_out, "curve QB(Q)")
+    check_curve(qb_in, q_out, "curve Q(QB)")
+    if abs(q_in[0] - qb_in[0]) > 0.01 * (q_in[-1] - q_in[0]) or \
+            abs(q_in[-1] - qb_in[-1]) > 0.01 * (q_in[-1] - q_in[0]):
+        raise CurveError("the two sweeps do not cover the same range")
+    # c = x - y along each curve, strictly increasing along f (x up, y down) and, for g,
+    # increasing as QB falls: reverse g's samples.
+    cf = q_in - qb_out
+    xf = q_in
+    cg = (q_out - qb_in)[::-1]
+    xg = q_out[::-1]
+    lo, hi = max(cf[0], cg[0]), min(cf[-1], cg[-1])
+    if not lo < hi:
+        raise CurveError("the curves share no diagonal; not a butterfly")
+    c = np.union1d(cf, cg)
+    c = np.concatenate(([lo], c[(c > lo) & (c < hi)], [hi]))
+    d = np.interp(c, cf, xf) - np.interp(c, cg, xg)
+    return float(np.max(d)), float(np.max(-d))
+
+
+def snm(q_in, qb_out, qb_in, q_out):
+    """The static noise margin: the smaller lobe's square side, in the curves' unit."""
+    return min(snm_lobes(q_in, qb_out, qb_in, q_out))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                    help="folder holding hold_q.txt and hold_qb.txt (default: $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    if not args.dir:
+        print("snm.py: no folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 2
+    try:
+        fq = read_curve(os.path.join(args.dir, "hold_q.txt"))
+        fqb = read_curve(os.path.join(args.dir, "hold_qb.txt"))
+        lobe_q0, lobe_q1 = snm_lobes(fq[:, 0], fq[:, 1], fqb[:, 0], fqb[:, 1])
+    except CurveError as e:
+        print(f"snm.py: {e}", file=sys.stderr)
+        return 1
+    print(f"snm_mv = {1e3 * min(lobe_q0, lobe_q1):.2f}")
+    print(f"snm_q0_mv = {1e3 * lobe_q0:.2f}")
+    print(f"snm_q1_mv = {1e3 * lobe_q1:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,272 @@
+* dactyl_rowdec: row decoder, word-line drivers, dummy row and the end-of-access timing of dactyl.
+* Hand-written first cut, sg13_lv MOS, sized at 0.9 V ss -40 C (the slow corner) unless noted.
+*
+* A0..A3 are the latched address (AL from dactyl_ctrl). Two 2-to-4 NAND2 predecoders give the
+* active-low lines PAN0..3 (A1 A0) and PBN0..3 (A3 A2). WENB = not WCLK, RENB = not RCLK. Row r:
+* NOR3(PAN[r%4], PBN[r//4], WENB) -> two inverters -> WWL<r>, and the same with RENB -> RWL<r>.
+* Dummy row: DEN = NOR2(WCLK, RCLK) in place of the enable inverter, NOR3(DEN, VSS, VSS) and the same
+* driver -> DWL, on a WWL's load plus 25%, so DWL falls after every word line. Then
+*   PCHB  = CLK or DWL              (precharge and restore off from CLK rising until DWL has fallen)
+*   LOPEN = not CLK and not DWL     (the input latches open only after every word line is low)
+*   WDEN  = WSEL and (WCLK or DWL)  (the write drivers hold until DWL has fallen)
+*
+* Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
+*   WWL 32 PG gates 0.3/0.13 + 14 fF wire (about 29 fF); RWL 16 RA gates 0.5/0.13 + 14 fF (about 26 fF)
+*   PAN/PBN line: 8 NOR3 inputs (1.8 um of gate each) + 10 fF wire down the 16 rows (about 30 fF)
+*   WENB/RENB:   16 NOR3 enable inputs (1.3 um each) + 10 fF wire (about 40 fF)
+*   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 14 fF wire (about 80 fF)
+*   LOPEN: the control's input-latch gate pins (about 22 x 2.2 fF)
+*   WDEN: 16 write drivers (32 NMOS gates 0.6 to 1 um) + 14 fF wire (about 50 fF)
+* Word-line, PCHB and WDEN wires are outside (the macro holds them); the decoder's own internal wires
+* (predecode lines, enable lines, dummy word line) are the capacitors Cw_* below.
+*
+* Orderings (architecture section 2): the predecode lines settle before WENB/RENB fall (address path:
+* two inverters and a NAND2, clock path: the clock gate and the enable inverter); PCHB rises (CLK, two
+* gates) before any word line passes 10% VDD (clock gate and four gates); DWL, on the heavier load
+* behind the slower NOR2 rise, falls after every word line, and PCHB, LOPEN and WDEN all wait for it.
+
+* ---- row NOR3: PA, PB active-low predecode lines, EN the active-low enable -----------------------
+* EN arrives last (the predecode lines settle first), so its PMOS sits next to the output where the
+* stack above it is already charged. A stack of three PMOS is slow at 0.9 V: the two on the
+* predecode lines, whose load matters only when the address changes, are 1.5 um; the one on EN is
+* 1.0 um, since the enable line carries 16 of them and toggles every access (stack about as strong
+* as one 0.43 um PMOS, into about 4 fF).
+.subckt dactyl_rowdec_nor3 PA PB EN Y VDD VSS
+XP1 n1 PA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XP2 n2 PB n1  VDD sg13_lv_pmos w=1.5u l=0.13u
+XP3 Y  EN n2  VDD sg13_lv_pmos w=1.0u l=0.13u
+* NMOS 0.3 um each: one is enough to pull the NOR3 low (word line off), into a small load
+XN1 Y PA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN2 Y PB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN3 Y EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends dactyl_rowdec_nor3
+
+* ---- word-line driver: two inverters, stage effort about 3.5 into about 29 fF --------------------
+.subckt dactyl_rowdec_drv IN WL VDD VSS
+* first inverter: its NMOS (0.6 um) pulls the last stage's gate (about 6 fF) low for the WL rise
+XP1 nd IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XN1 nd IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* last inverter: PMOS 3 um (about 180 uA at ss 0.9 V) lifts the word line in about 0.15 ns;
+* NMOS 1.2 um takes it back below 10% VDD in about 0.3 ns
+XP2 WL nd VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XN2 WL nd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+.ends dactyl_rowdec_drv
+
+* ---- one row: NOR3 and driver ---------------------------------------------------------------------
+.subckt dactyl_rowdec_row PA PB EN WL VDD VSS
+Xg PA PB EN sel VDD VSS dactyl_rowdec_nor3
+Xd sel WL VDD VSS dactyl_rowdec_drv
+.ends dactyl_rowdec_row
+
+* ---- small gates ------------------------------------------------------------------------------------
+* address inverter: drives two NAND2 inputs (about 8 fF) and the next inverter
+.subckt dactyl_rowdec_ainv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends dactyl_rowdec_ainv
+
+* predecode NAND2: drives one predecode line (about 30 fF). NMOS 1.5 um (stack of two) pulls the
+* selected line low and PMOS 1.5 um lifts the deselected one, each within about 0.3 ns at ss
+.subckt dactyl_rowdec_nand2 A B Y VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XP2 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XN1 Y A n1  VSS sg13_lv_nmos w=1.5u l=0.13u
+XN2 n1 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends dactyl_rowdec_nand2
+
+* enable inverter WENB/RENB: 16 NOR3 enable inputs + wire (about 40 fF). NMOS 1.5 um brings the
+* enable down in about 0.25 ns at ss: no faster than needed, so the predecode lines win the race;
+* PMOS 2 um ends the access
+.subckt dactyl_rowdec_einv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends dactyl_rowdec_einv
+
+* ---- the decoder ------------------------------------------------------------------------------------
+.subckt dactyl_rowdec A0 A1 A2 A3 CLK WCLK RCLK WSEL
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCHB LOPEN WDEN VDD VSS
+
+* address inverters: true and complement of each bit, one inverter load on the control's latch
+Xai0 A0 A0B VDD VSS dactyl_rowdec_ainv
+Xat0 A0B A0T VDD VSS dactyl_rowdec_ainv
+Xai1 A1 A1B VDD VSS dactyl_rowdec_ainv
+Xat1 A1B A1T VDD VSS dactyl_rowdec_ainv
+Xai2 A2 A2B VDD VSS dactyl_rowdec_ainv
+Xat2 A2B A2T VDD VSS dactyl_rowdec_ainv
+Xai3 A3 A3B VDD VSS dactyl_rowdec_ainv
+Xat3 A3B A3T VDD VSS dactyl_rowdec_ainv
+
+* predecoder A: PANk low when A1A0 = k
+Xpa0 A1B A0B PAN0 VDD VSS dactyl_rowdec_nand2
+Xpa1 A1B A0T PAN1 VDD VSS dactyl_rowdec_nand2
+Xpa2 A1T A0B PAN2 VDD VSS dactyl_rowdec_nand2
+Xpa3 A1T A0T PAN3 VDD VSS dactyl_rowdec_nand2
+* predecoder B: PBNk low when A3A2 = k
+Xpb0 A3B A2B PBN0 VDD VSS dactyl_rowdec_nand2
+Xpb1 A3B A2T PBN1 VDD VSS dactyl_rowdec_nand2
+Xpb2 A3T A2B PBN2 VDD VSS dactyl_rowdec_nand2
+Xpb3 A3T A2T PBN3 VDD VSS dactyl_rowdec_nand2
+* predecode line wires, down the 16 rows (about 50 um at 0.2 fF/um)
+Cw_pan0 PAN0 VSS 10f
+Cw_pan1 PAN1 VSS 10f
+Cw_pan2 PAN2 VSS 10f
+Cw_pan3 PAN3 VSS 10f
+Cw_pbn0 PBN0 VSS 10f
+Cw_pbn1 PBN1 VSS 10f
+Cw_pbn2 PBN2 VSS 10f
+Cw_pbn3 PBN3 VSS 10f
+
+* word-line enables (active low while the gated clock is high), and their wires down the rows
+Xwe WCLK WENB VDD VSS dactyl_rowdec_einv
+Xre RCLK RENB VDD VSS dactyl_rowdec_einv
+Cw_wenb WENB VSS 10f
+Cw_renb RENB VSS 10f
+
+* write word lines
+Xw0  PAN0 PBN0 WENB WWL0  VDD VSS dactyl_rowdec_row
+Xw1  PAN1 PBN0 WENB WWL1  VDD VSS dactyl_rowdec_row
+Xw2  PAN2 PBN0 WENB WWL2  VDD VSS dactyl_rowdec_row
+Xw3  PAN3 PBN0 WENB WWL3  VDD VSS dactyl_rowdec_row
+Xw4  PAN0 PBN1 WENB WWL4  VDD VSS dactyl_rowdec_row
+Xw5  PAN1 PBN1 WENB WWL5  VDD VSS dactyl_rowdec_row
+Xw6  PAN2 PBN1 WENB WWL6  VDD VSS dactyl_rowdec_row
+Xw7  PAN3 PBN1 WENB WWL7  VDD VSS dactyl_rowdec_row
+Xw8  PAN0 PBN2 WENB WWL8  VDD VSS dactyl_rowdec_row
+Xw9  PAN1 PBN2 WENB WWL9  VDD VSS dactyl_rowdec_row
+Xw10 PAN2 PBN2 WENB WWL10 VDD VSS dactyl_rowdec_row
+Xw11 PAN3 PBN2 WENB WWL11 VDD VSS dactyl_rowdec_row
+Xw12 PAN0 PBN3 WENB WWL12 VDD VSS dactyl_rowdec_row
+Xw13 PAN1 PBN3 WENB WWL13 VDD VSS dactyl_rowdec_row
+Xw14 PAN2 PBN3 WENB WWL14 VDD VSS dactyl_rowdec_row
+Xw15 PAN3 PBN3 WENB WWL15 VDD VSS dactyl_rowdec_row
+* read word lines
+Xr0  PAN0 PBN0 RENB RWL0  VDD VSS dactyl_rowdec_row
+Xr1  PAN1 PBN0 RENB RWL1  VDD VSS dactyl_rowdec_row
+Xr2  PAN2 PBN0 RENB RWL2  VDD VSS dactyl_rowdec_row
+Xr3  PAN3 PBN0 RENB RWL3  VDD VSS dactyl_rowdec_row
+Xr4  PAN0 PBN1 RENB RWL4  VDD VSS dactyl_rowdec_row
+Xr5  PAN1 PBN1 RENB RWL5  VDD VSS dactyl_rowdec_row
+Xr6  PAN2 PBN1 RENB RWL6  VDD VSS dactyl_rowdec_row
+Xr7  PAN3 PBN1 RENB RWL7  VDD VSS dactyl_rowdec_row
+Xr8  PAN0 PBN2 RENB RWL8  VDD VSS dactyl_rowdec_row
+Xr9  PAN1 PBN2 RENB RWL9  VDD VSS dactyl_rowdec_row
+Xr10 PAN2 PBN2 RENB RWL10 VDD VSS dactyl_rowdec_row
+Xr11 PAN3 PBN2 RENB RWL11 VDD VSS dactyl_rowdec_row
+Xr12 PAN0 PBN3 RENB RWL12 VDD VSS dactyl_rowdec_row
+Xr13 PAN1 PBN3 RENB RWL13 VDD VSS dactyl_rowdec_row
+Xr14 PAN2 PBN3 RENB RWL14 VDD VSS dactyl_rowdec_row
+Xr15 PAN3 PBN3 RENB RWL15 VDD VSS dactyl_rowdec_row
+
+* ---- dummy row ----------------------------------------------------------------------------------------
+* DEN = NOR2(WCLK, RCLK) stands in the enable inverter: low while either gated clock is high. Same
+* NMOS as the enable inverter (1.5 um), so DWL rises with the word lines; two 2 um PMOS in series
+* make DEN rise about twice as slowly as WENB/RENB, so DWL falls after the word lines
+XdnP1 dn1 WCLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XdnP2 DEN RCLK dn1 VDD sg13_lv_pmos w=2.0u l=0.13u
+XdnN1 DEN WCLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XdnN2 DEN RCLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* DEN carries what an enable line carries: the live dummy NOR3, 15 unselected NOR3 inputs, the wire
+Xdum VSS VSS DEN DWL VDD VSS dactyl_rowdec_row
+Xdl1  VDD VSS DEN dl1  VDD VSS dactyl_rowdec_nor3
+Xdl2  VDD VSS DEN dl2  VDD VSS dactyl_rowdec_nor3
+Xdl3  VDD VSS DEN dl3  VDD VSS dactyl_rowdec_nor3
+Xdl4  VDD VSS DEN dl4  VDD VSS dactyl_rowdec_nor3
+Xdl5  VDD VSS DEN dl5  VDD VSS dactyl_rowdec_nor3
+Xdl6  VDD VSS DEN dl6  VDD VSS dactyl_rowdec_nor3
+Xdl7  VDD VSS DEN dl7  VDD VSS dactyl_rowdec_nor3
+Xdl8  VDD VSS DEN dl8  VDD VSS dactyl_rowdec_nor3
+Xdl9  VDD VSS DEN dl9  VDD VSS dactyl_rowdec_nor3
+Xdl10 VDD VSS DEN dl10 VDD VSS dactyl_rowdec_nor3
+Xdl11 VDD VSS DEN dl11 VDD VSS dactyl_rowdec_nor3
+Xdl12 VDD VSS DEN dl12 VDD VSS dactyl_rowdec_nor3
+Xdl13 VDD VSS DEN dl13 VDD VSS dactyl_rowdec_nor3
+Xdl14 VDD VSS DEN dl14 VDD VSS dactyl_rowdec_nor3
+Xdl15 VDD VSS DEN dl15 VDD VSS dactyl_rowdec_nor3
+Cw_den DEN VSS 10f
+* DWL load: a WWL plus 25% -- 40 PG-sized gates (32 on a WWL) with source and drain at VSS (full
+* channel charge, the heavier case), and 1.25 x the 14 fF word-line wire
+XdgP0  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP1  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP2  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP3  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP4  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP5  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP6  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP7  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP8  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP9  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP10 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP11 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP12 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP13 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP14 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP15 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP16 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP17 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP18 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP19 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP20 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP21 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP22 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP23 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP24 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP25 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP26 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP27 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP28 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP29 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP30 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP31 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP32 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP33 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP34 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP35 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP36 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP37 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP38 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XdgP39 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw_dwl DWL VSS 17.6f
+
+* ---- PCHB and LOPEN ---------------------------------------------------------------------------------
+* OPN = NOR2(CLK, DWL): high only while CLK and DWL are both low. CLK rising pulls it down through
+* a 2 um NMOS: with the inverter below, the two gates that turn precharge off before any word line
+* rises (clock gate and four gates); 3 um PMOS in series, DWL's next to the output (it falls last)
+XopP1 op1 CLK VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XopP2 OPN DWL op1 VDD sg13_lv_pmos w=3.0u l=0.13u
+XopN1 OPN CLK VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XopN2 OPN DWL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* PCHB = not OPN, one inverter on about 80 fF: PMOS 8 um (about 470 uA at ss) lifts PCHB in about
+* 0.12 ns; NMOS 2 um lets precharge back on more slowly, after the word lines are down
+XpcP PCHB OPN VDD VDD sg13_lv_pmos w=8.0u l=0.13u
+XpcN PCHB OPN VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+* LOPEN = NOR2(CLK, DWL) in one stage on about 50 fF of latch gate pins: the latches must close
+* within the user's hold time (inputs may change 0.4 ns after CLK rises at the pins, and reach the
+* latches through the user's buffers), so CLK rising pulls LOPEN down through a 3 um NMOS, in about
+* 0.1 ns at ss. The DWL NMOS (0.5 um) only holds LOPEN low from CLK falling until DWL is down; two
+* 3 um PMOS in series open the latches, DWL's next to the output (it falls last)
+XloP1 lo1 CLK VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XloP2 LOPEN DWL lo1 VDD sg13_lv_pmos w=3.0u l=0.13u
+XloN1 LOPEN CLK VSS VSS sg13_lv_nmos w=3.0u l=0.13u
+XloN2 LOPEN DWL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- WDEN = WSEL and (WCLK or DWL) --------------------------------------------------------------------
+* WOFF = NOR2(WCLK, DWL); WDEN1 = NOR2(WOFF, not WSEL); WDEN = WDEN1 through two inverters (about 50 fF).
+* WSEL changes only while the latches are open, when WOFF is already high: WDEN cannot glitch.
+XwoP1 wo1 WCLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XwoP2 WOFF DWL wo1 VDD sg13_lv_pmos w=1.0u l=0.13u
+XwoN1 WOFF WCLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XwoN2 WOFF DWL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XwsP WSELB WSEL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XwsN WSELB WSEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XwdP1 wd1 WOFF VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XwdP2 WDEN1 WSELB wd1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XwdN1 WDEN1 WOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XwdN2 WDEN1 WSELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XwbP1 wd2 WDEN1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XwbN1 wd2 WDEN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* last stage: PMOS 3 um turns the drivers on in about 0.2 ns at ss; NMOS 1.5 um turns them off
+XwbP2 WDEN wd2 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XwbN2 WDEN wd2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends dactyl_rowdec

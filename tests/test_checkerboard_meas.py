@@ -1,0 +1,147 @@
+"""Tests of benches/checkerboard_meas.py on synthetic waveforms with known answers."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import cb_synth  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "benches", "checkerboard_meas.py")
+NOMINAL = {"order1_pchb_wl_ns": 0.33, "order2_wl_pchb_ns": 0.33, "order3_wwl_wden_ns": 0.53,
+           "order4_wl_in_ns": 1.33, "order5_rclk_rbl_ns": 0.91, "order6_pre_en_ns": 0.92}
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    p = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        k, v = line.split(" = ")
+        figs[k] = float(v)
+    return p.returncode, figs, p.stderr
+
+
+def synth(tmp_path, **kw):
+    names, mat = cb_synth.build(**kw)
+    cb_synth.write(tmp_path, names, mat)
+    rc, figs, err = run(tmp_path)
+    assert rc == 0, err
+    return figs
+
+
+def test_nominal_known_answers(tmp_path):
+    f = synth(tmp_path)
+    assert f["bits_ok"] == 160
+    assert f["idle_ok"] == 1
+    for k, v in NOMINAL.items():
+        assert f[k] == pytest.approx(v, abs=2e-3), k
+    assert f["t_hold_pin_ns"] == pytest.approx(0.45, abs=2e-3)
+    assert f["t_setup_pin_ns"] == pytest.approx(0.95, abs=2e-3)
+    assert f["sec_per_cycle"] == pytest.approx(56.0 / 28, rel=1e-6)
+
+
+def test_precharge_late_is_negative(tmp_path):
+    # PCHB reaches 90% 0.5 ns later in cycle 3: its margin (1) becomes 0.33 - 0.5
+    f = synth(tmp_path, shift={("pchb_up", 3): 0.5})
+    assert f["order1_pchb_wl_ns"] == pytest.approx(-0.17, abs=2e-3)
+
+
+@pytest.mark.parametrize("k_small, k_other", [(2, 20), (20, 2)])
+def test_worst_margin_either_order(tmp_path, k_small, k_other):
+    # two cycles with unequal late word lines: the smaller margin wins wherever it lies
+    f = synth(tmp_path, shift={("wl_down", k_small): 0.30, ("wl_down", k_other): 0.10})
+    assert f["order2_wl_pchb_ns"] == pytest.approx(0.03, abs=2e-3)
+
+
+def test_write_driver_released_early(tmp_path):
+    f = synth(tmp_path, shift={("wden_down", 15): -0.8})
+    assert f["order3_wwl_wden_ns"] == pytest.approx(-0.27, abs=2e-3)
+
+
+def test_latches_reopen_early(tmp_path):
+    f = synth(tmp_path, shift={("latch_move", 9): -2.0})
+    assert f["order4_wl_in_ns"] == pytest.approx(-0.67, abs=2e-3)
+
+
+def test_sense_latch_closes_late(tmp_path):
+    f = synth(tmp_path, shift={("rclk_down", 22): 1.2})
+    assert f["order5_rclk_rbl_ns"] == pytest.approx(-0.29, abs=2e-3)
+
+
+def test_predecode_late(tmp_path):
+    # the next address reaches the predecoder 1.5 ns late: after the enable
+    f = synth(tmp_path, shift={("predec_set", 9): 1.5})
+    assert f["order6_pre_en_ns"] == pytest.approx(0.92 - 1.5, abs=2e-3)
+
+
+def test_double_select_in_read_loses_word(tmp_path):
+    f = synth(tmp_path, extra_wl={7: "xm.rwl6"})
+    assert f["bits_ok"] == 144
+
+
+def test_wrong_write_line_loses_later_read(tmp_path):
+    # the write of word 15 in pattern 1 (cycle 1) also raises WWL5: its scored read is lost
+    f = synth(tmp_path, extra_wl={1: "xm.wwl5"})
+    assert f["bits_ok"] == 144
+
+
+def test_missing_word_line_loses_word(tmp_path):
+    f = synth(tmp_path, skip_wl={23})
+    assert f["bits_ok"] == 144
+
+
+def test_output_that_never_moves_scores_nothing(tmp_path):
+    # a Q stuck at 1 is right on half the scored reads but never changed: it scores 0 of 10
+    f = synth(tmp_path, stuck_q={3: 1})
+    assert f["bits_ok"] == 150
+
+
+def test_reset_cycle_that_is_not_idle(tmp_path):
+    f = synth(tmp_path, idle_wl={19: "xm.wwl15"})
+    assert f["idle_ok"] == 0
+
+
+def test_missing_file_fails(tmp_path):
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and not figs
+
+
+def test_missing_vector_fails(tmp_path):
+    names, mat = cb_synth.build()
+    i = names.index("xm.xdec.renb")
+    names = names[:i] + names[i + 1:]
+    mat = mat[:, [j for j in range(mat.shape[1]) if j != i]]
+    cb_synth.write(tmp_path, names, mat)
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and "renb" in err and not figs
+
+
+def test_garbled_number_fails(tmp_path):
+    names, mat = cb_synth.build()
+    cb_synth.write(tmp_path, names, mat)
+    p = tmp_path / "cb.txt"
+    lines = p.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    p.write_text("\n".join(lines) + "\n")
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and not figs
+
+
+def test_cut_run_fails(tmp_path):
+    # a run that stopped early has too few clock edges
+    names, mat = cb_synth.build()
+    cb_synth.write(tmp_path, names, mat[: len(mat) // 2])
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and "CLK" in err
+
+
+def test_missing_wall_clock_fails(tmp_path):
+    names, mat = cb_synth.build()
+    cb_synth.write(tmp_path, names, mat)
+    os.remove(tmp_path / "time1.txt")
+    rc, figs, err = run(tmp_path)
+    assert rc != 0

@@ -1,0 +1,37 @@
+# dactyl design notes
+
+Each design failure met while building the macro, with its cause and its fix. Figures are schematic
+simulations (ngspice through `signoff sim`) unless a line says otherwise; the bench and corner are
+named beside each.
+
+## Bitcell
+
+- **Leakage over budget (cell_leak, ff 1.32 V 85 C).** The first cut (PD 0.40/0.15, RA and RD
+  0.50/0.13) leaked 3.38 nA a bit against the 2 nA budget. Cause: in this kit an off sg13_lv_nmos
+  leaks more when longer (1.9, 2.7, 5.4 and 9.9 nA/um at L = 0.13, 0.15, 0.20 and 0.30 um: its
+  threshold falls with length), and barely less when narrower than 0.3 um. Fix: every NMOS at
+  L = 0.13 um, PD and PG 0.20 um, RA narrowed to 0.35 um and RD widened to 0.60 um to keep the read
+  current at ss (20.5 uA against the 15 uA budget), and the pull-ups long (0.15/0.30 um: 0.71 nA to
+  0.24 nA). 1.89 nA a bit after the fix.
+- **The planned circuit fault "RD at twice its length" moves the read current the wrong way.** For
+  the same cause, RD at L = 0.26 um gives 21.5 uA at ss, more than the nominal 20.45 uA (cell_iread,
+  ss), so it could never fail a goal of at least 15 uA. The fault stays listed in signoff/pending
+  until the cell model exists and a slip that the model does see is chosen.
+- **ngspice control syntax.** `<` and `>` inside `let` and `if` are taken as redirection (use `lt`,
+  `gt`), and a vector from `op` is gone once `dc` has run.
+
+## Column (precharge, write driver, sense)
+
+- **Sense trip too low (column, ss and fs).** A single short or long NMOS in the skewed inverter
+  tripped at only 0.48 to 0.52 VDD at ss and fs: at 0.9 V the current ratio saturates, and a longer
+  NMOS lowered the trip when cold. Fix: two short NMOS in series against a 1.5 um PMOS: 0.55 to
+  0.63 VDD over the five corners.
+- **Read 1 lost with CLK held high (second review, case 3).** Without a keeper, with the other 15
+  cells of the column storing 0 and CLK held high, the floating RBL falls and Q drops to 0 after
+  1.23 us at ff (1.32 V, 85 C) and 2.73 us at fs (0.9 V, 85 C) (column_keep, a scratch copy without
+  the keeper). Fix: a 0.15/2 um PMOS keeper on RBL from VDD, gated by the sense output SO; it gives
+  75 to 120 times the leakage of the 15 cells and costs about 0.1 ns of read delay at ss.
+- **Keeper bench too slow.** With a 50 ps print step the 2 us run took 2 to 2.5 minutes a corner
+  (ngspice caps its internal step at the print step); a 0.5 ns step gives the same figures in 14 s.
+- **A cut last cycle.** The clock source started a fifth cycle that the stop time cut short and the
+  post script broke on it; the deck now stops before that edge.
