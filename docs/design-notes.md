@@ -35,3 +35,19 @@ named beside each.
   (ngspice caps its internal step at the print step); a 0.5 ns step gives the same figures in 14 s.
 - **A cut last cycle.** The clock source started a fifth cycle that the stop time cut short and the
   post script broke on it; the deck now stops before that edge.
+
+## Macro benches
+
+- **Read energy inflated by the bench, not the macro (energy, tt).** With the checkerboard's
+  stimulus, which drives every input to a distractor (complement address and data, WE inverted) in
+  the low phase and back at the setup time, the read energy came to 2.48 pJ: each input toggles
+  twice a cycle through the input latches, which are open in the low phase, and the predecoders.
+  That stimulus exists to test the orderings (second review, case 2), not to model a user's traffic.
+  Fix: the energy bench drives each input once a cycle, at the hold time after CLK rises, as the
+  architecture's bench timing says: 1.86 pJ (energy, tt).
+- **Macro benches slow (R9).** The checkerboard took about 137 s for 40 ns of simulated time with
+  ngspice's default sparse solver; `.options klu` in the configuration's [spice] section gives the
+  same waveforms in about 66 s (checkerboard, tt, first 40 ns).
+- **ngspice `shell` and redirection.** A `shell` line in a .control block writes its redirection
+  only when the whole command is in single quotes (`shell 'date +%s.%N > time0.txt'`); the
+  checkerboard's time per cycle is read from those two files.
