@@ -8,7 +8,7 @@
 .include benches/access_ic.inc
 .include benches/macro_bench.inc
 
-.tran 100p {(ncyc+1)*tper}
+.tran 100p {(ncyc+1)*tper} uic
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xm.rwl15) v(xm.wwl15) v(xm.rbl15)
 

@@ -145,14 +145,19 @@ def margins(w, vdd, rises, falls, ends):
         if p_on is None:
             raise WaveError(f"cycle {k}: PCHB did not fall")
         m[2].append(p_on - down)
-        # (3) WDEN on until the write word line is below 10%
+        # (3) WDEN on until every write word line that rose is below 10% (normally the cycle's
+        # own; under a decoder fault another, which still must not see the drivers let go)
         if c["op"] == "write":
-            own = WWL[c["addr"]]
-            wl_down = last_crossing(t, need(w, own), 0.1 * vdd, "fall", s, e)
-            d_off = first_crossing(t, need(w, WDEN), 0.9 * vdd, "fall", s, e + 0.5e-9)
-            if wl_down is None or d_off is None:
-                raise WaveError(f"cycle {k}: no WWL or WDEN fall")
-            m[3].append(d_off - wl_down)
+            wrote = [n for n in lines if n in WWL]
+            if not wrote:
+                sys.stderr.write(f"checkerboard_meas: cycle {k}: a write raised no write word line; "
+                                 "no write-driver margin taken\n")
+            else:
+                wl_down = max(last_crossing(t, need(w, n), 0.1 * vdd, "fall", s, e) for n in wrote)
+                d_off = first_crossing(t, need(w, WDEN), 0.9 * vdd, "fall", s, e + 0.5e-9)
+                if d_off is None:
+                    raise WaveError(f"cycle {k}: WDEN did not fall")
+                m[3].append(d_off - wl_down)
         # (4) AL and DL unchanged until every word line is below 10%
         t_ref = up
         departs = []

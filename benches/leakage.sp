@@ -36,7 +36,10 @@ Xm1 CLK HI LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + Q1_0 Q1_1 Q1_2 Q1_3 Q1_4 Q1_5 Q1_6 Q1_7 Q1_8 Q1_9 Q1_10 Q1_11 Q1_12 Q1_13 Q1_14 Q1_15
 + VDDA1 VDD1 0 dactyl_macro
 
-.tran 100p {4*tper}
+* Gear integration: trapezoidal integration rings on the supply currents of an idle macro (a
+* sawtooth from point to point about the mean), which the mean over the window only partly removes
+.options method=gear
+.tran 100p {4*tper} uic
 .save v(clk) v(vdd0) i(vvdda0) i(vvdda1) i(vvdd0) i(vvdd1)
 .control
 run

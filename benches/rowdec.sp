@@ -162,7 +162,7 @@ Cw_wden WDEN 0 {cwire}
 
 * start from power-up (uic) with the cells' states set (.ic in the stimulus): the bench's operating
 * point took minutes of gmin and source stepping at tt and did not finish in 15 minutes at ss
-.tran 50p {(ncyc+1)*tper} uic
+.tran 100p {(ncyc+1)*tper} uic
 .save v(clk) v(vdec) v(pchb) v(lopen) v(wden) i(vvdec)
 .save v(xdut.pan0) v(xdut.pan1) v(xdut.pan2) v(xdut.pan3) v(xdut.pbn0) v(xdut.pbn1) v(xdut.pbn2)
 + v(xdut.pbn3) v(xdut.wenb) v(xdut.renb)

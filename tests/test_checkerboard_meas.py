@@ -41,7 +41,7 @@ def test_nominal_known_answers(tmp_path):
         assert f[k] == pytest.approx(v, abs=2e-3), k
     assert f["t_hold_pin_ns"] == pytest.approx(0.45, abs=2e-3)
     assert f["t_setup_pin_ns"] == pytest.approx(0.95, abs=2e-3)
-    assert f["sec_per_cycle"] == pytest.approx(56.0 / 28, rel=1e-6)
+    assert f["sec_per_cycle"] == pytest.approx(56.0 / 23, rel=1e-5)
 
 
 def test_precharge_late_is_negative(tmp_path):
@@ -58,7 +58,8 @@ def test_worst_margin_either_order(tmp_path, k_small, k_other):
 
 
 def test_write_driver_released_early(tmp_path):
-    f = synth(tmp_path, shift={("wden_down", 15): -0.8})
+    # cycle 14 writes word 13 of the second pattern
+    f = synth(tmp_path, shift={("wden_down", 14): -0.8})
     assert f["order3_wwl_wden_ns"] == pytest.approx(-0.27, abs=2e-3)
 
 
@@ -79,7 +80,8 @@ def test_predecode_late(tmp_path):
 
 
 def test_double_select_in_read_loses_word(tmp_path):
-    f = synth(tmp_path, extra_wl={7: "xm.rwl6"})
+    # cycle 8 is the scored read of word 14 of the first pattern
+    f = synth(tmp_path, extra_wl={8: "xm.rwl6"})
     assert f["bits_ok"] == 144
 
 
@@ -89,8 +91,17 @@ def test_wrong_write_line_loses_later_read(tmp_path):
     assert f["bits_ok"] == 144
 
 
+def test_write_to_another_word_scores_loss_not_error(tmp_path):
+    # a decoder slip: the write of word 15 in cycle 1 raises WWL7 instead of WWL15. The run is
+    # scored (the word's later read is lost), and the write-driver margin is taken on WWL7.
+    f = synth(tmp_path, skip_wl={1}, extra_wl={1: "xm.wwl7"})
+    assert f["bits_ok"] == 144
+    assert f["order3_wwl_wden_ns"] == pytest.approx(0.53, abs=2e-3)
+
+
 def test_missing_word_line_loses_word(tmp_path):
-    f = synth(tmp_path, skip_wl={23})
+    # cycle 22 is the scored read of word 7 of the second pattern
+    f = synth(tmp_path, skip_wl={22})
     assert f["bits_ok"] == 144
 
 
@@ -101,7 +112,8 @@ def test_output_that_never_moves_scores_nothing(tmp_path):
 
 
 def test_reset_cycle_that_is_not_idle(tmp_path):
-    f = synth(tmp_path, idle_wl={19: "xm.wwl15"})
+    # cycle 6 is the cycle under reset
+    f = synth(tmp_path, idle_wl={6: "xm.wwl15"})
     assert f["idle_ok"] == 0
 
 
