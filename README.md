@@ -51,12 +51,52 @@ precharge and restore; VDD feeds the rest. The pins, the cycle and the timing ar
 
 ## Results
 
-The table has one line for each transistor row of the specification, and for the project's own rows
-in `signoff/dactyl.toml`. **CI** means the whole `signoff run signoff/dactyl.toml` on a clean clone
-of this landing (RESULTS_RUN). **sim** means one `signoff sim signoff/dactyl.toml BENCH --corner C`
-run. All figures are from the schematic; none is from an extracted layout.
+Every figure below comes from one run: the whole `signoff run signoff/dactyl.toml` that `.ci/run`
+made on a clean clone of this landing, on 2026-12-25. All are from the **schematic**, with estimated
+wire loads. None is from an extracted layout, since the array is not drawn yet. Figures from single
+bench runs (`signoff sim`) are in the [datasheet](docs/datasheet.md) and the
+[design notes](docs/design-notes.md), each named there.
 
-RESULTS_TABLE
+### Specification rows (transistor level)
+
+| row | limit | figure | corners run | status |
+|---|---|---|---|---|
+| function_tt: checkerboard and inverse, five words, typical | at least 160 bits | 160 | tt | met |
+| checkerboard: the same at every corner | at least 160 bits | 160 at each | tt, ss, ff, sf, fs | met |
+| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 2.656 ns (ss, -40 C) | tt 1.901 / 1.641, ss 2.656 / 2.258, ff 1.352 / 1.221, sf 1.949 / 1.681, fs 1.847 / 1.627 ns (-40 / 85 C) | met |
+| hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.17 mV | met |
+| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.173 nA | ff (the worse of all 0s and all 1s) | met |
+| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 1.958 pJ (mean of 10 reads; largest 2.092) | tt | met |
+| model_iread, rare_read, rate_at_access, hold_rate_0v8 | | not built | | open (signoff/pending) |
+| logic_bench, logic_reset, flow_*, rule_* | | not built | | open (signoff/pending) |
+
+### The project's own rows (`signoff/dactyl.toml`)
+
+| row | limit | worst | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| order1_precharge_off (ns) | at least 0 | 0.142 | 0.218 | 0.738 | 0.142 | 0.526 | 0.418 |
+| order2_wordline_off (ns) | at least 0 | 0.137 | 0.208 | 0.758 | 0.137 | 0.489 | 0.459 |
+| order3_write_drivers (ns) | at least 0 | 0.216 | 0.327 | 1.052 | 0.216 | 0.733 | 0.661 |
+| order4_inputs_held (ns) | at least 0 | 0.315 | 0.466 | 1.651 | 0.315 | 1.040 | 1.045 |
+| order5_sense_latch (ns) | at least 0 | 0.481 | 0.699 | 2.129 | 0.481 | 1.462 | 1.398 |
+| order6_predecode_setup (ns) | at least 0 | 0.585 | 0.585 | 1.039 | 0.671 | 1.237 | 1.299 |
+| reset_idle | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| column_read (reads right) | at least 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| column_delay: RWL to Q (ns) | at most 1.7 | 1.310 | 0.361 | 1.310 | 0.249 | 0.969 | 0.726 |
+
+| row | limit | figure | where |
+|---|---|---|---|
+| checkerboard_10ns_1v08: checkerboard at the 10 ns period | at least 160 bits | 160 | ss, 1.08 V, -40 C |
+| rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt |
+| column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C |
+
+### Planted faults
+
+| fault (a test patch, applied to a copy) | must fail | result |
+|---|---|---|
+| al_bus_reversed: the AL bus reversed in the control netlist script (a decoder slip) | function_tt | caught: 32 of 160 bits |
+| sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.039 ns at ss |
+
 
 Rows not met or not built yet are in `signoff/pending`, each with its reason. CI prints that list;
 see "Open items" below.
@@ -90,11 +130,34 @@ file. `signoff run` compares the two itself.
 
 ## Run time
 
-CI_TIME
+The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
+3,500 PSP devices. One 10 ns macro cycle at tt takes 23.2 s of ngspice time in the CI run; a 20 ns
+cycle at ss takes 27.6 s (`sec_per_cycle` of the checkerboard, with eight runs in parallel on 8 cores).
+Run alone, a cycle takes about 18 s at tt and 21 s at ss (`signoff sim`, the earlier 28-cycle
+checkerboard).
+
+On 8 cores, the whole `signoff run` took CI_SIGNOFF. That is 25.7 min before the rows were reordered:
+18.2 min for the rows and 7.5 min for the planted faults. `.ci/run` took CI_TOTAL in all. The design
+notes (Macro benches) say how the bench list was cut to fit the 30-minute budget.
 
 ## Open items
 
-OPEN_ITEMS
+`signoff/pending` lists everything that is not met or not built yet, and CI prints it:
+
+- rows model_iread and rare_read: the Python cell model and the estimator (architecture sections 6
+  and 7) are not built yet. The stretch rows rate_at_access and hold_rate_0v8 wait for them too;
+  signoff reports them as not measured, and they are noted in the list's header;
+- rows logic_bench and logic_reset: the behavioural model and the Icarus benches are not built yet;
+- rows flow_violations, flow_setup_slack and flow_hold_slack: the control logic has not been taken
+  through the kit's OpenROAD flow yet;
+- rows rule_lu_b and rule_wide_space: the array is not drawn yet;
+- parts not built yet: drawn_array, cell_model, estimator;
+- planted faults not built yet: fault_rd_double_length, fault_tie_spacing and fault_latch_on_clk.
+  The RD-at-twice-its-length fault raises the read current in this kit, because a longer
+  sg13_lv_nmos has a lower threshold, so it could never fail a read-current goal (design notes,
+  Bitcell). It waits for the cell model, which can choose a slip that it does see.
+
+Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 
 ## Layout of the repository
 

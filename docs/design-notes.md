@@ -51,3 +51,39 @@ named beside each.
 - **ngspice `shell` and redirection.** A `shell` line in a .control block writes its redirection
   only when the whole command is in single quotes (`shell 'date +%s.%N > time0.txt'`); the
   checkerboard's time per cycle is read from those two files.
+- **A planted decoder slip ended the scoring instead of failing it (checkerboard, fault
+  al_bus_reversed, tt).** In the first whole `signoff run`, the fault's post script stopped with
+  "cycle 2: no WWL or WDEN fall". Ordering (3) looked for the cycle's own write word line, which a
+  reversed AL bus never raises, so function_tt had no value and the fault was not counted as
+  caught. Fix: ordering (3) is taken on the write word lines that did rise, and a write that raises
+  none is left to bits_ok. Re-run on the fault's waveform, the post script scores 32 of 160 bits.
+- **Whole sign-off over the CI budget (R9).** The first whole `signoff run` took 37 min on 8 cores:
+  26 min for the rows and 11 min for the planted faults, because the decoder slip runs the
+  checkerboard again at tt, alone. The leakage bench also ran past its 10 minutes. Causes:
+  - The leakage deck's operating point, with 1,024 storage nets set by .ic, took minutes of gmin
+    stepping. A one-macro copy spent 44 s in the operating point against 3 s for 2 ns of
+    transient.
+  - The checkerboard read each pattern in 8 reads, 3 of them spacers.
+
+  Fixes:
+  - The leakage and access benches start their transients from their preloads (`uic`). Access at
+    tt moved by at most 7 ps, and leakage takes 1.8 min.
+  - The checkerboard writes each second-pattern word just after that word's first-pattern read, so
+    reads alternate in data without spacers: 23 cycles instead of 28, and every read still changes
+    all 16 outputs.
+
+  Tried and dropped:
+  - A 300 or 500 ps print step (ngspice's largest step): "timestep too small" at the first CLK edge
+    at tt.
+  - A 200 ps step: 10% fewer iterations.
+  - Gear integration on the checkerboard: 20% more iterations.
+
+  Most of the time goes into loading the matrix, that is, evaluating the PSP devices: 117 s of
+  138 s in a 60 ns checkerboard run at tt (`rusage`).
+- **The idle supply current rings under trapezoidal integration (leakage, ff).** Point by point,
+  the sampled VDDA current of an idle macro jumped between about 0.5 and 1.7 uA. This is the
+  trapezoidal rule on capacitance tied to an ideal source. The 5 ns mean gave 2.09 nA a bit from an
+  operating-point start and 2.19 nA from a `uic` start. Fix: Gear integration in the leakage deck.
+  The current then decays smoothly, and VDDA falls from 2.23 to 2.17 nA a bit over the last 14 ns.
+  The periphery's VDD current is still falling slowly at the end of the run, by 7% in 12 ns, so
+  the datasheet gives it as an upper figure.

@@ -12,7 +12,7 @@ closing note; "sim" results from a single `signoff sim signoff/dactyl.toml BENCH
 |---|---|---|
 | R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at every corner that ran; see the results table in README |
 | R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at every corner that ran |
-| R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the last write of the second pattern and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle) and the eight reads after it (every word written before the reset read back) | met: idle_ok 1 and bits_ok 160 at every corner that ran |
+| R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the first pattern's last write (word 7) and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle); the five reads after it read back every word written before the reset, word 7 included | RESULT_R3 |
 | R4 the ordering margins gated nothing | six project rows `order1` to `order6`, min 0, every corner | rows in signoff/dactyl.toml, met |
 | R5 the checkerboard could not see a decoder fault | words 15, 14, 13, 11, 7 by address parity; every scored read changes Q; a word scores only if its own word line rose alone in its read and its last write; planted fault `al_bus_reversed` (tests/faults/al_bus_reversed.patch) against `function_tt` | caught in CI (see closing figures in README) |
 | R6 rate at the access current past the model's fit | the cell model and estimator are not built yet | later work (signoff/pending: cell_model, estimator, fault_rd_double_length) |
