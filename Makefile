@@ -7,6 +7,8 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# the Python packages the measurement scripts and tests import, installed once (a fresh machine)
+PYDEPS := build/.pydeps
 CTRL_SP := build/ctrl/dactyl_ctrl.sp
 CTRL_JSON := build/ctrl/dactyl_ctrl.json
 CONFIGS := $(wildcard signoff/*.toml)
@@ -18,6 +20,11 @@ all: checkerboard
 
 ctrl: $(CTRL_SP)
 
+$(PYDEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 $(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.ys
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -s rtl/synth_ctrl.ys
@@ -25,15 +32,15 @@ $(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.ys
 $(CTRL_SP): $(CTRL_JSON) scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_JSON) $(CTRL_SP)
 
-checkerboard: ctrl
+checkerboard: ctrl $(PYDEPS)
 	signoff sim signoff/dactyl.toml checkerboard --corner tt
 
-pytest:
+pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off, and SIGNOFF OPEN
 # (every failure listed in signoff/pending) passes CI. Any other verdict fails.
-signoff: ctrl
+signoff: ctrl $(PYDEPS)
 	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || rc=1; \

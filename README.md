@@ -112,8 +112,9 @@ make          # synthesise the control logic to kit cells, then run the checkerb
 make test     # the Python tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make test` installs nothing. `.ci/run` is the CI entry: it installs the apt and pip packages the
-project uses (`requirements.txt`), then calls `make test`. It passes with an empty HOME.
+Both commands install, the first time, the Python packages that the project imports
+(`requirements.txt`, with pip). `.ci/run` is the CI entry: it also installs the apt packages it
+uses, then calls `make test`. It passes with an empty HOME.
 
 ## Sign-off
 
@@ -131,14 +132,17 @@ file. `signoff run` compares the two itself.
 ## Run time
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
-3,500 PSP devices. One 10 ns macro cycle at tt takes 23.2 s of ngspice time in the CI run; a 20 ns
-cycle at ss takes 27.6 s (`sec_per_cycle` of the checkerboard, with eight runs in parallel on 8 cores).
-Run alone, a cycle takes about 18 s at tt and 21 s at ss (`signoff sim`, the earlier 28-cycle
-checkerboard).
+3,500 PSP devices. In the CI run, one 10 ns macro cycle at tt took 25.1 s of ngspice time and one 20 ns cycle at ss
+took 28.8 s. These are the checkerboard's `sec_per_cycle`, with eight runs sharing 8 cores. The
+planted decoder slip's checkerboard at tt, which ran almost alone, took 22.1 s a cycle. Run alone
+in an earlier session (`signoff sim`, the earlier 28-cycle checkerboard), a cycle took about 18 s at
+tt and 21 s at ss.
 
-On 8 cores, the whole `signoff run` took CI_SIGNOFF. That is 25.7 min before the rows were reordered:
-18.2 min for the rows and 7.5 min for the planted faults. `.ci/run` took CI_TOTAL in all. The design
-notes (Macro benches) say how the bench list was cut to fit the 30-minute budget.
+On 8 cores, `.ci/run` on a clean clone took 28.0 min in all, with an empty HOME. `make test`
+took 27.9 min of that: 50 s of Python tests, then `signoff run` with 18.3 min for the rows and
+8.8 min for the planted faults. The decoder slip runs the checkerboard at tt again, alone. The budget
+is 30 minutes, so about 2 minutes are left. The design notes (Macro benches) say how the bench list
+was cut to fit it.
 
 ## Open items
 
