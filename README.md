@@ -134,9 +134,10 @@ file. `signoff run` compares the two itself.
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
 3,500 PSP devices. In the CI run, one 10 ns macro cycle at tt took 25.1 s of ngspice time and one 20 ns cycle at ss
 took 28.8 s. These are the checkerboard's `sec_per_cycle`, with eight runs sharing 8 cores. The
-planted decoder slip's checkerboard at tt, which ran almost alone, took 22.1 s a cycle. Run alone
-in an earlier session (`signoff sim`, the earlier 28-cycle checkerboard), a cycle took about 18 s at
-tt and 21 s at ss.
+planted decoder slip's checkerboard at tt, which ran almost alone, took 22.1 s a cycle. `make` on a fresh clone ran the
+checkerboard at tt (160 of 160 bits) in 8.4 min, at 21.1 s a cycle, beside its 1.08 V run. Run
+alone in an earlier session (`signoff sim`, the earlier 28-cycle checkerboard), a cycle took about
+18 s at tt and 21 s at ss.
 
 On 8 cores, `.ci/run` on a clean clone took 28.0 min in all, with an empty HOME. `make test`
 took 27.9 min of that: 50 s of Python tests, then `signoff run` with 18.3 min for the rows and
