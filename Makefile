@@ -59,6 +59,7 @@ generated:
 	$(PYTHON) benches/gen_ic.py access benches/access_ic.inc
 	$(PYTHON) benches/gen_ic.py leakage benches/leakage_ic.inc
 	$(PYTHON) benches/gen_macro_save.py benches/macro_save.inc
+	$(PYTHON) benches/gen_rowdec_stim.py benches/rowdec_stim.inc
 
 clean:
 	rm -rf build

@@ -87,15 +87,14 @@ def text():
 
 
 def initial_state():
-    """Every cell of the array (instance Xarr) holds 0: a unique operating point, where 256
-    symmetric cells left free make the solver search for a long time (ss, -40 C)."""
-    out = ["* initial state: every cell of Xarr holds 0 (Q low, QB high)"]
+    """Every row's cells (instance Xrow<r>, one dactyl_bitcell with m=16) hold 0: a unique
+    operating point, where symmetric cells left free make the solver search for a long time."""
+    out = ["* initial state: the cells of every row hold 0 (Q low, QB high)"]
+    words = []
     for r in range(16):
-        words = []
-        for c in range(16):
-            words += [f"v(xarr.q{r}_{c})=0", f"v(xarr.qb{r}_{c})={{vdd}}"]
-        out.append(".ic " + " ".join(words[:16]))
-        out.append(".ic " + " ".join(words[16:]))
+        words += [f"v(q{r})=0", f"v(qb{r})={{vdd}}"]
+    out.append(".ic " + " ".join(words[:16]))
+    out.append(".ic " + " ".join(words[16:]))
     return out
 
 

@@ -3,7 +3,7 @@
 * through kit buffers, changing at the hold time after each CLK rise to a distractor and taking the
 * next value at the setup time before the next rise (benches/rowdec_stim.inc); they pass kit latches
 * open on LOPEN (the control's input latches), and WCLK and RCLK come from kit clock gates on CLK, as
-* in dactyl_ctrl. Every word line carries its real row of the array (bit-lines held at VDD) and its
+* in dactyl_ctrl. Every word line carries its real row of cells (bit-lines held at VDD) and its
 * wire; PCHB and WDEN the 16 column slices and their wires, LOPEN the control's 22 latch gates.
 * Scored by benches/rowdec_meas.py.
 
@@ -15,7 +15,6 @@
 * estimated wires (0.2 fF/um): word lines, PCHB, WDEN and RCLK across the 16 columns (about 70 um)
 .param cwire = 14.08f
 
-.include cells/dactyl_array.sp
 .include benches/rowdec_stim.inc
 
 * supplies: the decoder (measured apart), the array, the bench's drivers and next stages
@@ -82,13 +81,27 @@ Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + PCHB LOPEN WDEN vdec 0 dactyl_rowdec
 
-* the array: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL)
-Xarr BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
-+ BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
-+ BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDDA 0 dactyl_array
+* the array's rows: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL).
+* With every bit-line held at VDD the 16 cells of a row are the same circuit, so each row is one
+* dactyl_bitcell instance with m=16: the same gates on the word lines (checked against 16 separate
+* instances: the same 50% delay through 2 kohm, to 1 fs) for a sixteenth of the device
+* evaluations. The cells of a row then hold one value, not a mix (a small change in PG's gate load).
+Xrow0 BL BL BL WWL0 RWL0 q0 qb0 VDDA 0 dactyl_bitcell m=16
+Xrow1 BL BL BL WWL1 RWL1 q1 qb1 VDDA 0 dactyl_bitcell m=16
+Xrow2 BL BL BL WWL2 RWL2 q2 qb2 VDDA 0 dactyl_bitcell m=16
+Xrow3 BL BL BL WWL3 RWL3 q3 qb3 VDDA 0 dactyl_bitcell m=16
+Xrow4 BL BL BL WWL4 RWL4 q4 qb4 VDDA 0 dactyl_bitcell m=16
+Xrow5 BL BL BL WWL5 RWL5 q5 qb5 VDDA 0 dactyl_bitcell m=16
+Xrow6 BL BL BL WWL6 RWL6 q6 qb6 VDDA 0 dactyl_bitcell m=16
+Xrow7 BL BL BL WWL7 RWL7 q7 qb7 VDDA 0 dactyl_bitcell m=16
+Xrow8 BL BL BL WWL8 RWL8 q8 qb8 VDDA 0 dactyl_bitcell m=16
+Xrow9 BL BL BL WWL9 RWL9 q9 qb9 VDDA 0 dactyl_bitcell m=16
+Xrow10 BL BL BL WWL10 RWL10 q10 qb10 VDDA 0 dactyl_bitcell m=16
+Xrow11 BL BL BL WWL11 RWL11 q11 qb11 VDDA 0 dactyl_bitcell m=16
+Xrow12 BL BL BL WWL12 RWL12 q12 qb12 VDDA 0 dactyl_bitcell m=16
+Xrow13 BL BL BL WWL13 RWL13 q13 qb13 VDDA 0 dactyl_bitcell m=16
+Xrow14 BL BL BL WWL14 RWL14 q14 qb14 VDDA 0 dactyl_bitcell m=16
+Xrow15 BL BL BL WWL15 RWL15 q15 qb15 VDDA 0 dactyl_bitcell m=16
 * word-line wires, as the macro holds them
 Cw_wwl0 WWL0 0 {cwire}
 Cw_wwl1 WWL1 0 {cwire}

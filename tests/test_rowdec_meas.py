@@ -185,4 +185,6 @@ def test_stimulus_follows_the_plan():
     enw = next(ln for ln in text.splitlines() if ln.startswith("Venw"))
     assert "{16*tper-tsetup} 0 {16*tper-tsetup+tedge} {vdd}" in enw  # row 15 write set up
     assert "{17*tper-tsetup}" not in enw                             # cycle 16 reads: no write
-    assert text.count(".ic ") == 32
+    # every row (one bitcell instance with m=16) starts holding 0
+    assert text.count(".ic ") == 2
+    assert all(f"v(q{r})=0 v(qb{r})={{vdd}}" in text for r in range(16))

@@ -78,12 +78,21 @@ named beside each.
   - A 200 ps step: 10% fewer iterations.
   - Gear integration on the checkerboard: 20% more iterations.
 
+  After these fixes a second clean-clone CI run took 31.0 min, 3 minutes more than the first, with
+  every run about 15% slower. The rows took 21.5 min of it. The row decoder's bench was the last
+  to finish: 12.7 min, for 11,066 equations against the whole macro's 12,381, because its load was
+  the whole 256-cell array. Fix: each row's 16 cells are now one dactyl_bitcell with m=16. With
+  the bit-lines held, they are the same circuit. Against 16 separate instances, the 50% delay
+  through 2 kohm was the same to 1 fs, and the bench's figures moved by at most 1.6 ps. The bench
+  now takes 4.1 min alone. The 1.08 V checkerboard moved to the first of the project's rows, so that
+  it starts earlier.
+
   Most of the time goes into loading the matrix, that is, evaluating the PSP devices: 117 s of
   138 s in a 60 ns checkerboard run at tt (`rusage`).
-- **The idle supply current rings under trapezoidal integration (leakage, ff).** Point by point,
-  the sampled VDDA current of an idle macro jumped between about 0.5 and 1.7 uA. This is the
-  trapezoidal rule on capacitance tied to an ideal source. The 5 ns mean gave 2.09 nA a bit from an
-  operating-point start and 2.19 nA from a `uic` start. Fix: Gear integration in the leakage deck.
-  The current then decays smoothly, and VDDA falls from 2.23 to 2.17 nA a bit over the last 14 ns.
-  The periphery's VDD current is still falling slowly at the end of the run, by 7% in 12 ns, so
-  the datasheet gives it as an upper figure.
+- **The idle supply current rings under trapezoidal integration (leakage, ff).** The sampled VDDA
+  current of an idle macro swung from point to point: one sample read 1.74 uA, while the 5 ns mean
+  around it was 0.56 uA. This is the trapezoidal rule on capacitance tied to an ideal source. The
+  5 ns mean gave 2.09 nA a bit from an operating-point start and 2.19 nA from a `uic` start. Fix:
+  Gear integration in the leakage deck. The current then decays smoothly, and VDDA falls from 2.23
+  to 2.17 nA a bit over the last 14 ns. The periphery's VDD current is still falling at the end of
+  the run, by 7% in 12 ns, so the datasheet gives it as an upper figure.
