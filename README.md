@@ -132,18 +132,19 @@ file. `signoff run` compares the two itself.
 ## Run time
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
-3,500 PSP devices. In the CI run, one 10 ns macro cycle at tt took 25.1 s of ngspice time and one 20 ns cycle at ss
-took 28.8 s. These are the checkerboard's `sec_per_cycle`, with eight runs sharing 8 cores. The
-planted decoder slip's checkerboard at tt, which ran almost alone, took 22.1 s a cycle. `make` on a fresh clone ran the
-checkerboard at tt (160 of 160 bits) in 8.4 min, at 21.1 s a cycle, beside its 1.08 V run. Run
-alone in an earlier session (`signoff sim`, the earlier 28-cycle checkerboard), a cycle took about
-18 s at tt and 21 s at ss.
+3,500 PSP devices. In the CI run, one 10 ns macro cycle at tt took 27.5 s of ngspice time and one 20 ns cycle at ss
+took 30.3 s. These are the checkerboard's `sec_per_cycle`, with eight runs sharing 8 cores. The
+planted decoder slip's checkerboard at tt, which ran almost alone, took 21.6 s a cycle. `make` on a
+fresh clone ran the checkerboard at tt (160 of 160 bits) in 8.4 min, at 21.1 s a cycle, beside its
+1.08 V run.
 
-On 8 cores, `.ci/run` on a clean clone took 28.0 min in all, with an empty HOME. `make test`
-took 27.9 min of that: 50 s of Python tests, then `signoff run` with 18.3 min for the rows and
-8.8 min for the planted faults. The decoder slip runs the checkerboard at tt again, alone. The budget
-is 30 minutes, so about 2 minutes are left. The design notes (Macro benches) say how the bench list
-was cut to fit it.
+On 8 cores, `.ci/run` on a clean clone took 26.7 min in all, with an empty HOME. Of that, 61 s went
+to the Python tests and 25.5 min to `signoff run`: 17.0 min for the rows, then 8.5 min for the
+planted faults, where the decoder slip runs the checkerboard at tt again, almost alone. The budget
+is 30 minutes. An earlier clean-clone run, before the row decoder's bench was lightened, took 28.0
+min, and a second one 31.0 min, with most runs 10 to 25% slower. So the margin is about 3 minutes,
+and it depends on the machine. The design notes (Macro benches) say how the bench list was cut to
+fit.
 
 ## Open items
 

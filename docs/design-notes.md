@@ -78,17 +78,18 @@ named beside each.
   - A 200 ps step: 10% fewer iterations.
   - Gear integration on the checkerboard: 20% more iterations.
 
-  After these fixes a second clean-clone CI run took 31.0 min, 3 minutes more than the first, with
-  every run about 15% slower. The rows took 21.5 min of it. The row decoder's bench was the last
+  Most of the time goes into loading the matrix, that is, evaluating the PSP devices: 117 s of
+  138 s in a 60 ns checkerboard run at tt (`rusage`).
+
+  After these fixes, a first clean-clone CI run took 28.0 min. A second, on the same benches, took
+  31.0 min, with most runs 10 to 25% slower. The rows took 21.5 min of it. The row decoder's bench was the last
   to finish: 12.7 min, for 11,066 equations against the whole macro's 12,381, because its load was
   the whole 256-cell array. Fix: each row's 16 cells are now one dactyl_bitcell with m=16. With
   the bit-lines held, they are the same circuit. Against 16 separate instances, the 50% delay
   through 2 kohm was the same to 1 fs, and the bench's figures moved by at most 1.6 ps. The bench
   now takes 4.1 min alone. The 1.08 V checkerboard moved to the first of the project's rows, so that
   it starts earlier.
-
-  Most of the time goes into loading the matrix, that is, evaluating the PSP devices: 117 s of
-  138 s in a 60 ns checkerboard run at tt (`rusage`).
+  The next clean-clone CI run took 26.7 min: 17.0 min for the rows, 8.5 min for the faults.
 - **The idle supply current rings under trapezoidal integration (leakage, ff).** The sampled VDDA
   current of an idle macro swung from point to point: one sample read 1.74 uA, while the 5 ns mean
   around it was 0.56 uA. This is the trapezoidal rule on capacitance tied to an ideal source. The

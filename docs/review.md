@@ -19,7 +19,7 @@ one `signoff sim signoff/dactyl.toml BENCH --corner C` run.
 | R6 rate at the access current past the model's fit | the cell model and estimator are not built yet | later work (signoff/pending: cell_model, estimator, fault_rd_double_length) |
 | R7 threshold-only model missed a third of the mismatch | as R6 | later work |
 | R8 the estimator's evaluation budget | as R6 | later work |
-| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver | 25.1 s a 10 ns cycle at tt and 28.8 s a 20 ns cycle at ss, with eight runs in parallel (CI); .ci/run 28.0 min on 8 cores, within the 30-minute budget (README, Run time) |
+| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; the row decoder's bench with one m=16 bitcell a row; circuit faults aim at the one-column bench; KLU solver | 27.5 s a 10 ns cycle at tt and 30.3 s a 20 ns cycle at ss, with eight runs sharing 8 cores (CI); .ci/run 26.7 min on 8 cores, within the 30-minute budget by about 3 minutes (README, Run time) |
 
 ## Second review (four cases)
 
@@ -28,7 +28,7 @@ review file; this project keeps one review table, this one, so they are entered 
 
 | case | test or run | result |
 |---|---|---|
-| 1 eleven addresses never selected on transistors | bench `rowdec`: dactyl_rowdec alone, loaded with the 16 x 16 array, steps all 16 addresses for a write and for a read; `rowdec_meas.py` counts the cycles in which exactly the expected one of 32 word lines rose and no other passed 10%; row `rowdec_all_addresses` (min 32, typical) | fixed; met (CI): 32 of 32 |
+| 1 eleven addresses never selected on transistors | bench `rowdec`: dactyl_rowdec alone, each word line loaded with its 16 cells (one bitcell instance with m=16 a row, bit-lines held at VDD), steps all 16 addresses for a write and for a read; `rowdec_meas.py` counts the cycles in which exactly the expected one of 32 word lines rose and no other passed 10%; row `rowdec_all_addresses` (min 32, typical) | fixed; met (CI): 32 of 32 |
 | 2 no setup time; a late address could overwrite the last word | setup defined at the macro's pins as the time before CLK rises by which A, D, CE and WE must be stable, covering the input latch and predecoder (datasheet: 1 ns from 1.08 V, 2 ns below); the checkerboard drives every input to a distractor in the low phase and to its real value exactly at the setup time; sixth ordering `order6_predecode_setup` (predecode lines settled before WENB or RENB starts to fall), a row at every corner | fixed; met at all five corners (CI): worst 0.585 ns (tt); pins saw 0.96 ns of setup at tt and ff and 1.96 ns at ss, sf and fs |
 | 3 a read 1 decays when CLK stays high for microseconds | weak PMOS keeper on RBL in dactyl_sense (0.15/2 um, gate = sense output); bench `column_keep`: read a 1 with the other 15 cells storing 0, CLK held high 2 us, row `column_keeper` at fs and ff (85 C) | fixed; met (CI): RBL at 0.999 VDD after 2 us at both; without the keeper Q fell after 1.23 us at ff and 2.73 us at fs (sim, scratch copy without the keeper) |
 | 4 the 10 ns period never run on slow silicon near 0.9 V | datasheet: 10 ns holds from 1.08 V up, 20 ns below; row `checkerboard_10ns_1v08`: checkerboard at ss, -40 C, 1.08 V, 10 ns period | fixed; met (CI): 160 bits |
