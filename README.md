@@ -54,8 +54,7 @@ precharge and restore; VDD feeds the rest. The pins, the cycle and the timing ar
 Every figure below comes from one run: the whole `signoff run signoff/dactyl.toml` that `.ci/run`
 made on a clean clone of this landing, on 2026-12-25. All are from the **schematic**, with estimated
 wire loads. None is from an extracted layout, since the array is not drawn yet. Figures from single
-bench runs (`signoff sim`) are in the [datasheet](docs/datasheet.md) and the
-[design notes](docs/design-notes.md), each named there.
+bench runs (`signoff sim`) are in the [design notes](docs/design-notes.md), each named there.
 
 ### Specification rows (transistor level)
 
@@ -67,7 +66,7 @@ bench runs (`signoff sim`) are in the [datasheet](docs/datasheet.md) and the
 | hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.17 mV | met |
 | leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.173 nA | ff (the worse of all 0s and all 1s) | met |
 | read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 1.958 pJ (mean of 10 reads; largest 2.092) | tt | met |
-| model_iread, rare_read, rate_at_access, hold_rate_0v8 | | not built | | open (signoff/pending) |
+| model_iread, rare_read; stretch rows rate_at_access, hold_rate_0v8 | | not built | | open (signoff/pending; the stretch rows in its header) |
 | logic_bench, logic_reset, flow_*, rule_* | | not built | | open (signoff/pending) |
 
 ### The project's own rows (`signoff/dactyl.toml`)
