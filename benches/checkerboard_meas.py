@@ -148,12 +148,12 @@ def margins(w, vdd, rises, falls, ends):
         # (3) WDEN on until every write word line that rose is below 10% (normally the cycle's
         # own; under a decoder fault another, which still must not see the drivers let go)
         if c["op"] == "write":
-            wrote = [n for n in lines if n in WWL]
-            if not wrote:
+            wwl_downs = [d for n, d in zip(lines, downs) if n in WWL]
+            if not wwl_downs:
                 sys.stderr.write(f"checkerboard_meas: cycle {k}: a write raised no write word line; "
                                  "no write-driver margin taken\n")
             else:
-                wl_down = max(last_crossing(t, need(w, n), 0.1 * vdd, "fall", s, e) for n in wrote)
+                wl_down = max(wwl_downs)
                 d_off = first_crossing(t, need(w, WDEN), 0.9 * vdd, "fall", s, e + 0.5e-9)
                 if d_off is None:
                     raise WaveError(f"cycle {k}: WDEN did not fall")
