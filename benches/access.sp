@@ -3,7 +3,7 @@
 * latch holds 1. Cycle 0 reads 0 on all 16 bits, cycle 1 writes 0xFFFF to word 15, cycle 2 reads 1
 * with the 15 other cells of each column storing 0 and leaking onto RBL. Inputs and CLK as in the
 * checkerboard (kit buffers and inverters behind 50 ohm, 100 ps edges); each Q loads a kit inverter.
-* benches/access_meas.py prints t_access_ns, the slowest of the 32 output edges, CLK 50% to Q 50%.
+* meas/access.py prints t_access_ns, the slowest of the 32 output edges, CLK 50% to Q 50%.
 .include benches/access_stim.inc
 .include benches/access_ic.inc
 .include benches/macro_bench.inc

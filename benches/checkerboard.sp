@@ -3,7 +3,7 @@
 * last write; inputs from kit buffers behind 50 ohm sources, changing at the hold time after each CLK
 * rise to a distractor and taking the next value at the setup time before the next rise; CLK from a
 * 50 ohm source through two kit inverters; each Q loads a kit inverter. Scored by
-* benches/checkerboard_meas.py (bits_ok, idle_ok, six ordering margins, time per cycle).
+* meas/checkerboard.py (bits_ok, idle_ok, six ordering margins, time per cycle).
 .include benches/checkerboard_stim.inc
 .include benches/macro_bench.inc
 

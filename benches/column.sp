@@ -10,7 +10,7 @@
 * low phase, after DWL has fallen, as the macro's input latches pass them (LOPEN). Rows 0..14 are
 * held low by kit inverters. Each signal that spans 16 columns carries the other 15 columns' gate
 * load and its wire as a named capacitor (gate about 2 fF per um of width, wire 0.2 fF per um,
-* cell 2.8 um tall and taken 5 um wide). Figures by benches/column_meas.py from col_a.txt, col_b.txt.
+* cell 2.8 um tall and taken 5 um wide). Figures by meas/column.py from col_a.txt, col_b.txt.
 
 .param T = {vdd < 1.075 ? 20n : 10n}
 .param t0 = 2n

@@ -3,7 +3,7 @@
 * control and loads) reads the far cell (row 15), storing 1, while rows 0..14 store 0 (their read
 * stacks leak onto RBL with RWL low). CLK rises once and stays high for thold, so RCLK, RWL15 and
 * PCHB stay high and RBL floats but for the sense's keeper. Run at fs (0.9 V, 85 C) and ff (1.32 V,
-* 85 C). Q starts at 0 so that the read changes it. Figures by benches/column_meas.py from keep.txt:
+* 85 C). Q starts at 0 so that the read changes it. Figures by meas/column.py from keep.txt:
 * keep_ok (Q still 1 and RBL above the sense trip at the end of the hold), rbl_end_v_frac, and
 * t_decay_us if Q fell back during the hold.
 

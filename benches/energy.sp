@@ -1,6 +1,6 @@
-* dactyl energy: the checkerboard's cycles (benches/checkerboard_plan.py) with the architecture's
+* dactyl energy: the checkerboard's cycles (meas/checkerboard_plan.py) with the architecture's
 * plain bench timing: every input takes the next cycle's value at the hold time after CLK rises, as a
-* user's flip-flops drive it (section 2), with no distractor. benches/energy_meas.py integrates the
+* user's flip-flops drive it (section 2), with no distractor. meas/energy.py integrates the
 * charge from the macro's VDD and VDDA over each scored read cycle; the bench's drivers and the
 * output loads' own supply (VDRV) are not counted.
 .include benches/energy_stim.inc

@@ -6,7 +6,7 @@
 * Under mismatch every device draws alone, so XA's right inverter beside XB's left inverter is a
 * cell from the same spread as one instance would give. The forcing sources are the measurement
 * (the butterfly's swept node), not a stand-in for a block.
-* Writes hold_q.txt (Q, QB) and hold_qb.txt (QB, Q) to the run folder; benches/snm.py turns them
+* Writes hold_q.txt (Q, QB) and hold_qb.txt (QB, Q) to the run folder; meas/snm.py turns them
 * into snm_mv, the side of the largest square in the smaller lobe.
 
 VDD  VDD  0 {vdd}

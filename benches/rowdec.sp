@@ -5,7 +5,7 @@
 * open on LOPEN (the control's input latches), and WCLK and RCLK come from kit clock gates on CLK, as
 * in dactyl_ctrl. Every word line carries its real row of cells (bit-lines held at VDD) and its
 * wire; PCHB and WDEN the 16 column slices and their wires, LOPEN the control's 22 latch gates.
-* Scored by benches/rowdec_meas.py.
+* Scored by meas/rowdec.py.
 
 * Datasheet timing: period 20 ns below 1.075 V, 10 ns from there up.
 .param tper = {vdd < 1.075 ? 20n : 10n}

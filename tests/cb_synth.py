@@ -1,4 +1,4 @@
-"""Synthetic checkerboard waveforms with known answers, for tests of benches/checkerboard_meas.py.
+"""Synthetic checkerboard waveforms with known answers, for tests of meas/checkerboard.py.
 
 Every signal is piecewise linear with 0.1 ns ramps (times in ns below, from each CLK rise r):
 own word line up r+0.5..0.7, down r+5.5..5.7 (10% down at r+5.68); PCHB up r+0.1..0.2, down
@@ -14,8 +14,8 @@ import sys
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
-import checkerboard_plan as plan  # noqa: E402
+sys.path.insert(0, os.path.dirname(HERE))
+from meas import checkerboard_plan as plan  # noqa: E402
 
 VDD = 1.2
 TPER = 10.0

@@ -1,4 +1,4 @@
-"""Tests of benches/snm.py, the hold bench's static noise margin, on the cases in tests/cases/snm_*.
+"""Tests of meas/snm.py, the hold bench's static noise margin, on the cases in tests/cases/snm_*.
 
 The cases are piecewise-linear inverters (tests/cases/snm_make.py): output V up to t - w/2, a ramp
 to 0 at t + w/2. Expected squares, worked by hand in the plane (x = Q, y = QB), with curve f the
@@ -20,7 +20,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SCRIPT = os.path.join(ROOT, "benches", "snm.py")
+SCRIPT = os.path.join(ROOT, "meas", "snm.py")
 
 spec = importlib.util.spec_from_file_location("snm", SCRIPT)
 snm = importlib.util.module_from_spec(spec)
@@ -29,7 +29,7 @@ spec.loader.exec_module(snm)
 
 def run(case):
     env = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
-    return subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "meas.snm"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def figures(out):
@@ -124,7 +124,7 @@ def test_bad_input_fails(case, message):
 
 def test_no_folder_fails():
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    r = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-m", "meas.snm"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode != 0 and r.stdout == ""
 
 

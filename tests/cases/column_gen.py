@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the test cases of benches/column_meas.py: wrdata-format files with known answers.
+"""Write the test cases of meas/column.py: wrdata-format files with known answers.
 
     python3 tests/cases/column_gen.py OUTDIR
 

@@ -1,6 +1,6 @@
 """Synthetic waveforms for tests/test_rowdec_meas.py, in the wrdata layout of benches/rowdec.sp.
 
-A waveform is a set of linear ramps on a 10 ps grid. Every crossing that benches/rowdec_meas.py
+A waveform is a set of linear ramps on a 10 ps grid. Every crossing that meas/rowdec.py
 measures is placed at a known time, so each figure has an exact answer:
 
   CLK 50% rise of cycle k at (k+1)*PER; the cycle's word line rises through 50% at CLK + rise[k]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the butterfly test cases for benches/snm.py: tests/cases/snm_*/hold_q.txt, hold_qb.txt.
+"""Type out the butterfly test cases for meas/snm.py: tests/cases/snm_*/hold_q.txt, hold_qb.txt.
 
 Usage: python3 tests/cases/snm_make.py   (from the project root; rewrites the snm_* folders)
 

@@ -12,8 +12,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import WaveError, crossings, fmt, integrate, need, read_wrdata, run_dir  # noqa: E402
+from meas.waves import WaveError, crossings, fmt, integrate, need, read_wrdata, run_dir
 
 BITS = 256
 WINDOW = 5e-9

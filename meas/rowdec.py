@@ -32,8 +32,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import (WaveError, crossings, first_crossing, fmt, integrate, last_crossing,  # noqa: E402
+from meas.waves import (WaveError, crossings, first_crossing, fmt, integrate, last_crossing,
                   need, peak, read_wrdata, run_dir)
 
 ROWS = 16

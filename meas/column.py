@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the column benches from their wrdata files.
 
-    column_meas.py column FILE [FILE ...]   benches/column.sp  (col_a.txt col_b.txt)
-    column_meas.py keep FILE                benches/column_keep.sp (keep.txt)
+    python3 -m meas.column column FILE [FILE ...]   benches/column.sp  (col_a.txt col_b.txt)
+    python3 -m meas.column keep FILE                benches/column_keep.sp (keep.txt)
 
 FILE names are taken in $SIGNOFF_DIR when it is set. Files are ngspice wrdata output written with
 wr_singlescale and wr_vecnames: a header line of vector names, then one numeric row a time point

@@ -1,4 +1,4 @@
-"""Tests of benches/column_meas.py on the known-answer cases of tests/cases/column_gen.py."""
+"""Tests of meas/column.py on the known-answer cases of tests/cases/column_gen.py."""
 import os
 import subprocess
 import sys
@@ -8,15 +8,14 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SCRIPT = os.path.join(ROOT, "benches", "column_meas.py")
+SCRIPT = ["-m", "meas.column"]
 GEN = os.path.join(CASES, "column_gen.py")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import column_meas  # noqa: E402
+from meas import column as column_meas
 
 
 def run(mode, *names, folder=CASES):
     env = dict(os.environ, SIGNOFF_DIR=folder)
-    p = subprocess.run([sys.executable, SCRIPT, mode, *names], env=env, capture_output=True,
+    p = subprocess.run([sys.executable, *SCRIPT, mode, *names], env=env, capture_output=True,
                        text=True)
     figs = {}
     for line in p.stdout.splitlines():

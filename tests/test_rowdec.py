@@ -1,4 +1,4 @@
-"""Tests of benches/rowdec_meas.py on synthetic waveforms (tests/cases/rowdec_synth.py) with known
+"""Tests of meas/rowdec.py on synthetic waveforms (tests/cases/rowdec_synth.py) with known
 answers: every crossing it measures is placed at a known time."""
 import os
 import subprocess
@@ -10,13 +10,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import rowdec_synth as synth  # noqa: E402
 
-SCRIPT = os.path.join(ROOT, "benches", "rowdec_meas.py")
+SCRIPT = ["-m", "meas.rowdec"]
 
 
 def run(tmp_path, spec, **kw):
     synth.write(tmp_path / "rowdec.txt", spec, **kw)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    r = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env, cwd=ROOT)
+    r = subprocess.run([sys.executable, *SCRIPT], capture_output=True, text=True, env=env, cwd=ROOT)
     figs = {}
     for line in r.stdout.splitlines():
         name, value = line.split("=")
@@ -123,13 +123,13 @@ def fails(tmp_path, spec=None, **kw):
 
 def test_missing_file(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    r = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    r = subprocess.run([sys.executable, *SCRIPT], capture_output=True, text=True, env=env)
     assert r.returncode != 0 and "no waveform file" in r.stderr and r.stdout == ""
 
 
 def test_no_signoff_dir(tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    r = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    r = subprocess.run([sys.executable, *SCRIPT], capture_output=True, text=True, env=env)
     assert r.returncode != 0 and r.stdout == ""
 
 

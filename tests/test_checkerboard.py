@@ -1,4 +1,4 @@
-"""Tests of benches/checkerboard_meas.py on synthetic waveforms with known answers."""
+"""Tests of meas/checkerboard.py on synthetic waveforms with known answers."""
 import os
 import subprocess
 import sys
@@ -10,14 +10,14 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import cb_synth  # noqa: E402
 
-SCRIPT = os.path.join(ROOT, "benches", "checkerboard_meas.py")
+SCRIPT = ["-m", "meas.checkerboard"]
 NOMINAL = {"order1_pchb_wl_ns": 0.33, "order2_wl_pchb_ns": 0.33, "order3_wwl_wden_ns": 0.53,
            "order4_wl_in_ns": 1.33, "order5_rclk_rbl_ns": 0.91, "order6_pre_en_ns": 0.92}
 
 
 def run(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    p = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    p = subprocess.run([sys.executable, *SCRIPT], env=env, capture_output=True, text=True)
     figs = {}
     for line in p.stdout.splitlines():
         k, v = line.split(" = ")

@@ -27,9 +27,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import checkerboard_plan as plan  # noqa: E402
-from wave import (WaveError, crossings, first_crossing, fmt, last_crossing, need, peak,  # noqa: E402
+from meas import checkerboard_plan as plan
+from meas.waves import (WaveError, crossings, first_crossing, fmt, last_crossing, need, peak,
                   read_wrdata, run_dir, value_at)
 
 # Vector names as the deck saves them (macro instance xm, row decoder xm.xdec).

@@ -15,7 +15,7 @@ Order (23 cycles):
     R15 R14 R15 R13 | W14' R14' | R11 | W13' R13' | R7 | W11' R11' | W15' R15' | W7' R7'
   Ten scored reads: every word once in each pattern.
 
-Used by benches/gen_stim.py (the stimulus) and benches/checkerboard_meas.py (the
+Used by benches/gen_stim.py (the stimulus) and meas/checkerboard.py (the
 scoring), so both read the same plan.
 """
 

@@ -12,9 +12,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import checkerboard_plan as plan  # noqa: E402
-from wave import WaveError, crossings, fmt, integrate, need, read_wrdata, run_dir  # noqa: E402
+from meas import checkerboard_plan as plan
+from meas.waves import WaveError, crossings, fmt, integrate, need, read_wrdata, run_dir
 
 
 def energies(w):

@@ -11,8 +11,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import WaveError, crossings, first_crossing, fmt, need, read_wrdata, run_dir, value_at  # noqa: E402
+from meas.waves import WaveError, crossings, first_crossing, fmt, need, read_wrdata, run_dir, value_at
 
 NS = 1e9
 
