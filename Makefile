@@ -25,9 +25,9 @@ $(PYDEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-$(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.ys
+$(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.tcl
 	mkdir -p build/ctrl
-	TMPDIR=/tmp yosys -q -s rtl/synth_ctrl.ys
+	TMPDIR=/tmp yosys -q -c rtl/synth_ctrl.tcl
 
 $(CTRL_SP): $(CTRL_JSON) scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_JSON) $(CTRL_SP)
@@ -56,10 +56,12 @@ generated:
 	$(PYTHON) benches/gen_stim.py checkerboard benches/checkerboard_stim.inc
 	$(PYTHON) benches/gen_stim.py access benches/access_stim.inc
 	$(PYTHON) benches/gen_stim.py energy benches/energy_stim.inc
+	$(PYTHON) benches/gen_stim.py lanes benches/lanes_stim.inc
 	$(PYTHON) benches/gen_ic.py access benches/access_ic.inc
 	$(PYTHON) benches/gen_ic.py leakage benches/leakage_ic.inc
 	$(PYTHON) benches/gen_macro_save.py benches/macro_save.inc
 	$(PYTHON) benches/gen_rowdec_stim.py benches/rowdec_stim.inc
+	$(PYTHON) benches/gen_wl_loads.py benches/wl_loads.inc
 
 clean:
 	rm -rf build

@@ -10,15 +10,18 @@
 * low phase, after DWL has fallen, as the macro's input latches pass them (LOPEN). Rows 0..14 are
 * held low by kit inverters. Each signal that spans 16 columns carries the other 15 columns' gate
 * load and its wire as a named capacitor (gate about 2 fF per um of width, wire 0.2 fF per um,
-* cell 2.8 um tall and taken 5 um wide). Figures by meas/column.py from col_a.txt, col_b.txt.
+* cell 2.8 um tall and taken 5 um wide). Figures by meas/column.py from col_a.txt, col_b.txt,
+* including each supply's idle current at the end of each run (CLK low, precharge on, no word line).
 
 .param T = {vdd < 1.075 ? 20n : 10n}
 .param t0 = 2n
 .param dfirst = 0
 .csparam tstop = {t0+4*T-0.5n}
 
-* ---- supplies: the array's (VDDA) apart from the periphery's (VDD)
-VDDA VDDA 0 {vdd}
+* ---- supplies: the array's (VDDA) apart from the periphery's (VDD); dva sets VDDA - VDD (the
+* datasheet allows 50 mV either way; design review R11)
+.param dva = 0
+VDDA VDDA 0 {vdd+dva}
 VDD  VDD  0 {vdd}
 
 * ---- stimulus: 50 ohm sources, 100 ps edges
@@ -67,22 +70,24 @@ XRD15b RWL15 rd15 VDD 0 sg13g2_inv_4
 XWN15 wn15 lo lo wclk_b VDD 0 sg13g2_nor3_1
 XWD15a wd15 wn15 VDD 0 sg13g2_inv_1
 XWD15b WWL15 wd15 VDD 0 sg13g2_inv_4
-* row 15's other 15 columns and wire: RWL 15 RA gates 0.5 um (15 fF) + 80 um (16 fF);
-* WWL 30 PG gates 0.3 um (18 fF) + 80 um (16 fF)
-CRWL15 RWL15 0 31f
-CWWL15 WWL15 0 34f
-* dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, WWL's load plus 20% (16 columns)
+* row 15's other 15 columns and wire: RWL 15 RA gates 0.35 um (11 fF) + 80 um (16 fF);
+* WWL 30 PG gates 0.20 um (12 fF) + 80 um (16 fF)
+CRWL15 RWL15 0 27f
+CWWL15 WWL15 0 28f
+* dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, on a whole WWL's load (32 PG gates
+* 0.20 um, 13 fF, and 80 um of wire, 16 fF) plus 25%, as the decoder's dummy row has it
 XDE dwe wclk rclk VDD 0 sg13g2_nor2_1
 XDN dwn lo lo dwe VDD 0 sg13g2_nor3_1
 XDDa dwd dwn VDD 0 sg13g2_inv_1
 XDDb dwl dwd VDD 0 sg13g2_inv_4
-CDWL dwl 0 46f
-* PCHB = CLK or DWL, buffered for 48 precharge gates: 15 other columns 1.6 um each (48 fF) + 16 fF
-XPN pch clki dwl VDD 0 sg13g2_nor2_1
+CDWL dwl 0 36f
+* PCHB = CLK or DWL or WDEN (restore waits for the write drivers, design review R12), buffered for
+* 48 precharge gates: 15 other columns 1.6 um each (48 fF) + 16 fF
+XPN pch clki dwl WDEN VDD 0 sg13g2_nor3_1
 XPB PCHB pch VDD 0 sg13g2_inv_4
 CPCHB PCHB 0 64f
-* WDEN = WSEL and (WCLK or DWL): 15 other drivers 2.4 um each (72 fF) + 16 fF
-XWO wor wclk dwl VDD 0 sg13g2_nor2_1
+* WDEN = WSEL and (CLK or DWL), ahead of WWL (R12): 15 other drivers 2.4 um each (72 fF) + 16 fF
+XWO wor clki dwl VDD 0 sg13g2_nor2_1
 XWS wenb wenl VDD 0 sg13g2_inv_1
 XWE wdn wor wenb VDD 0 sg13g2_nor2_1
 XWEa wdb wdn VDD 0 sg13g2_inv_1
@@ -144,7 +149,7 @@ CWBL  WBL  0 9f
 CWBLB WBLB 0 9f
 Xpre PCHB RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
-Xsa  RBL rclk Q VDD 0 dactyl_sense
+Xsa  RBL rclk Q VDDA VDD 0 dactyl_sense
 * Q's load: a kit inverter and about 25 um of wire
 XQL ql Q VDD 0 sg13g2_inv_1
 CQ Q 0 5f
@@ -165,16 +170,16 @@ CQ Q 0 5f
 .ic v(Q)={(1-dfirst)*vdd} v(xsa.ln)={dfirst*vdd} v(RBL)={vdd} v(WBL)={vdd} v(WBLB)={vdd}
 
 .options method=gear reltol=1e-4
-.save v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB)
+.save v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 50p $&tstop
-wrdata col_a.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB)
+wrdata col_a.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
 alterparam dfirst = 1
 reset
 tran 50p $&tstop
-wrdata col_b.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB)
+wrdata col_b.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
 .endc
 .end

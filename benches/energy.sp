@@ -1,8 +1,9 @@
-* dactyl energy: the checkerboard's cycles (meas/checkerboard_plan.py) with the architecture's
-* plain bench timing: every input takes the next cycle's value at the hold time after CLK rises, as a
-* user's flip-flops drive it (section 2), with no distractor. meas/energy.py integrates the
-* charge from the macro's VDD and VDDA over each scored read cycle; the bench's drivers and the
-* output loads' own supply (VDRV) are not counted.
+* dactyl energy: the checkerboard's cycles, then two idle cycles with CE = 0 (meas/energy.py; design
+* review R14), with the architecture's plain bench timing: every input takes the next cycle's value
+* at the hold time after CLK rises, as a user's flip-flops drive it (section 2), with no distractor.
+* meas/energy.py integrates the charge from the macro's VDD and VDDA over each cycle and prints the
+* read, write and idle energies; the bench's drivers and the output loads' own supply (VDRV) are
+* not counted.
 .include benches/energy_stim.inc
 .include benches/macro_bench.inc
 

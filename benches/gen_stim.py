@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Type out a macro bench's input sources from its cycle plan: benches/checkerboard_stim.inc and
-benches/energy_stim.inc from meas/checkerboard_plan.py, benches/access_stim.inc from
-meas/access_plan.py.
+"""Type out a macro bench's input sources from its cycle plan: benches/checkerboard_stim.inc from
+meas/checkerboard_plan.py, benches/energy_stim.inc from meas/energy.py (the checkerboard's plan,
+then idle cycles), benches/access_stim.inc from meas/access_plan.py and benches/lanes_stim.inc
+from meas/lanes.py.
 
-Usage: python3 benches/gen_stim.py checkerboard|access|energy OUTPUT.inc
+Usage: python3 benches/gen_stim.py checkerboard|access|energy|lanes OUTPUT.inc
 
 Every source is a PWL with 100 ps edges behind 50 ohm, and times are expressions of the deck's
 parameters tper (period), thold and tsetup, so one file serves every supply. CLK rises at
@@ -18,9 +19,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from meas import access_plan, checkerboard_plan  # noqa: E402
+from meas import access_plan, checkerboard_plan, energy, lanes  # noqa: E402
 
-PLANS = {"checkerboard": checkerboard_plan, "access": access_plan, "energy": checkerboard_plan}
+PLANS = {"checkerboard": checkerboard_plan, "access": access_plan, "energy": energy,
+         "lanes": lanes}
 # Plans whose inputs take the next cycle's value at the hold time after each rise, with no
 # distractor: the architecture's plain bench timing, a user's flip-flops (section 2).
 PLAIN = {"energy"}
@@ -118,7 +120,7 @@ def text(which):
 def main(argv):
     if (len(argv) != 2 or argv[0] not in PLANS or not argv[1].endswith(".inc")
             or os.path.isdir(argv[1])):
-        sys.stderr.write("usage: python3 benches/gen_stim.py checkerboard|access|energy OUTPUT.inc\n")
+        sys.stderr.write("usage: python3 benches/gen_stim.py checkerboard|access|energy|lanes OUTPUT.inc\n")
         return 2
     body = text(argv[0])
     with open(argv[1], "w") as f:

@@ -1,18 +1,31 @@
 * dactyl leakage: two macros idle (CE = 0), one holding all 0s and one all 1s by .ic on the storage
 * nets (architecture section 5). CLK runs two idle cycles, then stays low for the third; the post
-* script takes the mean current of each macro's VDDA (array, read port included, and the precharge
-* devices that hold the bit-lines) and VDD (periphery) over the last 5 ns, from a transient, not an
-* operating point (kit notes: latches). ileak_na_per_bit is the worse VDDA current over 256 bits.
+* script (meas/leakage.py) takes each block's mean supply current over the last 5 ns, from a
+* transient, not an operating point (kit notes: latches): the specification's row on VDDA (array,
+* read port included, with the precharge devices and the senses' front ends that hold the
+* bit-lines), the whole macro's (VDDA + VDD) per bit (design review R10), and the breakdown.
 .param tper = {vdd < 1.075 ? 20n : 10n}
 .param tedge = 100p
 .include cells/dactyl_macro.sp
 .include build/ctrl/dactyl_ctrl.sp
 .include benches/leakage_ic.inc
 
-Vvdda0 VDDA0 0 {vdd}
-Vvdd0 VDD0 0 {vdd}
-Vvdda1 VDDA1 0 {vdd}
-Vvdd1 VDD1 0 {vdd}
+* each block's supply of each macro from a source of its own (dactyl_macro_split: the product's
+* circuit with its blocks' supplies on separate pins; VDDA feeds arr, pre and saa, VDD the rest)
+Vs_arr0 s_arr0 0 {vdd}
+Vs_pre0 s_pre0 0 {vdd}
+Vs_saa0 s_saa0 0 {vdd}
+Vs_ctrl0 s_ctrl0 0 {vdd}
+Vs_dec0 s_dec0 0 {vdd}
+Vs_sa0 s_sa0 0 {vdd}
+Vs_wd0 s_wd0 0 {vdd}
+Vs_arr1 s_arr1 0 {vdd}
+Vs_pre1 s_pre1 0 {vdd}
+Vs_saa1 s_saa1 0 {vdd}
+Vs_ctrl1 s_ctrl1 0 {vdd}
+Vs_dec1 s_dec1 0 {vdd}
+Vs_sa1 s_sa1 0 {vdd}
+Vs_wd1 s_wd1 0 {vdd}
 Vvdrv VDRV 0 {vdd}
 
 * CLK: two idle cycles, then held low; 50 ohm source through two kit inverters
@@ -31,16 +44,21 @@ Xhi HI hi_r VDRV 0 sg13g2_buf_1
 
 Xm0 CLK HI LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO 
 + Q0_0 Q0_1 Q0_2 Q0_3 Q0_4 Q0_5 Q0_6 Q0_7 Q0_8 Q0_9 Q0_10 Q0_11 Q0_12 Q0_13 Q0_14 Q0_15
-+ VDDA0 VDD0 0 dactyl_macro
++ s_arr0 s_pre0 s_saa0 s_ctrl0 s_dec0 s_sa0 s_wd0 0 dactyl_macro_split
 Xm1 CLK HI LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO 
 + Q1_0 Q1_1 Q1_2 Q1_3 Q1_4 Q1_5 Q1_6 Q1_7 Q1_8 Q1_9 Q1_10 Q1_11 Q1_12 Q1_13 Q1_14 Q1_15
-+ VDDA1 VDD1 0 dactyl_macro
++ s_arr1 s_pre1 s_saa1 s_ctrl1 s_dec1 s_sa1 s_wd1 0 dactyl_macro_split
 
 * Gear integration: trapezoidal integration rings on the supply currents of an idle macro (a
 * sawtooth from point to point about the mean), which the mean over the window only partly removes
+* after the last clock edge the macro idles for tidle: the stacks of off devices and the header
+* rails settle over tens of nanoseconds (kit notes), and the window is the run's last 5 ns. Past the
+* clock edges the step may grow to 1 ns.
+.param tidle = 150n
 .options method=gear
-.tran 100p {4*tper} uic
-.save v(clk) v(vdd0) i(vvdda0) i(vvdda1) i(vvdd0) i(vvdd1)
+.tran 100p {3*tper+tidle} 0 1n uic
+.save v(clk) v(vdrv) i(vs_arr0) i(vs_pre0) i(vs_saa0) i(vs_ctrl0) i(vs_dec0) i(vs_sa0) i(vs_wd0)
+.save i(vs_arr1) i(vs_pre1) i(vs_saa1) i(vs_ctrl1) i(vs_dec1) i(vs_sa1) i(vs_wd1)
 .control
 run
 set wr_singlescale

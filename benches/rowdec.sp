@@ -82,26 +82,11 @@ Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + PCHB LOPEN WDEN vdec 0 dactyl_rowdec
 
 * the array's rows: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL).
-* With every bit-line held at VDD the 16 cells of a row are the same circuit, so each row is one
-* dactyl_bitcell instance with m=16: the same gates on the word lines (checked against 16 separate
-* instances: the same 50% delay through 2 kohm, to 1 fs) for a sixteenth of the device
-* evaluations. The cells of a row then hold one value, not a mix (a small change in PG's gate load).
-Xrow0 BL BL BL WWL0 RWL0 q0 qb0 VDDA 0 dactyl_bitcell m=16
-Xrow1 BL BL BL WWL1 RWL1 q1 qb1 VDDA 0 dactyl_bitcell m=16
-Xrow2 BL BL BL WWL2 RWL2 q2 qb2 VDDA 0 dactyl_bitcell m=16
-Xrow3 BL BL BL WWL3 RWL3 q3 qb3 VDDA 0 dactyl_bitcell m=16
-Xrow4 BL BL BL WWL4 RWL4 q4 qb4 VDDA 0 dactyl_bitcell m=16
-Xrow5 BL BL BL WWL5 RWL5 q5 qb5 VDDA 0 dactyl_bitcell m=16
-Xrow6 BL BL BL WWL6 RWL6 q6 qb6 VDDA 0 dactyl_bitcell m=16
-Xrow7 BL BL BL WWL7 RWL7 q7 qb7 VDDA 0 dactyl_bitcell m=16
-Xrow8 BL BL BL WWL8 RWL8 q8 qb8 VDDA 0 dactyl_bitcell m=16
-Xrow9 BL BL BL WWL9 RWL9 q9 qb9 VDDA 0 dactyl_bitcell m=16
-Xrow10 BL BL BL WWL10 RWL10 q10 qb10 VDDA 0 dactyl_bitcell m=16
-Xrow11 BL BL BL WWL11 RWL11 q11 qb11 VDDA 0 dactyl_bitcell m=16
-Xrow12 BL BL BL WWL12 RWL12 q12 qb12 VDDA 0 dactyl_bitcell m=16
-Xrow13 BL BL BL WWL13 RWL13 q13 qb13 VDDA 0 dactyl_bitcell m=16
-Xrow14 BL BL BL WWL14 RWL14 q14 qb14 VDDA 0 dactyl_bitcell m=16
-Xrow15 BL BL BL WWL15 RWL15 q15 qb15 VDDA 0 dactyl_bitcell m=16
+* With every bit-line held at VDD the 16 cells of a row are one circuit: each row is the cell's eight
+* devices as the kit's own devices with m=16 (benches/wl_loads.inc, typed out from the cell), the
+* same gates on the word lines for a sixteenth of the device evaluations. No m= on a subcircuit of
+* the project's. The cells of a row then hold one value, not a mix (a small change in PG's gate load).
+.include benches/wl_loads.inc
 * word-line wires, as the macro holds them
 Cw_wwl0 WWL0 0 {cwire}
 Cw_wwl1 WWL1 0 {cwire}

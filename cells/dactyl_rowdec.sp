@@ -6,12 +6,15 @@
 * NOR3(PAN[r%4], PBN[r//4], WENB) -> two inverters -> WWL<r>, and the same with RENB -> RWL<r>.
 * Dummy row: DEN = NOR2(WCLK, RCLK) in place of the enable inverter, NOR3(DEN, VSS, VSS) and the same
 * driver -> DWL, on a WWL's load plus 25%, so DWL falls after every word line. Then
-*   PCHB  = CLK or DWL              (precharge and restore off from CLK rising until DWL has fallen)
+*   PCHB  = CLK or DWL or WDEN      (precharge and restore off from CLK rising until DWL has fallen
+*                                    and, after a write, until the write drivers have let go: R12)
 *   LOPEN = not CLK and not DWL     (the input latches open only after every word line is low)
-*   WDEN  = WSEL and (WCLK or DWL)  (the write drivers hold until DWL has fallen)
+*   WDEN  = WSEL and (CLK or DWL)   (the write drivers start from CLK, ahead of WWL, which waits for
+*                                    the clock gate, and hold until DWL has fallen: R12)
 *
 * Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
-*   WWL 32 PG gates 0.3/0.13 + 14 fF wire (about 29 fF); RWL 16 RA gates 0.5/0.13 + 14 fF (about 26 fF)
+*   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 14 fF wire (about 24 fF); RWL 16 RA gates 0.35/0.13
+*   (about 8 fF) + 14 fF wire (about 22 fF)
 *   PAN/PBN line: 8 NOR3 inputs (1.8 um of gate each) + 10 fF wire down the 16 rows (about 30 fF)
 *   WENB/RENB:   16 NOR3 enable inputs (1.3 um each) + 10 fF wire (about 40 fF)
 *   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 14 fF wire (about 80 fF)
@@ -41,21 +44,24 @@ XN2 Y PB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XN3 Y EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends dactyl_rowdec_nor3
 
-* ---- word-line driver: two inverters, stage effort about 3.5 into about 29 fF --------------------
-.subckt dactyl_rowdec_drv IN WL VDD VSS
+* ---- word-line driver: two inverters, stage effort about 3.5 into about 24 fF --------------------
+* The last stage's PMOS takes its source from VH, a rail that a header switch feeds only while the
+* row's enable is on (design review R10): idle, the 16 off output PMOS of a word-line kind leak
+* through one off header instead of straight from VDD. Its n-well stays on VDD.
+.subckt dactyl_rowdec_drv IN WL VH VDD VSS
 * first inverter: its NMOS (0.6 um) pulls the last stage's gate (about 6 fF) low for the WL rise
 XP1 nd IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XN1 nd IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * last inverter: PMOS 3 um (about 180 uA at ss 0.9 V) lifts the word line in about 0.15 ns;
 * NMOS 1.2 um takes it back below 10% VDD in about 0.3 ns
-XP2 WL nd VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XP2 WL nd VH VDD sg13_lv_pmos w=3.0u l=0.13u
 XN2 WL nd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends dactyl_rowdec_drv
 
 * ---- one row: NOR3 and driver ---------------------------------------------------------------------
-.subckt dactyl_rowdec_row PA PB EN WL VDD VSS
+.subckt dactyl_rowdec_row PA PB EN WL VH VDD VSS
 Xg PA PB EN sel VDD VSS dactyl_rowdec_nor3
-Xd sel WL VDD VSS dactyl_rowdec_drv
+Xd sel WL VH VDD VSS dactyl_rowdec_drv
 .ends dactyl_rowdec_row
 
 * ---- small gates ------------------------------------------------------------------------------------
@@ -123,41 +129,51 @@ Xwe WCLK WENB VDD VSS dactyl_rowdec_einv
 Xre RCLK RENB VDD VSS dactyl_rowdec_einv
 Cw_wenb WENB VSS 10f
 Cw_renb RENB VSS 10f
+* word-line driver headers (R10): VHW feeds the 16 WWL drivers' output PMOS, VHR the 16 RWL ones,
+* each through one PMOS on while its enable is low (WENB, RENB: the same edge that starts the row's
+* NOR3, two gates before the driver's PMOS turns on). 6 um: one word line is driven at a time, and
+* the header in series with the 3 um output PMOS keeps about two thirds of its drive; idle, the rail
+* sags until the header's leakage equals the 16 drivers', far below the 16 drivers' from VDD
+XhW VHW WENB VDD VDD sg13_lv_pmos w=6.0u l=0.13u
+XhR VHR RENB VDD VDD sg13_lv_pmos w=6.0u l=0.13u
+* the rails' wires down the 16 rows (about 50 um)
+Cw_vhw VHW VSS 10f
+Cw_vhr VHR VSS 10f
 
 * write word lines
-Xw0  PAN0 PBN0 WENB WWL0  VDD VSS dactyl_rowdec_row
-Xw1  PAN1 PBN0 WENB WWL1  VDD VSS dactyl_rowdec_row
-Xw2  PAN2 PBN0 WENB WWL2  VDD VSS dactyl_rowdec_row
-Xw3  PAN3 PBN0 WENB WWL3  VDD VSS dactyl_rowdec_row
-Xw4  PAN0 PBN1 WENB WWL4  VDD VSS dactyl_rowdec_row
-Xw5  PAN1 PBN1 WENB WWL5  VDD VSS dactyl_rowdec_row
-Xw6  PAN2 PBN1 WENB WWL6  VDD VSS dactyl_rowdec_row
-Xw7  PAN3 PBN1 WENB WWL7  VDD VSS dactyl_rowdec_row
-Xw8  PAN0 PBN2 WENB WWL8  VDD VSS dactyl_rowdec_row
-Xw9  PAN1 PBN2 WENB WWL9  VDD VSS dactyl_rowdec_row
-Xw10 PAN2 PBN2 WENB WWL10 VDD VSS dactyl_rowdec_row
-Xw11 PAN3 PBN2 WENB WWL11 VDD VSS dactyl_rowdec_row
-Xw12 PAN0 PBN3 WENB WWL12 VDD VSS dactyl_rowdec_row
-Xw13 PAN1 PBN3 WENB WWL13 VDD VSS dactyl_rowdec_row
-Xw14 PAN2 PBN3 WENB WWL14 VDD VSS dactyl_rowdec_row
-Xw15 PAN3 PBN3 WENB WWL15 VDD VSS dactyl_rowdec_row
+Xw0  PAN0 PBN0 WENB WWL0  VHW VDD VSS dactyl_rowdec_row
+Xw1  PAN1 PBN0 WENB WWL1  VHW VDD VSS dactyl_rowdec_row
+Xw2  PAN2 PBN0 WENB WWL2  VHW VDD VSS dactyl_rowdec_row
+Xw3  PAN3 PBN0 WENB WWL3  VHW VDD VSS dactyl_rowdec_row
+Xw4  PAN0 PBN1 WENB WWL4  VHW VDD VSS dactyl_rowdec_row
+Xw5  PAN1 PBN1 WENB WWL5  VHW VDD VSS dactyl_rowdec_row
+Xw6  PAN2 PBN1 WENB WWL6  VHW VDD VSS dactyl_rowdec_row
+Xw7  PAN3 PBN1 WENB WWL7  VHW VDD VSS dactyl_rowdec_row
+Xw8  PAN0 PBN2 WENB WWL8  VHW VDD VSS dactyl_rowdec_row
+Xw9  PAN1 PBN2 WENB WWL9  VHW VDD VSS dactyl_rowdec_row
+Xw10 PAN2 PBN2 WENB WWL10 VHW VDD VSS dactyl_rowdec_row
+Xw11 PAN3 PBN2 WENB WWL11 VHW VDD VSS dactyl_rowdec_row
+Xw12 PAN0 PBN3 WENB WWL12 VHW VDD VSS dactyl_rowdec_row
+Xw13 PAN1 PBN3 WENB WWL13 VHW VDD VSS dactyl_rowdec_row
+Xw14 PAN2 PBN3 WENB WWL14 VHW VDD VSS dactyl_rowdec_row
+Xw15 PAN3 PBN3 WENB WWL15 VHW VDD VSS dactyl_rowdec_row
 * read word lines
-Xr0  PAN0 PBN0 RENB RWL0  VDD VSS dactyl_rowdec_row
-Xr1  PAN1 PBN0 RENB RWL1  VDD VSS dactyl_rowdec_row
-Xr2  PAN2 PBN0 RENB RWL2  VDD VSS dactyl_rowdec_row
-Xr3  PAN3 PBN0 RENB RWL3  VDD VSS dactyl_rowdec_row
-Xr4  PAN0 PBN1 RENB RWL4  VDD VSS dactyl_rowdec_row
-Xr5  PAN1 PBN1 RENB RWL5  VDD VSS dactyl_rowdec_row
-Xr6  PAN2 PBN1 RENB RWL6  VDD VSS dactyl_rowdec_row
-Xr7  PAN3 PBN1 RENB RWL7  VDD VSS dactyl_rowdec_row
-Xr8  PAN0 PBN2 RENB RWL8  VDD VSS dactyl_rowdec_row
-Xr9  PAN1 PBN2 RENB RWL9  VDD VSS dactyl_rowdec_row
-Xr10 PAN2 PBN2 RENB RWL10 VDD VSS dactyl_rowdec_row
-Xr11 PAN3 PBN2 RENB RWL11 VDD VSS dactyl_rowdec_row
-Xr12 PAN0 PBN3 RENB RWL12 VDD VSS dactyl_rowdec_row
-Xr13 PAN1 PBN3 RENB RWL13 VDD VSS dactyl_rowdec_row
-Xr14 PAN2 PBN3 RENB RWL14 VDD VSS dactyl_rowdec_row
-Xr15 PAN3 PBN3 RENB RWL15 VDD VSS dactyl_rowdec_row
+Xr0  PAN0 PBN0 RENB RWL0  VHR VDD VSS dactyl_rowdec_row
+Xr1  PAN1 PBN0 RENB RWL1  VHR VDD VSS dactyl_rowdec_row
+Xr2  PAN2 PBN0 RENB RWL2  VHR VDD VSS dactyl_rowdec_row
+Xr3  PAN3 PBN0 RENB RWL3  VHR VDD VSS dactyl_rowdec_row
+Xr4  PAN0 PBN1 RENB RWL4  VHR VDD VSS dactyl_rowdec_row
+Xr5  PAN1 PBN1 RENB RWL5  VHR VDD VSS dactyl_rowdec_row
+Xr6  PAN2 PBN1 RENB RWL6  VHR VDD VSS dactyl_rowdec_row
+Xr7  PAN3 PBN1 RENB RWL7  VHR VDD VSS dactyl_rowdec_row
+Xr8  PAN0 PBN2 RENB RWL8  VHR VDD VSS dactyl_rowdec_row
+Xr9  PAN1 PBN2 RENB RWL9  VHR VDD VSS dactyl_rowdec_row
+Xr10 PAN2 PBN2 RENB RWL10 VHR VDD VSS dactyl_rowdec_row
+Xr11 PAN3 PBN2 RENB RWL11 VHR VDD VSS dactyl_rowdec_row
+Xr12 PAN0 PBN3 RENB RWL12 VHR VDD VSS dactyl_rowdec_row
+Xr13 PAN1 PBN3 RENB RWL13 VHR VDD VSS dactyl_rowdec_row
+Xr14 PAN2 PBN3 RENB RWL14 VHR VDD VSS dactyl_rowdec_row
+Xr15 PAN3 PBN3 RENB RWL15 VHR VDD VSS dactyl_rowdec_row
 
 * ---- dummy row ----------------------------------------------------------------------------------------
 * DEN = NOR2(WCLK, RCLK) stands in the enable inverter: low while either gated clock is high. Same
@@ -168,7 +184,11 @@ XdnP2 DEN RCLK dn1 VDD sg13_lv_pmos w=2.0u l=0.13u
 XdnN1 DEN WCLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XdnN2 DEN RCLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * DEN carries what an enable line carries: the live dummy NOR3, 15 unselected NOR3 inputs, the wire
-Xdum VSS VSS DEN DWL VDD VSS dactyl_rowdec_row
+* the dummy driver has a header of its own on DEN, as the rows' are on their enables, and a rail
+* wire like theirs
+XhD VHD DEN VDD VDD sg13_lv_pmos w=6.0u l=0.13u
+Cw_vhd VHD VSS 10f
+Xdum VSS VSS DEN DWL VHD VDD VSS dactyl_rowdec_row
 Xdl1  VDD VSS DEN dl1  VDD VSS dactyl_rowdec_nor3
 Xdl2  VDD VSS DEN dl2  VDD VSS dactyl_rowdec_nor3
 Xdl3  VDD VSS DEN dl3  VDD VSS dactyl_rowdec_nor3
@@ -185,58 +205,63 @@ Xdl13 VDD VSS DEN dl13 VDD VSS dactyl_rowdec_nor3
 Xdl14 VDD VSS DEN dl14 VDD VSS dactyl_rowdec_nor3
 Xdl15 VDD VSS DEN dl15 VDD VSS dactyl_rowdec_nor3
 Cw_den DEN VSS 10f
-* DWL load: a WWL plus 25% -- 40 PG-sized gates (32 on a WWL) with source and drain at VSS (full
-* channel charge, the heavier case), and 1.25 x the 14 fF word-line wire
-XdgP0  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP1  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP2  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP3  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP4  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP5  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP6  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP7  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP8  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP9  VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP10 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP11 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP12 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP13 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP14 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP15 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP16 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP17 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP18 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP19 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP20 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP21 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP22 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP23 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP24 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP25 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP26 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP27 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP28 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP29 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP30 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP31 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP32 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP33 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP34 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP35 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP36 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP37 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP38 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XdgP39 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* DWL load: a WWL plus 25% (design review R13) -- 40 gates of the cell's PG size, 0.20/0.13 (32 on a
+* WWL), with source and drain at VSS (full channel charge, the heavier case), and 1.25 x the 14 fF
+* word-line wire
+XdgP0  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP1  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP2  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP3  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP4  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP5  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP6  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP7  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP8  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP9  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP10 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP11 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP12 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP13 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP14 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP15 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP16 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP17 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP18 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP19 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP20 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP21 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP22 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP23 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP24 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP25 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP26 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP27 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP28 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP29 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP30 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP31 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP32 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP33 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP34 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP35 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP36 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP37 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP38 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XdgP39 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 Cw_dwl DWL VSS 17.6f
 
 * ---- PCHB and LOPEN ---------------------------------------------------------------------------------
-* OPN = NOR2(CLK, DWL): high only while CLK and DWL are both low. CLK rising pulls it down through
-* a 2 um NMOS: with the inverter below, the two gates that turn precharge off before any word line
-* rises (clock gate and four gates); 3 um PMOS in series, DWL's next to the output (it falls last)
+* OPN = NOR3(CLK, DWL, WDEN): high only while CLK, DWL and WDEN are all low. CLK rising pulls it
+* down through a 2 um NMOS: with the inverter below, the two gates that turn precharge off before any
+* word line rises (clock gate and four gates). After a write, WDEN's NMOS holds OPN low until WDEN is
+* below its threshold, so restore turns on only once the write drivers are off (R12, ordering 7).
+* 3 um PMOS in series, CLK's at the rail, then DWL's, WDEN's next to the output (it falls last)
 XopP1 op1 CLK VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XopP2 OPN DWL op1 VDD sg13_lv_pmos w=3.0u l=0.13u
+XopP2 op2 DWL op1 VDD sg13_lv_pmos w=3.0u l=0.13u
+XopP3 OPN WDEN op2 VDD sg13_lv_pmos w=3.0u l=0.13u
 XopN1 OPN CLK VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XopN2 OPN DWL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XopN3 OPN WDEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 * PCHB = not OPN, one inverter on about 80 fF: PMOS 8 um (about 470 uA at ss) lifts PCHB in about
 * 0.12 ns; NMOS 2 um lets precharge back on more slowly, after the word lines are down
 XpcP PCHB OPN VDD VDD sg13_lv_pmos w=8.0u l=0.13u
@@ -251,12 +276,15 @@ XloP2 LOPEN DWL lo1 VDD sg13_lv_pmos w=3.0u l=0.13u
 XloN1 LOPEN CLK VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 XloN2 LOPEN DWL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* ---- WDEN = WSEL and (WCLK or DWL) --------------------------------------------------------------------
-* WOFF = NOR2(WCLK, DWL); WDEN1 = NOR2(WOFF, not WSEL); WDEN = WDEN1 through two inverters (about 50 fF).
-* WSEL changes only while the latches are open, when WOFF is already high: WDEN cannot glitch.
-XwoP1 wo1 WCLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+* ---- WDEN = WSEL and (CLK or DWL) ---------------------------------------------------------------------
+* WOFF = NOR2(CLK, DWL); WDEN1 = NOR2(WOFF, not WSEL); WDEN = WDEN1 through two inverters (about 50 fF).
+* From CLK, not WCLK: the same four gates as the word line's path but without the clock gate, so the
+* drivers pull a bit-line low before WWL rises and the selected row never sees a pseudo-read (R12).
+* WSEL is latched before CLK rises (setup) and changes only while the latches are open, when WOFF is
+* already high: WDEN cannot glitch.
+XwoP1 wo1 CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XwoP2 WOFF DWL wo1 VDD sg13_lv_pmos w=1.0u l=0.13u
-XwoN1 WOFF WCLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XwoN1 WOFF CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XwoN2 WOFF DWL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XwsP WSELB WSEL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XwsN WSELB WSEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u

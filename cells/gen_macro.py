@@ -7,6 +7,11 @@ The macro is regular: one control block, one row decoder, one array and 16 insta
 slice (precharge, write driver, sense), with the estimated wire loads as named capacitors behind the
 parameter wire (1: estimated loads on; 0: off, once the array is extracted). A bad argument is
 refused with a message and nothing is written.
+
+The file holds two subcircuits typed from one body: dactyl_macro, the product, with its supply
+pins VDDA and VDD, and dactyl_macro_split, the same circuit with each block's supply on a pin of
+its own (SPLIT below), which only the leakage bench uses to print the idle current block by block
+(design review R10).
 """
 import sys
 
@@ -36,6 +41,56 @@ def wrap(words, lead):
     return lines
 
 
+# dactyl_macro_split's supply pins: (pin, the product's pin it stands for, what it feeds)
+SPLIT = (("VDDA_ARR", "VDDA", "the array"),
+         ("VDDA_PRE", "VDDA", "the precharge and restore devices"),
+         ("VDDA_SA", "VDDA", "the senses' front ends (skewed inverter, keeper)"),
+         ("VDD_CTRL", "VDD", "the control logic"),
+         ("VDD_DEC", "VDD", "the row decoder with its word-line drivers and dummy row"),
+         ("VDD_SA", "VDD", "the senses' latches and output drivers"),
+         ("VDD_WD", "VDD", "the write drivers"))
+
+
+def body(name, sup):
+    """The macro's subcircuit NAME; sup maps ARR, PRE, SAA, CTRL, DEC, SA, WD to supply nets."""
+    out = []
+    supplies = list(dict.fromkeys(sup[k] for k in ("ARR", "PRE", "SAA", "CTRL", "DEC", "SA", "WD")))
+    pins = ports()[:-3] + supplies + ["VSS"]
+    out += wrap(pins + ["params:", "wire=1"], f".subckt {name}")
+    al = " ".join(f"AL{i}" for i in range(4))
+    dl = [f"DL{i}" for i in range(BITS)]
+    out.append("* control: input latches open on LOPEN, clock gates, WSEL")
+    out += wrap(["CLK", "LOPEN", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)]
+                + [f"D{i}" for i in range(BITS)] + al.split() + dl
+                + ["WCLK", "RCLK", "WSEL", sup["CTRL"], "VSS", "dactyl_ctrl"], "Xctrl")
+    out.append("* row decoder, word-line drivers and the dummy row (PCHB, LOPEN, WDEN)")
+    out += wrap(al.split() + ["CLK", "WCLK", "RCLK", "WSEL"] + [f"WWL{r}" for r in range(WORDS)]
+                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", sup["DEC"], "VSS",
+                                                       "dactyl_rowdec"], "Xdec")
+    out.append("* the 16 x 16 bitcell array on VDDA")
+    out += wrap([f"WBL{c}" for c in range(BITS)] + [f"WBLB{c}" for c in range(BITS)]
+                + [f"RBL{c}" for c in range(BITS)] + [f"WWL{r}" for r in range(WORDS)]
+                + [f"RWL{r}" for r in range(WORDS)] + [sup["ARR"], "VSS", "dactyl_array"], "Xarr")
+    out.append("* column slices, one instance per bit (no m=)")
+    for c in range(BITS):
+        out.append(f"Xpre{c} PCHB RBL{c} WBL{c} WBLB{c} {sup['PRE']} dactyl_precharge")
+    for c in range(BITS):
+        out.append(f"Xwd{c} DL{c} WDEN WBL{c} WBLB{c} {sup['WD']} VSS dactyl_wdrv")
+    for c in range(BITS):
+        out.append(f"Xsa{c} RBL{c} RCLK Q{c} {sup['SAA']} {sup['SA']} VSS dactyl_sense")
+    out.append("* estimated wire loads (0.2 fF/um), off with wire=0 once the array is extracted")
+    for c in range(BITS):
+        for net in ("RBL", "WBL", "WBLB"):
+            out.append(f"Cw_{net.lower()}{c} {net}{c} VSS {{wire*{C_BITLINE_F:.4g}}}")
+    for r in range(WORDS):
+        for net in ("WWL", "RWL"):
+            out.append(f"Cw_{net.lower()}{r} {net}{r} VSS {{wire*{C_WORDLINE_F:.4g}}}")
+    for net in ("PCHB", "WDEN", "RCLK"):
+        out.append(f"Cw_{net.lower()} {net} VSS {{wire*{C_COLBUS_F:.4g}}}")
+    out.append(f".ends {name}")
+    return out
+
+
 def netlist():
     out = [
         "* dactyl_macro: 16 x 16-bit 8T SRAM macro, top level.",
@@ -47,38 +102,16 @@ def netlist():
         "* .include this file and build/ctrl/dactyl_ctrl.sp.",
         ".include cells/dactyl_array.sp",
     ]
-    out += wrap(ports() + ["params:", "wire=1"], ".subckt dactyl_macro")
-    al = " ".join(f"AL{i}" for i in range(4))
-    dl = [f"DL{i}" for i in range(BITS)]
-    out.append("* control: input latches open on LOPEN, clock gates, WSEL")
-    out += wrap(["CLK", "LOPEN", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)]
-                + [f"D{i}" for i in range(BITS)] + al.split() + dl + ["WCLK", "RCLK", "WSEL", "VDD", "VSS",
-                                                                       "dactyl_ctrl"], "Xctrl")
-    out.append("* row decoder, word-line drivers and the dummy row (PCHB, LOPEN, WDEN)")
-    out += wrap(al.split() + ["CLK", "WCLK", "RCLK", "WSEL"] + [f"WWL{r}" for r in range(WORDS)]
-                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", "VDD", "VSS", "dactyl_rowdec"],
-                "Xdec")
-    out.append("* the 16 x 16 bitcell array on VDDA")
-    out += wrap([f"WBL{c}" for c in range(BITS)] + [f"WBLB{c}" for c in range(BITS)]
-                + [f"RBL{c}" for c in range(BITS)] + [f"WWL{r}" for r in range(WORDS)]
-                + [f"RWL{r}" for r in range(WORDS)] + ["VDDA", "VSS", "dactyl_array"], "Xarr")
-    out.append("* column slices, one instance per bit (no m=)")
-    for c in range(BITS):
-        out.append(f"Xpre{c} PCHB RBL{c} WBL{c} WBLB{c} VDDA dactyl_precharge")
-    for c in range(BITS):
-        out.append(f"Xwd{c} DL{c} WDEN WBL{c} WBLB{c} VDD VSS dactyl_wdrv")
-    for c in range(BITS):
-        out.append(f"Xsa{c} RBL{c} RCLK Q{c} VDD VSS dactyl_sense")
-    out.append("* estimated wire loads (0.2 fF/um), off with wire=0 once the array is extracted")
-    for c in range(BITS):
-        for net in ("RBL", "WBL", "WBLB"):
-            out.append(f"Cw_{net.lower()}{c} {net}{c} VSS {{wire*{C_BITLINE_F:.4g}}}")
-    for r in range(WORDS):
-        for net in ("WWL", "RWL"):
-            out.append(f"Cw_{net.lower()}{r} {net}{r} VSS {{wire*{C_WORDLINE_F:.4g}}}")
-    for net in ("PCHB", "WDEN", "RCLK"):
-        out.append(f"Cw_{net.lower()} {net} VSS {{wire*{C_COLBUS_F:.4g}}}")
-    out.append(".ends dactyl_macro")
+    out += body("dactyl_macro", {"ARR": "VDDA", "PRE": "VDDA", "SAA": "VDDA", "CTRL": "VDD",
+                                 "DEC": "VDD", "SA": "VDD", "WD": "VDD"})
+    out.append("")
+    out.append("* dactyl_macro_split: the same circuit with each block's supply on its own pin, for the")
+    out.append("* leakage bench's breakdown (design review R10); not a view for users.")
+    for pin, of, what in SPLIT:
+        out.append(f"*   {pin:9s} ({of}) {what}")
+    out += body("dactyl_macro_split", {"ARR": "VDDA_ARR", "PRE": "VDDA_PRE", "SAA": "VDDA_SA",
+                                       "CTRL": "VDD_CTRL", "DEC": "VDD_DEC", "SA": "VDD_SA",
+                                       "WD": "VDD_WD"})
     return "\n".join(out) + "\n"
 
 

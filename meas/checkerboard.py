@@ -16,6 +16,8 @@ time1.txt (wall-clock seconds before and after the transient), and prints:
                      0.4 VDD (below the sense trip, so the margin is a conservative one)
   order6_pre_en_ns   predecode lines settled (within 10% of their rail) before the word-line
                      enable (WENB or RENB) starts to fall past 90%
+  order7_wden_pchb_ns  after a write, restore turns on (PCHB falling past 90%) only after the write
+                     drivers are off (WDEN below 10%) (design review R12)
   t_setup_pin_ns, t_hold_pin_ns   input timing as the macro's pins saw it (for the datasheet)
   sec_per_cycle      ngspice wall-clock time per macro cycle (R9)
 
@@ -76,14 +78,9 @@ def wl_activity(w, t, start, stop, vdd):
     return act
 
 
-def score(w):
-    cyc = plan.cycles()
-    t = need(w, "time")
-    vdd = float(np.median(need(w, VDD)))
-    if not vdd > 0.3:
-        raise WaveError(f"VDD reads {vdd} V")
-    rises, falls, ends = clock_edges(w, vdd, len(cyc))
-    # word lines of each cycle
+def word_lines_alone(w, t, cyc, rises, ends, vdd):
+    """Per cycle: True when only the cycle's own word line passed 10% and it rose past 50% (an
+    idle cycle: when none passed 10%). Returns (alone, idle_ok)."""
     alone = []
     idle_ok = 1
     for k, c in enumerate(cyc):
@@ -95,15 +92,36 @@ def score(w):
             continue
         own = (WWL if c["op"] == "write" else RWL)[c["addr"]]
         alone.append(act == [(own, True)])
+    return alone, idle_ok
+
+
+def last_write(cyc, k):
+    """Index of the last write before cycle k to the word that cycle k reads; an error if none."""
+    writes = [j for j in range(k) if cyc[j]["op"] == "write" and cyc[j]["addr"] == cyc[k]["addr"]]
+    if not writes:
+        raise WaveError(f"cycle {k} reads word {cyc[k]['addr']}, never written")
+    return writes[-1]
+
+
+def supply(w):
+    vdd = float(np.median(need(w, VDD)))
+    if not vdd > 0.3:
+        raise WaveError(f"VDD reads {vdd} V")
+    return vdd
+
+
+def score(w):
+    cyc = plan.cycles()
+    t = need(w, "time")
+    vdd = supply(w)
+    rises, falls, ends = clock_edges(w, vdd, len(cyc))
+    alone, idle_ok = word_lines_alone(w, t, cyc, rises, ends, vdd)
     # bits
     bits_ok = 0
     for k, c in enumerate(cyc):
         if not c["scored"]:
             continue
-        writes = [j for j in range(k) if cyc[j]["op"] == "write" and cyc[j]["addr"] == c["addr"]]
-        if not writes:
-            raise WaveError(f"cycle {k} reads word {c['addr']}, never written")
-        if not (alone[k] and alone[writes[-1]]):
+        if not (alone[k] and alone[last_write(cyc, k)]):
             continue
         before_t = rises[k] - 0.05e-9
         after_t = ends[k] - 0.05e-9
@@ -119,7 +137,7 @@ def score(w):
 def margins(w, vdd, rises, falls, ends):
     cyc = plan.cycles()
     t = need(w, "time")
-    m = {k: [] for k in range(1, 7)}
+    m = {k: [] for k in range(1, 8)}
     for k, c in enumerate(cyc):
         if c["op"] == "idle":
             continue
@@ -157,7 +175,13 @@ def margins(w, vdd, rises, falls, ends):
                 if d_off is None:
                     raise WaveError(f"cycle {k}: WDEN did not fall")
                 m[3].append(d_off - wl_down)
-        # (4) AL and DL unchanged until every word line is below 10%
+            # (7) restore on only after the write drivers are off
+            d_low = first_crossing(t, need(w, WDEN), 0.1 * vdd, "fall", s, e + 0.5e-9)
+            if d_low is None:
+                raise WaveError(f"cycle {k}: WDEN did not fall below 10%")
+            m[7].append(p_on - d_low)
+        # (4) AL and DL unchanged until every word line is below 10%; the bench moves every input
+        # in every cycle, so a cycle in which no latched input moves is an error, not a margin
         t_ref = up
         departs = []
         for n in LATCHED:
@@ -169,7 +193,10 @@ def margins(w, vdd, rises, falls, ends):
                 dep = first_crossing(t, v, ref + 0.1 * vdd, "rise", t_ref, e + 0.5e-9)
             if dep is not None:
                 departs.append(dep)
-        m[4].append((min(departs) if departs else e) - down)
+        if not departs:
+            raise WaveError(f"cycle {k}: no latched address or data input moved; ordering (4) "
+                            "cannot be measured")
+        m[4].append(min(departs) - down)
         # (5) RCLK below 10% before a discharged RBL recovers past 0.4 VDD
         if c["op"] == "read":
             r_off = first_crossing(t, need(w, RCLK), 0.1 * vdd, "fall", s, e + 0.5e-9)
@@ -250,6 +277,7 @@ def main():
                  fmt("order1_pchb_wl_ns", m[1]), fmt("order2_wl_pchb_ns", m[2]),
                  fmt("order3_wwl_wden_ns", m[3]), fmt("order4_wl_in_ns", m[4]),
                  fmt("order5_rclk_rbl_ns", m[5]), fmt("order6_pre_en_ns", m[6]),
+                 fmt("order7_wden_pchb_ns", m[7]),
                  fmt("t_setup_pin_ns", su), fmt("t_hold_pin_ns", ho), fmt("sec_per_cycle", spc)]
     except WaveError as e:
         sys.stderr.write(f"checkerboard_meas: {e}\n")

@@ -17,6 +17,10 @@ cycle. A write scores when v(S15) holds DL's value at the end of the cycle. Prin
                 t_rwl_q1_ns
     read_ok, reads, write_ok, writes, t_wwl_flip_ns (worst WWL 50% to S15 50% over the writes
                 that flip the cell)
+    i_idle_vdda_na, i_idle_vdd_na   each supply's mean current over the last IDLE_WINDOW of each
+                run (CLK low, precharge on, no word line), the larger of the runs; positive when
+                the supply sources current. With VDDA and VDD apart (design review R11) a path
+                between the two pins shows here as one supply sourcing what the other sinks.
 
 keep: one read held with CLK high. At the last point before CLK falls (or the end of the data)
     keep_ok         1 if Q is above VDD/2 and the sense output xsa.so is below VDD/2 (RBL above the
@@ -181,12 +185,33 @@ def column_cycles(d):
     return reads, writes
 
 
+IDLE_WINDOW = 1e-9
+
+
+def idle_currents(d):
+    """(VDDA, VDD) mean supply currents in A over the last IDLE_WINDOW of one run, positive when
+    sourcing (ngspice's branch current of a source is negative then)."""
+    t, ia, iv, clk = need(d, "time", "i(vdda)", "i(vdd)", "clki")
+    vdd = supply(d)
+    if t[-1] - t[0] < 2 * IDLE_WINDOW:
+        raise DataError("run too short for an idle window")
+    sel = t >= t[-1] - IDLE_WINDOW
+    if np.count_nonzero(sel) < 3:
+        raise DataError("fewer than 3 time points in the idle window")
+    if np.max(clk[sel]) > 0.1 * vdd:
+        raise BenchError("CLK is not low in the idle window at the end of the run")
+    span = t[sel][-1] - t[sel][0]
+    return tuple(-float(np.trapezoid(i[sel], t[sel])) / span for i in (ia, iv))
+
+
 def main_column(paths):
-    reads, writes = [], []
+    reads, writes, idle = [], [], []
     for p in paths:
-        r, w = column_cycles(load(p))
+        d = load(p)
+        r, w = column_cycles(d)
         reads += r
         writes += w
+        idle.append(idle_currents(d))
     if not reads:
         raise BenchError("no read cycle")
     if not writes:
@@ -197,6 +222,8 @@ def main_column(paths):
     print(f"reads = {len(reads)}")
     print(f"write_ok = {write_ok}")
     print(f"writes = {len(writes)}")
+    print(f"i_idle_vdda_na = {worst(i[0] for i in idle) * 1e9:.4f}")
+    print(f"i_idle_vdd_na = {worst(i[1] for i in idle) * 1e9:.4f}")
     flips = [w["flip"] for w in writes if w["flip"] is not None]
     if flips:
         print(f"t_wwl_flip_ns = {worst(flips) * 1e9:.4f}")

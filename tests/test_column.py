@@ -51,6 +51,29 @@ def test_known_answers_read0_worst():
     assert f["t_wwl_flip_ns"] == pytest.approx(0.5, abs=1e-3)
 
 
+def test_idle_current_known_answer():
+    rc, f, err = run("column", "column_ok_a.txt")
+    assert rc == 0, err
+    assert f["i_idle_vdda_na"] == pytest.approx(3.0, rel=1e-3)
+    assert f["i_idle_vdd_na"] == pytest.approx(7.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("column_ok_a.txt", "column_ok_b.txt"),
+                                   ("column_ok_b.txt", "column_ok_a.txt")])
+def test_idle_current_larger_of_runs_either_order(order):
+    rc, f, err = run("column", *order)
+    assert rc == 0, err
+    assert f["i_idle_vdda_na"] == pytest.approx(5.0, rel=1e-3)
+    assert f["i_idle_vdd_na"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_idle_current_missing_supply_fails(tmp_path):
+    text = open(os.path.join(CASES, "column_ok_a.txt")).read().replace("i(VDD) ", "i(VSS) ", 1)
+    (tmp_path / "x.txt").write_text(text)
+    rc, f, err = run("column", "x.txt", folder=str(tmp_path))
+    assert rc != 0 and "i(vdd)" in err
+
+
 def test_known_answers_read1_worst():
     """The same bench with the unequal delays the other way round: the worst follows."""
     rc, f, err = run("column", "column_ok_b.txt")

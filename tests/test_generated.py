@@ -14,9 +14,11 @@ GENERATED = [
     (["benches/gen_stim.py", "checkerboard"], "benches/checkerboard_stim.inc"),
     (["benches/gen_stim.py", "access"], "benches/access_stim.inc"),
     (["benches/gen_stim.py", "energy"], "benches/energy_stim.inc"),
+    (["benches/gen_stim.py", "lanes"], "benches/lanes_stim.inc"),
     (["benches/gen_ic.py", "access"], "benches/access_ic.inc"),
     (["benches/gen_ic.py", "leakage"], "benches/leakage_ic.inc"),
     (["benches/gen_macro_save.py"], "benches/macro_save.inc"),
+    (["benches/gen_wl_loads.py"], "benches/wl_loads.inc"),
 ]
 
 
@@ -41,6 +43,7 @@ def test_committed_equals_generated(tmp_path, args, committed):
     (["benches/gen_ic.py", "read"], "x.inc"),
     (["cells/gen_macro.py"], "x.cir"),
     (["benches/gen_macro_save.py"], "x.sp"),
+    (["benches/gen_wl_loads.py"], "x.sp"),
 ])
 def test_bad_arguments_refused(tmp_path, args, bad):
     out = str(tmp_path / bad)

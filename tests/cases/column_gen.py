@@ -8,7 +8,9 @@ crossing lies exactly where the case says. VDD is 1.0 V, times in seconds, the c
 Known answers (tests/test_column_meas.py holds them):
   column_ok_a.txt     write 0, read 0 (RWL 50% 13.1 ns, Q 50% 13.9 ns: 0.8 ns), write 1, read 1
                       (RWL 33.1 ns, Q 33.4 ns: 0.3 ns); flips 0.4 and 0.5 ns
-  column_ok_b.txt     as a, but read 0 takes 0.4 ns and read 1 takes 1.1 ns (the worst the other way)
+                      idle currents (last 1 ns): VDDA 3 nA, VDD 7 nA sourced (1 mA before 39 ns)
+  column_ok_b.txt     as a, but read 0 takes 0.4 ns and read 1 takes 1.1 ns (the worst the other way);
+                      idle VDDA 5 nA, VDD 2 nA (so a and b together: 5 and 7 nA, either order)
   column_badread.txt  as a, but Q falls only in the next write cycle (25 ns): read_ok 1 of 2
   column_nochange.txt as a, but Q is already 0 before the read of 0
   column_short.txt    as a, cut 2 ns into the last read
@@ -46,7 +48,14 @@ def wave(start, edges, t_end):
     return pts
 
 
-def column_case(read0_q=13.9, read1_q=33.4, q_start=1.0, t_end=41.5):
+def supply_current(i_idle, t_end):
+    """A source's branch current (negative when sourcing): 1 mA drawn in every cycle up to 39 ns,
+    which the idle window (the last 1 ns) must not see, then i_idle amperes sourced."""
+    return [(0.0, -1e-3), (39.0, -1e-3), (39.2, -i_idle), (40.0, -i_idle), (40.8, -i_idle),
+            (41.2, -i_idle), (t_end, -i_idle)]
+
+
+def column_case(read0_q=13.9, read1_q=33.4, q_start=1.0, t_end=41.5, i_vdda=3e-9, i_vdd=7e-9):
     clk = wave(0.0, [(2.05, 1), (7.05, 0), (12.05, 1), (17.05, 0), (22.05, 1), (27.05, 0),
                      (32.05, 1), (37.05, 0)], t_end)
     # c0 write, c1 read, c2 write, c3 read; enables change at 9.5 ns into each cycle
@@ -61,7 +70,8 @@ def column_case(read0_q=13.9, read1_q=33.4, q_start=1.0, t_end=41.5):
     q = wave(q_start, q_edges, t_end)
     vdd = [(0.0, VDD), (t_end, VDD)]
     return {"v(clki)": clk, "v(renl)": ren, "v(wenl)": wen, "v(dl)": dl, "v(RWL15)": rwl,
-            "v(WWL15)": wwl, "v(Q)": q, "v(S15)": s15, "v(VDD)": vdd}
+            "v(WWL15)": wwl, "v(Q)": q, "v(S15)": s15, "i(VDDA)": supply_current(i_vdda, t_end),
+            "i(VDD)": supply_current(i_vdd, t_end), "v(VDD)": vdd}
 
 
 def keep_case(decay):
@@ -108,7 +118,7 @@ def main(argv):
         return 2
     cases = {
         "column_ok_a.txt": render(column_case()),
-        "column_ok_b.txt": render(column_case(read0_q=13.5, read1_q=34.2)),
+        "column_ok_b.txt": render(column_case(read0_q=13.5, read1_q=34.2, i_vdda=5e-9, i_vdd=2e-9)),
         "column_badread.txt": render(column_case(read0_q=25.0)),
         "column_nochange.txt": render(column_case(q_start=0.0)),
         "column_short.txt": render(column_case(t_end=34.0)),
