@@ -227,11 +227,12 @@ def measure(path, top=None):
                          "or another layer map")
     nplus, ties = lu_b_layers(layout, cell)
     if nplus.is_empty():
-        raise RulesError(f"cell {cell.name} of {path} has no N+ active outside a well "
-                         "(Activ 1/0 without pSD 14/0, outside NWell 31/0): LU.b cannot be measured")
+        raise RulesError(f"cell {cell.name} of {path} has no N+ active outside a well (Activ 1/0 "
+                         "without pSD 14/0, outside NWell 31/0): LU.b cannot be measured")
     if ties.is_empty():
-        raise RulesError(f"cell {cell.name} of {path} has N+ active outside a well but no substrate "
-                         "tie (Activ 1/0 under pSD 14/0, outside NWell 31/0): no distance to measure")
+        raise RulesError(f"cell {cell.name} of {path} has N+ active outside a well but no "
+                         "substrate tie (Activ 1/0 under pSD 14/0, outside NWell 31/0): "
+                         "no distance to measure")
     lu_n, lu_worst, lu_at = lu_b(nplus, ties, dbu)
     ws_n, ws_worst = wide_space(layout, cell)
     out = [f"lu_b_violations = {lu_n}",
