@@ -2,11 +2,12 @@
 
 Every signal is piecewise linear with 0.1 ns ramps (times in ns below, from each CLK rise r):
 own word line up r+0.5..0.7, down r+5.5..5.7 (10% down at r+5.68); PCHB up r+0.1..0.2, down
-r+6.0..6.1; WDEN (writes) up r+0.3..0.4, down r+6.2..6.3; RCLK (reads) up r+0.3..0.4, down
+r+6.0..6.1; WDEN (writes) up r+0.3..0.4, down r+5.8..5.9; RCLK (reads) up r+0.3..0.4, down
 r+5.2..5.3; AL/DL move at r+7.0..7.1; a discharged RBL falls r+0.8..1.6 and recovers r+6.0..6.5;
 WENB/RENB fall r+0.2..0.3; predecode lines take the distractor at r+7.0 and the next address at
 r+9.2..9.3 (setup side); Q takes the read data at r+2.0..2.1; pins change at r+0.4..0.5 and
-r+9.0..9.1. Known margins: (1) 0.33, (2) 0.33, (3) 0.53, (4) 1.33, (5) 0.91, (6) 0.92 ns.
+r+9.0..9.1. Known margins: (1) 0.33, (2) 0.33, (3) 0.13, (4) 1.33, (5) 0.91, (6) 0.92, (7) 0.12 ns;
+pins: setup 0.95 ns, hold 0.45 ns.
 """
 import os
 import sys
@@ -36,11 +37,13 @@ class Sig:
             self.ramp(t0, t0 + 0.1, v)
 
 
-def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None):
+def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, latch_static=False):
     """Return (names, matrix) of a synthetic run.
 
     shift: {(signal_key, cycle): ns} moves one timing event, keys 'pchb_up', 'pchb_down', 'wl_down',
-    'wden_down', 'rclk_down', 'latch_move', 'predec_set', 'en_fall'.
+    'wden_down', 'rclk_down', 'latch_move', 'predec_set', 'en_fall', 'pin_hold' (the pins' change
+    after cycle k's rise), 'pin_setup' (their change before cycle k+1's rise, keyed by k).
+    latch_static: the latched AL and DL never move (a latch that never reopens).
     extra_wl: {cycle: word-line name} raised with the own one; skip_wl: set of cycles whose own word
     line stays low; stuck_q: {bit: level} held for the whole run; idle_wl: {cycle: name} in an idle cycle.
     """
@@ -97,9 +100,9 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None):
         s["clk"].ramp(r + 4.95, r + 5.05, 0.0)
         # pins: distractor after hold, next value at setup
         for p, f in pins.items():
-            s[p].set(r + 0.4, VDD * (1 - f(c)) if p != "rst_n" else VDD * f(c))
+            s[p].set(r + 0.4 + sh("pin_hold", k), VDD * (1 - f(c)) if p != "rst_n" else VDD * f(c))
             if k + 1 < n:
-                s[p].set(r + 9.0, VDD * f(cyc[k + 1]))
+                s[p].set(r + 9.0 + sh("pin_setup", k), VDD * f(cyc[k + 1]))
         active = c["op"] != "idle"
         if active:
             s["xm.pchb"].ramp(r + 0.1 + sh("pchb_up", k), r + 0.2 + sh("pchb_up", k), VDD)
@@ -115,7 +118,7 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None):
             s["xm.pchb"].ramp(r + 6.0 + sh("pchb_down", k), r + 6.1 + sh("pchb_down", k), 0.0)
             if c["op"] == "write":
                 s["xm.wden"].ramp(r + 0.3, r + 0.4, VDD)
-                s["xm.wden"].ramp(r + 6.2 + sh("wden_down", k), r + 6.3 + sh("wden_down", k), 0.0)
+                s["xm.wden"].ramp(r + 5.8 + sh("wden_down", k), r + 5.9 + sh("wden_down", k), 0.0)
             else:
                 s["xm.rclk"].ramp(r + 0.3, r + 0.4, VDD)
                 s["xm.rclk"].ramp(r + 5.2 + sh("rclk_down", k), r + 5.3 + sh("rclk_down", k), 0.0)
@@ -132,6 +135,8 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None):
             s[idle_wl[k]].ramp(r + 5.5, r + 5.7, 0.0)
         # latched lines move to the distractor, then to the next cycle's values
         t_move = r + 7.0 + sh("latch_move", k)
+        if latch_static:
+            continue
         for i in range(4):
             s[f"xm.al{i}"].set(t_move, VDD * (1 - addr_bits(c["addr"])[i]))
         for i in range(16):
@@ -149,7 +154,8 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None):
             for i, lv in enumerate(predec(nxt["addr"])):
                 s[f"xm.xdec.{'pan' if i < 4 else 'pbn'}{i % 4}"].set(t_set, VDD * lv)
     t_end = TPER * (n + 1)
-    grid = sorted({p[0] for sig in s.values() for p in sig.pts} | {t_end})
+    # break points rounded to 1 fs, so two events a float's rounding apart give one time point
+    grid = sorted({round(p[0], 6) for sig in s.values() for p in sig.pts} | {t_end})
     grid = np.array(grid)
     names = ["time"] + list(s)
     cols = [grid * 1e-9]

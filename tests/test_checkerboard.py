@@ -11,8 +11,11 @@ sys.path.insert(0, HERE)
 import cb_synth  # noqa: E402
 
 SCRIPT = ["-m", "meas.checkerboard"]
-NOMINAL = {"order1_pchb_wl_ns": 0.33, "order2_wl_pchb_ns": 0.33, "order3_wwl_wden_ns": 0.53,
-           "order4_wl_in_ns": 1.33, "order5_rclk_rbl_ns": 0.91, "order6_pre_en_ns": 0.92}
+NOMINAL = {"order1_pchb_wl_ns": 0.33, "order2_wl_pchb_ns": 0.33, "order3_wwl_wden_ns": 0.13,
+           "order4_wl_in_ns": 1.33, "order5_rclk_rbl_ns": 0.91, "order6_pre_en_ns": 0.92,
+           "order7_wden_pchb_ns": 0.12}
+# cycles of the plan (meas/checkerboard_plan.py): writes 1-5, 11, 14, 17, 19, 21; reads 7-10, 12,
+# 13, 15, 16, 18, 20, 22; idle 0 and 6 (reset)
 
 
 def run(folder):
@@ -60,7 +63,7 @@ def test_worst_margin_either_order(tmp_path, k_small, k_other):
 def test_write_driver_released_early(tmp_path):
     # cycle 14 writes word 13 of the second pattern
     f = synth(tmp_path, shift={("wden_down", 14): -0.8})
-    assert f["order3_wwl_wden_ns"] == pytest.approx(-0.27, abs=2e-3)
+    assert f["order3_wwl_wden_ns"] == pytest.approx(-0.67, abs=2e-3)
 
 
 def test_latches_reopen_early(tmp_path):
@@ -96,7 +99,7 @@ def test_write_to_another_word_scores_loss_not_error(tmp_path):
     # scored (the word's later read is lost), and the write-driver margin is taken on WWL7.
     f = synth(tmp_path, skip_wl={1}, extra_wl={1: "xm.wwl7"})
     assert f["bits_ok"] == 144
-    assert f["order3_wwl_wden_ns"] == pytest.approx(0.53, abs=2e-3)
+    assert f["order3_wwl_wden_ns"] == pytest.approx(0.13, abs=2e-3)
 
 
 def test_missing_word_line_loses_word(tmp_path):
@@ -157,3 +160,48 @@ def test_missing_wall_clock_fails(tmp_path):
     os.remove(tmp_path / "time1.txt")
     rc, figs, err = run(tmp_path)
     assert rc != 0
+
+
+# Each ordering margin, unequal in two cycles, the smaller placed first and then last: the worst
+# (least) is found either way. (figure, shift key, two cycles it applies to, shifts, expected)
+ORDER_CASES = [
+    ("order1_pchb_wl_ns", "pchb_up", (8, 20), (0.20, 0.10), 0.13),
+    ("order2_wl_pchb_ns", "wl_down", (2, 20), (0.30, 0.10), 0.03),
+    ("order3_wwl_wden_ns", "wden_down", (1, 14), (-0.10, -0.05), 0.03),
+    ("order4_wl_in_ns", "latch_move", (9, 20), (-1.00, -0.50), 0.33),
+    ("order5_rclk_rbl_ns", "rclk_down", (8, 22), (0.50, 0.20), 0.41),
+    ("order6_pre_en_ns", "predec_set", (9, 20), (0.50, 0.20), 0.42),
+    ("order7_wden_pchb_ns", "pchb_down", (1, 14), (-0.10, -0.05), 0.02),
+]
+
+
+@pytest.mark.parametrize("fig, key, cycles, shifts, want", ORDER_CASES)
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_margin_worst_either_order(tmp_path, fig, key, cycles, shifts, want, swap):
+    a, b = (cycles[1], cycles[0]) if swap else cycles
+    f = synth(tmp_path, shift={(key, a): shifts[0], (key, b): shifts[1]})
+    assert f[fig] == pytest.approx(want, abs=2e-3)
+
+
+def test_restore_before_drivers_off_is_negative(tmp_path):
+    # restore (PCHB falling) 0.3 ns early in the write of cycle 17: 0.12 - 0.3
+    f = synth(tmp_path, shift={("pchb_down", 17): -0.3})
+    assert f["order7_wden_pchb_ns"] == pytest.approx(-0.18, abs=2e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pin_hold_and_setup_least_either_order(tmp_path, swap):
+    # hold 0.45 + shift, setup 0.95 - shift; the least of two unequal cycles either way
+    ka, kb = (15, 5) if swap else (5, 15)
+    f = synth(tmp_path, shift={("pin_hold", ka): -0.15, ("pin_hold", kb): -0.05,
+                               ("pin_setup", ka): 0.35, ("pin_setup", kb): 0.15})
+    assert f["t_hold_pin_ns"] == pytest.approx(0.30, abs=2e-3)
+    assert f["t_setup_pin_ns"] == pytest.approx(0.60, abs=2e-3)
+
+
+def test_no_latched_input_moving_fails(tmp_path):
+    # ordering (4) cannot be measured when no latched input moves at all: an error, not a margin
+    names, mat = cb_synth.build(latch_static=True)
+    cb_synth.write(tmp_path, names, mat)
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and not figs and "ordering (4)" in err
