@@ -35,7 +35,8 @@ XFP2 LN RCLK FP VDD sg13_lv_pmos w=0.3u l=0.13u
 XFN2 LN RCLKB FN VSS sg13_lv_nmos w=0.15u l=0.13u
 XFN1 FN LNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * output driver Q = not LN: drives a kit inv_1 (1.86 um of gate, about 4 fF) plus about 5 fF of
-* wire; PMOS twice the NMOS for about equal edges, small so that LN stays light for the weak SO pull-down
-XQP Q LN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XQN Q LN VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* wire; PMOS twice the NMOS for about equal edges, small so that LN stays light for the weak SO
+* pull-down, and for the idle current (R10: one of the two is off in every column)
+XQP Q LN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQN Q LN VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 .ends dactyl_sense

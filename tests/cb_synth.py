@@ -37,13 +37,17 @@ class Sig:
             self.ramp(t0, t0 + 0.1, v)
 
 
-def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, latch_static=False):
+def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, latch_static=False,
+          cycles=None, q_pulse=None):
     """Return (names, matrix) of a synthetic run.
 
     shift: {(signal_key, cycle): ns} moves one timing event, keys 'pchb_up', 'pchb_down', 'wl_down',
     'wden_down', 'rclk_down', 'latch_move', 'predec_set', 'en_fall', 'pin_hold' (the pins' change
     after cycle k's rise), 'pin_setup' (their change before cycle k+1's rise, keyed by k).
     latch_static: the latched AL and DL never move (a latch that never reopens).
+    cycles: another plan's cycle list (default: the checkerboard's). q_pulse: (up, down) in ns from
+    the rise, or {cycle: (up, down)}: an output reading 0 after a 0 pulses to VDD over [up, up+0.1]
+    and back over [down, down+0.1] (design review R19).
     extra_wl: {cycle: word-line name} raised with the own one; skip_wl: set of cycles whose own word
     line stays low; stuck_q: {bit: level} held for the whole run; idle_wl: {cycle: name} in an idle cycle.
     """
@@ -52,9 +56,12 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, l
     skip_wl = skip_wl or set()
     stuck_q = stuck_q or {}
     idle_wl = idle_wl or {}
-    cyc = plan.cycles()
+    cyc = cycles if cycles is not None else plan.cycles()
     n = len(cyc)
     sh = lambda key, k: shift.get((key, k), 0.0)  # noqa: E731
+
+    def pulse(k):
+        return q_pulse.get(k) if isinstance(q_pulse, dict) else q_pulse
     s = {}
     s["clk"] = Sig(0.0)
     s["vdd"] = Sig(VDD)
@@ -130,6 +137,10 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, l
                     if b not in stuck_q and q[b] != bit:
                         s[f"q{b}"].ramp(r + 2.0, r + 2.1, VDD * bit)
                         q[b] = bit
+                    elif b not in stuck_q and bit == 0 and pulse(k):
+                        up, down = pulse(k)
+                        s[f"q{b}"].ramp(r + up, r + up + 0.1, VDD)
+                        s[f"q{b}"].ramp(r + down, r + down + 0.1, 0.0)
         elif k in idle_wl:
             s[idle_wl[k]].ramp(r + 0.5, r + 0.7, VDD)
             s[idle_wl[k]].ramp(r + 5.5, r + 5.7, 0.0)

@@ -57,3 +57,22 @@ def test_access_output_that_never_rises_fails(tmp_path):
 def test_access_missing_file_fails(tmp_path):
     rc, f, err = run("access", tmp_path)
     assert rc != 0 and not f
+
+
+def test_access_garbled_file_fails(tmp_path):
+    access_file(tmp_path, [1.0] * 16, [1.0] * 16)
+    p = tmp_path / "acc.txt"
+    lines = p.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    p.write_text("\n".join(lines) + "\n")
+    rc, f, err = run("access", tmp_path)
+    assert rc != 0 and not f
+
+
+def test_access_missing_output_fails(tmp_path):
+    access_file(tmp_path, [1.0] * 16, [1.0] * 16)
+    p = tmp_path / "acc.txt"
+    text = p.read_text().replace(" q9 ", " x9 ", 1)
+    p.write_text(text)
+    rc, f, err = run("access", tmp_path)
+    assert rc != 0 and not f and "q9" in err
