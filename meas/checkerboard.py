@@ -18,6 +18,8 @@ time1.txt (wall-clock seconds before and after the transient), and prints:
                      enable (WENB or RENB) starts to fall past 90%
   order7_wden_pchb_ns  after a write, restore turns on (PCHB falling past 90%) only after the write
                      drivers are off (WDEN below 10%) (design review R12)
+  wden_lead_ns       in writes, WDEN's 50% rise ahead of the write word line's (R12: the drivers
+                     pull a bit-line down before the row opens); the least, printed, not a row
   t_setup_pin_ns, t_hold_pin_ns   input timing as the macro's pins saw it (for the datasheet)
   sec_per_cycle      ngspice wall-clock time per macro cycle (R9)
 
@@ -138,6 +140,7 @@ def margins(w, vdd, rises, falls, ends):
     cyc = plan.cycles()
     t = need(w, "time")
     m = {k: [] for k in range(1, 8)}
+    leads = []
     for k, c in enumerate(cyc):
         if c["op"] == "idle":
             continue
@@ -175,6 +178,12 @@ def margins(w, vdd, rises, falls, ends):
                 if d_off is None:
                     raise WaveError(f"cycle {k}: WDEN did not fall")
                 m[3].append(d_off - wl_down)
+            d_on = first_crossing(t, need(w, WDEN), 0.5 * vdd, "rise", s - 1e-9, e)
+            w_on = [first_crossing(t, need(w, n), 0.5 * vdd, "rise", s, e) for n in lines if n in WWL]
+            w_on = [x for x in w_on if x is not None]
+            if d_on is None or not w_on:
+                raise WaveError(f"cycle {k}: WDEN or the write word line did not rise past 50%")
+            leads.append(min(w_on) - d_on)
             # (7) restore on only after the write drivers are off
             d_low = first_crossing(t, need(w, WDEN), 0.1 * vdd, "fall", s, e + 0.5e-9)
             if d_low is None:
@@ -230,7 +239,9 @@ def margins(w, vdd, rises, falls, ends):
     for k in m:
         if not m[k]:
             raise WaveError(f"no cycle measured ordering {k}")
-    return {k: min(v) * NS for k, v in m.items()}
+    out = {k: min(v) * NS for k, v in m.items()}
+    out["lead"] = min(leads) * NS
+    return out
 
 
 def pin_timing(w, vdd, rises):
@@ -277,7 +288,7 @@ def main():
                  fmt("order1_pchb_wl_ns", m[1]), fmt("order2_wl_pchb_ns", m[2]),
                  fmt("order3_wwl_wden_ns", m[3]), fmt("order4_wl_in_ns", m[4]),
                  fmt("order5_rclk_rbl_ns", m[5]), fmt("order6_pre_en_ns", m[6]),
-                 fmt("order7_wden_pchb_ns", m[7]),
+                 fmt("order7_wden_pchb_ns", m[7]), fmt("wden_lead_ns", m["lead"]),
                  fmt("t_setup_pin_ns", su), fmt("t_hold_pin_ns", ho), fmt("sec_per_cycle", spc)]
     except WaveError as e:
         sys.stderr.write(f"checkerboard_meas: {e}\n")

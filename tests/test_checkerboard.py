@@ -44,6 +44,8 @@ def test_nominal_known_answers(tmp_path):
         assert f[k] == pytest.approx(v, abs=2e-3), k
     assert f["t_hold_pin_ns"] == pytest.approx(0.45, abs=2e-3)
     assert f["t_setup_pin_ns"] == pytest.approx(0.95, abs=2e-3)
+    # WDEN 50% at r+0.35, the write word line's at r+0.6
+    assert f["wden_lead_ns"] == pytest.approx(0.25, abs=2e-3)
     assert f["sec_per_cycle"] == pytest.approx(56.0 / 23, rel=1e-5)
 
 

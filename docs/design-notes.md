@@ -6,7 +6,8 @@ named beside each.
 
 ## Bitcell
 
-- **Leakage over budget (cell_leak, ff 1.32 V 85 C).** The first cut (PD 0.40/0.15, RA and RD
+- **Leakage over budget (a one-cell scratch deck at ff 1.32 V 85 C, not kept; the leakage bench
+  now holds the array).** The first cut (PD 0.40/0.15, RA and RD
   0.50/0.13) leaked 3.38 nA a bit against the 2 nA budget. Cause: in this kit an off sg13_lv_nmos
   leaks more when longer (1.9, 2.7, 5.4 and 9.9 nA/um at L = 0.13, 0.15, 0.20 and 0.30 um: its
   threshold falls with length), and barely less when narrower than 0.3 um. Fix: every NMOS at
@@ -14,8 +15,8 @@ named beside each.
   current at ss (20.5 uA against the 15 uA budget), and the pull-ups long (0.15/0.30 um: 0.71 nA to
   0.24 nA). 1.89 nA a bit after the fix.
 - **The planned circuit fault "RD at twice its length" moves the read current the wrong way.** For
-  the same cause, RD at L = 0.26 um gives 21.5 uA at ss, more than the nominal 20.45 uA (cell_iread,
-  ss), so it could never fail a goal of at least 15 uA. The fault stays listed in signoff/pending
+  the same cause, RD at L = 0.26 um gives 21.5 uA at ss, more than the nominal 20.45 uA (a one-cell
+  scratch deck of the read current at ss, not kept), so it could never fail a goal of at least 15 uA. The fault stays listed in signoff/pending
   until the cell model exists and a slip that the model does see is chosen.
 - **ngspice control syntax.** `<` and `>` inside `let` and `if` are taken as redirection (use `lt`,
   `gt`), and a vector from `op` is gone once `dc` has run.
