@@ -255,14 +255,18 @@ Cw_dwl DWL VSS 17.6f
 * OPN = NOR3(CLK, DWL, WDEN): high only while CLK, DWL and WDEN are all low. CLK rising pulls it
 * down through a 2 um NMOS: with the inverter below, the two gates that turn precharge off before any
 * word line rises (clock gate and four gates). After a write, WDEN's NMOS holds OPN low until WDEN is
-* below its threshold, so restore turns on only once the write drivers are off (R12, ordering 7).
-* 3 um PMOS in series, CLK's at the rail, then DWL's, WDEN's next to the output (it falls last)
-XopP1 op1 CLK VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XopP2 op2 DWL op1 VDD sg13_lv_pmos w=3.0u l=0.13u
-XopP3 OPN WDEN op2 VDD sg13_lv_pmos w=3.0u l=0.13u
+* below its threshold, so restore turns on only once the write drivers are off (R12, ordering 7);
+* 2 um, twice the others' 1 um, so that it holds OPN against the PMOS stack until WDEN is well down
+* (1 um left 26 ps of margin at ff). 2 um PMOS in series, CLK's at the rail, then DWL's, WDEN's
+* next to the output (it falls last): OPN's rise turns restore on and is in no hurry (the low phase
+* has nanoseconds to spare), so a slower rise widens orderings (2) and (7); 3 um gave 31 ps of
+* ordering (7) at ff
+XopP1 op1 CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XopP2 op2 DWL op1 VDD sg13_lv_pmos w=2.0u l=0.13u
+XopP3 OPN WDEN op2 VDD sg13_lv_pmos w=2.0u l=0.13u
 XopN1 OPN CLK VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XopN2 OPN DWL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XopN3 OPN WDEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XopN3 OPN WDEN VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 * PCHB = not OPN, one inverter on about 80 fF: PMOS 8 um (about 470 uA at ss) lifts PCHB in about
 * 0.12 ns; NMOS 2 um lets precharge back on more slowly, after the word lines are down
 XpcP PCHB OPN VDD VDD sg13_lv_pmos w=8.0u l=0.13u
@@ -295,7 +299,8 @@ XwdN1 WDEN1 WOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XwdN2 WDEN1 WSELB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XwbP1 wd2 WDEN1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XwbN1 wd2 WDEN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* last stage: PMOS 3 um turns the drivers on in about 0.2 ns at ss; NMOS 1.5 um turns them off
+* last stage: PMOS 3 um turns the drivers on in about 0.2 ns at ss; NMOS 3 um turns them off with a
+* short tail, so WDEN is below 10% soon after it starts to fall and restore can follow (ordering 7)
 XwbP2 WDEN wd2 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XwbN2 WDEN wd2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XwbN2 WDEN wd2 VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 .ends dactyl_rowdec
