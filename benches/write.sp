@@ -11,8 +11,9 @@
 * kit cells: CLK from a 50 ohm source with 100 ps edges through a clock buffer; WCLK = CLK and the
 * latched write enable; the row's NOR3 on the inverted WCLK; a dummy row DWL; PCHB = CLK or DWL;
 * WDEN = WSEL and (WCLK or DWL); DL from a kit buffer behind 50 ohm, changed in the low phase after
-* DWL has fallen. Signals that span 16 columns carry the other 15 columns' loads as named capacitors
-* (as in benches/column.sp). The other 15 cells hold data (.ic), word lines held low by kit cells:
+* DWL has fallen. WDEN, PCHB, the inverted WCLK and DWL carry the other 15 columns' loads and their
+* wires as named capacitors (as in benches/column.sp), WWL15 its row's access gates as the kit's
+* devices. The other 15 cells hold data (.ic), their word lines held low by kit cells:
 * rows 0..7 store 1 and rows 8..14 store 0, so each write's floating bit-line carries 7 or 8 cells
 * that leak it down through their access devices. Figures by meas/write.py from write.txt.
 
