@@ -61,5 +61,25 @@ generated:
 	$(PYTHON) benches/gen_macro_save.py benches/macro_save.inc
 	$(PYTHON) benches/gen_rowdec_stim.py benches/rowdec_stim.inc
 
+# The drawn array (architecture section 9): Magic draws it from layout/dactyl_array.tcl and writes
+# build/layout/dactyl_array.gds, printing its area; layout-png renders the datasheet's picture of it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/dactyl_array.gds
+LAYOUT_PNG := docs/plots/dactyl_array_layout.png
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dactyl_array.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep '^dactyl_array:' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@test -s $(LAYOUT_GDS)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
 clean:
 	rm -rf build
