@@ -11,8 +11,8 @@
 
 # Tie spacing. A tie column (substrate tie on VSS, N-well tie on VDD, in every row) stands left
 # of column 0 and after every tie_every bit columns. Rule LU.b: every N+ area outside a well
-# within 20 um of a substrate tie. At 4 columns of 5.64 um the ties are 23.36 um apart, so no
-# N+ area is more than about 11.7 um from one.
+# within 20 um of a substrate tie. Every 4 columns of 5.64 um, the tie columns (1.00 um wide)
+# stand 23.56 um apart, so no N+ area is more than about 11.5 um from a tie.
 set tie_every 4
 
 set W  5.64   ;# bit cell width: six M2 tracks (WBL, WWL pad, WBLB, WWL pad, RWL pad, RBL) and
