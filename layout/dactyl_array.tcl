@@ -16,7 +16,7 @@
 set tie_every 4
 
 set W  5.64   ;# bit cell width: six M2 tracks (WBL, WWL pad, WBLB, WWL pad, RWL pad, RBL) and
-              ;# nine gate/contact columns at contacted pitch
+              ;# thirteen gate and contact columns at contacted pitch
 set H  2.24   ;# bit cell height: N row, two M1 tracks for the cross-couple, P row, half rails
 set WT 1.00   ;# tie column width: two M2 supply straps 0.21 apart, 0.39 from the bit-lines
 set ROWS 16
