@@ -58,17 +58,17 @@ XRD15b RWL15 rd15 VDD 0 sg13g2_inv_4
 XWN15 wn15 lo lo wclk_b VDD 0 sg13g2_nor3_1
 XWD15a wd15 wn15 VDD 0 sg13g2_inv_1
 XWD15b WWL15 wd15 VDD 0 sg13g2_inv_4
-* row 15's other 15 columns and wire: RWL 15 RA gates 0.35 um (11 fF) + 80 um (16 fF);
-* WWL 30 PG gates 0.20 um (12 fF) + 80 um (16 fF)
-CRWL15 RWL15 0 27f
-CWWL15 WWL15 0 28f
+* row 15's other 15 columns and wire: RWL 15 RA gates 0.35 um (11 fF) + the extracted word line's
+* 24.5 fF; WWL 30 PG gates 0.20 um (12 fF) + the extracted 28.4 fF
+CRWL15 RWL15 0 36f
+CWWL15 WWL15 0 40f
 * dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, on a whole WWL's load (32 PG gates
-* 0.20 um, 13 fF, and 80 um of wire, 16 fF) plus 25%, as the decoder's dummy row has it
+* 0.20 um, 13 fF, and the extracted 28.4 fF of wire) plus 25%, as the decoder's dummy row has it
 XDE dwe wclk rclk VDD 0 sg13g2_nor2_1
 XDN dwn lo lo dwe VDD 0 sg13g2_nor3_1
 XDDa dwd dwn VDD 0 sg13g2_inv_1
 XDDb dwl dwd VDD 0 sg13g2_inv_4
-CDWL dwl 0 36f
+CDWL dwl 0 52f
 * PCHB = CLK or DWL or WDEN (restore waits for the write drivers, design review R12), buffered for
 * 48 precharge gates: 15 other columns 1.6 um each (48 fF) + 16 fF
 XPN pch clki dwl WDEN VDD 0 sg13g2_nor3_1
@@ -131,10 +131,11 @@ Xc12 WBL WBLB RBL WWL12 RWL12 S12 SB12 VDDA 0 dactyl_bitcell
 Xc13 WBL WBLB RBL WWL13 RWL13 S13 SB13 VDDA 0 dactyl_bitcell
 Xc14 WBL WBLB RBL WWL14 RWL14 S14 SB14 VDDA 0 dactyl_bitcell
 Xc15 WBL WBLB RBL WWL15 RWL15 S15 SB15 VDDA 0 dactyl_bitcell
-* bit-line wires: 16 x 2.8 um x 0.2 fF/um
-CRBL  RBL  0 9f
-CWBL  WBL  0 9f
-CWBLB WBLB 0 9f
+* bit-line wires as the drawn array's extraction gives them (signoff extract, capacitance only;
+* the first cut's estimate was 9 fF each)
+CRBL  RBL  0 11.8f
+CWBL  WBL  0 10.8f
+CWBLB WBLB 0 8.8f
 Xpre PCHB RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
 Xsa  RBL rclk Q VDDA VDD 0 dactyl_sense

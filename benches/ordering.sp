@@ -19,8 +19,11 @@
 .param t1 = 2n
 .param thold = 0.4n
 .param tedge = 100p
-* estimated wires (0.2 fF/um): word lines, PCHB, WDEN and RCLK across the 16 columns (about 70 um)
+* estimated wires (0.2 fF/um) of the periphery: PCHB, WDEN and RCLK across the 16 columns (about
+* 70 um); the word lines' wire as the drawn array's extraction gives it (capacitance only)
 .param cwire = 14.08f
+.param cwwl = 28.4f
+.param crwl = 24.5f
 .csparam tstop = {t1+3.5*tper+4n}
 
 * ---- one row of the array as its word lines see it, bit-lines held (kit devices; m= on the kit's
@@ -32,9 +35,9 @@ XPG1 BL WWL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u m=16
 * read stacks RA 0.35/0.13 over RD 0.60/0.13, RD on (the cells store 0: QB at VDD)
 XRA BL RWL RDN VSS sg13_lv_nmos w=0.35u l=0.13u m=16
 XRD RDN VDDA VSS VSS sg13_lv_nmos w=0.60u l=0.13u m=16
-* the word lines' wires, as the macro holds them
-CWWL WWL VSS {cwire}
-CRWL RWL VSS {cwire}
+* the word lines' wires, as the extracted array gives them
+CWWL WWL VSS {cwwl}
+CRWL RWL VSS {crwl}
 .ends ordering_rowload
 
 * ---- supplies: the decoder, the array, the bench's drivers and next stages

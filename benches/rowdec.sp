@@ -12,8 +12,11 @@
 .param thold = 0.4n
 .param tsetup = {vdd < 1.075 ? 2n : 1n}
 .param tedge = 100p
-* estimated wires (0.2 fF/um): word lines, PCHB, WDEN and RCLK across the 16 columns (about 70 um)
+* estimated wires (0.2 fF/um) of the periphery: PCHB, WDEN and RCLK across the 16 columns (about 70 um)
 .param cwire = 14.08f
+* the word lines' wire as the drawn array's extraction gives it (signoff extract, capacitance only)
+.param cwwl = 28.4f
+.param crwl = 24.5f
 
 .include benches/rowdec_stim.inc
 
@@ -87,39 +90,39 @@ Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 * same gates on the word lines for a sixteenth of the device evaluations. No m= on a subcircuit of
 * the project's. The cells of a row then hold one value, not a mix (a small change in PG's gate load).
 .include benches/wl_loads.inc
-* word-line wires, as the macro holds them
-Cw_wwl0 WWL0 0 {cwire}
-Cw_wwl1 WWL1 0 {cwire}
-Cw_wwl2 WWL2 0 {cwire}
-Cw_wwl3 WWL3 0 {cwire}
-Cw_wwl4 WWL4 0 {cwire}
-Cw_wwl5 WWL5 0 {cwire}
-Cw_wwl6 WWL6 0 {cwire}
-Cw_wwl7 WWL7 0 {cwire}
-Cw_wwl8 WWL8 0 {cwire}
-Cw_wwl9 WWL9 0 {cwire}
-Cw_wwl10 WWL10 0 {cwire}
-Cw_wwl11 WWL11 0 {cwire}
-Cw_wwl12 WWL12 0 {cwire}
-Cw_wwl13 WWL13 0 {cwire}
-Cw_wwl14 WWL14 0 {cwire}
-Cw_wwl15 WWL15 0 {cwire}
-Cw_rwl0 RWL0 0 {cwire}
-Cw_rwl1 RWL1 0 {cwire}
-Cw_rwl2 RWL2 0 {cwire}
-Cw_rwl3 RWL3 0 {cwire}
-Cw_rwl4 RWL4 0 {cwire}
-Cw_rwl5 RWL5 0 {cwire}
-Cw_rwl6 RWL6 0 {cwire}
-Cw_rwl7 RWL7 0 {cwire}
-Cw_rwl8 RWL8 0 {cwire}
-Cw_rwl9 RWL9 0 {cwire}
-Cw_rwl10 RWL10 0 {cwire}
-Cw_rwl11 RWL11 0 {cwire}
-Cw_rwl12 RWL12 0 {cwire}
-Cw_rwl13 RWL13 0 {cwire}
-Cw_rwl14 RWL14 0 {cwire}
-Cw_rwl15 RWL15 0 {cwire}
+* word-line wires, as the extracted array gives them
+Cw_wwl0 WWL0 0 {cwwl}
+Cw_wwl1 WWL1 0 {cwwl}
+Cw_wwl2 WWL2 0 {cwwl}
+Cw_wwl3 WWL3 0 {cwwl}
+Cw_wwl4 WWL4 0 {cwwl}
+Cw_wwl5 WWL5 0 {cwwl}
+Cw_wwl6 WWL6 0 {cwwl}
+Cw_wwl7 WWL7 0 {cwwl}
+Cw_wwl8 WWL8 0 {cwwl}
+Cw_wwl9 WWL9 0 {cwwl}
+Cw_wwl10 WWL10 0 {cwwl}
+Cw_wwl11 WWL11 0 {cwwl}
+Cw_wwl12 WWL12 0 {cwwl}
+Cw_wwl13 WWL13 0 {cwwl}
+Cw_wwl14 WWL14 0 {cwwl}
+Cw_wwl15 WWL15 0 {cwwl}
+Cw_rwl0 RWL0 0 {crwl}
+Cw_rwl1 RWL1 0 {crwl}
+Cw_rwl2 RWL2 0 {crwl}
+Cw_rwl3 RWL3 0 {crwl}
+Cw_rwl4 RWL4 0 {crwl}
+Cw_rwl5 RWL5 0 {crwl}
+Cw_rwl6 RWL6 0 {crwl}
+Cw_rwl7 RWL7 0 {crwl}
+Cw_rwl8 RWL8 0 {crwl}
+Cw_rwl9 RWL9 0 {crwl}
+Cw_rwl10 RWL10 0 {crwl}
+Cw_rwl11 RWL11 0 {crwl}
+Cw_rwl12 RWL12 0 {crwl}
+Cw_rwl13 RWL13 0 {crwl}
+Cw_rwl14 RWL14 0 {crwl}
+Cw_rwl15 RWL15 0 {crwl}
 
 * next stages of PCHB and WDEN: the 16 column slices' precharge and write drivers on the same held
 * bit-lines; each write driver takes its data from one of the 16 spare latches (holding 0)

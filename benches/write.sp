@@ -1,7 +1,7 @@
 * write: one dactyl cell written through the macro's write driver, both polarities, under mismatch
 * (architecture section 5, "Mismatch where matching matters": the write, at sf and ss, cold, 0.9 V).
-* One column as the macro has it: 16 cells on WBL/WBLB/RBL with 8.96 fF of wire each (16 cell
-* pitches of 2.8 um at 0.2 fF/um), the restore and precharge slice dactyl_precharge and the write
+* One column as the macro has it: 16 cells on WBL/WBLB/RBL with their wires as the drawn array's
+* extraction gives them (10.8, 8.8 and 11.8 fF), the restore and precharge slice dactyl_precharge and the write
 * driver dactyl_wdrv. The far cell (row 15) holds 1 (.ic) and is written twice:
 *   c0 write 0 (0 into a 1), c1 write 1 (1 into a 0)
 * Its word line WWL15 comes from the decoder's own 2-inverter driver, dactyl_rowdec_drv, behind the
@@ -63,17 +63,17 @@ XWD15 wn15 WWL15 VDD VDD 0 dactyl_rowdec_drv
 * row 15's load in the other 15 columns: each cell's two write access gates (0.20/0.13), one on
 * its low storage node and one on its high one, drains on bit-lines restored to VDDA (kit devices
 * with m=15: the kit scales their mismatch as 15 devices'), and the word line's wire (16 columns,
-* 70 um at 0.2 fF/um)
+* the drawn array's extracted 28.4 fF)
 XPGLO VDDA WWL15 0    0 sg13_lv_nmos w=0.20u l=0.13u m=15
 XPGHI VDDA WWL15 VDDA 0 sg13_lv_nmos w=0.20u l=0.13u m=15
-Cw_wwl15 WWL15 0 14.08f
+Cw_wwl15 WWL15 0 28.4f
 * dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, on a whole WWL's load (32 PG gates
 * 0.20 um and the wire) plus 25%, as the decoder's dummy row has it
 XDE dwe wclk lo VDD 0 sg13g2_nor2_1
 XDN dwn lo lo dwe VDD 0 sg13g2_nor3_1
 XDDa dwd dwn VDD 0 sg13g2_inv_1
 XDDb dwl dwd VDD 0 sg13g2_inv_4
-CDWL dwl 0 36f
+CDWL dwl 0 52f
 * PCHB = CLK or DWL or WDEN, buffered for 48 precharge gates: 15 other columns 1.6 um each (48 fF)
 * + 16 fF
 XPN pch clki dwl WDEN VDD 0 sg13g2_nor3_1
@@ -108,10 +108,11 @@ Xc12 WBL WBLB RBL woff roff S12 SB12 VDDA 0 dactyl_bitcell
 Xc13 WBL WBLB RBL woff roff S13 SB13 VDDA 0 dactyl_bitcell
 Xc14 WBL WBLB RBL woff roff S14 SB14 VDDA 0 dactyl_bitcell
 Xc15 WBL WBLB RBL WWL15 roff S15 SB15 VDDA 0 dactyl_bitcell
-* bit-line wires: 16 x 2.8 um x 0.2 fF/um
-CRBL  RBL  0 8.96f
-CWBL  WBL  0 8.96f
-CWBLB WBLB 0 8.96f
+* bit-line wires as the drawn array's extraction gives them (signoff extract, capacitance only;
+* the first cut's estimate was 9 fF each)
+CRBL  RBL  0 11.8f
+CWBL  WBL  0 10.8f
+CWBLB WBLB 0 8.8f
 Xpre PCHB RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
 

@@ -13,8 +13,8 @@
 *                                    the clock gate, and hold until DWL has fallen: R12)
 *
 * Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
-*   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 14 fF wire (about 24 fF); RWL 16 RA gates 0.35/0.13
-*   (about 8 fF) + 14 fF wire (about 22 fF)
+*   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 28.4 fF of wire (the drawn array's extracted WWL),
+*   about 38 fF; RWL 16 RA gates 0.35/0.13 (about 8 fF) + 24.5 fF of wire (extracted), about 33 fF
 *   PAN/PBN line: 8 NOR3 inputs (1.8 um of gate each) + 10 fF wire down the 16 rows (about 30 fF)
 *   WENB/RENB:   16 NOR3 enable inputs (1.3 um each) + 10 fF wire (about 40 fF)
 *   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 14 fF wire (about 80 fF)
@@ -207,8 +207,8 @@ Xdl14 VDD VSS DEN dl14 VDD VSS dactyl_rowdec_nor3
 Xdl15 VDD VSS DEN dl15 VDD VSS dactyl_rowdec_nor3
 Cw_den DEN VSS 10f
 * DWL load: a WWL plus 25% (design review R13) -- 40 gates of the cell's PG size, 0.20/0.13 (32 on a
-* WWL), with source and drain at VSS (full channel charge, the heavier case), and 1.25 x the 14 fF
-* word-line wire
+* WWL), with source and drain at VSS (full channel charge, the heavier case), and 1.25 x a word
+* line's wire as the drawn array's extraction gives it (WWL 28.4 fF; the first cut's estimate was 14 fF)
 XdgP0  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XdgP1  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XdgP2  VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
@@ -249,7 +249,7 @@ XdgP36 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XdgP37 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XdgP38 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 XdgP39 VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-Cw_dwl DWL VSS 17.6f
+Cw_dwl DWL VSS 35.5f
 
 * ---- PCHB and LOPEN ---------------------------------------------------------------------------------
 * OPN = NOR3(CLK, DWL, WDEN): high only while CLK, DWL and WDEN are all low. CLK rising pulls it

@@ -4,8 +4,11 @@
 Usage: python3 cells/gen_macro.py OUTPUT
 
 The macro is regular: one control block, one row decoder, one array and 16 instances of each column
-slice (precharge, write driver, sense), with the estimated wire loads as named capacitors behind the
-parameter wire (1: estimated loads on; 0: off, once the array is extracted). A bad argument is
+slice (precharge, write driver, sense). The periphery's wires across the columns (PCHB, WDEN, RCLK)
+are estimated loads, always present. The array's own lines (bit-lines and word lines) carry
+estimated loads behind the parameter wire_array: 0, since the array is drawn and simulated from its
+extracted netlist, which holds their capacitance; 1 puts the estimates back for a study of the
+schematic array alone (signoff sim --schematic with -D or .param). A bad argument is
 refused with a message and nothing is written.
 
 The file holds two subcircuits typed from one body: dactyl_macro, the product, with its supply
@@ -56,7 +59,7 @@ def body(name, sup):
     out = []
     supplies = list(dict.fromkeys(sup[k] for k in ("ARR", "PRE", "SAA", "CTRL", "DEC", "SA", "WD")))
     pins = ports()[:-3] + supplies + ["VSS"]
-    out += wrap(pins + ["params:", "wire=1"], f".subckt {name}")
+    out += wrap(pins + ["params:", "wire_array=0"], f".subckt {name}")
     al = " ".join(f"AL{i}" for i in range(4))
     dl = [f"DL{i}" for i in range(BITS)]
     out.append("* control: input latches open on LOPEN, clock gates, WSEL")
@@ -78,15 +81,16 @@ def body(name, sup):
         out.append(f"Xwd{c} DL{c} WDEN WBL{c} WBLB{c} {sup['WD']} VSS dactyl_wdrv")
     for c in range(BITS):
         out.append(f"Xsa{c} RBL{c} RCLK Q{c} {sup['SAA']} {sup['SA']} VSS dactyl_sense")
-    out.append("* estimated wire loads (0.2 fF/um), off with wire=0 once the array is extracted")
+    out.append("* estimated wire loads (0.2 fF/um) of the array's own lines, behind wire_array (0: the")
+    out.append("* extracted array holds them), and of the periphery's lines across the columns")
     for c in range(BITS):
         for net in ("RBL", "WBL", "WBLB"):
-            out.append(f"Cw_{net.lower()}{c} {net}{c} VSS {{wire*{C_BITLINE_F:.4g}}}")
+            out.append(f"Cw_{net.lower()}{c} {net}{c} VSS {{wire_array*{C_BITLINE_F:.4g}}}")
     for r in range(WORDS):
         for net in ("WWL", "RWL"):
-            out.append(f"Cw_{net.lower()}{r} {net}{r} VSS {{wire*{C_WORDLINE_F:.4g}}}")
+            out.append(f"Cw_{net.lower()}{r} {net}{r} VSS {{wire_array*{C_WORDLINE_F:.4g}}}")
     for net in ("PCHB", "WDEN", "RCLK"):
-        out.append(f"Cw_{net.lower()} {net} VSS {{wire*{C_COLBUS_F:.4g}}}")
+        out.append(f"Cw_{net.lower()} {net} VSS {C_COLBUS_F:.4g}")
     out.append(f".ends {name}")
     return out
 
