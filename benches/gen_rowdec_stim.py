@@ -87,12 +87,13 @@ def text():
 
 
 def initial_state():
-    """Every row's cells (instance Xrow<r>, one dactyl_bitcell with m=16) hold 0: a unique
-    operating point, where symmetric cells left free make the solver search for a long time."""
+    """Every row's cells (benches/wl_loads.inc: the cell's devices with m=16, storage nets
+    wlq<r> and wlqb<r>) hold 0: a unique operating point, where symmetric cells left free make
+    the solver search for a long time."""
     out = ["* initial state: the cells of every row hold 0 (Q low, QB high)"]
     words = []
     for r in range(16):
-        words += [f"v(q{r})=0", f"v(qb{r})={{vdd}}"]
+        words += [f"v(wlq{r})=0", f"v(wlqb{r})={{vdd}}"]
     out.append(".ic " + " ".join(words[:16]))
     out.append(".ic " + " ".join(words[16:]))
     return out
