@@ -14,7 +14,7 @@ CTRL_JSON := build/ctrl/dactyl_ctrl.json
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl checkerboard test pytest signoff generated clean
+.PHONY: all ctrl checkerboard test pytest signoff generated crossings clean
 
 all: checkerboard
 
@@ -49,6 +49,11 @@ signoff: ctrl $(PYDEPS)
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 test: pytest signoff
+
+# Each block's shortest bench once at the specification's crossings (outside CI, about half an hour
+# on two cores); writes docs/crossings.md, and fails when a case failed or missed a row.
+crossings: ctrl $(PYDEPS)
+	$(PYTHON) scripts/crossings.py
 
 generated:
 	$(PYTHON) cells/gen_array.py cells/dactyl_array.sp
