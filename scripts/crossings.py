@@ -33,21 +33,23 @@ import tomllib
 # the settings run apart at every crossing beside the plain case (VDDA and VDD apart: dva = VDDA -
 # VDD). Adding a bench is one line here; a bench whose configuration or deck is missing fails.
 Bench = collections.namedtuple("Bench", "config name args block apart")
+MAIN = "signoff/dactyl.toml"
 BENCHES = [
-    Bench("signoff/dactyl.toml", "hold", ("--samples", "0"), "bitcell: butterfly margin, nominal cell", ()),
-    Bench("signoff/dactyl.toml", "column", (), "column slice: precharge, write driver, sense (one column)",
+    Bench(MAIN, "hold", ("--samples", "0"), "bitcell: butterfly margin of the nominal cell "
+          "(--samples 0 leaves out the 100-sample row hold_margin)", ()),
+    Bench(MAIN, "column", (), "column slice: precharge, write driver, sense (one column)",
           ("dva=0.05", "dva=-0.05")),
-    Bench("signoff/dactyl.toml", "rowdec", (), "row decoder with its dummy row, alone with its loads", ()),
-    Bench("signoff/dactyl.toml", "access", (), "whole macro with the control logic (3 cycles)", ()),
+    Bench(MAIN, "rowdec", (), "row decoder with its dummy row, alone with its loads", ()),
+    Bench(MAIN, "access", (), "whole macro with the control logic (3 cycles)", ()),
 ]
 # Blocks and comparisons that this run leaves out, with the reason; the record lists them. When one
 # comes, move its line into BENCHES.
 NOT_IN_RUN = [
-    ("signoff/dactyl.toml", "write", "a cell written through the write driver: bench not in this branch yet"),
-    ("signoff/dactyl.toml", "ordering", "the decoder's orderings: bench not in this branch yet"),
+    (MAIN, "write", "a cell written through the write driver: bench not in this branch yet"),
+    (MAIN, "ordering", "the decoder's orderings: bench not in this branch yet"),
     ("signoff/dactyl_array.toml", "array_leak",
-     "the drawn array's leakage, and the estimated wire loads against the extracted array's: the array "
-     "is not drawn yet (signoff/pending: drawn_array)"),
+     "the drawn array's leakage, and the estimated wire loads against the extracted array's: "
+     "the array is not drawn yet (signoff/pending: drawn_array)"),
 ]
 
 # The crossings: (name, corner, vdd in V, temp in C). The corners' processes, res, cap and hbt are
@@ -128,7 +130,8 @@ def missing_input(bench, root="."):
     for entry in config.get("bench", []):
         if entry.get("name") == bench.name and "deck" in entry:
             if not os.path.isfile(os.path.join(root, entry["deck"])):
-                return f"the deck {entry['deck']} of bench {bench.name} in {bench.config} is missing"
+                return (f"the deck {entry['deck']} of bench {bench.name} in {bench.config} "
+                        "is missing")
     # A bench not listed in the file itself may come from an included file: signoff says.
     return None
 
@@ -137,7 +140,6 @@ def missing_input(bench, root="."):
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER}|none|{NUMBER}\.\.{NUMBER}(?:\(sigma \S+\))?)")
-STATUSES = ("not measured", "measured", "met", "missed")
 ROW = re.compile(r"row (\S+), ((?:not measured|measured|met|missed)(?: on the schematic)?): (.*)")
 ROW_VALUE = re.compile(rf"({NUMBER})(?: (\S+))? \((.+?)\) at (.+?)"
                        rf"(?:; \d+ values from {NUMBER} to {NUMBER}(?:, \d+ outside)?)?")
@@ -182,10 +184,11 @@ def parse_figures(summary):
 
 
 def parse(text, case):
-    """Read one run's printed output: {'runs': [(point, summary, figures, more)], 'rows': [(name,
-    status, detail)], 'errors': [...], 'netlist': ...}. Raises Unreadable."""
+    """Read one run's printed output: {'runs': [(point, summary, parse_figures(summary))],
+    'rows': [(name, status, detail)], 'errors': [SIGNOFF ERROR's words], 'netlist': the last line,
+    'other': [any other line, kept for the record]}. Raises Unreadable."""
     bench, corner, wanted = case.bench.name, case.crossing.corner, settings(case)
-    got = {"runs": [], "rows": [], "errors": [], "netlist": None}
+    got = {"runs": [], "rows": [], "errors": [], "netlist": None, "other": []}
     for line in text.splitlines():
         if line.startswith("SIGNOFF ERROR:"):
             got["errors"].append(line[len("SIGNOFF ERROR:"):].strip())
@@ -206,6 +209,8 @@ def parse(text, case):
             point, _, summary = line[len(bench) + 1:].partition(": ")
             parse_point(point, corner, wanted)
             got["runs"].append((point, summary, parse_figures(summary)))
+        elif line.strip():
+            got["other"].append(line)
     if got["errors"]:
         return got
     if not got["runs"]:
@@ -228,7 +233,8 @@ def netlist_of(line):
 
 
 def outcome(rc, text, case):
-    """(word, reason): 'ran', 'missed' or 'FAILED', from the exit status and what signoff printed."""
+    """(word, reason, what was read): word 'ran', 'missed' or 'FAILED', from the exit status and
+    what signoff printed."""
     try:
         got = parse(text, case)
     except Unreadable as e:
@@ -269,7 +275,8 @@ def run_case(case, out_root, signoff, root="."):
         return Record(case, cmd, None, "", start, 0.0, "FAILED", f"not run: {why}", None)
     t0 = time.monotonic()
     try:
-        done = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=root)
+        done = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              cwd=root)
         rc, text = done.returncode, done.stdout
     except OSError as e:
         rc, text = None, ""
@@ -279,12 +286,13 @@ def run_case(case, out_root, signoff, root="."):
     logs = os.path.join(root, out_root, "logs")
     os.makedirs(logs, exist_ok=True)
     with open(os.path.join(logs, case_id(case) + ".log"), "w") as f:
-        f.write(f"$ {' '.join(cmd)}\n# started {start:%Y-%m-%d %H:%M:%S} UTC, {seconds:.0f} s, exit {rc}\n{text}")
+        f.write(f"$ {' '.join(cmd)}\n"
+                f"# started {start:%Y-%m-%d %H:%M:%S} UTC, {seconds:.0f} s, exit {rc}\n{text}")
     word, reason, got = outcome(rc, text, case)
     return Record(case, cmd, rc, text, start, seconds, word, reason, got)
 
 
-def run_all(todo, out_root, signoff, jobs, root=".", say=print):
+def run_all(todo, out_root, signoff, jobs, root=".", say=lambda line: print(line, flush=True)):
     # The macro's long benches first, so that the short ones fill in at the end.
     order = sorted(range(len(todo)), key=lambda i: -BENCHES_ORDER.get(todo[i].bench.name, 0))
     records = [None] * len(todo)
@@ -293,7 +301,8 @@ def run_all(todo, out_root, signoff, jobs, root=".", say=print):
         for future in concurrent.futures.as_completed(futures):
             i = futures[future]
             r = records[i] = future.result()
-            say(f"{r.word:7} {case_id(r.case)} ({r.seconds:.0f} s){': ' + r.reason if r.reason else ''}")
+            say(f"{r.word:7} {case_id(r.case)} ({r.seconds:.0f} s)"
+                + (f": {r.reason}" if r.reason else ""))
     return records
 
 
@@ -314,41 +323,45 @@ def case_label(case):
 
 
 def printed_figures(r):
-    if r.got is None:
-        return ""
-    return "<br>".join(cell(f"{point}: {summary}") for point, summary, _ in r.got["runs"])
+    if r.got is None:  # not run, or output unreadable: what it printed, as it printed it
+        text = r.text.strip()
+        return cell(text[:600] + (" ..." if len(text) > 600 else "")) if text else ""
+    lines = [f"{point}: {summary}" for point, summary, _ in r.got["runs"]] + r.got["other"]
+    return "<br>".join(cell(line) for line in lines)
 
 
 def printed_rows(r):
     if r.got is None:
         return ""
-    return "<br>".join(cell(f"row {n}, {s}: {d}") for n, s, d in r.got["rows"]) or "(no row at this bench)"
+    rows = [cell(f"row {n}, {s}: {d}") for n, s, d in r.got["rows"]]
+    return "<br>".join(rows) or "(no row printed)"
 
 
-def render(records, began, ended, wall, commit, jobs, not_in_run=NOT_IN_RUN, crossings=CROSSINGS):
+def render(records, began, ended, wall, commit, jobs, out_root="build/crossings",
+           not_in_run=NOT_IN_RUN, crossings=CROSSINGS):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench, run once outside CI at the crossings that the specification's "
-        "ranges allow (specification, before the corners count as closed; architecture section 5). "
-        "Written by `make crossings` (scripts/crossings.py); every figure and verdict below is copied "
-        "from what `signoff sim` printed for its run, with the run's command. **Schematic** "
-        "simulations with estimated wire loads unless the Netlist column says otherwise; none is a "
-        "sign-off.",
+        "Each block's shortest bench, run once outside CI at the crossings that the "
+        "specification's ranges allow (specification, before the corners count as closed; "
+        "architecture section 5). Written by `make crossings` (scripts/crossings.py); every figure "
+        "and verdict below is copied from what `signoff sim` printed for its run, with the run's "
+        "command. **Schematic** simulations with estimated wire loads unless the Netlist column "
+        "says otherwise; none is a sign-off.",
         "",
         f"Run from {began:%Y-%m-%d %H:%M} to {ended:%Y-%m-%d %H:%M} UTC on commit {commit}, "
-        f"{len(records)} cases, at most {jobs} at a time (`-j 1` each); wall time {wall / 60:.1f} min. "
-        "Each run's folder is the `--out` of its command; signoff's whole output is in "
-        "build/crossings/logs/CASE.log (not committed).",
+        f"{len(records)} cases, at most {jobs} at a time (`-j 1` each); "
+        f"wall time {wall / 60:.1f} min. Each run's folder is the `--out` of its command; "
+        f"signoff's whole output is in {out_root}/logs/CASE.log (not committed).",
         "",
         "| Crossing | Corner | VDD | Temperature |",
         "|---|---|---|---|",
     ]
     lines += [f"| {x.name} | {x.corner} | {x.vdd:g} V | {x.temp:g} C |" for x in crossings]
-    lines += ["", "The corner sets the process (and at ss and ff the resistors', capacitors' and HBTs' "
-              "wcs or bcs) from signoff/dactyl.limits.toml; `--at` sets the supply and temperature. "
-              "VDDA and VDD apart: the column bench's dva = VDDA - VDD. Each bench also ran once at "
-              "the typical corner as a reference.", ""]
+    lines += ["", "The corner sets the process (and at ss and ff the resistors', capacitors' and "
+              "HBTs' wcs or bcs) from signoff/dactyl.limits.toml; `--at` sets the supply and "
+              "temperature. VDDA and VDD apart: the column bench's dva = VDDA - VDD. Each bench "
+              "also ran once at the typical corner as a reference.", ""]
     bad = [r for r in records if r.word != "ran"]
     lines += ["## Summary", ""]
     ran = sum(r.word == "ran" for r in records)
@@ -365,15 +378,20 @@ def render(records, began, ended, wall, commit, jobs, not_in_run=NOT_IN_RUN, cro
         by_bench.setdefault((r.case.bench.config, r.case.bench.name), []).append(r)
     for (config, name), group in by_bench.items():
         lines += [f"## {name} ({config}): {group[0].case.bench.block}", "",
-                  "| Case | Figures, as printed | Rows, as printed | Exit | Outcome | Netlist | Started (UTC), wall | Command |",
+                  "| Case | Figures, as printed | Rows, as printed | Exit | Outcome | Netlist "
+                  "| Started (UTC), wall | Command |",
                   "|---|---|---|---|---|---|---|---|"]
         for r in group:
             exit_word = "not run" if r.rc is None else str(r.rc)
-            word = r.word + (": " + r.reason if r.reason else "")
+            # a failure's reason often repeats what signoff printed: in full in the Summary
+            word = ("FAILED, see Summary" if r.word == "FAILED"
+                    else r.word + (": " + r.reason if r.reason else ""))
             netlist = netlist_of(r.got["netlist"]) if r.got else ""
             lines.append("| " + " | ".join([
-                cell(case_label(r.case)), printed_figures(r), printed_rows(r), exit_word, cell(word),
-                netlist, f"{r.start:%Y-%m-%d %H:%M:%S}, {r.seconds:.0f} s", f"`{' '.join(r.cmd)}`"]) + " |")
+                cell(case_label(r.case)), printed_figures(r), printed_rows(r), exit_word,
+                cell(word),
+                netlist, f"{r.start:%Y-%m-%d %H:%M:%S}, {r.seconds:.0f} s",
+                f"`{' '.join(r.cmd)}`"]) + " |")
         lines.append("")
     lines += ["## Not in this run", ""]
     lines += [f"- {name} ({config}): {why}" for config, name, why in not_in_run] or ["- nothing"]
@@ -383,8 +401,8 @@ def render(records, began, ended, wall, commit, jobs, not_in_run=NOT_IN_RUN, cro
 
 def git_commit(root="."):
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              cwd=root, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, cwd=root, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!docs/crossings.md"],
                                capture_output=True, text=True, cwd=root, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
@@ -412,7 +430,7 @@ def main(argv=None):
     records = run_all(todo, args.out, args.signoff, args.jobs)
     wall, ended = time.monotonic() - t0, datetime.datetime.now(datetime.timezone.utc)
     with open(args.record, "w") as f:
-        f.write(render(records, began, ended, wall, commit, args.jobs))
+        f.write(render(records, began, ended, wall, commit, args.jobs, args.out))
     bad = [r for r in records if r.word != "ran"]
     print(f"{len(records) - len(bad)} of {len(records)} cases ran with every row met; "
           f"wall time {wall / 60:.1f} min; record {args.record}")
