@@ -1,11 +1,16 @@
 # dactyl: 16 x 16-bit 8T SRAM macro on IHP SG13G2.
 #   make        build the control logic from source and run the checkerboard at typical
-#   make test   the Python tests, then `signoff run` on each configuration in signoff/
+#   make test   the Python tests, then `signoff run` on each configuration in signoff/ (it draws the
+#               array first: make layout)
+#   make crossings   each block's shortest bench at the specification's crossings (docs/crossings.md)
 #   make generated   retype the generated netlists and stimulus (committed beside their scripts)
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# the Python that has KLayout's module (layout/rules.py, layout/plot_layout.py)
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 # the Python packages the measurement scripts and tests import, installed once (a fresh machine)
 PYDEPS := build/.pydeps
@@ -39,12 +44,19 @@ pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off, and SIGNOFF OPEN
-# (every failure listed in signoff/pending) passes CI. Any other verdict fails.
-signoff: ctrl $(PYDEPS)
-	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || rc=1; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; \
+# (every failure listed in signoff/pending) passes CI. Any other verdict fails. The configurations
+# run side by side: the drawn array's (DRC, LVS, its leakage) on two cores beside the macro's, whose
+# long transistor runs leave cores idle toward their end. Each log is printed whole afterwards.
+signoff: ctrl layout $(PYDEPS)
+	@rc=0; pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  j=""; [ "$$n" = dactyl ] || j="-j 2"; \
+	  echo "== signoff run $$c $$j: log in build/signoff-$$n.log"; \
+	  signoff run $$c $$j > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff-$$n.log; \
+	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
@@ -52,7 +64,7 @@ test: pytest signoff
 
 # Each block's shortest bench once at the specification's crossings (outside CI, about half an hour
 # on two cores); writes docs/crossings.md, and fails when a case failed or missed a row.
-crossings: ctrl $(PYDEPS)
+crossings: ctrl layout $(PYDEPS)
 	$(PYTHON) scripts/crossings.py
 
 generated:
@@ -73,7 +85,6 @@ generated:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/layout/dactyl_array.gds
 LAYOUT_PNG := docs/plots/dactyl_array_layout.png
-PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 

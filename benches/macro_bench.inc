@@ -18,7 +18,10 @@ Vvdda VDDA 0 {vdd}
 Vvdd VDD 0 {vdd}
 Vvdrv VDRV 0 {vdd}
 
+* wire_array: the first cut's estimated loads on the array's own lines, 0 with the extracted array
+* (its netlist holds them); 1 only for a study of the schematic array (--schematic --at wire_array=1)
+.param wire_array = 0
 Xm CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VDD 0 dactyl_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VDD 0 dactyl_macro wire_array={wire_array}
 
 .include benches/qload.inc

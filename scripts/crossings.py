@@ -40,16 +40,20 @@ BENCHES = [
     Bench(MAIN, "column", (), "column slice: precharge, write driver, sense (one column)",
           ("dva=0.05", "dva=-0.05")),
     Bench(MAIN, "rowdec", (), "row decoder with its dummy row, alone with its loads", ()),
-    Bench(MAIN, "access", (), "whole macro with the control logic (3 cycles)", ()),
+    Bench(MAIN, "access", (), "whole macro with the control logic and the extracted array "
+          "(3 cycles)", ()),
+    Bench(MAIN, "write", ("--samples", "0"), "a cell written through the write driver by the "
+          "corner's word-line pulse (--samples 0: the nominal cell)", ()),
+    Bench(MAIN, "ordering", ("--samples", "0"), "the decoder's end-of-access orderings, alone with "
+          "its loads (--samples 0: no mismatch)", ()),
+    Bench("signoff/dactyl_array.toml", "array_leak", (), "the drawn array alone, extracted: idle "
+          "leakage", ()),
 ]
 # Blocks and comparisons that this run leaves out, with the reason; the record lists them. When one
 # comes, move its line into BENCHES.
 NOT_IN_RUN = [
-    (MAIN, "write", "a cell written through the write driver: bench not in this branch yet"),
-    (MAIN, "ordering", "the decoder's orderings: bench not in this branch yet"),
-    ("signoff/dactyl_array.toml", "array_leak",
-     "the drawn array's leakage, and the estimated wire loads against the extracted array's: "
-     "the array is not drawn yet (signoff/pending: drawn_array)"),
+    (MAIN, "checkerboard", "the whole macro's function: its row runs at every corner in CI; "
+     "access stands for the whole macro here, at a tenth of the time"),
 ]
 
 # The crossings: (name, corner, vdd in V, temp in C). The corners' processes, res, cap and hbt are
