@@ -7,8 +7,7 @@ named beside each.
 ## Bitcell
 
 - **Leakage over budget (a one-cell scratch deck at ff 1.32 V 85 C, not kept; the leakage bench
-  now holds the array).** The first cut (PD 0.40/0.15, RA and RD
-  0.50/0.13) leaked 3.38 nA a bit against the 2 nA budget. Cause: in this kit an off sg13_lv_nmos
+  now holds the array).** The first cut (PD 0.40/0.15, RA and RD 0.50/0.13) leaked 3.38 nA a bit against the 2 nA budget. Cause: in this kit an off sg13_lv_nmos
   leaks more when longer (1.9, 2.7, 5.4 and 9.9 nA/um at L = 0.13, 0.15, 0.20 and 0.30 um: its
   threshold falls with length), and barely less when narrower than 0.3 um. Fix: every NMOS at
   L = 0.13 um, PD and PG 0.20 um, RA narrowed to 0.35 um and RD widened to 0.60 um to keep the read
@@ -16,8 +15,9 @@ named beside each.
   0.24 nA). 1.89 nA a bit after the fix.
 - **The planned circuit fault "RD at twice its length" moves the read current the wrong way.** For
   the same cause, RD at L = 0.26 um gives 21.5 uA at ss, more than the nominal 20.45 uA (a one-cell
-  scratch deck of the read current at ss, not kept), so it could never fail a goal of at least 15 uA. The fault stays listed in signoff/pending
-  until the cell model exists and a slip that the model does see is chosen.
+  scratch deck of the read current at ss, not kept), so it could never fail a goal of at least
+  15 uA. The fault stays listed in signoff/pending until the cell model exists and a slip that the
+  model does see is chosen.
 - **ngspice control syntax.** `<` and `>` inside `let` and `if` are taken as redirection (use `lt`,
   `gt`), and a vector from `op` is gone once `dc` has run.
 
@@ -98,3 +98,119 @@ named beside each.
   Gear integration in the leakage deck. The current then decays smoothly, and VDDA falls from 2.23
   to 2.17 nA a bit over the last 14 ns. The periphery's VDD current is still falling at the end of
   the run, by 7% in 12 ns, so the datasheet gives it as an upper figure.
+
+## Repairs of the first cut (design review R10 to R19)
+
+Runs named `sim` are one `signoff sim signoff/dactyl.toml BENCH --corner C` on the schematic, before
+the macro took the extracted array unless a line says so.
+
+- **Ordering (7) had 26 ps at ff (checkerboard, ff, sim).** With PCHB = CLK or DWL or WDEN and a
+  1 um WDEN NMOS in OPN's NOR3, restore turned on 26 ps after WDEN passed 10%. Cause: OPN starts
+  to rise as soon as that NMOS weakens, near its threshold, while WDEN's slow tail is still above
+  10%. Tried: the NMOS at 2 um, 31 ps. Fix: OPN's PMOS stack from 3 to 2 um (a slower rise; restore
+  has nanoseconds to spare in the low phase) and WDEN's last NMOS from 1.5 to 3 um (a short tail):
+  78 ps (checkerboard, ff, sim) and 82 ps on the decoder alone (ordering, ff, sim).
+- **The leakage window came too early (leakage, ff, sim).** The bench took its window 10 to 15 ns
+  after the last clock edge. There the decoder drew 421 nA, against 288 nA in an operating point of
+  the decoder alone (a scratch deck, not kept). Cause: stacks of off devices and the header rails
+  settle over tens of nanoseconds. Fix: the macro idles 150 ns before the window, with the step
+  allowed to grow to 1 ns; the run also got shorter (59 s against 1.8 min).
+- **The whole macro's standby is over 5 nA a bit (R10; leakage, ff 1.32 V 85 C, sim).** The
+  leakage bench now prints every block's supply from a split-supply copy of the macro
+  (dactyl_macro_split, typed from the same body). Before any change, in the old window: array
+  219 nA, precharge 337, senses' front ends 98 (on VDDA), control 468, decoder 682, senses' latches
+  135, write drivers 15; 7.63 nA a bit. Three recorded attempts:
+  1. A header on the word-line drivers: the 16 output PMOS of each word-line kind (and the dummy's)
+     take their source from a rail fed by one 6 um PMOS on the row enable (WENB, RENB, DEN), two
+     gates before the driver turns on. Decoder 682 to 421 nA, 6.61 nA a bit in the old window;
+     5.97 nA a bit in the settled one (decoder 305 nA). Kept. With attempt 3, access at ss, -40 C
+     went from 2.66 to 2.89 ns (access, ss, sim), within 6 ns.
+  2. The sense front end's PMOS as two 3 um devices in series (a stack): the front ends from 98 to
+     50 nA, 5.78 nA a bit, but RWL to Q at ss from 1.30 to 1.63 ns against the 1.7 ns budget
+     (column, ss, sim). Not kept.
+  3. The word-line drivers' first NMOS from 0.6 to 0.3 um and the sense's Q driver from 0.8/0.4 to
+     0.5/0.25 um, each off in every idle row or column: decoder 288 nA, senses' latches 116 nA,
+     5.83 nA a bit; RWL to Q at ss 1.31 ns (column, ss, sim). Kept.
+
+  Analysis: one sg13g2_dlhq_1 draws 17 nA idle at ff, 1.32 V, 85 C (operating point of the kit
+  cell alone, a scratch deck), so the control's 22 input latches take 374 nA, and the array with
+  its precharge 532 nA: 3.54 nA a bit before any other block. The rest of the periphery would have
+  to fit in 374 nA and draws 586 nA. The row standby_macro stays in signoff/pending at 5.83 nA a
+  bit (schematic). What could close it: power-gating the decoder's static gates and the senses'
+  latches in idle, or a control with fewer or lower-leakage latches than the kit's.
+- **The row decoder's bench stopped on its own loads (rowdec, every corner).** The word-line loads
+  typed from the cell (benches/wl_loads.inc, which replaced the m=16 bitcell instances, R17) name
+  their storage nets wlq and wlqb, while the stimulus generator still set v(q) and v(qb) by .ic:
+  ngspice stopped with an .ic syntax error. The crossings' typical reference run showed it. Fix:
+  the generator writes the new names.
+- **A deck cannot name a listed cell's inner subcircuit (write, ss, sim).** dactyl_rowdec_drv was
+  an unknown subcircuit: signoff supplies only the listed cells that a deck names. Fix: the write
+  deck includes cells/dactyl_rowdec.sp, whose listed dactyl_rowdec signoff then drops, keeping the
+  inner subcircuits. When the driver took its header rail (VH), the write deck ties VH to VDD.
+- **The ordering bench was too slow for mismatch (ordering, ss and ff, sim).** With LOPEN loaded by
+  16 spare kit latches, as the row decoder's bench does it, a run took 24.7 s at ss and 22.2 s at
+  ff, 19 of 22 s in the PSP devices. Fix: the word-line loads as the kit's devices with m=16 (whose
+  mismatch the kit scales as 16 devices'), and the spare latches as their gate input stage: 17.3 s
+  at ss and 14.2 s at ff.
+- **Ordering margins depend on the time step (ordering, ss and ff, sim).** Against a 10 ps step
+  with reltol=1e-4, a 400 ps step read margins up to 90 ps low, Gear integration read orderings (2)
+  and (7) up to 64 ps low, and the 100 ps step used reads 4 to 33 ps low, never high. Cause: a 90%
+  crossing is interpolated across a long step at the bend. Kept: the 100 ps step, whose error is
+  on the safe side, as its deck says.
+
+## Drawn array (layout/dactyl_array.tcl)
+
+Failures met while drawing, each found by Magic's DRC, the kit's KLayout deck through `signoff run
+signoff/dactyl_array.toml`, or LVS:
+
+1. *Gat.d and Cnt.e at RA (first bit cell, Magic DRC).* RA's diffusion reached under its own poly pad
+   (0.06 um from it, rule 0.07) and contact (0.13, rule 0.14). Fix: the read stack lowered 0.05 um.
+2. *Act.c at RD's drain.* The stack's middle narrowed from RD's 0.60 um to RA's 0.35 um only 0.07 um
+   past RD's gate; the kit wants 0.23 um of full-width diffusion beyond a gate. Fix: the middle
+   stays 0.60 um wide for 0.23 um and RA's gate moves 0.52 um from RD's. The cell grew from 5.54 to
+   5.64 um wide.
+3. *NW.e and Cnt.b in the tie column.* The N-well tie stood 0.15 um inside the well's end (rule
+   0.24) and mirrored rows' tie contacts 0.14 um apart (rule 0.18). Fix: ties 0.24 um in from the
+   sides, contacts 0.19 um from the cell edge.
+4. *LVS: "port VDD lacks 448 sg13_lv_pmos".* Each row pair's VDD rail and well was a net of its own.
+   Fix: VSS and VDD straps on Metal2 in every tie column, with a via to every rail; the tie column
+   grew from 0.80 to 1.00 um.
+5. *pSD.k (implant area at least 0.25 um2).* The substrate ties at the array's top and bottom edges,
+   not merged with a mirrored row's, had too small an implant. Fix: ties 0.70 x 0.34 um.
+6. *M1.c1.* The Metal1 patch ended at a tie contact's edge with no end cap. Fix: patch widened.
+7. *Implant outside the cell.* Magic draws pSD 0.03 um beyond a tie, so edge ties grew the array's
+   box (3419.1 against 3413.4 um2 drawn). Fix: the substrate tie 0.105 um inside the edge.
+8. *The array_leak deck's `let vtop = {vdd}`.* Braces are not substituted in .control; the run
+   errored and signoff voided it. Fix: the supply read from a saved node.
+9. *array_leak at ss, -40 C.* ngspice's default solver had not found the idle array's operating
+   point after 17 minutes. Fix: KLU in the array's configuration; operating point and 5 ns of
+   transient then took 3.7 s.
+
+**Extracted line capacitance against the first cut's estimates** (`signoff extract
+signoff/dactyl_array.toml dactyl_array`, Magic, capacitance only; each figure is every capacitor on
+the line, coupling included):
+
+| line | extracted | estimate | ratio |
+|---|---|---|---|
+| WBL | 10.68 to 10.88 fF (mean 10.84) | 8.96 fF | 1.21 |
+| WBLB | 8.77 fF | 8.96 fF | 0.98 |
+| RBL | 11.65 to 11.85 fF (mean 11.80) | 8.96 fF | 1.32 |
+| WWL | 28.08 to 28.45 fF (mean 28.40) | 14.08 fF | 2.02 |
+| RWL | 24.39 to 24.47 fF (mean 24.46) | 14.08 fF | 1.74 |
+
+The estimates took a 2.8 um row pitch and a 4.4 um cell; the drawn cell is 2.24 um tall and 5.64 um
+wide, with five 1.00 um tie columns (95.24 um word lines), and a word line picks up poly pads, via
+pads and 58 Metal2 crossings. The largest couplings: each RBL to the next column's WBL (4.6 fF,
+Metal2 lines 0.40 um apart) and the WBL beside a tie column to its VDD strap (4.7 fF). RBL stays
+well under the 25 fF of the access budget. Consequences: the dummy word line's wire load went from
+1.25 x 14 fF to 1.25 x 28.4 fF (35.5 fF), so that it stays 25% above a real WWL (R13); the block
+benches (column, column_keep, rowdec, write, ordering) take the extracted line capacitance in place
+of the estimates; the macro's own estimates on the array's lines are off (wire_array = 0).
+
+**The project's rule script against the kit's deck** (scratch runs of the kit's run_drc.py on the
+rule script's test cases, not kept). They agree on every compliant case, on N+ wholly beyond 20 um,
+on wide lines against narrow ones, and on the real array (nothing found). The script is stricter in
+three ways, each as the specification words the rule: the kit passes an N+ area when any part of it
+is within 20 um of a tie, the script wants every part; the kit grows ties in eight-sided steps that
+reach up to about 8% past 20 um off the axes, the script measures straight-line distance; and the
+kit's wide-metal checks found nothing between two lines that are both wide, which the script flags.
