@@ -185,6 +185,9 @@ def test_stimulus_follows_the_plan():
     enw = next(ln for ln in text.splitlines() if ln.startswith("Venw"))
     assert "{16*tper-tsetup} 0 {16*tper-tsetup+tedge} {vdd}" in enw  # row 15 write set up
     assert "{17*tper-tsetup}" not in enw                             # cycle 16 reads: no write
-    # every row (one bitcell instance with m=16) starts holding 0
+    # every row (the cell's devices with m=16, benches/wl_loads.inc) starts holding 0, on storage
+    # nets that the loads file does have
     assert text.count(".ic ") == 2
-    assert all(f"v(q{r})=0 v(qb{r})={{vdd}}" in text for r in range(16))
+    assert all(f"v(wlq{r})=0 v(wlqb{r})={{vdd}}" in text for r in range(16))
+    loads = open(os.path.join(ROOT, "benches", "wl_loads.inc")).read().split()
+    assert all(f"wlq{r}" in loads and f"wlqb{r}" in loads for r in range(16))
