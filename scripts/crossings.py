@@ -37,8 +37,8 @@ MAIN = "signoff/dactyl.toml"
 BENCHES = [
     Bench(MAIN, "hold", ("--samples", "0"), "bitcell: butterfly margin of the nominal cell "
           "(--samples 0 leaves out the 100-sample row hold_margin)", ()),
-    Bench(MAIN, "column", (), "column slice: precharge, write driver, sense (one column)",
-          ("dva=0.05", "dva=-0.05")),
+    Bench(MAIN, "column", ("--samples", "0"), "column slice: precharge, write driver, sense (one "
+          "column; --samples 0 leaves out the mismatch rows)", ("dva=0.05", "dva=-0.05")),
     Bench(MAIN, "rowdec", (), "row decoder with its dummy row, alone with its loads", ()),
     Bench(MAIN, "access", (), "whole macro with the control logic and the extracted array "
           "(3 cycles)", ()),
