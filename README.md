@@ -6,10 +6,11 @@ two-transistor read stack never touches the storage nodes, so a read has the mar
 One word is one row, with no column multiplexer. The macro does one read or write a cycle, starting
 on the rising clock edge.
 
-This is the first cut: every block is a hand-written transistor netlist, and the macro works and is
-simulated as a whole at every corner. Nothing is drawn yet. Every figure below comes from a
-**schematic** simulation with estimated wire loads. The drawn array, the Python cell model and the
-rare-event estimator come later; they are listed in `signoff/pending`.
+The 16 x 16 array is drawn (layout/dactyl_array.tcl, Magic) and passes the kit's DRC and LVS; every
+bench of the whole macro simulates its **extracted** netlist (capacitance only), with the periphery
+(control, decoder, column slices) still as **schematic** transistor netlists. The blocks' own benches
+run on the schematic. The Python cell model and the rare-event estimator come next; they are listed
+in `signoff/pending`.
 
 ## Block diagram
 
@@ -102,14 +103,19 @@ see "Open items" below.
 
 ## Setting up and running
 
-You need these tools: `signoff`, the project's sign-off tool (see below), plus ngspice, Yosys and
-python3. You also need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-On a fresh machine, two commands do the work:
+You need these tools: `signoff`, the project's sign-off tool (see below), plus ngspice, Yosys,
+Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`, default
+`/opt/eda/bin/python3`) and python3. You also need the IHP SG13G2 kit under `$PDK_ROOT` (default
+`/opt/pdk`). On a fresh machine, two commands do the work:
 
 ```
 make          # synthesise the control logic to kit cells, then run the checkerboard at typical
-make test     # the Python tests, then `signoff run` on each configuration in signoff/
+make test     # the Python tests, then draw the array and `signoff run` each configuration in signoff/
 ```
+
+`make layout` draws the array alone (build/layout/dactyl_array.gds, never committed) and prints its
+area; `make crossings` runs each block's shortest bench at the specification's crossings, outside CI,
+and writes docs/crossings.md.
 
 Both commands install, the first time, the Python packages that the project imports
 (`requirements.txt`, with pip). `.ci/run` is the CI entry: it also installs the apt packages it
@@ -117,9 +123,12 @@ uses, then calls `make test`. It passes with an empty HOME.
 
 ## Sign-off
 
-`signoff` is a tool this project needs; the project neither holds it nor changes it. `signoff run
-signoff/dactyl.toml` runs every bench at every corner its rows name and judges the rows. It also
-applies each planted fault to a copy and checks that the fault is caught.
+`signoff` is a tool this project needs; the project neither holds it nor changes it. There are two
+configurations: `signoff/dactyl_array.toml` judges the drawn array alone (DRC in the kit's deck, LVS
+against cells/dactyl_array.sp, extraction and its leakage at tt, ss and ff), and
+`signoff/dactyl.toml` runs every bench of the macro at every corner its rows name, with the extracted
+array inside, and judges the rows. Each applies its planted faults to a copy and checks that each
+fault is caught.
 
 The verdict is the last line of the run. **Only SIGNOFF PASS is signed off.** SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending` with its reason. CI accepts OPEN, but the
@@ -169,9 +178,11 @@ Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits; `dactyl_array.sp` and `dactyl_macro.sp` are typed out by `gen_array.py` and `gen_macro.py` beside them |
+| layout/ | `dactyl_array.tcl`, the array drawn in Magic (`make layout`); `rules.py`, the project's own measurement of LU.b and the wide-metal spaces; `plot_layout.py`, the layout picture |
 | rtl/ | the control logic in SystemVerilog and its Yosys script |
-| scripts/ctrl_netlist.py | writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances |
-| benches/ | plain ngspice decks, their measurement scripts, and the generators of their stimulus (`*_stim.inc`, `*_ic.inc`, committed with their generators) |
-| signoff/ | the sign-off configuration, the copy of the limits, the open items |
-| tests/ | tests of the measurement scripts and generators; `cases/` holds the inputs the project wrote, `faults/` the planted test bugs |
-| docs/ | [datasheet](docs/datasheet.md), [design notes](docs/design-notes.md) (each design failure, its cause and fix), [review table](docs/review.md) |
+| scripts/ | `ctrl_netlist.py` writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances; `crossings.py` runs the crossings (`make crossings`) |
+| benches/ | plain ngspice decks, their includes, and the generators of the regular ones (`*_stim.inc`, `*_ic.inc`, `wl_loads.inc`, committed with their generators) |
+| meas/ | the Python package of measurements: each bench's post script (`python3 -m meas.NAME`) and the cycle plans |
+| signoff/ | the sign-off configurations (the macro, the drawn array), the copies of the limits, the open items |
+| tests/ | one test module a Python module; `cases/` holds the inputs the project wrote, `faults/` the planted test bugs |
+| docs/ | [datasheet](docs/datasheet.md), [design notes](docs/design-notes.md) (each design failure, its cause and fix), [review table](docs/review.md), [crossings](docs/crossings.md), plots/ |
