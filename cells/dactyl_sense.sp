@@ -24,9 +24,11 @@ XKP RBL SO VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 * local RCLK inverter for the transmission gate and the clocked feedback
 XCP RCLKB RCLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XCN RCLKB RCLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-* transmission gate SO -> LN, open while RCLK is high
-XTN LN RCLK  SO VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP LN RCLKB SO VDD sg13_lv_pmos w=0.3u l=0.13u
+* transmission gate SO -> LN, open while RCLK is high: 0.6 um each, since SO, driven by the skewed
+* inverter's PMOS, rises slowly at ss and LN's latch and Q's driver hang on it (0.3 um gave RWL to Q
+* 58 ps longer at ss with the extracted bit-line)
+XTN LN RCLK  SO VSS sg13_lv_nmos w=0.6u l=0.13u
+XTP LN RCLKB SO VDD sg13_lv_pmos w=0.6u l=0.13u
 * latch: LN -> LNB (minimum inverter), clocked inverter LNB -> LN enabled while RCLK is low
 XLP LNB LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XLN LNB LN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -36,7 +38,7 @@ XFN2 LN RCLKB FN VSS sg13_lv_nmos w=0.15u l=0.13u
 XFN1 FN LNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * output driver Q = not LN: drives a kit inv_1 (1.86 um of gate, about 4 fF) plus about 5 fF of
 * wire; PMOS twice the NMOS for about equal edges, small so that LN stays light for the weak SO
-* pull-down, and for the idle current (R10: one of the two is off in every column)
-XQP Q LN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XQN Q LN VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+* pull-down (0.5/0.25 um, tried to save idle current, R10, cost the read at ss)
+XQP Q LN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XQN Q LN VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends dactyl_sense
