@@ -132,12 +132,26 @@ the macro took the extracted array unless a line says so.
      0.5/0.25 um, each off in every idle row or column: decoder 288 nA, senses' latches 116 nA,
      5.83 nA a bit; RWL to Q at ss 1.31 ns (column, ss, sim). Kept.
 
+  Then the read at ss needed the senses' Q drivers back (next item): with them and the wider
+  transmission gate the whole macro idles at 6.01 nA a bit (leakage, ff, sim, extracted array).
+
   Analysis: one sg13g2_dlhq_1 draws 17 nA idle at ff, 1.32 V, 85 C (operating point of the kit
   cell alone, a scratch deck), so the control's 22 input latches take 374 nA, and the array with
-  its precharge 532 nA: 3.54 nA a bit before any other block. The rest of the periphery would have
-  to fit in 374 nA and draws 586 nA. The row standby_macro stays in signoff/pending at 5.83 nA a
-  bit (schematic). What could close it: power-gating the decoder's static gates and the senses'
-  latches in idle, or a control with fewer or lower-leakage latches than the kit's.
+  its precharge 530 nA: 3.53 nA a bit before any other block. The rest of the periphery would have
+  to fit in 376 nA and draws 636 nA. The row standby_macro stays in signoff/pending at 6.01 nA a
+  bit, its best figure 5.83. What could close it: power-gating the decoder's static gates and the
+  senses' latches in idle, or a control with fewer or lower-leakage latches than the kit's.
+- **The read under mismatch reached its budget on the extracted bit-line (column, ss, CI).** With
+  the extracted RBL (11.8 fF of wire against 9 fF estimated) RWL to Q at ss went from 1.31 to
+  1.44 ns, and its mean + 3 sigma over 16 samples to 1.698 ns against 1.7 (read_delay_3sigma,
+  met by 2 ps). Cause: at ss, -40 C the skewed inverter's PMOS turns on only once RBL is near half
+  of VDD (its threshold is about half of 0.9 V; design review R15), so SO rises late and slowly,
+  and the transmission gate (0.3 um) and the narrowed Q driver (attempt 3 above) added to it.
+  Tried on scratch copies (column, ss, sim): a third series NMOS in the skewed inverter, 1.449 ns
+  (slower); the Q driver back at 0.8/0.4 um, 1.429; the PMOS at 2 um, 1.431; both, 1.420; the
+  transmission gate at 0.6 um with the Q driver back, 1.380; that and the PMOS at 2 um, 1.367.
+  Fix: the transmission gate at 0.6 um and the Q driver at 0.8/0.4 um: 1.38 ns, mean + 3 sigma
+  1.627 ns (column, ss and fs, 16 samples, sim), at 23 nA more idle current.
 - **The row decoder's bench stopped on its own loads (rowdec, every corner).** The word-line loads
   typed from the cell (benches/wl_loads.inc, which replaced the m=16 bitcell instances, R17) name
   their storage nets wlq and wlqb, while the stimulus generator still set v(q) and v(qb) by .ic:
