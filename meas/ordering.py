@@ -29,10 +29,9 @@ unsteady supply or an edge that is not there is an error (exit 1, no figure).
 import os
 import sys
 
-import numpy as np
 
-from meas.waves import (WaveError, crossings, first_crossing, fmt, last_crossing, need, peak,
-                        read_wrdata, run_dir)
+from meas.waves import (WaveError, cycle_windows, first_crossing, fmt, last_crossing,
+                        need, peak, read_wrdata, run_dir, steady_supply)
 
 PLAN = [("write", 15), ("read", 15), ("write", 0), ("read", 0)]
 WWL = [f"wwl{r}" for r in range(16)]
@@ -41,31 +40,14 @@ CLK, VDEC, PCHB, WDEN = "clk", "vdec", "pchb", "wden"
 NS = 1e9
 
 
-def supply(w):
-    """The decoder's supply voltage, from its node; refuses a supply that is not steady."""
-    v = need(w, VDEC)
-    vdd = float(np.median(v))
-    if not 0.5 < vdd < 2.0 or np.max(np.abs(v - vdd)) > 0.05 * vdd:
-        raise WaveError(f"decoder supply {VDEC} is not a steady 0.5 to 2 V (median {vdd:.3g} V)")
-    return vdd
-
-
-def windows(t, clk, vdd):
-    rises = crossings(t, clk, 0.5 * vdd, "rise")
-    if len(rises) != len(PLAN):
-        raise WaveError(f"{len(rises)} CLK rises in the data, the plan has {len(PLAN)} cycles")
-    ends = list(rises[1:]) + [float(t[-1])]
-    return [(float(a), float(b)) for a, b in zip(rises, ends)]
-
-
 def margins(w):
     """{ordering number: worst margin in s}; raises WaveError."""
     t = need(w, "time")
-    vdd = supply(w)
+    vdd = steady_supply(w, VDEC)
     lines_v = {n: need(w, n) for n in WWL + RWL}
     pchb, wden = need(w, PCHB), need(w, WDEN)
     m = {1: [], 2: [], 3: [], 7: []}
-    for k, ((op, row), (s, e)) in enumerate(zip(PLAN, windows(t, need(w, CLK), vdd))):
+    for k, ((op, row), (s, e)) in enumerate(zip(PLAN, cycle_windows(t, need(w, CLK), vdd, len(PLAN)))):
         own = (WWL if op == "write" else RWL)[row]
         if first_crossing(t, lines_v[own], 0.5 * vdd, "rise", s, e) is None:
             raise WaveError(f"cycle {k} ({op} row {row}): {own} does not rise past 50% VDD")

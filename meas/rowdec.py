@@ -32,8 +32,8 @@ import sys
 
 import numpy as np
 
-from meas.waves import (WaveError, crossings, first_crossing, fmt, integrate, last_crossing,
-                  need, peak, read_wrdata, run_dir)
+from meas.waves import (WaveError, cycle_windows, first_crossing, fmt, integrate,
+                        last_crossing, need, peak, read_wrdata, run_dir, steady_supply)
 
 ROWS = 16
 PLAN = [("write", r) for r in range(ROWS)] + [("read", r) for r in range(ROWS)]
@@ -54,29 +54,11 @@ def expected_line(op, row):
     return (WWL if op == "write" else RWL)[row]
 
 
-def supply(w):
-    """The decoder's supply voltage, from its node; refuses a supply that is not steady."""
-    v = need(w, VDEC)
-    vdd = float(np.median(v))
-    if not 0.5 < vdd < 2.0 or np.max(np.abs(v - vdd)) > 0.05 * vdd:
-        raise WaveError(f"decoder supply {VDEC} is not a steady 0.5 to 2 V (median {vdd:.3g} V)")
-    return vdd
-
-
-def cycle_windows(w, vdd):
-    t = need(w, "time")
-    rises = crossings(t, need(w, CLK), 0.5 * vdd, "rise")
-    if len(rises) != NCYC:
-        raise WaveError(f"{len(rises)} CLK rises in the data, the plan has {NCYC} cycles")
-    ends = list(rises[1:]) + [float(t[-1])]
-    return [(float(a), float(b)) for a, b in zip(rises, ends)]
-
-
 def score(w):
     """Figures as {name: value}; raises WaveError on missing or garbled data."""
     t = need(w, "time")
-    vdd = supply(w)
-    wins = cycle_windows(w, vdd)
+    vdd = steady_supply(w, VDEC)
+    wins = cycle_windows(t, need(w, CLK), vdd, NCYC)
     lines = {n: need(w, n) for n in LINES}
     pchb, wden, lopen = need(w, PCHB), need(w, WDEN), need(w, LOPEN)
     idec = need(w, IDEC)

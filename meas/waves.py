@@ -120,6 +120,25 @@ def integrate(t, v, start, stop):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)))
 
 
+def steady_supply(waves, name):
+    """The supply voltage on node NAME; refuses one that is not a steady 0.5 to 2 V."""
+    v = need(waves, name)
+    vdd = float(np.median(v))
+    if not 0.5 < vdd < 2.0 or np.max(np.abs(v - vdd)) > 0.05 * vdd:
+        raise WaveError(f"supply {name} is not a steady 0.5 to 2 V (median {vdd:.3g} V)")
+    return vdd
+
+
+def cycle_windows(t, clk, vdd, ncyc):
+    """[(start, end)] of each cycle, from one CLK 50% rise to the next (the last to the data's
+    end); refuses a count of rises other than ncyc."""
+    rises = crossings(t, clk, 0.5 * vdd, "rise")
+    if len(rises) != ncyc:
+        raise WaveError(f"{len(rises)} CLK rises in the data, the plan has {ncyc} cycles")
+    ends = list(rises[1:]) + [float(t[-1])]
+    return [(float(a), float(b)) for a, b in zip(rises, ends)]
+
+
 def fmt(name, value):
     if value is None or not math.isfinite(value):
         raise WaveError(f"figure {name} has no value")
