@@ -29,7 +29,6 @@ unsteady supply or an edge that is not there is an error (exit 1, no figure).
 import os
 import sys
 
-
 from meas.waves import (WaveError, cycle_windows, first_crossing, fmt, last_crossing,
                         need, peak, read_wrdata, run_dir, steady_supply)
 
