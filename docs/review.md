@@ -1,34 +1,50 @@
 # dactyl review table
 
-Each finding of the design review (round one, findings R1 to R9) and each case of the second
-review, with the test or run that shows it and its result. Figures are schematic simulations of the
-whole macro in ngspice through `signoff`, unless a line says otherwise; the run is named beside each.
-Results marked CI come from the whole `signoff run signoff/dactyl.toml` that `.ci/run` made on a
-clean clone on 2026-12-25, the run behind the README's results table. Results marked sim come from
-one `signoff sim signoff/dactyl.toml BENCH --corner C` run.
+Each finding of the design review (round one, R1 to R9, and the review of the first cut, R10 to
+R19) and each of four cases found while the first cut was built, with the test or run that shows it
+and its result. Results marked CI come from the whole `signoff run` of each configuration that
+`.ci/run` made on a clean clone of this landing (README, Results): the macro's benches simulate the
+**extracted** array inside a **schematic** periphery, and the blocks' own benches (column, rowdec,
+write, ordering, hold) the schematic. Results marked sim come from one `signoff sim
+signoff/dactyl.toml BENCH --corner C` run, named beside each.
 
 ## Design review, round one
 
 | finding | test or run | result |
 |---|---|---|
-| R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst 0.315 ns (ff), 1.651 ns at ss |
-| R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at all five corners (CI): worst 0.137 ns (2, ff), 0.216 ns (3, ff), 0.481 ns (5, ff) |
+| R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst @O4@ |
+| R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at all five corners (CI): worst @O2@ ns (2, ff), @O3@ ns (3, ff), @O5@ ns (5, ff) |
 | R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the first pattern's last write (word 7) and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle); the five reads after it read back every word written before the reset, word 7 included | met at all five corners (CI): idle_ok 1 and bits_ok 160 at each |
-| R4 the ordering margins gated nothing | six project rows `order1` to `order6`, min 0, every corner | six rows in the project's configuration, all met at all five corners (CI) |
+| R4 the ordering margins gated nothing | seven project rows `order1` to `order7`, min 0, every corner | all met at all five corners (CI) |
 | R5 the checkerboard could not see a decoder fault | words 15, 14, 13, 11, 7 by address parity; every read changes all 16 outputs; a word scores only if its own word line rose alone in its read and in its last write; planted fault `al_bus_reversed` (tests/faults/al_bus_reversed.patch) against `function_tt` | caught (CI): function_tt falls to 32 of 160 bits |
 | R6 rate at the access current past the model's fit | the cell model and estimator are not built yet | later work (signoff/pending: cell_model, estimator, fault_rd_double_length) |
 | R7 threshold-only model missed a third of the mismatch | as R6 | later work |
 | R8 the estimator's evaluation budget | as R6 | later work |
-| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; the row decoder's bench with one m=16 bitcell a row; circuit faults aim at the one-column bench; KLU solver | 27.5 s a 10 ns cycle at tt and 30.3 s a 20 ns cycle at ss, with eight runs sharing 8 cores (CI); .ci/run 26.7 min on 8 cores, within the 30-minute budget by about 3 minutes (README, Run time) |
+| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver; the mismatch benches are one column, one cell or the decoder alone | @R9@ |
 
-## Second review (four cases)
+## Review of the first cut (R10 to R19)
 
-All four cases held for the plan and are fixed. The second review asked for them in a separate
-review file; this project keeps one review table, this one, so they are entered here.
+| finding | test or run | result |
+|---|---|---|
+| R10 the leakage row counted the array only; the whole macro leaked 7.6 nA a bit | the leakage bench prints every block's supply from a split-supply copy of the macro and the whole macro per bit, (VDDA + VDD) / 256, after 150 ns of idle; project row `standby_macro` (max 5 nA, ff, 1.32 V, 85 C); three recorded attempts (design notes, Repairs of the first cut): headers on the word-line drivers (kept), stacked sense PMOS (cost the read, not kept), narrower driver stages (the Q drivers went back for the read) | open, in signoff/pending: @STANDBY@ nA a bit (CI, extracted array); best 5.83 (sim). The array's own row holds: @LEAK@ nA a bit on VDDA (CI) |
+| R11 the RBL keeper was on VDD while the precharge is on VDDA | the skewed inverter and keeper on VDDA (cells/dactyl_sense.sp); the column bench takes dva = VDDA - VDD and prints each supply's idle current; project row `supplies_apart`: reads of 0 and 1 right with dva = +50 and -50 mV, every corner; the datasheet allows 50 mV either way | met at all five corners, both ways (CI); @APART@ |
+| R12 restore before the write drivers let go, and WWL before WDEN | PCHB = CLK or DWL or WDEN (OPN a NOR3 whose WDEN NMOS holds it), WDEN = WSEL and (CLK or DWL), so WDEN starts without the clock gate's delay; the checkerboard prints ordering (7) and WDEN's lead over WWL; project rows `order7_restore_after_drivers` (every corner) and `order7_mismatch` (decoder alone, ff and ss, 15 samples) | met (CI): order7 worst @O7@ ns (ff), under mismatch @O7MM@ ns (ff); WDEN leads WWL by @LEAD@ |
+| R13 the dummy word line carried 88% more gate than a real one | the dummy load is 40 gates of the cell's PG (0.20/0.13 um) against a WWL's 32, and 1.25 times a word line's wire, now the extracted 28.4 fF (35.5 fF); the size comments of the decoder and the block benches give the cell as it is | orderings (2) and (3) met at every corner (CI): worst @O2@ and @O3@ ns (ff) |
+| R14 an idle cycle cost half a read | the energy bench runs the checkerboard and then two idle cycles with CE = 0 and prints e_read_pj, e_read_max_pj, e_write_pj and e_idle_pj from the same run | printed (CI, 1.2 V, tt): read @ER@ pJ, largest @ERM@, write @EW@, idle @EI@ pJ. The idle cycle is still 3 times its 0.2 pJ budget: gating PCHB and the predecoders on CE is not done (README, Open items) |
+| R15 the sense trips far lower on a falling RBL than its static trip | the cell model's required read current takes the crossing that the column bench measures at the corner and the keeper's current | later work, with the cell model (signoff/pending: cell_model). Seen meanwhile: at ss, -40 C the skewed inverter's PMOS turns on only near half of VDD, which sets the read path's delay (design notes, Repairs of the first cut) |
+| R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic's bench drives it at those limits | the datasheet says so; the logic bench is later work (signoff/pending: logic_bench, logic_reset) |
+| R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: @CROSS@ |
+| R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: @SWAP@ |
+| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.01 to 1.04 VDD), window @PULSE@ |
+
+## Four cases found while building the first cut
+
+Each was met while the first cut was built and is fixed; each is described here in this project's
+own words.
 
 | case | test or run | result |
 |---|---|---|
-| 1 eleven addresses never selected on transistors | bench `rowdec`: dactyl_rowdec alone, each word line loaded with its 16 cells (one bitcell instance with m=16 a row, bit-lines held at VDD), steps all 16 addresses for a write and for a read; `rowdec_meas.py` counts the cycles in which exactly the expected one of 32 word lines rose and no other passed 10%; row `rowdec_all_addresses` (min 32, typical) | fixed; met (CI): 32 of 32 |
-| 2 no setup time; a late address could overwrite the last word | setup defined at the macro's pins as the time before CLK rises by which A, D, CE and WE must be stable, covering the input latch and predecoder (datasheet: 1 ns from 1.08 V, 2 ns below); the checkerboard drives every input to a distractor in the low phase and to its real value exactly at the setup time; sixth ordering `order6_predecode_setup` (predecode lines settled before WENB or RENB starts to fall), a row at every corner | fixed; met at all five corners (CI): worst 0.585 ns (tt); pins saw 0.96 ns of setup at tt and ff and 1.96 ns at ss, sf and fs |
-| 3 a read 1 decays when CLK stays high for microseconds | weak PMOS keeper on RBL in dactyl_sense (0.15/2 um, gate = sense output); bench `column_keep`: read a 1 with the other 15 cells storing 0, CLK held high 2 us, row `column_keeper` at fs and ff (85 C) | fixed; met (CI): RBL at 0.999 VDD after 2 us at both; without the keeper Q fell after 1.23 us at ff and 2.73 us at fs (sim, scratch copy without the keeper) |
-| 4 the 10 ns period never run on slow silicon near 0.9 V | datasheet: 10 ns holds from 1.08 V up, 20 ns below; row `checkerboard_10ns_1v08`: checkerboard at ss, -40 C, 1.08 V, 10 ns period | fixed; met (CI): 160 bits |
+| 1 most of the 16 addresses had never raised their word lines on transistors: the macro benches use five words | bench `rowdec`: dactyl_rowdec alone, each word line loaded with its 16 cells (the cell's devices as the kit's own with m=16, bit-lines held), steps all 16 addresses for a write and for a read; `meas/rowdec.py` counts the cycles in which exactly the expected one of 32 word lines rose and no other passed 10%; row `rowdec_all_addresses` (min 32, typical) | fixed; met (CI): 32 of 32 |
+| 2 there was no setup time, and an address arriving late could write the word before it | setup defined at the macro's pins as the time before CLK rises by which A, D, CE and WE must be stable, covering the input latch and predecoder (datasheet: 1 ns from 1.08 V, 2 ns below); the checkerboard drives every input to a distractor in the low phase and to its real value exactly at the setup time; sixth ordering `order6_predecode_setup` (predecode lines settled before WENB or RENB starts to fall), a row at every corner | fixed; met at all five corners (CI) |
+| 3 a read 1 decays when CLK stays high for microseconds: 15 cells storing 0 leak the floating RBL down | weak PMOS keeper on RBL in dactyl_sense (0.15/2 um, gate = sense output), on VDDA since R11; bench `column_keep`: read a 1 with the other 15 cells storing 0, CLK held high 2 us, row `column_keeper` at fs and ff (85 C) | fixed; met (CI); without the keeper Q fell after 1.23 us at ff and 2.73 us at fs (sim, scratch copy without the keeper) |
+| 4 the 10 ns period had never run on slow silicon near the low end of the supply | datasheet: 10 ns holds from 1.08 V up, 20 ns below; row `checkerboard_10ns_1v08`: checkerboard at ss, -40 C, 1.08 V, 10 ns period | fixed; met (CI): 160 bits |
