@@ -27,12 +27,12 @@ in `signoff/pending`.
  +--v---------v--------|-------v-+  +v-----------------------+
  | dactyl_rowdec                 |  | 16 x dactyl_wdrv       |
  | NAND2 predecoders, NOR3 rows, |  | NMOS pull-downs on     |
- | 2-inverter WWL/RWL drivers,   |->| WDEN                   |
- | dummy row DWL -> PCHB, LOPEN, |  +--+---------------------+
- | WDEN                          |     | WBL, WBLB [15:0]
+ | 2-inverter WWL/RWL drivers    |->| WDEN                   |
+ | (headers), dummy row DWL ->   |  +--+---------------------+
+ | PCHB, LOPEN, WDEN             |     | WBL, WBLB [15:0]
  +--+--------------------+-------+  +--v---------------------+
     | WWL, RWL [15:0]    | PCHB     | dactyl_array: 16 x 16  |
-    +--------------------|--------->| dactyl_bitcell (VDDA)  |
+    +--------------------|--------->| 8T, drawn (VDDA)       |
                          |          +--+---------------------+
                          v             | RBL [15:0]
                 +------------------+   |
@@ -41,65 +41,112 @@ in `signoff/pending`.
                 +------------------+   v
                            +------------------------------+
                  RCLK ---->| 16 x dactyl_sense: skewed    |----> Q[15:0]
-                           | inverter, RBL keeper, latch  |
+                           | inverter and RBL keeper      |
+                           | (VDDA), latch, Q driver      |
                            +------------------------------+
 ```
 
 The top level is `cells/dactyl_macro.sp`, with the ports
-`CLK RST_N CE WE A0..A3 D0..D15 Q0..Q15 VDDA VDD VSS`. VDDA feeds the cells and the bit-line
-precharge and restore; VDD feeds the rest. The pins, the cycle and the timing are in
+`CLK RST_N CE WE A0..A3 D0..D15 Q0..Q15 VDDA VDD VSS`. VDDA feeds the cells, the bit-line
+precharge and restore, and the senses' front ends: every device that meets a bit-line. VDD feeds the
+rest. The two may differ by 50 mV either way. The pins, the cycle and the timing are in
 [the datasheet](docs/datasheet.md).
 
 ## Results
 
-Every figure below comes from one run: the whole `signoff run signoff/dactyl.toml` that `.ci/run`
-made on a clean clone of this landing, on 2026-12-25. All are from the **schematic**, with estimated
-wire loads. None is from an extracted layout, since the array is not drawn yet. Figures from single
-bench runs (`signoff sim`) are in the [design notes](docs/design-notes.md), each named there.
+Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
+on a clean clone (commit 78b914a, 2026-12-25, 23.8 min on 8 cores), that is `signoff run` on both
+configurations. Where each comes from:
+- **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
+  array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
+  tables label these runs "schematic", since the periphery has no layout; each run's cell list
+  (`build/signoff/dactyl/spec/BENCH/CORNER/cells.spice`) opens with "dactyl_array, extracted by
+  Magic";
+- **schematic**: the blocks' own benches (hold, column, column_keep, rowdec, write, ordering), with
+  the line capacitance that the array's extraction gives;
+- **layout**: the drawn array alone, its GDS (DRC, LVS, the rule script) and its extracted netlist
+  (array_leak).
 
-### Specification rows (transistor level)
+### Specification rows
 
-| row | limit | figure | corners run | status |
-|---|---|---|---|---|
-| function_tt: checkerboard and inverse, five words, typical | at least 160 bits | 160 | tt | met |
-| checkerboard: the same at every corner | at least 160 bits | 160 at each | tt, ss, ff, sf, fs | met |
-| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 2.656 ns (ss, -40 C) | tt 1.901 / 1.641, ss 2.656 / 2.258, ff 1.352 / 1.221, sf 1.949 / 1.681, fs 1.847 / 1.627 ns (-40 / 85 C) | met |
-| hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.17 mV | met |
-| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.173 nA | ff (the worse of all 0s and all 1s) | met |
-| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 1.958 pJ (mean of 10 reads; largest 2.092) | tt | met |
-| model_iread, rare_read; stretch rows rate_at_access, hold_rate_0v8 | | not built | | open (signoff/pending; the stretch rows in its header) |
-| logic_bench, logic_reset, flow_*, rule_* | | not built | | open (signoff/pending) |
+| row | limit | figure | where | from | status |
+|---|---|---|---|---|---|
+| function_tt: checkerboard and inverse, five words, typical | at least 160 bits | 160 | tt | extracted | met |
+| checkerboard: the same at every corner | at least 160 bits | 160 at each | tt, ss, ff, sf, fs | extracted | met |
+| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 3.103 ns (ss, -40 C) | tt 2.196 / 1.897, ss 3.103 / 2.634, ff 1.576 / 1.402, sf 2.292 / 1.955, fs 2.158 / 1.876 ns (-40 / 85 C) | extracted | met |
+| hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.14 mV | schematic | met |
+| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.450 nA | ff, the worse of all 0s and all 1s; VDDA: the array with the precharge and the senses' front ends | extracted | met |
+| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 2.063 pJ (mean of 10 reads; largest 2.188) | tt | extracted | met |
+| rule_lu_b: N+ within 20 um of a substrate tie (layout/rules.py) | 0 violations | 0 (worst 11.28 um) | the array's GDS | layout | met |
+| rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
+| array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
+| model_iread, rare_read; stretch rows rate_at_access, hold_rate_0v8 | | not built | | | open (signoff/pending; the stretch rows in its header) |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | not built | | | open (signoff/pending) |
+
+The drawn array passes the kit's DRC (zero errors) and LVS (2048 devices, 82 ports): SIGNOFF PASS
+on signoff/dactyl_array.toml. Its area is 3413.4 um2, 13.33 um2 a bit (budget 25).
 
 ### The project's own rows (`signoff/dactyl.toml`)
 
+Orderings on the whole macro's checkerboard (extracted), ns, min 0 at every corner:
+
+| row | worst | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| order1_precharge_off | 0.181 | 0.260 | 0.890 | 0.181 | 0.649 | 0.519 |
+| order2_wordline_off | 0.198 | 0.318 | 1.159 | 0.198 | 0.731 | 0.722 |
+| order3_write_drivers | 0.200 | 0.323 | 1.088 | 0.200 | 0.708 | 0.692 |
+| order4_inputs_held | 0.295 | 0.473 | 1.672 | 0.295 | 1.079 | 1.058 |
+| order5_sense_latch | 0.608 | 0.878 | 2.722 | 0.608 | 1.857 | 1.796 |
+| order6_predecode_setup | 0.590 | 0.590 | 1.025 | 0.668 | 1.227 | 1.286 |
+| order7_restore_after_drivers | 0.079 | 0.140 | 0.521 | 0.079 | 0.298 | 0.320 |
+| reset_idle (at least 1) | 1 | 1 | 1 | 1 | 1 | 1 |
+
+One column (schematic):
+
 | row | limit | worst | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| order1_precharge_off (ns) | at least 0 | 0.142 | 0.218 | 0.738 | 0.142 | 0.526 | 0.418 |
-| order2_wordline_off (ns) | at least 0 | 0.137 | 0.208 | 0.758 | 0.137 | 0.489 | 0.459 |
-| order3_write_drivers (ns) | at least 0 | 0.216 | 0.327 | 1.052 | 0.216 | 0.733 | 0.661 |
-| order4_inputs_held (ns) | at least 0 | 0.315 | 0.466 | 1.651 | 0.315 | 1.040 | 1.045 |
-| order5_sense_latch (ns) | at least 0 | 0.481 | 0.699 | 2.129 | 0.481 | 1.462 | 1.398 |
-| order6_predecode_setup (ns) | at least 0 | 0.585 | 0.585 | 1.039 | 0.671 | 1.237 | 1.299 |
-| reset_idle | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | column_read (reads right) | at least 4 | 4 | 4 | 4 | 4 | 4 | 4 |
-| column_delay: RWL to Q (ns) | at most 1.7 | 1.310 | 0.361 | 1.310 | 0.249 | 0.969 | 0.726 |
+| column_delay: RWL to Q (ns) | at most 1.7 | 1.380 | 0.380 | 1.380 | 0.263 | 1.035 | 0.760 |
+| supplies_apart: reads right, VDDA - VDD = +50 and -50 mV | at least 4 | 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+
+Mismatch (schematic, fixed seeds; architecture section 5):
 
 | row | limit | figure | where |
 |---|---|---|---|
-| checkerboard_10ns_1v08: checkerboard at the 10 ns period | at least 160 bits | 160 | ss, 1.08 V, -40 C |
-| rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt |
-| column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C |
+| read_mismatch: reads right in every sample | at least 4 | 4 in all 32 samples | column, ss and fs, 16 samples each |
+| read_delay_3sigma: RWL to Q, mean + 3 sigma | at most 1.7 ns | 1.627 ns (ss) | ss mean 1.376, sigma 0.081; fs mean 0.760, sigma 0.027 (0.844) |
+| write_mismatch: both writes hold in every sample | at least 1 | 1 in all 60 samples | one cell through the write driver, sf and ss, 0.9 V, -40 C, 30 samples each |
+| write_flip_3sigma: pulse's fall minus the flip, mean - 3 sigma | at least 0 | 9.175 ns (ss) | flip mean + 3 sigma 0.344 ns at ss, 0.261 ns at sf, in a 9.6 ns word-line pulse |
+| order1_mismatch, order2_mismatch, order3_mismatch, order7_mismatch: every sample | at least 0 ns | 0.164, 0.186, 0.192, 0.080 ns (ff) | the decoder and dummy row alone, ff and ss, 15 samples each; at ss 0.787, 1.027, 0.975, 0.488 ns |
+
+Other rows:
+
+| row | limit | figure | where | from |
+|---|---|---|---|---|
+| checkerboard_10ns_1v08: checkerboard at the 10 ns period | at least 160 bits | 160 | ss, 1.08 V, -40 C | extracted |
+| lanes_tt: 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and inverses, every bit | at least 128 bits | 128 | tt | extracted |
+| rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
+| column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
+| standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
+
+standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
+the first cut). Its breakdown in the same run, nA: array 217, precharge and restore 313, senses'
+front ends 98 (these three on VDDA), control 443 (of which the 22 kit input latches about 374),
+decoder with word-line drivers 291, senses' latches and Q drivers 163, write drivers 15.
 
 ### Planted faults
 
 | fault (a test patch, applied to a copy) | must fail | result |
 |---|---|---|
 | al_bus_reversed: the AL bus reversed in the control netlist script (a decoder slip) | function_tt | caught: 32 of 160 bits |
-| sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.039 ns at ss |
-
+| sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.201 ns at ss |
+| q_lanes_swapped: Q0 and Q2 exchanged in the macro's generator | lanes_tt | caught: 124 of 128 bits |
+| tie_spacing_widened: the array script's tie columns every 16 bit columns instead of 4 | rule_lu_b | caught: 304 violations |
 
 Rows not met or not built yet are in `signoff/pending`, each with its reason. CI prints that list;
-see "Open items" below.
+see "Open items" below. Each block's shortest bench also ran once at the crossings of the
+specification's ranges (`make crossings`, outside CI): 43 of 43 cases ran with every row met
+([docs/crossings.md](docs/crossings.md)).
 
 ## Setting up and running
 
@@ -140,36 +187,41 @@ file. `signoff run` compares the two itself.
 ## Run time
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
-3,500 PSP devices. In the CI run, one 10 ns macro cycle at tt took 27.5 s of ngspice time and one 20 ns cycle at ss
-took 30.3 s. These are the checkerboard's `sec_per_cycle`, with eight runs sharing 8 cores. The
-planted decoder slip's checkerboard at tt, which ran almost alone, took 21.6 s a cycle. `make` on a
-fresh clone ran the checkerboard at tt (160 of 160 bits) in 8.4 min, at 21.1 s a cycle, beside its
-1.08 V run.
+3,500 PSP devices. In the CI run of this landing, with up to eight runs sharing 8 cores, one
+checkerboard cycle took 21.6 s of ngspice time at tt (10 ns) and 25.6 s at ss (20 ns)
+(`sec_per_cycle`).
 
-On 8 cores, `.ci/run` on a clean clone took 26.7 min in all, with an empty HOME. Of that, 61 s went
-to the Python tests and 25.5 min to `signoff run`: 17.0 min for the rows, then 8.5 min for the
-planted faults, where the decoder slip runs the checkerboard at tt again, almost alone. The budget
-is 30 minutes. An earlier clean-clone run, before the row decoder's bench was lightened, took 28.0
-min, and a second one 31.0 min, with most runs 10 to 25% slower. So the margin is about 3 minutes,
-and it depends on the machine. The design notes (Macro benches) say how the bench list was cut to
-fit.
+On 8 cores, `.ci/run` on a clean clone took 23.8 min in all, with an empty HOME: 61 s for the 307
+Python tests, then the two sign-off configurations side by side: the drawn array's in about 2 min,
+and the macro's in 22 min (16.3 min for the rows, then 6.4 min for the four planted faults). The
+budget is 30 minutes. An earlier clean-clone run during this work took 22.6 min, with one fault
+whose patch no longer applied, so that its run was short. What keeps it there: the mismatch
+rows run on short benches (one column, one cell, the decoder alone), with 16, 30 and 15 samples a
+corner; the checkerboard keeps 23 cycles; the leakage bench idles with a 1 ns step; the crossings
+run outside CI.
 
 ## Open items
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it:
 
+- row standby_macro: the whole macro idles at 6.01 nA a bit against 5 at ff, 1.32 V, 85 C, after
+  three recorded attempts; the control's 22 kit latches and the array with its precharge alone take
+  3.53 nA a bit (design notes, Repairs of the first cut);
 - rows model_iread and rare_read: the Python cell model and the estimator (architecture sections 6
   and 7) are not built yet. The stretch rows rate_at_access and hold_rate_0v8 wait for them too;
   signoff reports them as not measured, and they are noted in the list's header;
 - rows logic_bench and logic_reset: the behavioural model and the Icarus benches are not built yet;
 - rows flow_violations, flow_setup_slack and flow_hold_slack: the control logic has not been taken
   through the kit's OpenROAD flow yet;
-- rows rule_lu_b and rule_wide_space: the array is not drawn yet;
-- parts not built yet: drawn_array, cell_model, estimator;
-- planted faults not built yet: fault_rd_double_length, fault_tie_spacing and fault_latch_on_clk.
-  The RD-at-twice-its-length fault raises the read current in this kit, because a longer
-  sg13_lv_nmos has a lower threshold, so it could never fail a read-current goal (design notes,
-  Bitcell). It waits for the cell model, which can choose a slip that it does see.
+- parts not built yet: cell_model, estimator;
+- planted faults not built yet: fault_rd_double_length and fault_latch_on_clk. A longer RD raises
+  the read current in this kit (an sg13_lv_nmos's threshold falls with length), so RD at twice its
+  length could never fail a read-current goal (design notes, Bitcell); the cell model will choose a
+  slip that it does see (RD narrowed).
+
+Also open, though no row holds it: an idle cycle (CE = 0) costs 0.64 pJ at 1.2 V, tt, against the
+architecture's 0.2 pJ budget (R14); gating PCHB and the predecoders on CE is not done. The periphery
+is not drawn.
 
 Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 

@@ -58,11 +58,12 @@ The output latch is transparent while the read clock is high, and it opens while
 is still precharged. So on every read of a 0 into an output that already holds 0, Q swings to the
 full rail and back: a pulse early in the high phase (design review R19). Q is right from the end of
 that pulse on, and always from CLK falling. The pulse, from the lanes bench (reads of 0 after 0 on
-eight words, extracted array, sim at each corner, 0.9 V but tt at 1.2 V), CLK 50% to Q 50%:
+eight words, extracted array; tt from CI, the others sim before the sense's last resize, which
+moved RWL to Q by 0.06 ns at ss), CLK 50% to Q 50%:
 
 | corner | pulse height | Q above 50% from | to | Q valid (last move of any Q) |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | «tt» | | | |
+| tt, 1.2 V, 27 C | 1.02 VDD | 0.34 ns | 0.92 ns | 0.93 ns (CI) |
 | ss, 0.9 V, -40 C | 1.04 VDD | 1.08 ns | 3.08 ns | 3.08 ns |
 | ff, 1.32 V, 85 C | 1.01 VDD | 0.25 ns | 0.66 ns | 0.66 ns |
 | sf, 0.9 V, -40 C | 1.03 VDD | 0.79 ns | 2.26 ns | 2.26 ns |
@@ -74,7 +75,30 @@ Q moves once.
 
 ## Figures
 
-«figures table»
+All at 0.9 V unless named. CI: this landing's `.ci/run` (README, Results).
+
+| figure | value | condition | run, from |
+|---|---|---|---|
+| access, CLK rise to Q 50% | at most 3.10 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
+| access | 2.20 ns / 1.90 ns | tt, -40 C / 85 C | access, CI, extracted |
+| access | 3.10 / 2.63, 1.58 / 1.40, 2.29 / 1.96, 2.16 / 1.88 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
+| read word line to Q, one column | 1.38 ns; mean + 3 sigma 1.63 ns over 16 mismatch samples | ss, -40 C | column, CI, schematic |
+| write: word line to the cell's flip | 0.28 ns (mean + 3 sigma 0.34) in a 9.6 ns word-line pulse | ss, -40 C, 30 mismatch samples | write, CI, schematic |
+| read energy | 2.06 pJ a read (mean of 10; largest 2.19) | 1.2 V, tt, 27 C, the checkerboard's traffic | energy, CI, extracted |
+| write energy | 1.83 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
+| idle cycle (CE = 0), CLK running | 0.64 pJ a cycle | 1.2 V, tt, 27 C | energy, CI, extracted |
+| leakage, the array alone | 1.88 nA a bit (0.035 at tt, 0.0006 at ss) | 1.32 V, ff, 85 C, worse of all 0s and all 1s | array_leak, CI, extracted array |
+| leakage on VDDA (array, precharge and restore, senses' front ends) | 2.45 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
+| standby of the whole macro, (VDDA + VDD) / 256 | 6.01 nA a bit (1539 nA): VDDA 627 nA, VDD 912 nA | 1.32 V, ff, 85 C, CLK stopped low, 150 ns after the last edge | leakage, CI, extracted |
+| hold margin | 388.5 mV (mean 407.1, sigma 6.1 over 100 mismatch samples, mean - 3 sigma) | ss, -40 C | hold, CI, schematic |
+| read held with CLK high | RBL at 0.999 VDD after 2 us | 0.9 V fs and 1.32 V ff, 85 C | column_keep, CI, schematic |
+| setup and hold that the pins saw | 0.96 ns and 0.43 ns (1.2 V, tt); 1.97 ns and 0.42 ns (ss) | the checkerboard's stimulus | checkerboard, CI, extracted |
+| VDDA - VDD of +50 and -50 mV | reads right; one column's VDDA idle current 37 to 40 nA at ff (38.7 with none) | every corner | column, CI, schematic |
+
+The standby is over the specification's 5 nA a bit, which binds the array's row (met); the project
+holds the whole macro to it too, and that row is open (README, Open items). The kit has Liberty only
+at 1.08 V and up; timing at 1.08, 1.2 and 1.32 V beyond the runs named here has not been
+characterised yet.
 
 ## Area and layout
 
@@ -89,4 +113,5 @@ drawn yet.
 `signoff run signoff/dactyl_array.toml` on the array alone: zero DRC errors in the kit's KLayout
 deck, LVS matched (2048 devices, 82 ports), and its leakage row met at tt, ss and ff (CI). The
 project's own rule script (layout/rules.py) measures LU.b and the wide-metal spaces on the same GDS:
-«rules».
+no N+ area farther than 11.28 um from a substrate tie (limit 20) and no wide-metal space short of
+its rule (rules, CI, layout).

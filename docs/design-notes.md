@@ -221,6 +221,14 @@ well under the 25 fF of the access budget. Consequences: the dummy word line's w
 benches (column, column_keep, rowdec, write, ordering) take the extracted line capacitance in place
 of the estimates; the macro's own estimates on the array's lines are off (wire_array = 0).
 
+**Figures with the estimates against the extracted array.** Access at ss, 0.9 V, with the
+schematic array and the first cut's estimated line loads (`signoff sim signoff/dactyl.toml access
+--corner ss --schematic --at wire_array=1`, on this landing's circuits): 2.881 ns at -40 C and
+2.451 ns at 85 C. With the extracted array (CI): 3.103 and 2.634 ns, 0.22 and 0.18 ns longer,
+the extracted lines carrying more capacitance (word lines twice the estimate, bit-lines up to 1.3
+times). One column's RWL to Q at ss, the extracted RBL against the estimated one: 1.44 against
+1.31 ns before the sense's last resize (column, ss, sim).
+
 **The project's rule script against the kit's deck** (scratch runs of the kit's run_drc.py on the
 rule script's test cases, not kept). They agree on every compliant case, on N+ wholly beyond 20 um,
 on wide lines against narrow ones, and on the real array (nothing found). The script is stricter in

@@ -12,30 +12,30 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst @O4@ |
-| R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at all five corners (CI): worst @O2@ ns (2, ff), @O3@ ns (3, ff), @O5@ ns (5, ff) |
+| R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst 0.295 ns (ff), 1.672 ns at ss |
+| R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at all five corners (CI): worst 0.198 ns (2, ff), 0.200 ns (3, ff), 0.608 ns (5, ff) |
 | R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the first pattern's last write (word 7) and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle); the five reads after it read back every word written before the reset, word 7 included | met at all five corners (CI): idle_ok 1 and bits_ok 160 at each |
 | R4 the ordering margins gated nothing | seven project rows `order1` to `order7`, min 0, every corner | all met at all five corners (CI) |
 | R5 the checkerboard could not see a decoder fault | words 15, 14, 13, 11, 7 by address parity; every read changes all 16 outputs; a word scores only if its own word line rose alone in its read and in its last write; planted fault `al_bus_reversed` (tests/faults/al_bus_reversed.patch) against `function_tt` | caught (CI): function_tt falls to 32 of 160 bits |
 | R6 rate at the access current past the model's fit | the cell model and estimator are not built yet | later work (signoff/pending: cell_model, estimator, fault_rd_double_length) |
 | R7 threshold-only model missed a third of the mismatch | as R6 | later work |
 | R8 the estimator's evaluation budget | as R6 | later work |
-| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver; the mismatch benches are one column, one cell or the decoder alone | @R9@ |
+| R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver; the mismatch benches are one column, one cell or the decoder alone | 25.6 s a 20 ns cycle at ss and 21.6 s a 10 ns cycle at tt, with eight runs sharing 8 cores (CI); .ci/run 23.8 min on 8 cores, within the 30-minute budget (README, Run time) |
 
 ## Review of the first cut (R10 to R19)
 
 | finding | test or run | result |
 |---|---|---|
-| R10 the leakage row counted the array only; the whole macro leaked 7.6 nA a bit | the leakage bench prints every block's supply from a split-supply copy of the macro and the whole macro per bit, (VDDA + VDD) / 256, after 150 ns of idle; project row `standby_macro` (max 5 nA, ff, 1.32 V, 85 C); three recorded attempts (design notes, Repairs of the first cut): headers on the word-line drivers (kept), stacked sense PMOS (cost the read, not kept), narrower driver stages (the Q drivers went back for the read) | open, in signoff/pending: @STANDBY@ nA a bit (CI, extracted array); best 5.83 (sim). The array's own row holds: @LEAK@ nA a bit on VDDA (CI) |
-| R11 the RBL keeper was on VDD while the precharge is on VDDA | the skewed inverter and keeper on VDDA (cells/dactyl_sense.sp); the column bench takes dva = VDDA - VDD and prints each supply's idle current; project row `supplies_apart`: reads of 0 and 1 right with dva = +50 and -50 mV, every corner; the datasheet allows 50 mV either way | met at all five corners, both ways (CI); @APART@ |
-| R12 restore before the write drivers let go, and WWL before WDEN | PCHB = CLK or DWL or WDEN (OPN a NOR3 whose WDEN NMOS holds it), WDEN = WSEL and (CLK or DWL), so WDEN starts without the clock gate's delay; the checkerboard prints ordering (7) and WDEN's lead over WWL; project rows `order7_restore_after_drivers` (every corner) and `order7_mismatch` (decoder alone, ff and ss, 15 samples) | met (CI): order7 worst @O7@ ns (ff), under mismatch @O7MM@ ns (ff); WDEN leads WWL by @LEAD@ |
-| R13 the dummy word line carried 88% more gate than a real one | the dummy load is 40 gates of the cell's PG (0.20/0.13 um) against a WWL's 32, and 1.25 times a word line's wire, now the extracted 28.4 fF (35.5 fF); the size comments of the decoder and the block benches give the cell as it is | orderings (2) and (3) met at every corner (CI): worst @O2@ and @O3@ ns (ff) |
-| R14 an idle cycle cost half a read | the energy bench runs the checkerboard and then two idle cycles with CE = 0 and prints e_read_pj, e_read_max_pj, e_write_pj and e_idle_pj from the same run | printed (CI, 1.2 V, tt): read @ER@ pJ, largest @ERM@, write @EW@, idle @EI@ pJ. The idle cycle is still 3 times its 0.2 pJ budget: gating PCHB and the predecoders on CE is not done (README, Open items) |
+| R10 the leakage row counted the array only; the whole macro leaked 7.6 nA a bit | the leakage bench prints every block's supply from a split-supply copy of the macro and the whole macro per bit, (VDDA + VDD) / 256, after 150 ns of idle; project row `standby_macro` (max 5 nA, ff, 1.32 V, 85 C); three recorded attempts (design notes, Repairs of the first cut): headers on the word-line drivers (kept), stacked sense PMOS (cost the read, not kept), narrower driver stages (the Q drivers went back for the read) | open, in signoff/pending: 6.01 nA a bit (CI, extracted array); best 5.83 (sim). The array's own row holds: 2.45 nA a bit on VDDA (CI) |
+| R11 the RBL keeper was on VDD while the precharge is on VDDA | the skewed inverter and keeper on VDDA (cells/dactyl_sense.sp); the column bench takes dva = VDDA - VDD and prints each supply's idle current; project row `supplies_apart`: reads of 0 and 1 right with dva = +50 and -50 mV, every corner; the datasheet allows 50 mV either way | met at all five corners, both ways (CI); one column's VDDA idle current at ff 37.2 nA (VDDA 50 mV low) and 40.4 nA (50 mV high) against 38.7 nA with none: no current flows between the pins |
+| R12 restore before the write drivers let go, and WWL before WDEN | PCHB = CLK or DWL or WDEN (OPN a NOR3 whose WDEN NMOS holds it), WDEN = WSEL and (CLK or DWL), so WDEN starts without the clock gate's delay; the checkerboard prints ordering (7) and WDEN's lead over WWL; project rows `order7_restore_after_drivers` (every corner) and `order7_mismatch` (decoder alone, ff and ss, 15 samples) | met (CI): order7 worst 0.079 ns (ff), under mismatch 0.080 (every sample of 15; 0.488 at ss) ns (ff); WDEN leads WWL by 0.12 ns at ff to 0.57 ns at ss (CI) |
+| R13 the dummy word line carried 88% more gate than a real one | the dummy load is 40 gates of the cell's PG (0.20/0.13 um) against a WWL's 32, and 1.25 times a word line's wire, now the extracted 28.4 fF (35.5 fF); the size comments of the decoder and the block benches give the cell as it is | orderings (2) and (3) met at every corner (CI): worst 0.198 and 0.200 ns (ff) |
+| R14 an idle cycle cost half a read | the energy bench runs the checkerboard and then two idle cycles with CE = 0 and prints e_read_pj, e_read_max_pj, e_write_pj and e_idle_pj from the same run | printed (CI, 1.2 V, tt): read 2.06 pJ, largest 2.19, write 1.83, idle 0.64 pJ. The idle cycle is still 3 times its 0.2 pJ budget: gating PCHB and the predecoders on CE is not done (README, Open items) |
 | R15 the sense trips far lower on a falling RBL than its static trip | the cell model's required read current takes the crossing that the column bench measures at the corner and the keeper's current | later work, with the cell model (signoff/pending: cell_model). Seen meanwhile: at ss, -40 C the skewed inverter's PMOS turns on only near half of VDD, which sets the read path's delay (design notes, Repairs of the first cut) |
 | R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic's bench drives it at those limits | the datasheet says so; the logic bench is later work (signoff/pending: logic_bench, logic_reset) |
-| R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: @CROSS@ |
-| R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: @SWAP@ |
-| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.01 to 1.04 VDD), window @PULSE@ |
+| R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: 43 of 43 cases with every row met (docs/crossings.md, commit 955254d) |
+| R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: 124 of 128 bits (CI) |
+| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.01 to 1.04 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.1 to 3.1 ns at ss (sim); Q valid from 0.93 ns at tt |
 
 ## Four cases found while building the first cut
 
