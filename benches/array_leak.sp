@@ -1,8 +1,9 @@
 * array_leak: idle leakage of dactyl_array alone, per bit, read port included (architecture
 * section 9; the row array_leakage of signoff/dactyl_array.toml). The array sits as in the macro's
 * idle: every WWL and RWL held low by its driver, every bit-line held at the supply by its
-* precharge or restore device, here a source through 1 kohm per line (a precharge PMOS's on
-* resistance; nA through it drop microvolts). VDD (the macro's VDDA) comes through 1 ohm.
+* precharge or restore device, here a source through 1 kohm per read bit-line (a precharge PMOS's on
+* resistance; nA through it drop microvolts) and 500 ohm per write bit-line, which the bench also
+* drives low to write (a driver's). VDD (the macro's VDDA) comes through 1 ohm.
 *
 * All 1s, written at the operating point: at t = 0 every WWL is high and WBLB low, so the operating
 *   point is the written array with every other node settled, the read stacks' middles too (between
@@ -22,93 +23,15 @@ Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s VDD 1
 * RBL: at the supply (read precharge)
 Vrbl rbl_s 0 {vdd}
-Rrbl0 rbl_s RBL0 {rhold}
-Rrbl1 rbl_s RBL1 {rhold}
-Rrbl2 rbl_s RBL2 {rhold}
-Rrbl3 rbl_s RBL3 {rhold}
-Rrbl4 rbl_s RBL4 {rhold}
-Rrbl5 rbl_s RBL5 {rhold}
-Rrbl6 rbl_s RBL6 {rhold}
-Rrbl7 rbl_s RBL7 {rhold}
-Rrbl8 rbl_s RBL8 {rhold}
-Rrbl9 rbl_s RBL9 {rhold}
-Rrbl10 rbl_s RBL10 {rhold}
-Rrbl11 rbl_s RBL11 {rhold}
-Rrbl12 rbl_s RBL12 {rhold}
-Rrbl13 rbl_s RBL13 {rhold}
-Rrbl14 rbl_s RBL14 {rhold}
-Rrbl15 rbl_s RBL15 {rhold}
+* the 80 line holders (each kind's source to its 16 lines): GENERATED, benches/gen_array_leak.py
+.include benches/array_leak_lines.inc
 * WBL: at the supply; driven low from 60 to 66 ns (writes all 0s)
 Vwbl wbl_s 0 PWL(0 {vdd} 60n {vdd} {60n+tedge} 0 66n 0 {66n+tedge} {vdd})
-Rwbl0 wbl_s WBL0 {rdrv}
-Rwbl1 wbl_s WBL1 {rdrv}
-Rwbl2 wbl_s WBL2 {rdrv}
-Rwbl3 wbl_s WBL3 {rdrv}
-Rwbl4 wbl_s WBL4 {rdrv}
-Rwbl5 wbl_s WBL5 {rdrv}
-Rwbl6 wbl_s WBL6 {rdrv}
-Rwbl7 wbl_s WBL7 {rdrv}
-Rwbl8 wbl_s WBL8 {rdrv}
-Rwbl9 wbl_s WBL9 {rdrv}
-Rwbl10 wbl_s WBL10 {rdrv}
-Rwbl11 wbl_s WBL11 {rdrv}
-Rwbl12 wbl_s WBL12 {rdrv}
-Rwbl13 wbl_s WBL13 {rdrv}
-Rwbl14 wbl_s WBL14 {rdrv}
-Rwbl15 wbl_s WBL15 {rdrv}
 * WBLB: driven low until 2 ns (writes all 1s at the operating point), then at the supply
 Vwblb wblb_s 0 PWL(0 0 2n 0 {2n+tedge} {vdd})
-Rwblb0 wblb_s WBLB0 {rdrv}
-Rwblb1 wblb_s WBLB1 {rdrv}
-Rwblb2 wblb_s WBLB2 {rdrv}
-Rwblb3 wblb_s WBLB3 {rdrv}
-Rwblb4 wblb_s WBLB4 {rdrv}
-Rwblb5 wblb_s WBLB5 {rdrv}
-Rwblb6 wblb_s WBLB6 {rdrv}
-Rwblb7 wblb_s WBLB7 {rdrv}
-Rwblb8 wblb_s WBLB8 {rdrv}
-Rwblb9 wblb_s WBLB9 {rdrv}
-Rwblb10 wblb_s WBLB10 {rdrv}
-Rwblb11 wblb_s WBLB11 {rdrv}
-Rwblb12 wblb_s WBLB12 {rdrv}
-Rwblb13 wblb_s WBLB13 {rdrv}
-Rwblb14 wblb_s WBLB14 {rdrv}
-Rwblb15 wblb_s WBLB15 {rdrv}
 * WWL: high until 1 ns and from 61 to 65 ns, otherwise low; RWL low throughout (word-line drivers)
 Vwwl wwl_s 0 PWL(0 {vdd} 1n {vdd} {1n+tedge} 0 61n 0 {61n+tedge} {vdd} 65n {vdd} {65n+tedge} 0)
-Rwwl0 wwl_s WWL0 {rdrv}
-Rwwl1 wwl_s WWL1 {rdrv}
-Rwwl2 wwl_s WWL2 {rdrv}
-Rwwl3 wwl_s WWL3 {rdrv}
-Rwwl4 wwl_s WWL4 {rdrv}
-Rwwl5 wwl_s WWL5 {rdrv}
-Rwwl6 wwl_s WWL6 {rdrv}
-Rwwl7 wwl_s WWL7 {rdrv}
-Rwwl8 wwl_s WWL8 {rdrv}
-Rwwl9 wwl_s WWL9 {rdrv}
-Rwwl10 wwl_s WWL10 {rdrv}
-Rwwl11 wwl_s WWL11 {rdrv}
-Rwwl12 wwl_s WWL12 {rdrv}
-Rwwl13 wwl_s WWL13 {rdrv}
-Rwwl14 wwl_s WWL14 {rdrv}
-Rwwl15 wwl_s WWL15 {rdrv}
 Vrwl rwl_s 0 0
-Rrwl0 rwl_s RWL0 {rdrv}
-Rrwl1 rwl_s RWL1 {rdrv}
-Rrwl2 rwl_s RWL2 {rdrv}
-Rrwl3 rwl_s RWL3 {rdrv}
-Rrwl4 rwl_s RWL4 {rdrv}
-Rrwl5 rwl_s RWL5 {rdrv}
-Rrwl6 rwl_s RWL6 {rdrv}
-Rrwl7 rwl_s RWL7 {rdrv}
-Rrwl8 rwl_s RWL8 {rdrv}
-Rrwl9 rwl_s RWL9 {rdrv}
-Rrwl10 rwl_s RWL10 {rdrv}
-Rrwl11 rwl_s RWL11 {rdrv}
-Rrwl12 rwl_s RWL12 {rdrv}
-Rrwl13 rwl_s RWL13 {rdrv}
-Rrwl14 rwl_s RWL14 {rdrv}
-Rrwl15 rwl_s RWL15 {rdrv}
 
 Xdut
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15

@@ -1,5 +1,5 @@
 * dactyl_rowdec: row decoder, word-line drivers, dummy row and the end-of-access timing of dactyl.
-* Hand-written first cut, sg13_lv MOS, sized at 0.9 V ss -40 C (the slow corner) unless noted.
+* sg13_lv MOS, sized at 0.9 V ss -40 C (the slow corner) unless noted.
 *
 * A0..A3 are the latched address (AL from dactyl_ctrl). Two 2-to-4 NAND2 predecoders give the
 * active-low lines PAN0..3 (A1 A0) and PBN0..3 (A3 A2). WENB = not WCLK, RENB = not RCLK. Row r:

@@ -19,6 +19,7 @@ GENERATED = [
     (["benches/gen_ic.py", "leakage"], "benches/leakage_ic.inc"),
     (["benches/gen_macro_save.py"], "benches/macro_save.inc"),
     (["benches/gen_wl_loads.py"], "benches/wl_loads.inc"),
+    (["benches/gen_array_leak.py"], "benches/array_leak_lines.inc"),
 ]
 
 
@@ -44,6 +45,7 @@ def test_committed_equals_generated(tmp_path, args, committed):
     (["cells/gen_macro.py"], "x.cir"),
     (["benches/gen_macro_save.py"], "x.sp"),
     (["benches/gen_wl_loads.py"], "x.sp"),
+    (["benches/gen_array_leak.py"], "x.sp"),
 ])
 def test_bad_arguments_refused(tmp_path, args, bad):
     out = str(tmp_path / bad)

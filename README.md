@@ -229,7 +229,7 @@ Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE subcircuits; `dactyl_array.sp` and `dactyl_macro.sp` are typed out by `gen_array.py` and `gen_macro.py` beside them |
+| cells/ | one block a file, SPICE subcircuits with the reasons for their sizes beside the devices; `dactyl_array.sp` and `dactyl_macro.sp` are typed out by `gen_array.py` and `gen_macro.py` beside them |
 | layout/ | `dactyl_array.tcl`, the array drawn in Magic (`make layout`); `rules.py`, the project's own measurement of LU.b and the wide-metal spaces; `plot_layout.py`, the layout picture |
 | rtl/ | the control logic in SystemVerilog and its Yosys script |
 | scripts/ | `ctrl_netlist.py` writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances; `crossings.py` runs the crossings (`make crossings`) |
