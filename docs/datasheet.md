@@ -58,20 +58,21 @@ The output latch is transparent while the read clock is high, and it opens while
 is still precharged. So on every read of a 0 into an output that already holds 0, Q swings to the
 full rail and back: a pulse early in the high phase (design review R19). Q is right from the end of
 that pulse on, and always from CLK falling. The pulse, from the lanes bench (reads of 0 after 0 on
-eight words, extracted array; tt from CI, the others sim before the sense's last resize, which
-moved RWL to Q by 0.06 ns at ss), CLK 50% to Q 50%:
+eight words, extracted array; tt from CI, the other corners from one `signoff sim
+signoff/dactyl.toml lanes --corner ss,ff,sf,fs` on this landing's circuits), CLK 50% to Q 50%:
 
 | corner | pulse height | Q above 50% from | to | Q valid (last move of any Q) |
 |---|---|---|---|---|
 | tt, 1.2 V, 27 C | 1.02 VDD | 0.34 ns | 0.92 ns | 0.93 ns (CI) |
-| ss, 0.9 V, -40 C | 1.04 VDD | 1.08 ns | 3.08 ns | 3.08 ns |
-| ff, 1.32 V, 85 C | 1.01 VDD | 0.25 ns | 0.66 ns | 0.66 ns |
-| sf, 0.9 V, -40 C | 1.03 VDD | 0.79 ns | 2.26 ns | 2.26 ns |
-| fs, 0.9 V, 85 C | 1.02 VDD | 0.69 ns | 1.86 ns | 1.87 ns |
+| ss, 0.9 V, -40 C | 1.05 VDD | 1.07 ns | 3.08 ns | 3.08 ns |
+| ff, 1.32 V, 85 C | 1.02 VDD | 0.25 ns | 0.66 ns | 0.66 ns |
+| sf, 0.9 V, -40 C | 1.02 VDD | 0.79 ns | 2.27 ns | 2.28 ns |
+| fs, 0.9 V, 85 C | 1.02 VDD | 0.69 ns | 1.87 ns | 1.87 ns |
 
-A user who samples Q at CLK falling (5 ns after the rise at the 10 ns period, 10 ns at 20 ns) never
-sees the pulse. A later revision may open the output latch from a replica column instead, so that
-Q moves once.
+At ss, 0.9 V, -40 C, the pulse ends at 3.08 ns, within that corner's access time of 3.10 ns (the
+worst, in the Figures below). A user who samples Q at CLK falling (5 ns after the rise at the 10 ns
+period, 10 ns at 20 ns) never sees the pulse. A later revision may open the output latch from a
+replica column instead, so that Q moves once.
 
 ## Figures
 
