@@ -35,7 +35,7 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 | R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic's bench drives it at those limits | the datasheet says so; the logic bench is later work (signoff/pending: logic_bench, logic_reset) |
 | R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: 43 of 43 cases with every row met (docs/crossings.md, commit 955254d) |
 | R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: 124 of 128 bits (CI) |
-| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.01 to 1.04 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.07 to 3.08 ns at ss (lanes, ss, sim); Q valid from 0.93 ns at tt and 3.08 ns at ss |
+| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.02 to 1.05 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.07 to 3.08 ns at ss (lanes, ss, sim); Q valid from 0.93 ns at tt and 3.08 ns at ss |
 
 ## Four cases found while building the first cut
 
