@@ -157,6 +157,12 @@ the macro took the extracted array unless a line says so.
   their storage nets wlq and wlqb, while the stimulus generator still set v(q) and v(qb) by .ic:
   ngspice stopped with an .ic syntax error. The crossings' typical reference run showed it. Fix:
   the generator writes the new names.
+- **A planted fault stopped applying (first clean-clone CI of this work).** The lane swap's patch
+  was made against cells/gen_macro.py before its wire loads were split (wire_array); its context
+  no longer matched, patch refused it, and signoff reported an error for that fault instead of a
+  catch, which failed the run. Fix: the patch renewed against the generator as it is, and a test
+  (tests/test_faults.py) that every planted bug still applies to the tree and says in its first
+  line what it is.
 - **A deck cannot name a listed cell's inner subcircuit (write, ss, sim).** dactyl_rowdec_drv was
   an unknown subcircuit: signoff supplies only the listed cells that a deck names. Fix: the write
   deck includes cells/dactyl_rowdec.sp, whose listed dactyl_rowdec signoff then drops, keeping the
