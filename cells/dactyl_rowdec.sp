@@ -49,8 +49,9 @@ XN3 Y EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * row's enable is on (design review R10): idle, the 16 off output PMOS of a word-line kind leak
 * through one off header instead of straight from VDD. Its n-well stays on VDD.
 .subckt dactyl_rowdec_drv IN WL VH VDD VSS
-* first inverter: its NMOS pulls the last stage's gate (about 6 fF) low for the WL rise; 0.3 um (it
-* is off and leaking in every idle row, R10) does it in about 0.1 ns at ss
+* first inverter: its NMOS pulls the last stage's gate (about 6 fF) low for the WL rise; 0.3 um, as
+* it is off and leaking in every idle row (R10): with the header, access at ss, -40 C went from 2.66
+* to 2.89 ns on the schematic array, well inside 6 ns
 XP1 nd IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XN1 nd IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * last inverter: PMOS 3 um (about 180 uA at ss 0.9 V) lifts the word line in about 0.15 ns;
