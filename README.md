@@ -56,7 +56,8 @@ rest. The two may differ by 50 mV either way. The pins, the cycle and the timing
 
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
 on a clean clone (commit 78b914a, 2026-12-25, 23.8 min on 8 cores), that is `signoff run` on both
-configurations. Where each comes from:
+configurations. A last clean-clone run on commit 5a3b2e6, after changes to docs, comments and the
+array_leak bench's typed-out resistors, gave every figure the same. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -191,11 +192,13 @@ The control logic simulates as the kit's transistor netlists, so a whole-macro b
 checkerboard cycle took 21.6 s of ngspice time at tt (10 ns) and 25.6 s at ss (20 ns)
 (`sec_per_cycle`).
 
-On 8 cores, `.ci/run` on a clean clone took 23.8 min in all, with an empty HOME: 61 s for the 307
-Python tests, then the two sign-off configurations side by side: the drawn array's in about 2 min,
-and the macro's in 22 min (16.3 min for the rows, then 6.4 min for the four planted faults). The
-budget is 30 minutes. An earlier clean-clone run during this work took 22.6 min, with one fault
-whose patch no longer applied, so that its run was short. What keeps it there: the mismatch
+On 8 cores, `.ci/run` on a clean clone of commit 78b914a took 23.8 min in all, with an empty HOME:
+61 s for the 307 Python tests, then the two sign-off configurations side by side: the drawn array's
+in about 2 min, and the macro's in 22 min (16.3 min for the rows, then 6.4 min for the four planted
+faults). The last one, on commit 5a3b2e6, took 21.5 min: 70 s for 309 tests, 14.6 min for the rows
+and 5.6 min for the faults. The budget is 30 minutes. An earlier clean-clone run during this work
+took 22.6 min, with one fault whose patch no longer applied, so that its run was short. What keeps
+it there: the mismatch
 rows run on short benches (one column, one cell, the decoder alone), with 16, 30 and 15 samples a
 corner; the checkerboard keeps 23 cycles; the leakage bench idles with a 1 ns step; the crossings
 run outside CI.
