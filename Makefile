@@ -62,7 +62,7 @@ signoff: ctrl layout $(PYDEPS)
 
 test: pytest signoff
 
-# Each block's shortest bench once at the specification's crossings (outside CI, about half an hour
+# Each block's shortest bench once at the specification's crossings (outside CI, about 17 minutes
 # on two cores); writes docs/crossings.md, and fails when a case failed or missed a row.
 crossings: ctrl layout $(PYDEPS)
 	$(PYTHON) scripts/crossings.py

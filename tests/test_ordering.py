@@ -11,7 +11,6 @@ so (1) = 0.51 - 0.19 = 0.32, (2) = 6.01 - 5.59 = 0.42, (3) = 5.81 - 5.59 = 0.22 
 (7) = 6.01 - 5.89 = 0.12 ns. A shift moves one edge of one cycle.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -23,6 +22,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 from waveio import VDD, ramp_wave, run, write  # noqa: E402
 from meas.ordering import PLAN  # noqa: E402
+from netlist_text import device_size  # noqa: E402
 
 STEP = 5e-12
 PER = 10.0
@@ -173,17 +173,11 @@ def test_unsteady_supply_refused(tmp_path):
     fails(tmp_path, waves(vdd_wave=lambda t: VDD * (1 - 0.3 * (t > 30e-9))), "steady")
 
 
-def _size(text, name):
-    m = re.search(rf"^{name}\s.*?\sw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
-    assert m, f"{name} not found"
-    return float(m.group(1)), float(m.group(2))
-
-
 def test_bench_row_load_matches_the_bitcell():
     # benches/ordering.sp loads each word line with kit devices sized as the cell's
     cell = open(os.path.join(ROOT, "cells", "dactyl_bitcell.sp")).read()
     bench = open(os.path.join(ROOT, "benches", "ordering.sp")).read()
-    assert _size(bench, "XPG0") == _size(cell, "XPGL") == _size(cell, "XPGR")
-    assert _size(bench, "XPG1") == _size(cell, "XPGL")
-    assert _size(bench, "XRA") == _size(cell, "XRA")
-    assert _size(bench, "XRD") == _size(cell, "XRD")
+    assert device_size(bench, "XPG0") == device_size(cell, "XPGL") == device_size(cell, "XPGR")
+    assert device_size(bench, "XPG1") == device_size(cell, "XPGL")
+    assert device_size(bench, "XRA") == device_size(cell, "XRA")
+    assert device_size(bench, "XRD") == device_size(cell, "XRD")

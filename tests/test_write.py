@@ -10,7 +10,6 @@ same 0.1 ns, so they cross 0.05 ns after the flip's start. Nominal run (times in
 so t_flip0 = 0.30, t_flip1 = 0.45, widths 9.0 and margins 8.70 and 8.55 ns.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -20,6 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 from waveio import VDD, ramp_wave, run, write  # noqa: E402
+from netlist_text import device_size  # noqa: E402
 
 STEP = 5e-12
 
@@ -166,17 +166,11 @@ def test_unsteady_supply_refused(tmp_path):
     assert "steady" in err
 
 
-def _size(text, name):
-    m = re.search(rf"^{name}\s.*?\sw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
-    assert m, f"{name} not found"
-    return float(m.group(1)), float(m.group(2))
-
-
 def test_bench_row_load_matches_the_bitcell():
     # benches/write.sp loads WWL15 with kit devices sized as the cell's write access devices
     cell = open(os.path.join(ROOT, "cells", "dactyl_bitcell.sp")).read()
     bench = open(os.path.join(ROOT, "benches", "write.sp")).read()
-    pg = _size(cell, "XPGL")
-    assert _size(cell, "XPGR") == pg
-    assert _size(bench, "XPGLO") == pg
-    assert _size(bench, "XPGHI") == pg
+    pg = device_size(cell, "XPGL")
+    assert device_size(cell, "XPGR") == pg
+    assert device_size(bench, "XPGLO") == pg
+    assert device_size(bench, "XPGHI") == pg
