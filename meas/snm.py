@@ -69,11 +69,12 @@ def check_curve(vin, vout, name):
         raise CurveError(f"{name}: output swings less than half the sweep; not an inverter curve")
 
 
-def snm_lobes(q_in, qb_out, qb_in, q_out):
-    """Largest square side in each lobe: (upper-left lobe, Q = 0 held; lower-right, Q = 1 held).
+def snm_squares(q_in, qb_out, qb_in, q_out):
+    """The largest square of each lobe: ((side, x0, y0) upper-left, Q = 0 held; (side, x0, y0)
+    lower-right, Q = 1 held), with (x0, y0) the square's lower-left corner in (Q, QB).
 
     f: QB = f(Q) sampled as (q_in, qb_out); g: Q = g(QB) sampled as (qb_in, q_out).
-    A lobe that does not exist gives a value of 0 or below.
+    A lobe that does not exist gives a side of 0 or below.
     """
     q_in, qb_out, qb_in, q_out = (np.asarray(a, dtype=float) for a in (q_in, qb_out, qb_in, q_out))
     check_curve(q_in, qb_out, "curve QB(Q)")
@@ -92,8 +93,20 @@ def snm_lobes(q_in, qb_out, qb_in, q_out):
         raise CurveError("the curves share no diagonal; not a butterfly")
     c = np.union1d(cf, cg)
     c = np.concatenate(([lo], c[(c > lo) & (c < hi)], [hi]))
-    d = np.interp(c, cf, xf) - np.interp(c, cg, xg)
-    return float(np.max(d)), float(np.max(-d))
+    x_f, x_g = np.interp(c, cf, xf), np.interp(c, cg, xg)
+    d = x_f - x_g
+    i, j = int(np.argmax(d)), int(np.argmax(-d))
+    # upper-left: from g's corner (x_g, x_g - c) to f's; lower-right: from f's corner to g's
+    upper = (float(d[i]), float(x_g[i]), float(x_g[i] - c[i]))
+    lower = (float(-d[j]), float(x_f[j]), float(x_f[j] - c[j]))
+    return upper, lower
+
+
+def snm_lobes(q_in, qb_out, qb_in, q_out):
+    """Largest square side in each lobe: (upper-left lobe, Q = 0 held; lower-right, Q = 1 held).
+    A lobe that does not exist gives a value of 0 or below."""
+    upper, lower = snm_squares(q_in, qb_out, qb_in, q_out)
+    return upper[0], lower[0]
 
 
 def snm(q_in, qb_out, qb_in, q_out):

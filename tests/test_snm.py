@@ -133,3 +133,14 @@ def test_input_sweeping_down_fails():
     y = np.where(x < 0.5, 1.0, 0.0)
     with pytest.raises(snm.CurveError):
         snm.snm(x[::-1], y[::-1], x, y)
+
+
+def test_square_corners_asym():
+    # snm_asym: f knees a1 = 0.35, b1 = 0.45 (t 0.4); g knees a2 = 0.55, b2 = 0.65 (t 0.6), V = 1.
+    # Upper-left: knees (0.35, 1) of f and (0, 0.65) of g lie on one diagonal, so the square spans
+    # them, from (0, 0.65) to (0.35, 1). Lower-right: side 0.55, from (0.45, 0) to (1, 0.55).
+    q_in, qb_out = snm.read_curve(os.path.join(CASES, "snm_asym", "hold_q.txt")).T
+    qb_in, q_out = snm.read_curve(os.path.join(CASES, "snm_asym", "hold_qb.txt")).T
+    upper, lower = snm.snm_squares(q_in, qb_out, qb_in, q_out)
+    assert upper == pytest.approx((0.35, 0.0, 0.65), abs=2e-3)
+    assert lower == pytest.approx((0.55, 0.45, 0.0), abs=2e-3)
