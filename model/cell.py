@@ -71,36 +71,39 @@ class Params:
 
     def check(self):
         """Refuse parameters that are missing or not finite (ValueError)."""
-        def num(v, what):
-            try:
-                f = float(v)
-            except (TypeError, ValueError):
-                raise ValueError(f"model parameters: {what} is not a number: {v!r}")
-            if not math.isfinite(f):
-                raise ValueError(f"model parameters: {what} is not finite: {v!r}")
-            return f
+        self.check_read()
+        self.check_hold()
+        self.check_leak()
+        return self
 
-        num(self.vdd, "vdd")
-        thermal_voltage(num(self.temp, "temp"))
-        for d in DEVICES:
+    def check_sigma(self, devices=DEVICES):
+        _num(self.vdd, "vdd")
+        thermal_voltage(_num(self.temp, "temp"))
+        for d in devices:
             if d not in self.sigma:
                 raise ValueError(f"model parameters: no sigma for device {d}")
-            if num(self.sigma[d], f"sigma[{d}]") <= 0:
+            if _num(self.sigma[d], f"sigma[{d}]") <= 0:
                 raise ValueError(f"model parameters: sigma[{d}] must be positive")
+
+    def check_read(self):
+        self.check_sigma(READ_DEVICES)
         for d in READ_DEVICES:
             if d not in self.read:
                 raise ValueError(f"model parameters: no read-current parameters for {d}")
             for key in ("b", "v", "n", "a"):
                 if key not in self.read[d]:
                     raise ValueError(f"model parameters: read[{d}] has no {key}")
-                num(self.read[d][key], f"read[{d}][{key}]")
+                _num(self.read[d][key], f"read[{d}][{key}]")
             if self.read[d]["b"] <= 0 or self.read[d]["n"] <= 0 or self.read[d]["a"] <= 0:
                 raise ValueError(f"model parameters: read[{d}] needs b, n and a positive")
-        num(self.read.get("eta"), "read[eta]")
+        _num(self.read.get("eta"), "read[eta]")
+
+    def check_hold(self):
+        self.check_sigma(HOLD_DEVICES)
         for lobe in LOBES:
             if lobe not in self.hold:
                 raise ValueError(f"model parameters: no hold lobe {lobe}")
-            num(self.hold[lobe].get("m"), f"hold[{lobe}][m]")
+            _num(self.hold[lobe].get("m"), f"hold[{lobe}][m]")
             nh = len(HOLD_DEVICES)
             for key, shape in (("g", (nh,)), ("h", (nh, nh))):
                 try:
@@ -111,17 +114,19 @@ class Params:
                     raise ValueError(f"model parameters: hold[{lobe}][{key}] needs shape {shape}")
                 if not np.all(np.isfinite(arr)):
                     raise ValueError(f"model parameters: hold[{lobe}][{key}] is not finite")
-        if num(self.leak.get("fixed"), "leak[fixed]") < 0:
+
+    def check_leak(self):
+        self.check_sigma(DEVICES)
+        if _num(self.leak.get("fixed"), "leak[fixed]") < 0:
             raise ValueError("model parameters: leak fixed must be >= 0")
         for key in ("i0", "n"):
             vals = self.leak.get(key)
             if vals is None or len(vals) != len(DEVICES):
                 raise ValueError(f"model parameters: leak[{key}] needs {len(DEVICES)} values")
             for i, v in enumerate(vals):
-                num(v, f"leak[{key}][{i}]")
+                _num(v, f"leak[{key}][{i}]")
         if any(v < 0 for v in self.leak["i0"]) or any(v <= 0 for v in self.leak["n"]):
             raise ValueError("model parameters: leak i0 must be >= 0 and n > 0")
-        return self
 
     def s(self, devices):
         """The sigmas (V) of the named devices, as an array in that order."""
@@ -149,6 +154,16 @@ class Params:
         if missing:
             raise ValueError(f"model parameters: {path} lacks {sorted(missing)}")
         return cls(**{k: v for k, v in d.items() if k in names}).check()
+
+
+def _num(v, what):
+    try:
+        f = float(v)
+    except (TypeError, ValueError):
+        raise ValueError(f"model parameters: {what} is not a number: {v!r}")
+    if not math.isfinite(f):
+        raise ValueError(f"model parameters: {what} is not finite: {v!r}")
+    return f
 
 
 def _points(x, ncols, what):
@@ -203,6 +218,7 @@ def read_current(x, p):
     evaluated in logs, so that I stays finite and positive however far out x lies.
     """
     x = _points(x, 2, "read_current")
+    p.check_read()
     s = p.s(READ_DEVICES)
     u = {"RD": s[0] * x[:, 0] + float(p.read["eta"]) * s[1] * x[:, 1], "RA": s[1] * x[:, 1]}
     logs = []
@@ -222,12 +238,15 @@ def hold_lobes(x, p):
     Returns shape (n, 2), columns [q0, q1]. A lobe at or below 0 has lost that state.
     """
     x = _points(x, 4, "hold_lobes")
+    p.check_hold()
     u = x * p.s(HOLD_DEVICES)
     out = np.empty((x.shape[0], 2))
     for j, lobe in enumerate(LOBES):
         h = p.hold[lobe]
         hm = np.asarray(h["h"], float)
-        out[:, j] = float(h["m"]) + u @ np.asarray(h["g"], float) + np.einsum("nk,kl,nl->n", u, hm, u)
+        with np.errstate(over="ignore", invalid="ignore"):     # refused just below
+            out[:, j] = float(h["m"]) + u @ np.asarray(h["g"], float) + \
+                np.einsum("nk,kl,nl->n", u, hm, u)
     return _finite(out, "hold_lobes")
 
 
@@ -246,6 +265,7 @@ def leakage(x, p):
     current that no threshold shift moves (junctions and gates), from the fit.
     """
     x = _points(x, 8, "leakage")
+    p.check_leak()
     s = p.s(DEVICES)
     i0 = np.asarray(p.leak["i0"], float)
     n = np.asarray(p.leak["n"], float)

@@ -1,0 +1,2 @@
+* iread
+.end

@@ -242,3 +242,65 @@ three ways, each as the specification words the rule: the kit passes an N+ area 
 is within 20 um of a tie, the script wants every part; the kit grows ties in eight-sided steps that
 reach up to about 8% past 20 um off the axes, the script measures straight-line distance; and the
 kit's wide-metal checks found nothing between two lines that are both wide, which the script flags.
+
+## Cell model (model/cell.py, model/fit.py; bench model)
+
+Figures from `signoff sim signoff/dactyl.toml model --corner X`, on the schematic bitcell (the model
+bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh.
+
+- **The architecture's read form missed the fast corner's far tail by 16%.** With
+  I = 1/(1/I_RD + 1/I_RA) and each I_k a function of its own shift alone, the least-squares fit
+  on ln I over RD alone, RA alone, both together and two mixed directions (from -4 sigma down to
+  about 1 uA) held every point at ss, sf and fs within 7%, but at ff (1.32 V, 85 C) it left RD
+  alone 40 to 44 sigma out 12 to 16% low and RD and RA together 38 to 40 sigma out 5 to 12%
+  high; the failure point at the far threshold (2 uA) lies on RD alone there, and the model read
+  15.9% low (tt: 5.1%). Several starts found the same fit; a sharper or softer combination
+  (a generalised mean, fitted exponent 0.87), an EKV stack solved for the middle node, and a
+  mobility-degradation factor on each device left the same pattern (worst 19 to 29%). Cause:
+  the two devices do not act alone. A weak RA leaves the middle node low, so RD works at a low
+  drain voltage with little drain-induced threshold lowering; a weak RD alone lets the middle node
+  rise and RD gains it back. Fix: RD's shift carries a share of RA's,
+  u_RD = s_RD x_RD + eta s_RA x_RA (one more parameter, fitted), and the sweep in steps of 1.5
+  sigma out to 70 sigma (it had jumped from 40 to 44 sigma). The fit's worst point at ff went from
+  19.3% to 5.7% (rms 2.8 to 2.0%), the far error from 15.9% to 4.3% (eta alone: 6.4%), tt's from
+  5.1% to 4.1%.
+- **The threshold equivalent.** Each device's sigma comes from its current's sensitivity to the
+  kit's four terms (delvto, factuo, w, l; sg13g2_moslv_mismatch.lib), measured by `alter` at the
+  corner (benches/model_sens.sp, central differences, one kit sigma each way). At ss: RD
+  (0.60/0.13 um) 14.65 mV against delvto's own 13.96 mV (factuo adds 3.70 mV, w 1.74, l 1.68);
+  RA (0.35/0.13) 18.71 against 18.28 mV. The hold devices, at the butterfly's trip point (both
+  nodes at VDD/2, subthreshold when cold), are nearly delvto alone: PU 10.41 against 10.37 mV.
+- **Held-out points (model_iread, at most 10%)**, each (model - transistor) / transistor: the
+  nominal point, RD and RA together at +3 and -3 sigma, the most likely failure point of the
+  model's 1e-3 threshold (0.1% quantile of 10^6 model draws, seed 20261225), and the most likely
+  failure point at the far threshold 2 uA (the fit reaches about 1 uA):
+
+  | corner | nominal | +3 sigma | -3 sigma | 1e-3 point (beta) | 2 uA point (beta) | worst | I_nom (model) | 1e-3 threshold |
+  |---|---|---|---|---|---|---|---|---|
+  | tt 1.2 V 27 C | 0.19% | -0.31% | 0.87% | -0.41% (3.08) | -4.12% (34.9) | 4.12% | 90.54 uA | 79.33 uA |
+  | ss 0.9 V -40 C | -0.03% | 0.14% | 0.13% | 0.15% (3.09) | -2.38% (15.0) | 2.38% | 20.44 uA | 15.45 uA |
+  | ff 1.32 V 85 C | 0.33% | -0.21% | 0.99% | -0.33% (3.08) | -4.30% (43.7) | 4.30% | 132.03 uA | 119.11 uA |
+  | sf 0.9 V -40 C | -0.03% | 0.14% | 0.02% | 0.12% (3.09) | -2.43% (16.7) | 2.43% | 24.26 uA | 18.72 uA |
+  | fs 0.9 V 85 C | -0.04% | -0.14% | 0.29% | -0.13% (3.09) | -2.31% (24.2) | 2.31% | 37.30 uA | 30.93 uA |
+
+  The bench takes 5 to 7 s a corner on one core (five ngspice sessions: sensitivities, read
+  sweep, 60 butterflies, leakage sweep, held-out points). Its parameters are left in the run
+  folder as model_params.json, the held-out points as model_check.csv.
+- **Spread against transistors (R7).** `signoff sim signoff/dactyl.toml iread --corner ss --samples
+  100 -j 2` (benches/iread.sp, the kit's four mismatch terms on every device, signoff's fixed
+  seeds), against the ss model from `signoff sim signoff/dactyl.toml model --corner ss` over
+  10^6 draws (seed 20261225), by `python3 -m model.spread build/signoff/dactyl.sim.iread/spec/iread
+  build/signoff/dactyl.sim.model/spec/model/ss/model_params.json docs/data/iread_ss_100.csv`:
+  transistors 20.49 uA mean, 1.751 uA sigma (15.61 to 27.49 uA); model 20.42 uA and 1.687 uA. The
+  means differ by 0.35%, the sigmas by 3.7%, within the 7.1% standard error of a sigma from 100
+  samples. The 100 values are in docs/data/iread_ss_100.csv (sample,iread_ua).
+- **The planted RD slip.** RD at half its width (0.30 um, tests/faults/rd_half_width.patch) gives a
+  model nominal read current at ss of 13.87 uA against the project row iread_nom_ss (at least
+  15 uA; 20.44 uA without it), with the model still within 0.40% of its transistors (the model
+  bench on a patched copy, ss). It replaces "RD at twice its length" (Bitcell, above).
+- **Hold and leakage.** Each hold lobe is a quadratic in the four storage devices' shifts, fitted
+  to 60 butterflies (each device alone at +-2.5, 5, 8 and 12 sigma, and 28 points drawn within
+  +-4 sigma): worst misfit 1.7 (ff) to 9.8 mV (sf) at the fit points, nominal margin 353 (fs) to
+  480 mV (tt). Beyond 12 sigma on one device it is an extrapolation. The leakage of the cell
+  storing 0 is a sum of subthreshold terms plus a fixed part that no threshold moves (junctions
+  and gates); when cold (ss, -40 C: 0.62 pA in all) that part is 45% of it.
