@@ -15,7 +15,7 @@ The figures (each function's docstring gives its equation):
     read current   I = 1 / (1/I_RD + 1/I_RA),
                    I_k = b_k [ln(1 + exp((V_k - u_k) / (2 n_k U_T)))]^a_k,
                    u_RA = s_RA x_RA,  u_RD = s_RD x_RD + eta s_RA x_RA
-    hold margin    M_j = m_j + g_j . u + u^T H_j u (u_k = s_k x_k) for each lobe j,
+    hold margin    M_j = m_j + g_j . u + u^T H_j u + c_j . u^3 (u_k = s_k x_k) for each lobe j,
                    the margin the smaller lobe
     leakage        I_leak = I_fixed + sum_k I0_k exp(-s_k x_k / (n_k U_T))
 
@@ -51,8 +51,8 @@ class Params:
     sigma:  {device: s_k in volts}, all eight DEVICES.
     read:   {"RD": {"b", "v", "n", "a"}, "RA": {...}, "eta": plain}: b_k in A, V_k in V, n_k, a_k
             and eta (RD's coupling to RA's shift through the middle node) plain.
-    hold:   {"q0": {"m", "g", "h"}, "q1": {...}}: m in V, g (4 values, V/V) and h (4 x 4,
-            symmetric, 1/V) over HOLD_DEVICES.
+    hold:   {"q0": {"m", "g", "h", "c"}, "q1": {...}}: m in V, g (4 values, V/V), h (4 x 4,
+            symmetric, 1/V) and c (4 values, 1/V^2) over HOLD_DEVICES.
     leak:   {"i0": 8 values in A, "n": 8 values, DEVICES order; "fixed": A}.
     meta:   what the fit records beside (ranges, fit errors, runs); not used by the figures.
     """
@@ -105,7 +105,7 @@ class Params:
                 raise ValueError(f"model parameters: no hold lobe {lobe}")
             _num(self.hold[lobe].get("m"), f"hold[{lobe}][m]")
             nh = len(HOLD_DEVICES)
-            for key, shape in (("g", (nh,)), ("h", (nh, nh))):
+            for key, shape in (("g", (nh,)), ("h", (nh, nh)), ("c", (nh,))):
                 try:
                     arr = np.asarray(self.hold[lobe].get(key), dtype=float)
                 except (TypeError, ValueError):
@@ -233,7 +233,9 @@ def hold_lobes(x, p):
     """Each lobe's hold margin (V): the side of the largest square in that lobe of the butterfly.
 
     x: shape (n, 4), columns [PUL, PDL, PUR, PDR]. With u_k = s_k x_k, for lobe j in (q0, q1),
-        M_j = m_j + sum_k g_jk u_k + sum_k sum_l H_jkl u_k u_l      (H_j symmetric)
+        M_j = m_j + sum_k g_jk u_k + sum_k sum_l H_jkl u_k u_l + sum_k c_jk u_k^3
+    (H_j symmetric: the quadratic with each device's own cubic term, fitted out to where the
+    lobes near zero).
     q0 is the lobe with Q = 0 held (upper left in the plane Q, QB), q1 with Q = 1 held.
     Returns shape (n, 2), columns [q0, q1]. A lobe at or below 0 has lost that state.
     """
@@ -246,7 +248,7 @@ def hold_lobes(x, p):
         hm = np.asarray(h["h"], float)
         with np.errstate(over="ignore", invalid="ignore"):     # refused just below
             out[:, j] = float(h["m"]) + u @ np.asarray(h["g"], float) + \
-                np.einsum("nk,kl,nl->n", u, hm, u)
+                np.einsum("nk,kl,nl->n", u, hm, u) + u ** 3 @ np.asarray(h["c"], float)
     return _finite(out, "hold_lobes")
 
 

@@ -16,8 +16,9 @@ $SIGNOFF_NETLIST) and control lines, and run with `ngspice -b` in that folder, o
    squares on ln I (the fit points avoid the held-out points: x = 0 and RD = RA = +-3).
    The form is cell.read_current's: the architecture's series form with RD's threshold moved by
    eta times RA's shift (docs/design-notes.md: the plain form missed ff's far tail by 16%).
-3. model_hold: butterfly curves over each pull-up's and pull-down's shift; meas.snm.snm_lobes gives
-   both lobes; each lobe's expression is fitted by linear least squares.
+3. model_hold: butterfly curves over each pull-up's and pull-down's shift, alone out to 24 sigma and
+   drawn together; meas.snm.snm_lobes gives both lobes; each lobe's expression is fitted by linear
+   least squares.
 4. model_leak: idle current of the cell storing 0 over each device's shift; each device's
    subthreshold term I0_k exp(-s_k x_k / (n_k U_T)) from its own sweep.
 
@@ -56,11 +57,15 @@ READ_STEPS = tuple(float(t) for t in np.round(np.concatenate((
     np.arange(70.0, 120.1, 5.0))), 2) if t != 0)
 I_FLOOR = 0.7e-6
 
-# Hold fit: each pull-up and pull-down alone at these shifts (sigmas), and HOLD_MIXED points with
-# all four drawn (fixed seed) at up to HOLD_MIX_SPREAD sigmas.
-HOLD_STEPS = (-12.0, -8.0, -5.0, -2.5, 2.5, 5.0, 8.0, 12.0)
-HOLD_MIXED = 28
-HOLD_MIX_SPREAD = 4.0
+# Hold fit: each pull-up and pull-down alone at these shifts (sigmas; a pull-down 30 sigma weaker
+# no longer pulls down at ss, 0.8 V), HOLD_MIXED points with all four drawn from N(0, HOLD_MIX_SIGMA^2)
+# and HOLD_NEAR points uniform within +-HOLD_NEAR_SPREAD (fixed seed): the lobes are fitted out to
+# where they near zero (the estimator's hold failure), and near the origin.
+HOLD_STEPS = (-20.0, -12.0, -6.0, -3.0, 3.0, 6.0, 12.0, 18.0, 24.0)
+HOLD_MIXED = 60
+HOLD_MIX_SIGMA = 6.0
+HOLD_NEAR = 20
+HOLD_NEAR_SPREAD = 3.0
 HOLD_SEED = 7
 
 # Leakage fit: each device alone at these shifts (sigmas).
@@ -377,7 +382,8 @@ def hold_grid():
             x[k] = t
             pts.append(x)
     rng = np.random.default_rng(HOLD_SEED)
-    pts += list(rng.uniform(-HOLD_MIX_SPREAD, HOLD_MIX_SPREAD, (HOLD_MIXED, len(HOLD_DEVICES))))
+    pts += list(rng.normal(0.0, HOLD_MIX_SIGMA, (HOLD_MIXED, len(HOLD_DEVICES))))
+    pts += list(rng.uniform(-HOLD_NEAR_SPREAD, HOLD_NEAR_SPREAD, (HOLD_NEAR, len(HOLD_DEVICES))))
     return np.array(pts)
 
 
@@ -412,8 +418,9 @@ def x_str(x):
 
 
 def fit_hold(xs, lobes, sigma):
-    """Each lobe M_j = m_j + sum_k g_jk u_k + sum_{k<=l} H_jkl u_k u_l, u_k = s_k x_k, by linear
-    least squares. Returns (hold parameters, {"rms_mv", "max_mv"} at the fit points)."""
+    """Each lobe M_j = m_j + sum_k g_jk u_k + sum_{k<=l} H_jkl u_k u_l + sum_k c_jk u_k^3,
+    u_k = s_k x_k, by linear least squares.
+    Returns (hold parameters, {"rms_mv", "max_mv", "points"} at the fit points)."""
     xs, lobes = np.asarray(xs, float), np.asarray(lobes, float)
     if xs.ndim != 2 or xs.shape[1] != 4 or lobes.shape != (len(xs), 2) or len(xs) < 12:
         raise FitError("fit_hold: need at least 12 points of 4 shifts, with two lobes each")
@@ -421,15 +428,17 @@ def fit_hold(xs, lobes, sigma):
         raise FitError("fit_hold: a lobe is not finite")
     u = xs * np.array([sigma[d] for d in HOLD_DEVICES])
     iu = np.triu_indices(len(HOLD_DEVICES))
-    a = np.hstack([np.ones((len(xs), 1)), u, (u[:, :, None] * u[:, None, :])[:, iu[0], iu[1]]])
+    a = np.hstack([np.ones((len(xs), 1)), u, (u[:, :, None] * u[:, None, :])[:, iu[0], iu[1]],
+                   u ** 3])
     hold, errs = {}, []
     for j, lobe in enumerate(cell.LOBES):
         coef, *_ = np.linalg.lstsq(a, lobes[:, j], rcond=None)
         hmat = np.zeros((4, 4))
-        hmat[iu] = coef[5:]
+        hmat[iu] = coef[5:15]
         hmat = (hmat + hmat.T) / 2      # u^T H u with H symmetric
         hold[lobe] = {"m": float(coef[0]), "g": [float(v) for v in coef[1:5]],
-                      "h": [[float(v) for v in row] for row in hmat]}
+                      "h": [[float(v) for v in row] for row in hmat],
+                      "c": [float(v) for v in coef[15:19]]}
         errs.append(a @ coef - lobes[:, j])
     errs = np.abs(np.concatenate(errs)) * 1e3
     return hold, {"rms_mv": float(np.sqrt(np.mean(errs ** 2))), "max_mv": float(np.max(errs)),
@@ -527,7 +536,8 @@ def fit_corner(c, parts=("read", "hold", "leak")):
         lobes = simulate_hold(c, xs, sigma, direction)
         p.hold, p.meta["hold_fit"] = fit_hold(xs, lobes, sigma)
     else:
-        p.hold = {lobe: {"m": 0.0, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)]} for lobe in cell.LOBES}
+        p.hold = {lobe: {"m": 0.0, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
+                  for lobe in cell.LOBES}
     if "leak" in parts:
         nominal, sweeps = simulate_leak(c, sigma, direction)
         p.leak, p.meta["leak_fit"] = fit_leak(nominal, sweeps, sigma, c.temp)

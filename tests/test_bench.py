@@ -18,7 +18,8 @@ def subthreshold_params():
     sigma["RD"], sigma["RA"] = 0.02, 0.01
     read = {"RD": {"b": 1e-6, "v": -0.5, "n": 1.5, "a": 2.0},
             "RA": {"b": 1.0, "v": 1.0, "n": 1.0, "a": 1.0}, "eta": 0.0}
-    hold = {lobe: {"m": 0.4, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)]} for lobe in cell.LOBES}
+    hold = {lobe: {"m": 0.4, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
+            for lobe in cell.LOBES}
     leak = {"i0": [0.0] * 8, "n": [1.0] * 8, "fixed": 1e-12}
     return Params("tt", 1.2, 27.0, sigma, read, hold, leak).check()
 

@@ -18,8 +18,10 @@ def params():
     sigma.update({"RD": 0.02, "RA": 0.01, "PUL": 0.01, "PDL": 0.02, "PUR": 0.01, "PDR": 0.02})
     read = {"RD": {"b": 1e-5, "v": 0.3, "n": 1.5, "a": 2.0},
             "RA": {"b": 2e-5, "v": 0.2, "n": 1.2, "a": 1.5}, "eta": 0.1}
-    hold = {"q0": {"m": 0.40, "g": [0.3, -0.3, -0.1, 0.2], "h": [[0.0] * 4 for _ in range(4)]},
-            "q1": {"m": 0.42, "g": [-0.1, 0.2, 0.3, -0.3], "h": [[0.0] * 4 for _ in range(4)]}}
+    hold = {"q0": {"m": 0.40, "g": [0.3, -0.3, -0.1, 0.2], "h": [[0.0] * 4 for _ in range(4)],
+                   "c": [0.0] * 4},
+            "q1": {"m": 0.42, "g": [-0.1, 0.2, 0.3, -0.3], "h": [[0.0] * 4 for _ in range(4)],
+                   "c": [0.0] * 4}}
     leak = {"i0": [1e-10, 0, 0, 2e-10, 3e-11, 0, 0, 4e-10], "n": [1.2, 1, 1, 1.3, 1.4, 1, 1, 1.5],
             "fixed": 5e-11}
     return Params("tt", 1.2, 27.0, sigma, read, hold, leak).check()
@@ -97,12 +99,16 @@ def test_hold_lobes_known_and_smaller_in_both_orders():
     assert cell.hold_margin(np.array([[0, 0, 0, 5.0]]), p)[0] == pytest.approx(0.39)
 
 
-def test_hold_quadratic_term():
+def test_hold_quadratic_and_cubic_terms():
     p = params()
     p.hold["q0"]["h"] = [[-1.0, 0.5, 0, 0], [0.5, 0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]]
     # u = (0.01, 0.02, 0, 0): u^T H u = -1e-4 + 2 * 0.5 * 2e-4 = 1e-4; linear 0.003 - 0.006
     got = cell.hold_lobes(np.array([[1.0, 1.0, 0, 0]]), p)[0, 0]
     assert got == pytest.approx(0.40 + 0.003 - 0.006 + 1e-4)
+    # cubic: c = (0, -2, 0, 0), u_PDL = 0.1 (x = 5): -2e-3 on top of 0.40 - 0.03
+    p.hold["q0"]["c"] = [0.0, -2.0, 0.0, 0.0]
+    got = cell.hold_lobes(np.array([[0, 5.0, 0, 0]]), p)[0, 0]
+    assert got == pytest.approx(0.40 - 0.03 - 2e-3)
 
 
 def test_hold_refuses_garbled_x():

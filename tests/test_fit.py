@@ -194,9 +194,11 @@ def made_params():
     read = {"RD": {"b": 2e-6, "v": 0.35, "n": 1.6, "a": 1.8},
             "RA": {"b": 1e-6, "v": 0.30, "n": 1.3, "a": 2.2}, "eta": 0.05}
     hold = {"q0": {"m": 0.41, "g": [0.3, -0.3, -0.15, 0.22],
-                   "h": [[-0.5, 0.1, 0, 0], [0.1, -0.7, 0, 0.2], [0, 0, -0.6, 0], [0, 0.2, 0, -0.8]]},
+                   "h": [[-0.5, 0.1, 0, 0], [0.1, -0.7, 0, 0.2], [0, 0, -0.6, 0], [0, 0.2, 0, -0.8]],
+                   "c": [0.1, -1.5, 0.0, 0.7]},
             "q1": {"m": 0.42, "g": [-0.14, 0.23, 0.33, -0.3],
-                   "h": [[-0.6, 0, 0, 0], [0, -0.8, 0, 0], [0, 0, -0.7, 0.1], [0, 0, 0.1, -0.7]]}}
+                   "h": [[-0.6, 0, 0, 0], [0, -0.8, 0, 0], [0, 0, -0.7, 0.1], [0, 0, 0.1, -0.7]],
+                   "c": [0.0, 0.9, -0.2, -1.1]}}
     leak = {"i0": [1e-10, 0, 0, 2e-10, 3e-11, 0, 0, 4e-10], "n": [1.2, 1, 1, 1.3, 1.4, 1, 1, 1.5],
             "fixed": 5e-11}
     return Params("ss", 0.9, -40.0, sigma, read, hold, leak).check()
@@ -234,6 +236,7 @@ def test_fit_hold_recovers_its_model():
         assert hold[lobe]["m"] == pytest.approx(p.hold[lobe]["m"], abs=1e-9)
         assert np.allclose(hold[lobe]["g"], p.hold[lobe]["g"], atol=1e-7)
         assert np.allclose(hold[lobe]["h"], p.hold[lobe]["h"], atol=1e-5)
+        assert np.allclose(hold[lobe]["c"], p.hold[lobe]["c"], atol=1e-4)
     with pytest.raises(fit.FitError, match="not finite"):
         bad = lobes.copy()
         bad[2, 1] = np.nan

@@ -283,8 +283,8 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
   | sf 0.9 V -40 C | -0.03% | 0.14% | 0.02% | 0.12% (3.09) | -2.43% (16.7) | 2.43% | 24.26 uA | 18.72 uA |
   | fs 0.9 V 85 C | -0.04% | -0.14% | 0.29% | -0.13% (3.09) | -2.31% (24.2) | 2.31% | 37.30 uA | 30.93 uA |
 
-  The bench takes 5 to 7 s a corner on one core (five ngspice sessions: sensitivities, read
-  sweep, 60 butterflies, leakage sweep, held-out points). Its parameters are left in the run
+  The bench takes 8 to 11 s a corner on one core (five ngspice sessions: sensitivities, read
+  sweep, 120 butterflies, leakage sweep, held-out points). Its parameters are left in the run
   folder as model_params.json, the held-out points as model_check.csv.
 - **Spread against transistors (R7).** `signoff sim signoff/dactyl.toml iread --corner ss --samples
   100 -j 2` (benches/iread.sp, the kit's four mismatch terms on every device, signoff's fixed
@@ -298,9 +298,21 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
   model nominal read current at ss of 13.87 uA against the project row iread_nom_ss (at least
   15 uA; 20.44 uA without it), with the model still within 0.40% of its transistors (the model
   bench on a patched copy, ss). It replaces "RD at twice its length" (Bitcell, above).
-- **Hold and leakage.** Each hold lobe is a quadratic in the four storage devices' shifts, fitted
-  to 60 butterflies (each device alone at +-2.5, 5, 8 and 12 sigma, and 28 points drawn within
-  +-4 sigma): worst misfit 1.7 (ff) to 9.8 mV (sf) at the fit points, nominal margin 353 (fs) to
-  480 mV (tt). Beyond 12 sigma on one device it is an extrapolation. The leakage of the cell
-  storing 0 is a sum of subthreshold terms plus a fixed part that no threshold moves (junctions
-  and gates); when cold (ss, -40 C: 0.62 pA in all) that part is 45% of it.
+- **A quadratic hold lobe fitted near the origin was far off where the lobes close.** Each lobe as
+  a quadratic in the four storage devices' shifts, fitted to 60 butterflies (each device alone at
+  +-2.5 to 12 sigma, 28 points drawn within +-4 sigma), held 3 mV at points drawn N(0, 2^2) but
+  missed the smaller lobe by up to 121 mV at ss, 0.8 V (the corner of the hold rate) on points
+  out to 28 sigma, where a pull-down 25 sigma weaker nearly closes its lobe (55.8 mV on the
+  transistors, 0.5 mV in the model): the fit's curvature, set by a narrow range, is wrong out
+  where the estimator looks for hold failures. Fitting the quadratic over the wide range traded
+  this for 10 mV near the origin. Fix: each device's cubic term added (19 terms a lobe), and the
+  fit points taken out to where the lobes near zero: each device alone at -20 to +24 sigma (a
+  pull-down 30 sigma weaker no longer makes an inverter curve at 0.8 V), 60 points drawn
+  N(0, 6^2) and 20 within +-3 sigma. On test points not in the fit (scratch runs at ss, 0.8 V,
+  not kept): the smaller lobe within 6.2 mV for points drawn N(0, 2^2), within 13.2 mV out to
+  28 sigma (a lobe of 9.4 mV read as 9.2). Worst misfit at the fit points per corner (model
+  bench): tt 8.4, ss 17.3, ff 4.9, sf 15.1, fs 9.1 mV; nominal margin 480.1, 411.4, 447.7, 391.6
+  and 352.6 mV.
+- **Leakage.** The leakage of the cell storing 0 is a sum of subthreshold terms plus a fixed part
+  that no threshold moves (junctions and gates); when cold (ss, -40 C: 0.62 pA in all) that part
+  is 45% of it. The model bench prints it (leak_nom_pa); no row judges it.
