@@ -302,15 +302,16 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
   a quadratic in the four storage devices' shifts, fitted to 60 butterflies (each device alone at
   +-2.5 to 12 sigma, 28 points drawn within +-4 sigma), held 3 mV at points drawn N(0, 2^2) but
   missed the smaller lobe by up to 121 mV at ss, 0.8 V (the corner of the hold rate) on points
-  out to 28 sigma, where a pull-down 25 sigma weaker nearly closes its lobe (55.8 mV on the
-  transistors, 0.5 mV in the model): the fit's curvature, set by a narrow range, is wrong out
-  where the estimator looks for hold failures. Fitting the quadratic over the wide range traded
+  out to 28 sigma: a pull-down 25 sigma weaker or stronger nearly closes a lobe (64.9 and 55.8 mV
+  on the transistors, -32.5 and 0.5 mV in the model). The fit's curvature, set by a narrow range,
+  is wrong out where the estimator looks for hold failures. Fitting the quadratic over the wide range traded
   this for 10 mV near the origin. Fix: each device's cubic term added (19 terms a lobe), and the
   fit points taken out to where the lobes near zero: each device alone at -20 to +24 sigma (a
   pull-down 30 sigma weaker no longer makes an inverter curve at 0.8 V), 60 points drawn
   N(0, 6^2) and 20 within +-3 sigma. On test points not in the fit (scratch runs at ss, 0.8 V,
-  not kept): the smaller lobe within 6.2 mV for points drawn N(0, 2^2), within 13.2 mV out to
-  28 sigma (a lobe of 9.4 mV read as 9.2). Worst misfit at the fit points per corner (model
+  not kept): the smaller lobe within 6.2 mV for points drawn N(0, 2^2), within 13.2 mV on points
+  drawn N(0, 8^2) and on each device alone 16 sigma stronger and 16 to 28 sigma weaker (a lobe of
+  9.4 mV read as 9.2). Worst misfit at the fit points per corner (model
   bench): tt 8.4, ss 17.3, ff 4.9, sf 15.1, fs 9.1 mV; nominal margin 480.1, 411.4, 447.7, 391.6
   and 352.6 mV.
 - **Leakage.** The leakage of the cell storing 0 is a sum of subthreshold terms plus a fixed part
