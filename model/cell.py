@@ -211,11 +211,12 @@ def read_current(x, p):
     x: shape (n, 2), columns [RD, RA]. Each device's threshold shift u_k, in volts:
         u_RA = s_RA x_RA
         u_RD = s_RD x_RD + eta s_RA x_RA
-    (a weaker RA leaves the middle node lower, so RD works at a lower drain voltage: its
-    drain-induced threshold lowering shrinks, as if its own threshold rose by eta u_RA), then
+    (the two share the middle node: a weaker RA leaves it lower and RD with less drain voltage,
+    so that RD acts weaker too; eta is fitted, docs/design-notes.md, Cell model), then
         I_k = b_k [ln(1 + exp((V_k - u_k) / (2 n_k U_T)))]^a_k
         I   = 1 / (1/I_RD + 1/I_RA)
-    evaluated in logs, so that I stays finite and positive however far out x lies.
+    evaluated in logs, so that I stays finite however far out x lies (positive down to the
+    smallest double, about 1e-308 A, below which it reads 0).
     """
     x = _points(x, 2, "read_current")
     p.check_read()

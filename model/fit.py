@@ -22,8 +22,10 @@ $SIGNOFF_NETLIST) and control lines, and run with `ngspice -b` in that folder, o
 4. model_leak: idle current of the cell storing 0 over each device's shift; each device's
    subthreshold term I0_k exp(-s_k x_k / (n_k U_T)) from its own sweep.
 
-Every failure (ngspice error, missing or garbled output, a point that did not converge, a fit
-that does not fit) raises FitError with a message that names the deck and the point.
+Every failure (ngspice error or non-convergence, missing or garbled output, a cell that lost its
+state, a butterfly that is not one) raises FitError with a message that names the deck and the
+point. Each fit's misfit at its own points is kept in the parameters' meta (the bench prints it);
+the model's accuracy is judged at points left out of the fit (model/bench.py).
 """
 import math
 import os
@@ -545,3 +547,10 @@ def fit_corner(c, parts=("read", "hold", "leak")):
     else:
         p.leak = {"i0": [0.0] * 8, "n": [1.0] * 8, "fixed": 0.0}
     return p.check()
+
+
+def fit_from_env(parts=("read", "hold", "leak"), env=None):
+    """The fit at the corner that signoff gives a command bench (SIGNOFF_DIR, _HEADER, _NETLIST,
+    _CORNER, _VDD, _TEMP), in its run folder: what another model bench calls before it uses the
+    model (each bench fits afresh; nothing is cached)."""
+    return fit_corner(Corner.from_env(env), parts)
