@@ -16,8 +16,8 @@ named beside each.
 - **The planned circuit fault "RD at twice its length" moves the read current the wrong way.** For
   the same cause, RD at L = 0.26 um gives 21.5 uA at ss, more than the nominal 20.45 uA (a one-cell
   scratch deck of the read current at ss, not kept), so it could never fail a goal of at least
-  15 uA. The fault stays listed in signoff/pending until the cell model exists and a slip that the
-  model does see is chosen.
+  15 uA. With the cell model it is replaced by RD at half its width, which the model does see
+  (Cell model, below).
 - **ngspice control syntax.** `<` and `>` inside `let` and `if` are taken as redirection (use `lt`,
   `gt`), and a vector from `op` is gone once `dc` has run.
 
