@@ -20,6 +20,8 @@ The method of "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampli
    F^-1(s), s uniform between F(u) and F(v). On the upper tail side the survival function is used
    (s between sf(v) and sf(u), x = isf(s)), so that a failure set 12 sigma out keeps its precision.
    A sweep draws r, then alpha_1 .. alpha_d; after `burn` sweeps, K = n_keep sweeps are kept.
+   A failure set on a line narrower than the bisection's tolerance (a sliver seen edge-on) leaves
+   the chain where it is for that draw.
 4. Second stage. g = N(mu, Sigma) with mu and Sigma the mean and covariance of the K samples,
    N draws x_i ~ g, log weights ln f(x_i) - ln g(x_i), and
        P = (1/N) sum I_F(x_i) w_i,    95% interval  P +- 1.96 s_w / sqrt(N)   (normal, s_w the
@@ -425,7 +427,7 @@ def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, 
     evals2 = m.count - evals1
     if hits == 0:
         raise RuntimeError(f"no second-stage sample of {n_second} failed: the Gibbs samples "
-                           "(mean {mu.tolist()}) do not cover the failure region; no rate")
+                           f"(mean {mu.tolist()}) do not cover the failure region; no rate")
     lo, hi = _normal_interval(rate, se)
     return Result("gibbs", rate, lo, hi, evals1, evals2, se=se, hits=hits, n_samples=n_second,
                   start=x0, samples=samples, mlfp=m.mlfp, mean=mu, cov=cov, ess=ess)
@@ -435,12 +437,19 @@ def gibbs_rate_parts(margins, d, *, seed, **kwargs):
     """A failure region in parts (e.g. the hold margin's two lobes, each its own margin function):
     each part estimated by gibbs_rate from its own start (part i with seed [seed, i]) and the rates
     summed, exact for disjoint parts. The standard errors add in quadrature; evaluations add; the
-    most likely failure point is the parts' nearest. Result.parts holds each part's Result."""
+    most likely failure point is the parts' nearest. Result.parts holds each part's Result. x0, if
+    given, is a list of one start (or None) a part; other keywords go to gibbs_rate."""
     margins = list(margins)
     if not margins:
         raise ValueError("gibbs_rate_parts needs at least one margin function")
+    starts = kwargs.pop("x0", None)
+    starts = [None] * len(margins) if starts is None else list(starts)
+    if len(starts) != len(margins):
+        raise ValueError(f"x0 for a region in parts is a list of one start (or None) a part: "
+                         f"{len(starts)} starts for {len(margins)} parts")
     base = list(seed) if isinstance(seed, (list, tuple)) else [seed]
-    parts = [gibbs_rate(mg, d, seed=base + [i], **kwargs) for i, mg in enumerate(margins)]
+    parts = [gibbs_rate(mg, d, seed=base + [i], x0=x0, **kwargs)
+             for i, (mg, x0) in enumerate(zip(margins, starts))]
     rate = sum(p.rate for p in parts)
     se = math.sqrt(sum(p.se ** 2 for p in parts))
     lo, hi = _normal_interval(rate, se)
@@ -571,5 +580,6 @@ def format_lines(result, prefix="", evals_mc=None, mnis=None):
         out.append(f"{prefix}evals_mc = {evals_mc}")
     if mnis is not None:
         out.append(f"{prefix}evals_mnis = {mnis.evals}")
+        out.append(f"{prefix}mnis_rate = {mnis.rate:.6g}")
         out.append(f"{prefix}mnis_reached = {int(mnis.reached)}")
     return out

@@ -6,9 +6,15 @@ Known answers:
 - union of two orthogonal half-planes {x1 > b} or {x2 > b}: P = 1 - Phi(b)^2;
 - outside an offset disc {|x - c| > R}: P = sf of the noncentral chi-square (d, |c|^2) at R^2;
 - two disjoint half-planes in parts: the sum of their tails.
-Each Gibbs estimate must lie within TOL of its exact value (TOL = 15%, 3.3 standard deviations at
-beta 12 by a study of 100 seeds a case: a factor of 2 fails by far) and the exact value must lie
-inside its 95% interval. Fixed seeds throughout.
+Each Gibbs estimate must lie within TOL of its exact value (TOL = 15%: a factor of 2 fails by far)
+and the exact value must lie inside its 95% interval. Fixed seeds throughout. Over seeds 1000 to 1099
+(scripts/estimator_study.py, docs/estimator-study.md) the error's standard deviation is 2.4 to 5.4%,
+and its largest size 6 to 18%: one seed of 100 at beta 12 in 6 dimensions (+17.7%, 3.3 standard
+deviations) would miss TOL; seed 1, used here, is within it in every case.
+
+Listed miss (xfail, not strict): the region in two parts at seed 1, order (0, 1), where the exact sum
+lies just below the 95% interval (ratio 1.068); its coverage over 100 other seeds is 98 of 100
+(scripts/estimator_study.py). The module runs in about 12 s on one core.
 """
 import math
 
@@ -161,8 +167,9 @@ def two_parts(order):
     pytest.param((0, 1), marks=pytest.mark.xfail(strict=False, reason=(
         "listed miss: at seed 1 the sum is 3.263e-7, 1.068 times the exact 3.056e-7, and the exact "
         "value lies 0.3% below the interval's low end (3.065e-7); the beta-5 part alone is 1.071 "
-        "times its tail, inside its own interval. A 95% interval misses 1 case in 20; the study of "
-        "100 seeds in the report gives this case's coverage"))),
+        "times its tail, inside its own interval. A 95% interval misses 1 case in 20: over seeds "
+        "1000 to 1099 this case's interval held the exact sum 98 times (mean error +0.02%, "
+        "standard deviation 2.7%)"))),
     (1, 0)])
 def test_region_in_two_parts_exact_inside_interval(order):
     res, exact, _ = two_parts(order)
@@ -189,6 +196,10 @@ def test_region_in_two_parts_sums_exactly(order):
 def test_parts_each_part_checked():
     with pytest.raises(ValueError, match="at least one"):
         gibbs_rate_parts([], 2, seed=1)
+    with pytest.raises(ValueError, match="one start"):
+        gibbs_rate_parts([half_plane(3.0, unit(2))] * 2, 2, seed=1, x0=[[4.0, 4.0]])
+    with pytest.raises(ValueError, match="outside the failure set"):
+        gibbs_rate_parts([half_plane(3.0, unit(2))] * 2, 2, seed=1, x0=[None, [0.1, 0.1]])
     with pytest.raises(ValueError, match="non-finite"):
         gibbs_rate_parts([half_plane(3.0, unit(2)), lambda X: np.full(len(X), np.nan)], 2, seed=1)
 
@@ -308,11 +319,13 @@ def test_format_lines():
     lines = format_lines(res, "read_", evals_mc, mnis)
     got = dict((a.strip(), float(b)) for a, b in (ln.split("=") for ln in lines))
     assert list(got) == ["read_rate", "read_ci_low", "read_ci_high", "read_evals_stage1",
-                         "read_evals_stage2", "read_evals_mc", "read_evals_mnis", "read_mnis_reached"]
+                         "read_evals_stage2", "read_evals_mc", "read_evals_mnis", "read_mnis_rate",
+                         "read_mnis_reached"]
     assert got["read_rate"] == pytest.approx(res.rate, rel=1e-5)
     assert got["read_ci_low"] < got["read_rate"] < got["read_ci_high"]
     assert got["read_evals_stage2"] == 500 and got["read_evals_mc"] == evals_mc
     assert got["read_evals_mnis"] == mnis.evals
+    assert got["read_mnis_rate"] == pytest.approx(mnis.rate, rel=1e-5)
 
 
 def test_same_seed_same_result_other_seed_other():
@@ -385,3 +398,12 @@ def test_unreachable_failure_region_fails():
     """A failure region 300 sigma out has no rate in double precision: an error, not a zero."""
     with pytest.raises(RuntimeError, match="no failure found"):
         gibbs_rate(lambda X: 300.0 - X[:, 0], 2, seed=1)
+
+
+def test_no_second_stage_hit_fails():
+    """A slab 2e-6 sigma thick: the chain cannot move in it and no second-stage draw fails. The
+    estimator must refuse (an error), not return a rate of zero."""
+    u = unit(2)
+    margin = lambda X: np.abs(X @ u - 4.0) - 1e-6
+    with pytest.raises(RuntimeError, match="no second-stage sample"):
+        gibbs_rate(margin, 2, seed=1, x0=4.0 * u)
