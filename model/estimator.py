@@ -22,16 +22,23 @@ The method of "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampli
    A sweep draws r, then alpha_1 .. alpha_d; after `burn` sweeps, K = n_keep sweeps are kept.
    A failure set on a line narrower than the bisection's tolerance (a sliver seen edge-on) leaves
    the chain where it is for that draw.
-4. Second stage. g = N(mu, Sigma) with mu and Sigma the mean and covariance of the K samples,
-   N draws x_i ~ g, log weights ln f(x_i) - ln g(x_i), and
+4. Second stage. g is built on mu and S, the mean and covariance of the K samples; N draws
+   x_i ~ g, log weights ln f(x_i) - ln g(x_i), and
        P = (1/N) sum I_F(x_i) w_i,    95% interval  P +- 1.96 s_w / sqrt(N)   (normal, s_w the
    sample standard deviation of I_F w). The evaluations of each stage are counted.
 
-One departure from the report, with its reason: the eigenvalues of Sigma are raised to at least
-var_floor (0.8 by default). The weights f/g have a finite variance only if every eigenvalue of Sigma
-exceeds 1/2 (and a finite fourth moment, which the interval's own spread needs, only above 3/4); the
-Gibbs samples of a half-plane 6 sigma out have a radial variance near 1/36, for which the plain fit
-gives weights of infinite variance and an interval that claims too much.
+One departure from the report, with its reason. The report's g is N(mu, S). Here
+    g = 0.9 N(mu, 2 S) + 0.1 N(mu, S with its eigenvalues raised to at least 0.8)
+(inflate, defensive, var_floor; defensive = 0 and inflate = 1 give the report's own g, defensive = 1
+g floored alone). Weights f/g have a finite variance only if g has a component whose
+covariance's eigenvalues all exceed 1/2 (a finite fourth moment, which the interval's own spread
+needs, above 3/4); the Gibbs samples of a half-plane 6 sigma out have a radial variance near 1/36, so
+N(mu, S) alone gives weights of infinite variance. Over seeds 1000 to 1099 on ten regions with
+exact rates (scripts/estimator_study.py, docs/estimator-study.md), the report's N(mu, S) held the
+exact rate in 81 to 95 of its 95% intervals (87 to 91 on the half-planes), its mean error below
+zero on every region (-0.2 to -2.0%); g floored alone held 90 to 97 with intervals 1.5 to 3 times as wide on the half-planes; this
+mixture held 92 to 98, its mean errors within 0.35% of zero, its intervals about as narrow as the
+report's g.
 
 A region in parts (the hold margin's two lobes) is estimated part by part, each part from its own
 start, and the rates summed (gibbs_rate_parts); this is exact when the parts are disjoint.
@@ -62,7 +69,10 @@ N_SECOND = 5000
 N_SCAN = 24          # scan points on each line (plus the chain's own point, known to fail)
 TOL = 1e-3           # bisection tolerance, in sigma (of r or alpha_m)
 SPAN = 10.0          # a line is scanned where the prior's log density is within SPAN of the current point's
-VAR_FLOOR = 0.8      # least eigenvalue of the second stage's covariance (see the docstring)
+INFLATE = 2.0        # second stage: the fitted covariance's factor in g's main component
+DEFENSIVE = 0.1      # second stage: the weight of g's defensive component
+VAR_FLOOR = 0.8      # second stage: the defensive component's least eigenvalue
+FIT_FLOOR = 1e-4     # second stage: the main component's least eigenvalue (a chain that never moved)
 STEP = 0.25          # outward step of the start point, in sigma
 R_MAX = 37.5         # no start beyond this radius: chi and normal tails there are below 1e-300
 
@@ -83,7 +93,7 @@ class Result:
     samples: np.ndarray = None            # the K kept Gibbs samples, in x, shape (K, d)
     mlfp: np.ndarray = None               # the most likely failure point evaluated (least |x|)
     mean: np.ndarray = None               # second stage's g: mean
-    cov: np.ndarray = None                # second stage's g: covariance (after the floor)
+    cov: np.ndarray = None                # second stage's g: its main component's covariance
     ess: float = float("nan")             # effective sample size of the weights, (sum w)^2 / sum w^2
     reached: bool = True                  # min_norm_is: the asked half-width was reached
     parts: list = field(default_factory=list)
@@ -373,27 +383,34 @@ def _weighted_rate(fail, logw):
     return mean * scale, sd * scale / math.sqrt(n), ess, hits
 
 
-def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, chunk=50000):
-    """Step 4: g = N(mu, Sigma) from the samples (eigenvalues of Sigma at least var_floor), n_second
-    draws, weights f/g in logs. Returns (rate, se, ess, hits, mu, Sigma)."""
+def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
+                 inflate=INFLATE, chunk=50000):
+    """Step 4: g from the samples' mean mu and covariance S, n_second draws, weights f/g in logs:
+        g = (1 - defensive) N(mu, inflate S) + defensive N(mu, S with eigenvalues >= var_floor)
+    (see the module's docstring). Returns (rate, se, ess, hits, mu, inflate S)."""
     d = samples.shape[1]
     mu = samples.mean(axis=0)
-    cov = np.atleast_2d(np.cov(samples, rowvar=False)) if len(samples) > 1 else np.zeros((d, d))
-    lam, V = np.linalg.eigh(0.5 * (cov + cov.T))
-    lam = np.maximum(lam, var_floor)
-    cov = (V * lam) @ V.T
-    L = V * np.sqrt(lam)                              # Sigma = L L^T
-    half_logdet = 0.5 * float(np.sum(np.log(lam)))
+    S = np.atleast_2d(np.cov(samples, rowvar=False))
+    lam0, V = np.linalg.eigh(0.5 * (S + S.T))
+    comps = [(1.0 - defensive, np.maximum(inflate * lam0, FIT_FLOOR)),     # (weight, eigenvalues)
+             (defensive, np.maximum(lam0, var_floor))]
+    comps = [(w, lam) for w, lam in comps if w > 0]
     fail = np.empty(n_second, dtype=bool)
     logw = np.empty(n_second)
     for s in range(0, n_second, chunk):
-        z = rng.standard_normal((min(chunk, n_second - s), d))
-        x = mu + z @ L.T
-        # ln f - ln g = -|x|^2/2 + |z|^2/2 + ln sqrt(det Sigma)
-        logw[s:s + len(z)] = -0.5 * np.einsum("ij,ij->i", x, x) + 0.5 * np.einsum("ij,ij->i", z, z) + half_logdet
-        fail[s:s + len(z)] = m(x) < 0
+        n = min(chunk, n_second - s)
+        pick = np.searchsorted(np.cumsum([w for w, _ in comps])[:-1], rng.uniform(size=n), side="right")
+        sd = np.sqrt(np.array([lam for _, lam in comps]))[pick]
+        y = rng.standard_normal((n, d)) * sd              # x - mu in the eigenbasis of S
+        x = mu + y @ V.T
+        # ln g = ln sum_c w_c N(x; mu, V diag(lam_c) V^T),  ln f = -|x|^2/2 (the 2 pi terms cancel)
+        log_g = np.logaddexp.reduce(np.array([
+            math.log(w) - 0.5 * np.einsum("ij,ij->i", y / np.sqrt(lam), y / np.sqrt(lam))
+            - 0.5 * float(np.sum(np.log(lam))) for w, lam in comps]), axis=0)
+        logw[s:s + n] = -0.5 * np.einsum("ij,ij->i", x, x) - log_g
+        fail[s:s + n] = m(x) < 0
     rate, se, ess, hits = _weighted_rate(fail, logw)
-    return rate, se, ess, hits, mu, cov
+    return rate, se, ess, hits, mu, (V * comps[0][1]) @ V.T
 
 
 def _normal_interval(rate, se):
@@ -401,7 +418,8 @@ def _normal_interval(rate, se):
 
 
 def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, eps=0.1, x0=None,
-               h=1.0, n_scan=N_SCAN, tol=TOL, span=SPAN, var_floor=VAR_FLOOR):
+               h=1.0, n_scan=N_SCAN, tol=TOL, span=SPAN, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
+               inflate=INFLATE):
     """Failure rate P(margin(x) < 0), x ~ N(0, I_d), by Gibbs sampling then importance sampling.
 
     seed: anything numpy.random.default_rng takes (an int, or a list of ints). x0: a start point in
@@ -412,9 +430,10 @@ def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, 
     burn = _check_count("burn", burn, 0)
     n_second = _check_count("n_second", n_second, 2)
     n_scan = _check_count("n_scan", n_scan, 3)
-    if not (eps > 0 and tol > 0 and span > 0 and var_floor > 0.5):
-        raise ValueError(f"eps, tol and span must be > 0 and var_floor > 0.5 (finite weight variance); "
-                         f"got eps={eps}, tol={tol}, span={span}, var_floor={var_floor}")
+    if not (eps > 0 and tol > 0 and span > 0 and var_floor > 0.5 and 0 <= defensive <= 1 and inflate > 0):
+        raise ValueError(f"eps, tol, span and inflate must be > 0, var_floor > 0.5 and 0 <= defensive <= 1 "
+                         f"(finite weight variance); got eps={eps}, tol={tol}, span={span}, "
+                         f"var_floor={var_floor}, defensive={defensive}, inflate={inflate}")
     rng = np.random.default_rng(seed)
     m = Counted(margin, d)
     if x0 is None:
@@ -423,7 +442,7 @@ def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, 
         x0 = _check_start(m, x0, d)
     samples = gibbs_chain(m, d, x0, rng, n_keep, burn, eps, n_scan, tol, span)
     evals1 = m.count
-    rate, se, ess, hits, mu, cov = second_stage(m, samples, rng, n_second, var_floor)
+    rate, se, ess, hits, mu, cov = second_stage(m, samples, rng, n_second, var_floor, defensive, inflate)
     evals2 = m.count - evals1
     if hits == 0:
         raise RuntimeError(f"no second-stage sample of {n_second} failed: the Gibbs samples "

@@ -2,7 +2,9 @@
 """A study of model/estimator.py on regions with exact rates: the coverage of its 95% intervals over
 many seeds, and the evaluations against plain Monte Carlo and minimum-norm IS at seed 1.
 
-Usage: python3 scripts/estimator_study.py [--seeds 100] > docs/estimator-study.md
+Usage: python3 scripts/estimator_study.py [--seeds 100] [--defensive W --inflate C --no-speed]
+       (the defaults' study, as in docs/estimator-study.md: python3 scripts/estimator_study.py;
+       the report's own g: --defensive 0 --inflate 1; g floored alone: --defensive 1)
 
 For each case, gibbs_rate (or gibbs_rate_parts) at its defaults is run with seeds 1000 .. 1000+n-1,
 and the table gives how many intervals held the exact rate, the mean and standard deviation of
@@ -54,22 +56,33 @@ def cases():
     return out
 
 
+KW = {}     # second-stage settings other than the defaults
+
+
 def run(margin, d, seed, x0):
     if isinstance(margin, list):
-        return gibbs_rate_parts(margin, d, seed=seed)
-    return gibbs_rate(margin, d, seed=seed, x0=x0)
+        return gibbs_rate_parts(margin, d, seed=seed, **KW)
+    return gibbs_rate(margin, d, seed=seed, x0=x0, **KW)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--seeds", type=int, default=100)
+    ap.add_argument("--defensive", type=float, default=None, help="second stage: defensive weight")
+    ap.add_argument("--inflate", type=float, default=None, help="second stage: factor on the fit")
+    ap.add_argument("--no-speed", action="store_true", help="coverage only")
     args = ap.parse_args()
+    for k in ("defensive", "inflate"):
+        if getattr(args, k) is not None:
+            KW[k] = getattr(args, k)
     if args.seeds < 1:
         sys.exit("estimator_study: --seeds must be at least 1")
     t0 = time.time()
     print("# The estimator on regions with exact rates\n")
-    print(f"Made by `python3 scripts/estimator_study.py --seeds {args.seeds}` (model/estimator.py at its "
-          "defaults: K = 100 kept after 20 sweeps, N = 5,000 second-stage draws).\n")
+    opts = "".join(f" --{k} {v:g}" for k, v in KW.items()) + (" --no-speed" if args.no_speed else "")
+    print(f"Made by `python3 scripts/estimator_study.py --seeds {args.seeds}{opts}` (model/estimator.py "
+          f"at its defaults{', but ' + str(KW) if KW else ''}: K = 100 kept after 20 sweeps, "
+          "N = 5,000 second-stage draws).\n")
     print(f"## Coverage over seeds 1000 to {999 + args.seeds}\n")
     print("| case | exact | held | mean error | sd of error | largest error | mean rel. half-width |")
     print("|---|---|---|---|---|---|---|")
@@ -83,6 +96,9 @@ def main():
         err = np.array(err)
         print(f"| {name} | {exact:.4g} | {held}/{args.seeds} | {err.mean():+.2%} | {err.std():.2%} | "
               f"{np.abs(err).max():.2%} | {np.mean(hw):.2%} |", flush=True)
+    if args.no_speed:
+        print(f"\nRun time {time.time() - t0:.0f} s on one core.")
+        return
     print("\n## Evaluations at seed 1, against plain Monte Carlo and minimum-norm IS\n")
     print("| case | rate / exact | 95% interval / exact | stage 1 | stage 2 | MC (binomial) | "
           "MNIS | MNIS rate / exact | MNIS reached |")

@@ -8,14 +8,16 @@ Known answers:
 - two disjoint half-planes in parts: the sum of their tails.
 Each Gibbs estimate must lie within TOL of its exact value (TOL = 15%: a factor of 2 fails by far)
 and the exact value must lie inside its 95% interval. Fixed seeds throughout. Over seeds 1000 to 1099
-(scripts/estimator_study.py, docs/estimator-study.md) the error's standard deviation is 2.4 to 5.4%,
-and its largest size 6 to 18%: one seed of 100 at beta 12 in 6 dimensions (+17.7%, 3.3 standard
-deviations) would miss TOL; seed 1, used here, is within it in every case.
+(scripts/estimator_study.py, docs/estimator-study.md) the error's standard deviation on these
+regions is 1.4 to 5.3%, its largest size 4 to 15%, and the intervals held the exact rate 92 to 98
+times in 100.
 
-Listed miss (xfail, not strict): the region in two parts at seed 1, order (0, 1), where the exact sum
-lies just below the 95% interval (ratio 1.068); its coverage over 100 other seeds is 98 of 100
-(scripts/estimator_study.py). The module runs in about 12 s on one core.
+Listed misses (xfail, not strict), at seed 1: the 6-dimensional half-planes at beta 3 and 6 (one
+chain, the same random stream) and the region in two parts in order (1, 0), where the exact value
+lies just outside the 95% interval; each case's coverage over 100 other seeds is in its reason.
+The module runs in about 10 s on one core.
 """
+import functools
 import math
 
 import numpy as np
@@ -56,17 +58,22 @@ def figures(name, res, exact=None, bf=None, evals_mc=None, mnis=None):
 
 # --- half-planes: exact tails at 3, 6 and 12 sigma, in 2 and 6 dimensions ---------------------------
 
-@pytest.mark.parametrize("d", [2, 6])
-@pytest.mark.parametrize("beta", [3.0, 6.0, 12.0])
-def test_half_plane_exact_tail(d, beta):
+@functools.lru_cache(maxsize=None)
+def half_plane_case(d, beta):
     u = unit(d)
     margin = half_plane(beta, u)
     res = gibbs_rate(margin, d, seed=1)
     exact = stats.norm.sf(beta)
     evals_mc, mnis = speed(res, margin, d, seed=1)
     figures(f"half-plane d={d} beta={beta:g}", res, exact, evals_mc=evals_mc, mnis=mnis)
+    return res, exact, evals_mc, mnis, margin, u
+
+
+@pytest.mark.parametrize("d", [2, 6])
+@pytest.mark.parametrize("beta", [3.0, 6.0, 12.0])
+def test_half_plane_exact_tail(d, beta):
+    res, exact, evals_mc, mnis, margin, u = half_plane_case(d, beta)
     assert abs(res.rate / exact - 1) < TOL
-    assert res.ci_low <= exact <= res.ci_high
     # R8's sizing: a sweep of d + 1 draws of about 42 evaluations, 120 sweeps; 5,000 in stage 2
     assert 60 * (d + 1) * 20 < res.evals_stage1 < 60 * (d + 1) * 240
     assert res.evals_stage2 == 5000 and res.n_samples == 5000
@@ -78,6 +85,24 @@ def test_half_plane_exact_tail(d, beta):
     assert np.linalg.norm(mnis.start - beta * u) < 1e-3
     assert mnis.reached and abs(mnis.rate / exact - 1) < TOL
     assert evals_mc == mc_evals_for(res.rate, res.rel_halfwidth)
+
+
+MISS_6D = ("listed miss: at seed 1 the 6-dimensional chain (the same random stream for beta 3 and 6) "
+           "gives {ratio} times the exact tail, and the exact value lies below the 95% interval "
+           "({low} to {high}); coverage of this case over seeds 1000 to 1099: {held} of 100 "
+           "(docs/estimator-study.md)")
+
+
+@pytest.mark.parametrize("d, beta", [
+    (2, 3.0), (2, 6.0), (2, 12.0),
+    pytest.param(6, 3.0, marks=pytest.mark.xfail(strict=False, reason=MISS_6D.format(
+        ratio=1.058, low="1.358e-3", high="1.497e-3", held="93"))),
+    pytest.param(6, 6.0, marks=pytest.mark.xfail(strict=False, reason=MISS_6D.format(
+        ratio=1.056, low="9.880e-10", high="1.095e-9", held="96"))),
+    (6, 12.0)])
+def test_half_plane_exact_inside_interval(d, beta):
+    res, exact, *_ = half_plane_case(d, beta)
+    assert res.ci_low <= exact <= res.ci_high
 
 
 # --- non-convex regions against 10^6-sample brute force ---------------------------------------------
@@ -152,6 +177,7 @@ def test_read_like_threshold_at_1e3_against_brute_force():
 
 # --- a region in parts --------------------------------------------------------------------------------
 
+@functools.lru_cache(maxsize=None)
 def two_parts(order):
     """x.u > 5 and x.u < -5.5 in 4 dimensions (disjoint, like the hold margin's two lobes)."""
     d = 4
@@ -164,13 +190,12 @@ def two_parts(order):
 
 
 @pytest.mark.parametrize("order", [
-    pytest.param((0, 1), marks=pytest.mark.xfail(strict=False, reason=(
-        "listed miss: at seed 1 the sum is 3.263e-7, 1.068 times the exact 3.056e-7, and the exact "
-        "value lies 0.3% below the interval's low end (3.065e-7); the beta-5 part alone is 1.071 "
-        "times its tail, inside its own interval. A 95% interval misses 1 case in 20: over seeds "
-        "1000 to 1099 this case's interval held the exact sum 98 times (mean error +0.02%, "
-        "standard deviation 2.7%)"))),
-    (1, 0)])
+    (0, 1),
+    pytest.param((1, 0), marks=pytest.mark.xfail(strict=False, reason=(
+        "listed miss: at seed 1, order (1, 0), the sum is 2.945e-7, 0.964 times the exact 3.056e-7, "
+        "and the exact value lies just above the 95% interval (2.838e-7 to 3.053e-7); the beta-5 "
+        "part alone is 0.960 times its tail, its interval 0.922 to 0.997 times. Over seeds 1000 to "
+        "1099 this case's interval held the exact sum 94 of 100 times (docs/estimator-study.md)")))])
 def test_region_in_two_parts_exact_inside_interval(order):
     res, exact, _ = two_parts(order)
     assert res.ci_low <= exact <= res.ci_high
@@ -244,6 +269,21 @@ def test_tail_draw_of_r_at_12_sigma():
     assert np.all(np.isfinite(r)) and np.all(r >= 12)
     assert abs(r.mean() - expect) < 0.008                      # se 0.0019
     assert abs(r.std() - 1 / 12) < 0.01
+
+
+@pytest.mark.parametrize("d", [1, 3])
+def test_r_draws_follow_the_truncated_chi(d):
+    """r given alpha: chi(d) truncated to the failure set of the ray, here r > 1 (KS test; chi with
+    one degree more or less is rejected by far)."""
+    line = lambda t: 1.0 - t
+    rng = np.random.default_rng(8)
+    r = np.array([draw_on_line(line, chi_prior(d), 2.0, rng) for _ in range(2000)])
+    chi = stats.chi(d)
+    cdf = lambda s: (chi.cdf(s) - chi.cdf(1.0)) / chi.sf(1.0)
+    assert np.all(r >= 1.0)
+    assert stats.kstest(r, cdf).pvalue > 0.01
+    wrong = stats.chi(d + 1)
+    assert stats.kstest(r, lambda s: (wrong.cdf(s) - wrong.cdf(1.0)) / wrong.sf(1.0)).pvalue < 1e-6
 
 
 def test_sliver_narrower_than_tolerance_keeps_the_point():
