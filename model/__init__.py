@@ -1,1 +1,1 @@
-"""The dactyl bitcell's statistical model and the rare-event estimator that runs on it."""
+"""dactyl's cell model (cell.py), its fit from transistor runs (fit.py) and the fit bench (bench.py)."""
