@@ -7,7 +7,9 @@ The method of "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampli
 
 1. Start. A linear model g(x) = a + b.x is fitted to the margin at 2d+1 points (the origin and
    +-h on each axis); its nearest failure point x0 = -a b / |b|^2 is stepped outward along -b until
-   the margin is negative there.
+   the margin is negative there. Where the model has no slope, or its direction meets no failure
+   out to 37.5 sigma (a region that curves away), 32 d random rays are scanned instead (counted in
+   stage 1) and the failing point of least radius taken.
 2. Spherical coordinates. x = r alpha / |alpha| with r ~ chi(d) and alpha ~ N(0, I_d) independent
    (then x ~ N(0, I_d)); r0 = |x0|, alpha0 = eps x0 / r0.
 3. Gibbs sweeps. The optimal density g_opt(r, alpha) = I_F f(r) f(alpha) / P_f has one-dimensional
@@ -205,6 +207,37 @@ def linear_start(m, d, h=1.0):
         t += STEP
     raise RuntimeError(f"no failure found along the linear model's direction {u.tolist()} out to "
                        f"|x| = {R_MAX} (a rate below 1e-300, or a failure region the model misses)")
+
+
+def scan_start(m, d, rng, n_dirs=None, dr=1.0):
+    """A start where the linear model gives none: n_dirs random directions (32 d by default), each
+    ray evaluated at radii dr, 2 dr, .. R_MAX in one call; the failing point of least radius (then
+    least margin). Every evaluation counted. m is a Counted margin."""
+    n_dirs = 32 * d if n_dirs is None else n_dirs
+    U = rng.standard_normal((n_dirs, d))
+    U /= np.linalg.norm(U, axis=1, keepdims=True)
+    radii = np.arange(dr, R_MAX + 0.5 * dr, dr)
+    X = (radii[None, :, None] * U[:, None, :]).reshape(-1, d)
+    mm = m(X).reshape(n_dirs, len(radii))
+    fail = mm < 0
+    if not fail.any():
+        raise RuntimeError(f"no failure found on {n_dirs} random rays out to |x| = {R_MAX} either "
+                           "(a rate below 1e-300, or a failure region too thin to meet); give x0")
+    first = np.where(fail.any(axis=1), np.argmax(fail, axis=1), len(radii))
+    best = np.flatnonzero(first == first.min())
+    k = best[np.argmin(mm[best, first.min()])]
+    return radii[first.min()] * U[k]
+
+
+def find_start(m, d, rng, h=1.0):
+    """Step 1, with a fallback: the linear model's start; where it has no slope or its direction
+    meets no failure out to R_MAX (a region that curves away from it), scan_start. Returns x0."""
+    try:
+        return linear_start(m, d, h)[0]
+    except (ValueError, RuntimeError) as e:
+        if isinstance(e, ValueError) and "no slope" not in str(e):
+            raise
+        return scan_start(m, d, rng)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -437,7 +470,7 @@ def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, 
     rng = np.random.default_rng(seed)
     m = Counted(margin, d)
     if x0 is None:
-        x0, _, _ = linear_start(m, d, h)
+        x0 = find_start(m, d, rng, h)
     else:
         x0 = _check_start(m, x0, d)
     samples = gibbs_chain(m, d, x0, rng, n_keep, burn, eps, n_scan, tol, span)
@@ -518,12 +551,12 @@ def mc_evals_for(rate, rel_halfwidth, conf=0.95):
     return int(math.ceil(z * z * (1 - rate) / (rate * rel_halfwidth ** 2)))
 
 
-def min_norm_point(m, d, h=1.0, maxiter=100, x0=None):
+def min_norm_point(m, d, rng, h=1.0, maxiter=100, x0=None):
     """The failure point nearest the origin: SLSQP on |x|^2 subject to margin(x) <= 0, from x0 (a
-    failing point) or else the linear model's start; then moved outward along x until it fails.
+    failing point) or else find_start's; then moved outward along x until it fails.
     m is a Counted margin."""
     if x0 is None:
-        x0, _, _ = linear_start(m, d, h)
+        x0 = find_start(m, d, rng, h)
     else:
         _check_start(m, x0, d)
     res = optimize.minimize(lambda x: 0.5 * float(x @ x), x0, jac=lambda x: x, method="SLSQP",
@@ -550,7 +583,7 @@ def min_norm_is(margin, d, rel_halfwidth, seed, max_evals, *, batch=250, min_hit
         raise ValueError(f"rel_halfwidth must be > 0, got {rel_halfwidth}")
     rng = np.random.default_rng(seed)
     m = Counted(margin, d)
-    xs = min_norm_point(m, d, x0=x0)
+    xs = min_norm_point(m, d, rng, x0=x0)
     evals1 = m.count
     c = -0.5 * float(xs @ xs)                       # ln w at x*, the scale of the sums
     s1 = s2 = 0.0

@@ -22,7 +22,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy import stats
+from scipy import integrate, stats
 
 from model.estimator import (Z95, brute_force, chi_prior, clopper_pearson, draw_on_line,
                              failure_intervals, format_lines, gibbs_rate, gibbs_rate_parts,
@@ -137,17 +137,38 @@ def test_outside_of_offset_disc_against_brute_force():
     assert res.ci_low <= exact <= res.ci_high and bf.ci_low <= exact <= bf.ci_high
 
 
-def test_outside_of_centred_disc_from_given_start():
-    """No linear model points anywhere (the margin is symmetric): the start is given."""
+@pytest.mark.parametrize("given", [True, False])
+def test_outside_of_centred_disc(given):
+    """No linear model points anywhere (the margin is symmetric): the start is given, or found by
+    the scan of random rays."""
     R = math.sqrt(stats.chi2.isf(1e-3, 2))
     margin = lambda X: R - np.linalg.norm(X, axis=1)
-    with pytest.raises(ValueError, match="no slope"):
-        gibbs_rate(margin, 2, seed=1)
-    res = gibbs_rate(margin, 2, seed=1, x0=[R + 0.1, 0.0])
-    figures("outside of a centred disc", res, 1e-3)
+    res = gibbs_rate(margin, 2, seed=1, x0=[R + 0.1, 0.0] if given else None)
+    figures(f"outside of a centred disc, start {'given' if given else 'scanned'}", res, 1e-3)
     assert abs(res.rate / 1e-3 - 1) < TOL and res.ci_low <= 1e-3 <= res.ci_high
+    assert R < np.linalg.norm(res.start) < R + 1.01
     # the samples spread round the circle: both signs on both axes
     assert all(np.sum(res.samples[:, k] * s > 1) >= 5 for k in (0, 1) for s in (1, -1))
+
+
+def test_region_curving_away_from_the_linear_start():
+    """fails where 0.1 x2 |x2| > 20 + 0.5 x1 + 0.05 x1^2 (the right side is positive for every x1):
+    the linear model points along -x1, where nothing fails, so the start comes from the scan.
+    Exact: the integral of phi(x1) Phi(-sqrt(200 + 5 x1 + 0.5 x1^2)) (quadrature, 1e-10), 7.0e-45;
+    the nearest failure point is x1 = -5/3, |x| = sqrt(195.83) = 13.994."""
+    margin = lambda X: 20 + 0.5 * X[:, 0] + 0.05 * X[:, 0] ** 2 - 0.1 * X[:, 1] * np.abs(X[:, 1])
+    c = 98.0                                   # the integrand scaled by e^98 for quad
+    g = lambda x1: math.exp(stats.norm.logpdf(x1) + c +
+                            stats.norm.logsf(math.sqrt(200 + 5 * x1 + 0.5 * x1 * x1)))
+    exact = integrate.quad(g, -40, 40, points=[-5 / 3], limit=200, epsabs=0, epsrel=1e-10)[0] * math.exp(-c)
+    from model.estimator import Counted, linear_start
+    with pytest.raises(RuntimeError, match="linear model's direction"):
+        linear_start(Counted(margin, 2), 2)
+    res = gibbs_rate(margin, 2, seed=1)
+    figures("curving away from the linear start", res, exact)
+    assert abs(res.rate / exact - 1) < TOL and res.ci_low <= exact <= res.ci_high
+    assert 14.0 < np.linalg.norm(res.start) < 15.01 and res.start[1] > 0
+    assert np.linalg.norm(res.mlfp - [-5 / 3, math.sqrt(195.83 - 25 / 9)]) < 0.05
 
 
 def read_like_margin(th):
@@ -388,7 +409,6 @@ def nan_beyond(t):
     (lambda X: (3.0 - X[:, 0])[:, None], r"shape \(\d+, 1\)"),
     (lambda X: 3.0 - X[0, 0], r"shape \(\)"),
     (lambda X: (3.0 - X[:, 0])[:-1], "shape"),
-    (lambda X: np.ones(len(X)), "no slope"),
     ("not a function", "must be a function"),
 ])
 def test_garbled_margin_fails(margin, match):
@@ -434,10 +454,12 @@ def test_bad_counts_fail():
         gibbs_rate(m, 2, seed=1, var_floor=0.5)
 
 
-def test_unreachable_failure_region_fails():
-    """A failure region 300 sigma out has no rate in double precision: an error, not a zero."""
-    with pytest.raises(RuntimeError, match="no failure found"):
-        gibbs_rate(lambda X: 300.0 - X[:, 0], 2, seed=1)
+@pytest.mark.parametrize("margin", [lambda X: 300.0 - X[:, 0], lambda X: np.ones(len(X))])
+def test_unreachable_failure_region_fails(margin):
+    """A failure region 300 sigma out, or none: no rate in double precision, an error, not a zero
+    (after the linear start and the scan of random rays)."""
+    with pytest.raises(RuntimeError, match="no failure found on 64 random rays"):
+        gibbs_rate(margin, 2, seed=1)
 
 
 def test_no_second_stage_hit_fails():
