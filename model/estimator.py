@@ -38,17 +38,20 @@ needs, above 3/4); the Gibbs samples of a half-plane 6 sigma out have a radial v
 N(mu, S) alone gives weights of infinite variance. Over seeds 1000 to 1099 on ten regions with
 exact rates (scripts/estimator_study.py, docs/estimator-study.md), the report's N(mu, S) held the
 exact rate in 81 to 95 of its 95% intervals (87 to 91 on the half-planes), its mean error below
-zero on every region (-0.2 to -2.0%); g floored alone held 90 to 97 with intervals 1.5 to 3 times as wide on the half-planes; this
-mixture held 92 to 98, its mean errors within 0.35% of zero, its intervals about as narrow as the
-report's g.
+zero on every region (-0.2 to -2.0%); g floored alone held 90 to 97, with intervals 1.5 to 3 times
+as wide on the half-planes; this mixture held 92 to 98, its mean errors within 0.35% of zero, its
+intervals about as narrow as the report's g.
 
 A region in parts (the hold margin's two lobes) is estimated part by part, each part from its own
-start, and the rates summed (gibbs_rate_parts); this is exact when the parts are disjoint.
+start, and the rates summed (gibbs_rate_parts); this is exact when the parts are disjoint. One g on
+a region of two far-apart parts straddles both and gives a wide interval (the report's own caveat,
+section 5.3): give such a region as parts.
 
 Beside it, for the project's measure of speed: plain Monte Carlo (brute_force, with the exact
 Clopper-Pearson interval; mc_evals_for, the binomial count for a given relative half-width) and
 minimum-norm importance sampling (min_norm_is: the nearest failure point x* found by SLSQP, then
-N(x*, I) grown until its interval is as narrow as asked).
+N(x*, I) grown until its interval is as narrow as asked); speed and speed_parts give both beside a
+Result, format_lines its 'name = number' lines.
 
 A margin is a vectorised function margin(X) -> (n,) for X of shape (n, d). Every row evaluated is
 counted. A margin value that is not finite is an error (ValueError), never a pass or a fail.
@@ -299,8 +302,11 @@ def normal_prior():
 
 def chi_prior(d):
     """The prior of r = |x|: chi with d degrees of freedom."""
-    lp = (lambda t: -0.5 * t * t) if d == 1 else (lambda t: (d - 1) * math.log(t) - 0.5 * t * t if t > 0 else -np.inf)
-    return _Prior(stats.chi(d), 0.0, lp, math.sqrt(d - 1.0))
+    def log_pdf(t):          # ln chi_d(t) up to a constant: (d - 1) ln t - t^2 / 2
+        if d == 1:
+            return -0.5 * t * t
+        return (d - 1) * math.log(t) - 0.5 * t * t if t > 0 else -np.inf
+    return _Prior(stats.chi(d), 0.0, log_pdf, math.sqrt(d - 1.0))
 
 
 def failure_intervals(line, t_now, lo, hi, support, n_scan=N_SCAN, tol=TOL):
@@ -621,6 +627,27 @@ def speed(result, margin, d, seed, max_evals=2000000, x0=None):
     model's (e.g. the start that gibbs_rate was given)."""
     h = result.rel_halfwidth
     return mc_evals_for(result.rate, h), min_norm_is(margin, d, h, seed, max_evals, x0=x0)
+
+
+def speed_parts(result, margins, d, seed, max_evals=2000000):
+    """speed() for a gibbs_rate_parts Result: plain Monte Carlo from the summed rate and its
+    relative half-width; minimum-norm IS run on each part to that part's own relative half-width
+    (seed [seed, i], from the part's Gibbs start), its rates and evaluations summed. Returns
+    (evals_mc, mnis Result)."""
+    margins = list(margins)
+    if len(margins) != len(result.parts):
+        raise ValueError(f"{len(margins)} margins for a Result of {len(result.parts)} parts")
+    base = list(seed) if isinstance(seed, (list, tuple)) else [seed]
+    runs = [min_norm_is(mg, d, p.rel_halfwidth, base + [i], max_evals, x0=p.start)
+            for i, (p, mg) in enumerate(zip(result.parts, margins))]
+    rate = sum(r.rate for r in runs)
+    se = math.sqrt(sum(r.se ** 2 for r in runs))
+    lo, hi = _normal_interval(rate, se)
+    mnis = Result("minimum-norm IS, in parts", rate, lo, hi, sum(r.evals_stage1 for r in runs),
+                  sum(r.evals_stage2 for r in runs), se=se, hits=sum(r.hits for r in runs),
+                  n_samples=sum(r.n_samples for r in runs), reached=all(r.reached for r in runs),
+                  parts=runs)
+    return mc_evals_for(result.rate, result.rel_halfwidth), mnis
 
 
 def format_lines(result, prefix="", evals_mc=None, mnis=None):

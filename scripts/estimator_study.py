@@ -23,7 +23,7 @@ import numpy as np
 from scipy import stats
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.estimator import gibbs_rate, gibbs_rate_parts, mc_evals_for, speed  # noqa: E402
+from model.estimator import gibbs_rate, gibbs_rate_parts, speed, speed_parts  # noqa: E402
 
 
 def unit(d):
@@ -106,11 +106,8 @@ def main():
     for name, d, margin, exact, x0 in cases():
         r = run(margin, d, 1, x0)
         if isinstance(margin, list):       # MNIS of each part to that part's width, evaluations added
-            mn = [speed(p, mg, d, seed=[1, i])[1] for i, (p, mg) in enumerate(zip(r.parts, margin))]
-            mn_evals = sum(m.evals for m in mn)
-            mn_rate = sum(m.rate for m in mn)
-            reached = all(m.reached for m in mn)
-            evals_mc = mc_evals_for(r.rate, r.rel_halfwidth)
+            evals_mc, m = speed_parts(r, margin, d, seed=1)
+            mn_evals, mn_rate, reached = m.evals, m.rate, m.reached
         else:
             evals_mc, m = speed(r, margin, d, seed=1, x0=x0)
             mn_evals, mn_rate, reached = m.evals, m.rate, m.reached

@@ -26,7 +26,8 @@ from scipy import integrate, stats
 
 from model.estimator import (Z95, brute_force, chi_prior, clopper_pearson, draw_on_line,
                              failure_intervals, format_lines, gibbs_rate, gibbs_rate_parts,
-                             mc_evals_for, min_norm_is, normal_prior, speed)
+                             mc_evals_for, min_norm_is, normal_prior, speed,
+                             speed_parts)
 
 TOL = 0.15
 BF_N = 10 ** 6
@@ -237,6 +238,21 @@ def test_region_in_two_parts_sums_exactly(order):
     assert np.linalg.norm(res.mlfp - 5.0 * u) < 0.05
     # the hold problem's budget (R8): about 60,000 for two lobes in 4 dimensions
     assert 40000 < res.evals < 70000
+
+
+def test_speed_of_a_region_in_parts():
+    res, exact, u = two_parts((0, 1))
+    m = [half_plane(5.0, u), lambda X: 5.5 + X @ u]
+    evals_mc, mnis = speed_parts(res, m, 4, seed=1)
+    figures("two parts, speed", res, exact, evals_mc=evals_mc, mnis=mnis)
+    assert evals_mc == mc_evals_for(res.rate, res.rel_halfwidth)
+    assert len(mnis.parts) == 2 and mnis.reached
+    assert mnis.evals == sum(p.evals for p in mnis.parts)
+    for p, g in zip(mnis.parts, res.parts):
+        assert p.rel_halfwidth <= g.rel_halfwidth
+    assert abs(mnis.rate / exact - 1) < TOL
+    with pytest.raises(ValueError, match="1 margins for a Result of 2 parts"):
+        speed_parts(res, m[:1], 4, seed=1)
 
 
 def test_parts_each_part_checked():

@@ -30,9 +30,9 @@ Made by `python3 scripts/estimator_study.py --seeds 100` (model/estimator.py at 
 | union of two half-planes, d=2 | 1.012 | 0.934 to 1.091 | 13986 | 5000 | 6.29e+05 | 23540 | 0.536 | yes |
 | outside of an offset disc, d=2 | 1.035 | 0.978 to 1.091 | 12735 | 5000 | 1.24e+06 | 19018 | 0.975 | yes |
 | outside of a centred disc, d=2 (x0 given) | 1.038 | 0.943 to 1.134 | 9652 | 5000 | 4.36e+05 | 2000000 | 0.463 | no |
-| two parts, d=4, beta 5 and 5.5 | 1.029 | 0.977 to 1.081 | 47702 | 10000 | 4.77e+09 | 24286 | 1.011 | yes |
+| two parts, d=4, beta 5 and 5.5 | 1.029 | 0.977 to 1.081 | 47702 | 10000 | 4.77e+09 | 24268 | 1.011 | yes |
 
-Run time 296 s on one core.
+Run time 318 s on one core.
 
 Reading the second table: the evaluations are per stage for Gibbs, the binomial count for plain
 Monte Carlo (N = z^2 (1 - p) / (p h^2) at the Gibbs interval's relative half-width h), and, for
