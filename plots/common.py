@@ -9,9 +9,10 @@ class PlotError(Exception):
     """A run folder or table that a plot cannot be drawn from."""
 
 
-def figure(width=4.8, height=3.4):
-    fig, ax = plt.subplots(figsize=(width, height), dpi=110)
-    return fig, ax
+def figure(width=4.8, height=3.4, ncols=1):
+    """A figure and its axes (a tuple of ncols axes when ncols > 1)."""
+    fig, ax = plt.subplots(1, ncols, figsize=(width, height), dpi=110)
+    return fig, (tuple(ax) if ncols > 1 else ax)
 
 
 def save(fig, out, source):
