@@ -4,6 +4,8 @@
 #               array first: make layout)
 #   make crossings   each block's shortest bench at the specification's crossings (docs/crossings.md)
 #   make generated   retype the generated netlists and stimulus (committed beside their scripts)
+#   make logic  the control logic's Icarus benches: random traffic and the reset test (tb/run.sh)
+#   make flow   the control logic through the kit's OpenROAD flow, with its final timing (flow/run.sh)
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -19,7 +21,7 @@ CTRL_JSON := build/ctrl/dactyl_ctrl.json
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl checkerboard test pytest signoff generated crossings clean
+.PHONY: all ctrl checkerboard test pytest signoff generated crossings clean logic flow
 
 all: checkerboard
 
@@ -39,6 +41,17 @@ $(CTRL_SP): $(CTRL_JSON) scripts/ctrl_netlist.py
 
 checkerboard: ctrl $(PYDEPS)
 	signoff sim signoff/dactyl.toml checkerboard --corner tt
+
+# The control logic inside the macro's behavioural model (rtl/dactyl.sv), in Icarus: the model's
+# own timing checks, random traffic and the reset test, on the RTL and on the synthesised netlist
+# (about 25 s); signoff's command bench "logic".
+logic: ctrl
+	tb/run.sh all
+
+# The control logic through the kit's stock OpenROAD flow, timed at the slow and fast Liberty
+# (about 40 s on two cores); signoff's command bench "flow".
+flow:
+	flow/run.sh
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

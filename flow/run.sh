@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Runs the control logic, dactyl_ctrl, through the kit's stock OpenROAD flow (flow/config.mk,
 # flow/constraints.sdc), times the routed design at the slow and fast Liberty one corner at a time
-# (flow/sta.tcl), and prints flow.route_violations, flow.setup_slack_ns and flow.hold_slack_ns
-# (meas/flow.py). The work folder is $SIGNOFF_DIR/flow when signoff runs it, else build/flow; it is
+# (flow/sta.tcl), and prints route_violations, setup_slack_ns and hold_slack_ns (meas/flow.py),
+# which signoff reads as flow.NAME from its command bench "flow".
+# The work folder is $SIGNOFF_DIR/flow when signoff runs it, else build/flow; it is
 # emptied first. Exits non-zero, with no figure, when any step fails.
 #   flow/run.sh            (from the project's root or anywhere)
 set -euo pipefail

@@ -6,11 +6,11 @@
 ROUTE_LOG is the flow's detailed-routing log (5_2_route.log), DRC_REPORT the router's violation
 report (5_route_drc.rpt), each STA_LOG the output of flow/sta.tcl at one Liberty corner. Prints
 
-  flow.route_violations   violations left by the detailed router: the last "Number of violations"
+  route_violations        violations left by the detailed router: the last "Number of violations"
                           of the log, which must equal the violations listed in the report
-  flow.setup_slack_ns     the worst setup slack over every timed endpoint at every corner (at a
+  setup_slack_ns          the worst setup slack over every timed endpoint at every corner (at a
                           latch that borrows, the borrow it has left, as flow/sta.tcl gives it)
-  flow.hold_slack_ns      the worst hold slack, the same way
+  hold_slack_ns           the worst hold slack, the same way
 
 and a line naming each worst endpoint. Any missing file, a log without the router's count, a report
 that disagrees with it, an STA log that is garbled, unfinished, without setup or hold endpoints,
@@ -140,9 +140,9 @@ def main(argv):
     for check in ("setup", "hold"):
         slack, pin, kind, corner = w[check]
         print(f"flow: worst {check} at {pin} ({kind}), {corner} corner")
-    print(f"flow.route_violations = {n}")
-    print(f"flow.setup_slack_ns = {w['setup'][0]:.4f}")
-    print(f"flow.hold_slack_ns = {w['hold'][0]:.4f}")
+    print(f"route_violations = {n}")
+    print(f"setup_slack_ns = {w['setup'][0]:.4f}")
+    print(f"hold_slack_ns = {w['hold'][0]:.4f}")
     return 0
 
 

@@ -264,6 +264,10 @@ module dactyl #(
         end
     end
 
+    // A pulse writes its row at its end, if it was high (never unknown) for the cell's flip time,
+    // with the drivers on and the data still throughout; any unknown on the line during the pulse
+    // (the row may or may not have been selected) leaves the word unknown.
+    logic [NW-1:0] w_unk = '0;
     for (genvar r = 0; r < NW; r++) begin : g_write
         always @(wwl[r]) begin
             case (wwl[r])
@@ -275,13 +279,17 @@ module dactyl #(
                     end
                 end
                 1'b0: begin
-                    // the end of a pulse (from 1, or from an unknown that may have been a pulse)
-                    if (w_bad || $isunknown(dl_v) || ($realtime - t_wwl_on[r]) < T_FLIP)
+                    if (w_unk[r] || w_bad || $isunknown(dl_v) ||
+                        ($realtime - t_wwl_on[r]) < T_FLIP)
                         mem[r] = 'x;
                     else
                         mem[r] = dl_v;
+                    w_unk[r] = 1'b0;
                 end
-                default: mem[r] = 'x;   // a word line that may be high writes who knows what
+                default: begin
+                    mem[r] = 'x;
+                    w_unk[r] = 1'b1;
+                end
             endcase
         end
     end

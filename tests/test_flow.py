@@ -68,8 +68,8 @@ def test_known_answer(tmp_path):
     rc, figs, err = run(f["route"], f["drc"], f["slow"], f["fast"])
     assert rc == 0, err
     # the setup's worst is the slow corner's output, the hold's the fast corner's negative one
-    assert figs == {"flow.route_violations": 0, "flow.setup_slack_ns": 0.0633,
-                    "flow.hold_slack_ns": -0.0100}
+    assert figs == {"route_violations": 0, "setup_slack_ns": 0.0633,
+                    "hold_slack_ns": -0.0100}
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -77,8 +77,8 @@ def test_worst_in_either_order(tmp_path, order):
     f = write(tmp_path, route=ROUTE_OK, drc="", slow=SLOW, fast=FAST)
     rc, figs, err = run(f["route"], f["drc"], f[order[0]], f[order[1]])
     assert rc == 0, err
-    assert figs["flow.setup_slack_ns"] == 0.0633
-    assert figs["flow.hold_slack_ns"] == -0.0100
+    assert figs["setup_slack_ns"] == 0.0633
+    assert figs["hold_slack_ns"] == -0.0100
 
 
 def test_worst_within_a_corner_either_order():
@@ -92,7 +92,7 @@ def test_route_count_matches_report(tmp_path):
     f = write(tmp_path, route=ROUTE_TWO, drc=DRC_TWO, slow=SLOW, fast=FAST)
     rc, figs, err = run(f["route"], f["drc"], f["slow"], f["fast"])
     assert rc == 0, err
-    assert figs["flow.route_violations"] == 2
+    assert figs["route_violations"] == 2
 
 
 def test_route_report_disagrees(tmp_path):

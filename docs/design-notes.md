@@ -242,3 +242,33 @@ three ways, each as the specification words the rule: the kit passes an N+ area 
 is within 20 um of a tie, the script wants every part; the kit grows ties in eight-sided steps that
 reach up to about 8% past 20 um off the axes, the script measures straight-line distance; and the
 kit's wide-metal checks found nothing between two lines that are both wide, which the script flags.
+
+## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
+
+Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on this worktree, and the row
+decoder's bench at ss 0.9 V, ss 1.08 V and ff 1.32 V (`signoff sim signoff/dactyl.toml rowdec
+--corner C`, schematic), whose edges set the model's delays and the SDC's LOPEN.
+
+- **The model wrote a word under an unknown word line (tb/dactyl_checks_tb.sv, first run).** A
+  setup or hold violation of CE, WE, RST_N or A made the word line unknown, the model set the word
+  unknown, and then the line's fall to 0 wrote DL over it as if a whole pulse had passed: 6 of the
+  16 "missed by 1 ps" cases still read the right word. Cause: the write ran on every fall to 0,
+  whatever the line had been. Fix: a row whose line was unknown at any time in the pulse stays
+  unknown at its end. The check bench found it; without it the logic bench's "exactly at the
+  limit" inputs would have proved nothing about the limits.
+- **Icarus traps (first runs of the bench, not kept).** Casting a real to an integer rounds, so
+  `longint'(0.4 * 1000.0 + 0.5)` gave a 401 ps hold and flagged every input that moved exactly at
+  the hold time; `checker` and `until` are keywords of SystemVerilog; a `case` on a string
+  compared nothing; the arguments of a task forked with `join_none` are taken when the process
+  starts, after the parent had moved on to the next cycle (the scoreboard read the next cycle's
+  address); a failed compile left the last good `.vvp`, so tb/run.sh now deletes it first and
+  fails on any compile or run error or on a log without its figures.
+- **The planted latch fault could not be built as first written.** Opening the latches on `!CLK`
+  left LOPEN unconnected, and scripts/ctrl_netlist.py refuses an unconnected port. The patch opens
+  them on `LOPEN | ~CLK`, the same function (LOPEN is high only while CLK is low), with LOPEN kept.
+- **OpenSTA gives a borrowing latch a slack of 0.** The input latches are open when the inputs
+  arrive at the setup time, so every latch D pin showed 0 ns and the worst setup slack was 0
+  whatever the margins. flow/sta.tcl takes, at a latch that borrows, the borrow it has left (max
+  time borrow less actual) and the real slack at every other endpoint; the Q paths are timed on to
+  AL, DL, WSEL and the clock gates. A report_checks inside the loop over find_timing_paths freed the
+  path ends and crashed openroad: the endpoints are collected first.
