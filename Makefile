@@ -10,6 +10,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# the kit's stock OpenROAD flow (OpenROAD-flow-scripts), for make flow
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 # the Python that has KLayout's module (layout/rules.py, layout/plot_layout.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE

@@ -27,6 +27,17 @@ set_clock_latency -source -rise -early 0.55  [get_clocks lopen]
 set_clock_latency -source -rise -late  1.40  [get_clocks lopen]
 set_clock_latency -source -fall -early 0.045 [get_clocks lopen]
 set_clock_latency -source -fall -late  0.088 [get_clocks lopen]
+# OpenSTA takes the early figures where they are the worse (the latches shutting early for setup,
+# opening early for the hold of the paths they launch) and the late ones elsewhere: the spread
+# spans both corners, a margin on any one of them.
+#
+# Time borrowing: the input latches are transparent while LOPEN is high, and the datasheet's setup
+# puts the inputs inside that window (they arrive 1 ns before CLK rises, the latches open 0.55 to
+# 1.40 ns after CLK falls). Each latch passes its input on at once, borrowing from its open phase,
+# and the path goes on through Q to AL, DL, WSEL and the clock gates' enables, timed below against
+# CLK's next rise. A latch may borrow up to its open phase less its setup time (OpenSTA's default
+# limit, from this clock's waveform and latencies); the margin left to that limit is what
+# flow/sta.tcl reports at a latch's D.
 
 # CLK and LOPEN come from the macro's own circuits: CLK through the user's driver (the benches' kit
 # inverter chain, 100 ps edges), LOPEN from the decoder's NOR gate into the latches' gate pins.
