@@ -22,10 +22,12 @@
 //                 or clock phase shorter than the datasheet's, makes the latched value of that pin
 //                 unknown for the access (the word lines, the data written and Q follow);
 //   inside        the latched address or data (AL, DL) moving while a word line is high, or the
-//                 write drivers letting go under a live write word line, makes every word touched
-//                 in the access unknown, and Q too if the output latch is open; a write word line
-//                 shorter than the cell's flip time leaves its word unknown.
-// Each such event is counted (pin_violations, internal_violations) and reported once.
+//                 write drivers letting go or the precharge turning on under a live word line,
+//                 makes every word touched in the access unknown, and Q too if the output latch
+//                 is open; a write word line shorter than the cell's flip time leaves its word
+//                 unknown.
+// Each such event is counted (pin_violations, internal_violations); the first five of each kind
+// are reported.
 //
 // Timing figures (ns), for the supply range that LOW_VDD names:
 //                              0.9 V to below 1.08 V   1.08 V to 1.32 V   source
@@ -261,6 +263,14 @@ module dactyl #(
         if (wden !== 1'b1 && wwl !== '0) begin
             internal_violation("the write drivers let go under a live write word line");
             corrupt_access("WDEN fell");
+        end
+    end
+    // precharge and restore on (PCHB low) against a live word line: a read disturb on a cell sized
+    // for writes, and a read bit-line pulled both ways (orderings 1 and 2)
+    always @(pchb or wwl or rwl) begin
+        if (pchb !== 1'b1 && (wwl !== '0 || rwl !== '0)) begin
+            internal_violation("precharge on under a live word line");
+            corrupt_access("PCHB low");
         end
     end
 
