@@ -18,9 +18,13 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
+# The flow's repair reports "unable to repair all setup violations": it counts the input latches'
+# D pins, whose slack OpenSTA sets to 0 while they borrow (flow/constraints.sdc); flow/sta.tcl
+# reports the margin they have left instead.
 
-# About 40 cells: a 100 um core, the smallest that the platform's power ring fits comfortably
-# (ring 4.5 um off the core, two 5 um straps 2 um apart), 20 um inside the die.
+# 29 cells from synthesis (85 with the port and clock-tree buffers that the flow adds): a
+# 100 um core, the smallest that the platform's power ring fits comfortably (ring 4.5 um off the
+# core, two 5 um straps 2 um apart), 20 um inside the die.
 export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.30
