@@ -4,6 +4,7 @@
 #               array first: make layout)
 #   make crossings   each block's shortest bench at the specification's crossings (docs/crossings.md)
 #   make generated   retype the generated netlists and stimulus (committed beside their scripts)
+#   make plots       the datasheet's curves from runs made for them (docs/plots)
 #   make logic  the control logic's Icarus benches: random traffic and the reset test (tb/run.sh)
 #   make flow   the control logic through the kit's OpenROAD flow, with its final timing (flow/run.sh)
 SHELL := /bin/bash
@@ -24,7 +25,7 @@ CTRL_JSON := build/ctrl/dactyl_ctrl.json
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl checkerboard test pytest signoff generated crossings clean logic flow
+.PHONY: all ctrl checkerboard test pytest signoff generated crossings clean plots logic flow
 
 all: checkerboard
 
@@ -55,6 +56,28 @@ logic: ctrl
 # (about 40 s on two cores); signoff's command bench "flow".
 flow:
 	flow/run.sh
+
+# The datasheet's curves (docs/plots/*.png), each drawn by a module of plots/ from the runs made
+# here into build/plots/ (outside CI; about 30 minutes on two cores, most of it the access sweep).
+# Each picture's footer names its run.
+PLOTS := build/plots
+plots: ctrl layout $(PYDEPS)
+	signoff sim signoff/dactyl.toml access --at vdd=0.9,1.08,1.2,1.32 -j 2 --out $(PLOTS)/access
+	$(PYTHON) -m plots.access_supply $(PLOTS)/access/spec/values.csv docs/plots/access_supply.png \
+	  "access bench, extracted array: signoff sim access --at vdd=0.9,1.08,1.2,1.32 (make plots)"
+	signoff sim signoff/dactyl.toml hold --corner ss --samples 0 --at temp=-40 --out $(PLOTS)/hold
+	$(PYTHON) -m plots.butterfly $(PLOTS)/hold/spec/hold/ss_temp_-40.0 docs/plots/butterfly_ss.png \
+	  "hold bench, ss, 0.9 V, -40 C, nominal, schematic cell: signoff sim hold --corner ss (make plots)"
+	signoff sim signoff/dactyl.toml model -j 2 --out $(PLOTS)/model
+	signoff sim signoff/dactyl.toml iread --corner ss --samples 100 -j 2 --out $(PLOTS)/iread
+	$(PYTHON) -m model.spread $(PLOTS)/iread/spec/iread $(PLOTS)/model/spec/model/ss/model_params.json \
+	  docs/data/iread_ss_100.csv
+	$(PYTHON) -m plots.iread docs/data/iread_ss_100.csv $(PLOTS)/model/spec/model/ss/model_params.json \
+	  $(PLOTS)/model/spec/model docs/plots/iread_model.png \
+	  "model bench, five corners; 100 transistor samples: signoff sim iread --corner ss --samples 100 (make plots)"
+	signoff sim signoff/dactyl.toml rare --corner ss --out $(PLOTS)/rare
+	$(PYTHON) -m plots.rare $(PLOTS)/rare/spec/rare/ss_vdd_0.9/model_params.json docs/plots/rare_vs_brute.png \
+	  "the rare bench's model at ss, 0.9 V, -40 C: signoff sim rare --corner ss (make plots)"
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
