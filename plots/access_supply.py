@@ -8,6 +8,7 @@ import csv
 import re
 import sys
 
+from plots import common
 from plots.common import PlotError, figure, save
 
 WHERE = re.compile(r"^(\w+) temp=(-?[\d.]+) vdd=([\d.]+)$")
@@ -59,15 +60,7 @@ def draw(path, out, source):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
-        return 2
-    try:
-        draw(*argv[1:])
-    except PlotError as e:
-        print(f"access_supply: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return common.main(draw, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import sys
 from matplotlib.patches import Rectangle
 
 from meas.snm import CurveError, read_curve, snm_squares
+from plots import common
 from plots.common import PlotError, figure, save
 
 
@@ -35,15 +36,7 @@ def draw(run_dir, out, source):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print(__doc__.strip().splitlines()[-2], file=sys.stderr)
-        return 2
-    try:
-        draw(*argv[1:])
-    except PlotError as e:
-        print(f"butterfly: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return common.main(draw, argv, __doc__)
 
 
 if __name__ == "__main__":

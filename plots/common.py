@@ -1,4 +1,6 @@
 """What the plot modules share: a small figure, the run's name in its caption, and saving."""
+import sys
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -21,3 +23,19 @@ def save(fig, out, source):
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out)
     plt.close(fig)
+
+
+def main(draw, argv, doc):
+    """Run a plot module's draw(*args) from its command line (its usage is the line of its
+    docstring doc that starts 'python3 -m'); 2 on a wrong count of arguments, 1 with a message on
+    a run that a plot cannot be drawn from."""
+    if len(argv) != draw.__code__.co_argcount + 1:
+        usage = [ln.strip() for ln in doc.splitlines() if ln.strip().startswith("python3 -m")]
+        print(f"usage: {usage[0] if usage else argv[0]}", file=sys.stderr)
+        return 2
+    try:
+        draw(*argv[1:])
+    except PlotError as e:
+        print(f"{argv[0]}: {e}", file=sys.stderr)
+        return 1
+    return 0

@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 from model import cell
+from plots import common
 from plots.common import PlotError, figure, save
 
 SEED = 20261225
@@ -93,15 +94,7 @@ def draw(spread_csv, params_json, model_runs, out, source):
 
 
 def main(argv):
-    if len(argv) != 6:
-        print(__doc__.strip().splitlines()[3], file=sys.stderr)
-        return 2
-    try:
-        draw(*argv[1:])
-    except PlotError as e:
-        print(f"iread: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return common.main(draw, argv, __doc__)
 
 
 if __name__ == "__main__":

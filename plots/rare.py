@@ -13,6 +13,7 @@ import numpy as np
 
 from model import cell, estimator
 from model.rare import read_margin
+from plots import common
 from plots.common import PlotError, figure, save
 
 SEED_Q, SEED_G, SEED_B = 11, 20261225, 7
@@ -55,15 +56,7 @@ def draw(params_json, out, source):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    try:
-        draw(*argv[1:])
-    except PlotError as e:
-        print(f"rare: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return common.main(draw, argv, __doc__)
 
 
 if __name__ == "__main__":
