@@ -9,8 +9,12 @@ on the rising clock edge.
 The 16 x 16 array is drawn (layout/dactyl_array.tcl, Magic) and passes the kit's DRC and LVS; every
 bench of the whole macro simulates its **extracted** netlist (capacitance only), with the periphery
 (control, decoder, column slices) still as **schematic** transistor netlists. The blocks' own benches
-run on the schematic. The Python cell model and the rare-event estimator come next; they are listed
-in `signoff/pending`.
+run on the schematic. A Python model of the cell (read current, hold margin and leakage against each
+device's local shift), fitted afresh at each corner to the bitcell's transistors, carries a
+rare-event estimator (Gibbs sampling in spherical coordinates, then importance sampling) that gives
+the read and hold failure rates far into the tail. The control logic has a behavioural model of the
+whole macro (rtl/dactyl.sv), a self-checking Icarus bench and reset test, and a run through the
+kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -55,9 +59,9 @@ rest. The two may differ by 50 mV either way. The pins, the cycle and the timing
 ## Results
 
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
-on a clean clone (commit 78b914a, 2026-12-25, 23.8 min on 8 cores), that is `signoff run` on both
-configurations. A last clean-clone run on commit 5a3b2e6, after changes to docs, comments and the
-array_leak bench's typed-out resistors, gave every figure the same. Where each comes from:
+on a clean clone (commit 1b04a51, 2026-12-25, 21.0 min on 8 cores, empty HOME), that is the Python
+tests and `signoff run` on both configurations. The figures of the rows that the first cut and the
+drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -66,7 +70,11 @@ array_leak bench's typed-out resistors, gave every figure the same. Where each c
 - **schematic**: the blocks' own benches (hold, column, column_keep, rowdec, write, ordering), with
   the line capacitance that the array's extraction gives;
 - **layout**: the drawn array alone, its GDS (DRC, LVS, the rule script) and its extracted netlist
-  (array_leak).
+  (array_leak);
+- **model**: the Python cell model, fitted by each bench afresh to the schematic bitcell's
+  transistors at the row's corner (the rare_access bench also runs the column's schematic circuit);
+- **logic**: the control RTL and its synthesised netlist in Icarus, and its routed netlist in
+  OpenSTA.
 
 ### Specification rows
 
@@ -81,8 +89,20 @@ array_leak bench's typed-out resistors, gave every figure the same. Where each c
 | rule_lu_b: N+ within 20 um of a substrate tie (layout/rules.py) | 0 violations | 0 (worst 11.28 um) | the array's GDS | layout | met |
 | rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
 | array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
-| model_iread, rare_read; stretch rows rate_at_access, hold_rate_0v8 | | not built | | | open (signoff/pending; the stretch rows in its header) |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | not built | | | open (signoff/pending) |
+| model_iread: the model's read current against transistors at held-out points | at most 10% | 4.30% (ff) | tt 4.12, ss 2.38, ff 4.30, sf 2.43, fs 2.31; the worst point at each corner is the 2 uA one | model | met |
+| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 5.06% | ss, 0.9 V: 1.101e-3 [1.067, 1.135] against 1.048e-3 [0.986, 1.113] (1,048 hits) | model | met |
+| rate_at_access (stretch, reported): read current below that which meets the access row | - | 7.79e-31 [7.53, 8.05]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out | model | printed |
+| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.52e-110 [3.32, 3.72]e-110 | ss, 0.8 V, -40 C: the two lobes part by part, 22.3 sigma out | model | met |
+| logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,820 checks of Q, RTL and synthesised netlist, both supply ranges | logic | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | 544 checks | logic | met |
+| flow_violations: routing violations | 0 | 0 | the control through the kit's stock OpenROAD flow | logic | met |
+| flow_setup_slack: worst, slow and fast Liberty, 5% derate | at least 0 ns | 0.066 ns | AL[3], slow corner (1.08 V) | logic | met |
+| flow_hold_slack: the same | at least 0 ns | 0.157 ns | a DL latch, slow corner | logic | met |
+
+Beside each rate, the model evaluations (Gibbs stage 1 + stage 2; plain Monte Carlo for the same
+95% interval, from the binomial; minimum-norm importance sampling, run to the same interval):
+rare 12,871 + 5,000, 3.6e6, 14,030; rare_access 12,771 + 5,000, 4.3e33, 44,293; rare_hold 48,465 +
+10,000, 3.5e112, 88,470 (CI).
 
 The drawn array passes the kit's DRC (zero errors) and LVS (2048 devices, 82 ports): SIGNOFF PASS
 on signoff/dactyl_array.toml. Its area is 3413.4 um2, 13.33 um2 a bit (budget 25).
@@ -128,6 +148,7 @@ Other rows:
 | lanes_tt: 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and inverses, every bit | at least 128 bits | 128 | tt | extracted |
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
+| iread_nom_ss: the model's nominal read current | at least 15 uA | 20.44 uA | ss, 0.9 V, -40 C | model |
 | standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
 standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
@@ -143,6 +164,8 @@ decoder with word-line drivers 291, senses' latches and Q drivers 163, write dri
 | sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.201 ns at ss |
 | q_lanes_swapped: Q0 and Q2 exchanged in the macro's generator | lanes_tt | caught: 124 of 128 bits |
 | tie_spacing_widened: the array script's tie columns every 16 bit columns instead of 4 | rule_lu_b | caught: 304 violations |
+| rd_half_width: RD typed at half its width in the bitcell | iread_nom_ss | caught: 13.87 uA at ss |
+| latch_on_clk: the input latches open on CLK low instead of LOPEN | logic_bench | caught: 143,868 failures |
 
 Rows not met or not built yet are in `signoff/pending`, each with its reason. CI prints that list;
 see "Open items" below. Each block's shortest bench also ran once at the crossings of the
@@ -153,8 +176,9 @@ specification's ranges (`make crossings`, outside CI): 43 of 43 cases ran with e
 
 You need these tools: `signoff`, the project's sign-off tool (see below), plus ngspice, Yosys,
 Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`, default
-`/opt/eda/bin/python3`) and python3. You also need the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`). On a fresh machine, two commands do the work:
+`/opt/eda/bin/python3`), Icarus Verilog (iverilog, vvp), OpenROAD with OpenROAD-flow-scripts
+(`$FLOW_HOME`, default `/opt/orfs/flow`) and python3. You also need the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`). On a fresh machine, two commands do the work:
 
 ```
 make          # synthesise the control logic to kit cells, then run the checkerboard at typical
@@ -163,7 +187,9 @@ make test     # the Python tests, then draw the array and `signoff run` each con
 
 `make layout` draws the array alone (build/layout/dactyl_array.gds, never committed) and prints its
 area; `make crossings` runs each block's shortest bench at the specification's crossings, outside CI,
-and writes docs/crossings.md.
+and writes docs/crossings.md; `make plots` makes the runs behind the datasheet's curves and draws
+them (docs/plots, outside CI); `make logic` and `make flow` run the control logic's Icarus benches
+and its OpenROAD flow alone.
 
 Both commands install, the first time, the Python packages that the project imports
 (`requirements.txt`, with pip). `.ci/run` is the CI entry: it also installs the apt packages it
@@ -189,42 +215,38 @@ file. `signoff run` compares the two itself.
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
 3,500 PSP devices. In the CI run of this landing, with up to eight runs sharing 8 cores, one
-checkerboard cycle took 21.6 s of ngspice time at tt (10 ns) and 25.6 s at ss (20 ns)
+checkerboard cycle took 15.7 s of ngspice time at tt (10 ns) and 19.2 s at ss (20 ns)
 (`sec_per_cycle`).
 
-On 8 cores, `.ci/run` on a clean clone of commit 78b914a took 23.8 min in all, with an empty HOME:
-61 s for the 307 Python tests, then the two sign-off configurations side by side: the drawn array's
-in about 2 min, and the macro's in 22 min (16.3 min for the rows, then 6.4 min for the four planted
-faults). The last one, on commit 5a3b2e6, took 21.5 min: 70 s for 309 tests, 14.6 min for the rows
-and 5.6 min for the faults. The budget is 30 minutes. An earlier clean-clone run during this work
-took 22.6 min, with one fault whose patch no longer applied, so that its run was short. What keeps
-it there: the mismatch
-rows run on short benches (one column, one cell, the decoder alone), with 16, 30 and 15 samples a
-corner; the checkerboard keeps 23 cycles; the leakage bench idles with a 1 ns step; the crossings
-run outside CI.
+On 8 cores, `.ci/run` on a clean clone of commit 1b04a51 took 21.0 min in all, with an empty HOME:
+74 s for the 461 Python tests (3 listed misses of the estimator's own cases, not failures), then
+the two sign-off configurations side by side: the drawn array's in about 2 min, and the macro's in
+19.7 min (14.0 min for the rows, then 5.6 min for the six planted faults). The budget is 30
+minutes. The bench times this landing added, on one core each: model 8 to 13 s a corner, rare 2 s,
+rare_access 41 s (eight column runs), rare_hold 7 s, logic about 25 s, flow about 42 s on two
+cores. What keeps it there: the mismatch rows run on short benches (one column, one cell, the
+decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps 23 cycles; the leakage
+bench idles with a 1 ns step; the crossings and the datasheet's sweeps run outside CI (`make
+crossings`, `make plots`).
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built yet, and CI prints it:
+`signoff/pending` lists everything that is not met or not built yet, and CI prints it. One row is
+left:
 
 - row standby_macro: the whole macro idles at 6.01 nA a bit against 5 at ff, 1.32 V, 85 C, after
   three recorded attempts; the control's 22 kit latches and the array with its precharge alone take
-  3.53 nA a bit (design notes, Repairs of the first cut);
-- rows model_iread and rare_read: the Python cell model and the estimator (architecture sections 6
-  and 7) are not built yet. The stretch rows rate_at_access and hold_rate_0v8 wait for them too;
-  signoff reports them as not measured, and they are noted in the list's header;
-- rows logic_bench and logic_reset: the behavioural model and the Icarus benches are not built yet;
-- rows flow_violations, flow_setup_slack and flow_hold_slack: the control logic has not been taken
-  through the kit's OpenROAD flow yet;
-- parts not built yet: cell_model, estimator;
-- planted faults not built yet: fault_rd_double_length and fault_latch_on_clk. A longer RD raises
-  the read current in this kit (an sg13_lv_nmos's threshold falls with length), so RD at twice its
-  length could never fail a read-current goal (design notes, Bitcell); the cell model will choose a
-  slip that it does see (RD narrowed).
+  3.53 nA a bit (design notes, Repairs of the first cut).
 
-Also open, though no row holds it: an idle cycle (CE = 0) costs 0.64 pJ at 1.2 V, tt, against the
-architecture's 0.2 pJ budget (R14); gating PCHB and the predecoders on CE is not done. The periphery
-is not drawn.
+Also open, though no row holds it:
+- an idle cycle (CE = 0) costs 0.64 pJ at 1.2 V, tt, against the architecture's 0.2 pJ budget
+  (R14); gating PCHB and the predecoders on CE is not done;
+- the periphery is not drawn;
+- the flow times the control's own routed netlist, which carries port and clock-tree buffers that
+  the transistor netlist simulated in the macro does not; its worst setup path ends at AL, whose
+  0.35 ns before CLK rises is an estimate of the predecoder's need (flow/constraints.sdc);
+- the failure rates are the model's: the hold rate rests on lobes fitted out to +24 and -20 sigma
+  a device, and no transistor run checks a rate in the tail.
 
 Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 
@@ -234,10 +256,14 @@ Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 |---|---|
 | cells/ | one block a file, SPICE subcircuits with the reasons for their sizes beside the devices; `dactyl_array.sp` and `dactyl_macro.sp` are typed out by `gen_array.py` and `gen_macro.py` beside them |
 | layout/ | `dactyl_array.tcl`, the array drawn in Magic (`make layout`); `rules.py`, the project's own measurement of LU.b and the wide-metal spaces; `plot_layout.py`, the layout picture |
-| rtl/ | the control logic in SystemVerilog and its Yosys script |
-| scripts/ | `ctrl_netlist.py` writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances; `crossings.py` runs the crossings (`make crossings`) |
+| rtl/ | the control logic in SystemVerilog and its Yosys script; `dactyl.sv`, the behavioural model of the whole macro (the user's view, with the datasheet's timing) |
+| tb/ | the Icarus benches: random traffic with its scoreboard, the reset test, the model's own timing checks; `run.sh` (`make logic`) |
+| flow/ | config.mk, constraints.sdc and the scripts that take the control logic through the kit's stock OpenROAD flow and time it at the slow and fast Liberty (`make flow`) |
+| model/ | the Python cell model (`cell.py`), its fit from the bitcell's transistors (`fit.py`), the model bench (`bench.py`), the estimator (`estimator.py`) and the rare-event benches (`rare.py`) |
+| plots/ | the datasheet's curves, each drawn from a run (`make plots`) |
+| scripts/ | `ctrl_netlist.py` writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances; `crossings.py` runs the crossings (`make crossings`); `estimator_study.py` writes docs/estimator-study.md |
 | benches/ | plain ngspice decks, their includes, and the generators of the regular ones (`*_stim.inc`, `*_ic.inc`, `wl_loads.inc`, committed with their generators) |
-| meas/ | the Python package of measurements: each bench's post script (`python3 -m meas.NAME`) and the cycle plans |
+| meas/ | the Python package of measurements: each bench's post script (`python3 -m meas.NAME`), the cycle plans, the access row's read current (`access_req.py`) and the flow's report reader (`flow.py`) |
 | signoff/ | the sign-off configurations (the macro, the drawn array), the copies of the limits, the open items |
 | tests/ | one test module a Python module; `cases/` holds the inputs the project wrote, `faults/` the planted test bugs |
-| docs/ | [datasheet](docs/datasheet.md), [design notes](docs/design-notes.md) (each design failure, its cause and fix), [review table](docs/review.md), [crossings](docs/crossings.md), plots/ |
+| docs/ | [datasheet](docs/datasheet.md), [design notes](docs/design-notes.md) (each design failure, its cause and fix), [review table](docs/review.md), [crossings](docs/crossings.md), [the estimator on regions with exact rates](docs/estimator-study.md), plots/, data/ (the 100-sample read currents that the model's spread is drawn against, written by `make plots`) |

@@ -8,7 +8,8 @@ Where each figure comes from:
   capacitance only, inside the macro whose periphery (control, decoder, column slices) is still the
   schematic;
 - **schematic**: every block as its transistor netlist, with estimated wire loads;
-- **layout**: measured on the drawn array's GDS.
+- **layout**: measured on the drawn array's GDS;
+- **model**: the Python cell model fitted to the bitcell's transistors at the corner.
 
 Every figure names its run. CI is the whole `signoff run` that `.ci/run` made on a clean clone of
 this landing (README, Results); sim is one `signoff sim signoff/dactyl.toml BENCH --corner C` run.
@@ -45,6 +46,51 @@ column's idle current then stays at nanoamperes, since no device on VDD meets a 
 Setup and hold are given at the macro's pins; the checkerboard bench drives them from kit buffers and
 prints what the pins saw (t_setup_pin_ns, t_hold_pin_ns). The kit has Liberty only at 1.08, 1.2 and
 1.32 V; below 1.08 V the transistor benches are the only timing evidence.
+
+**RST_N.** RST_N is sampled at CLK rising with CE's setup and hold (design review R16): 2 ns and
+0.4 ns below 1.08 V, 1 ns and 0.4 ns from 1.08 V. If it is low at an edge, that cycle is idle
+whatever CE is. It clears only the latched CE and WE, so an access already under way completes: a
+write whose edge saw RST_N high stands even if RST_N falls at the hold time after it. The logic
+bench drives RST_N exactly at its setup and hold limits (logic, CI).
+
+**What reset defines.** Hold RST_N low through one CLK low phase and the next rising edge. From then
+on the control's outputs that gate the array (WCLK, RCLK and WSEL), and so every word line, WDEN,
+the precharge and LOPEN, are known and idle, even with A, D, CE and WE unknown. The reset test
+checks this on the RTL and on the synthesised netlist, at both supply ranges, and that Q is right
+from the first read of a word written after reset (logic, CI). Q of a macro never read is not
+defined: RST_N touches neither the output latches nor the array, which power up unknown. Read a
+word written since power-up before relying on Q.
+
+**Control logic timing.** The control logic (rtl/dactyl_ctrl.sv) goes through the kit's stock
+OpenROAD flow and is timed by OpenSTA at the slow (1.08 V) and fast (1.32 V) Liberty with a 5%
+derate, at a 10 ns period, 1 ns setup and 0.4 ns hold: worst setup slack 0.066 ns, hold 0.157 ns,
+no routing violation (flow, CI). The kit has no Liberty below 1.08 V, so at 0.9 V only the
+macro's transistor benches cover the control. The flow's netlist carries port and clock-tree
+buffers that the simulated transistor netlist of the control does not have.
+
+**Behavioural model.** rtl/dactyl.sv is the macro as a user sees it, for system simulation: the
+control RTL inside behavioural models of the decoder, array, write drivers and senses, with this
+datasheet's setup, hold and access. A pin that moves inside its setup or hold window makes that
+input unknown for the access, and so the words it touches and Q; so does any internal ordering
+broken (an address or data latch moving, WDEN letting go or precharge turning on under a live word
+line).
+
+### Access against supply
+
+CLK rise to Q 50%, ns, at -40 C / 85 C, on the extracted array (one `signoff sim
+signoff/dactyl.toml access --at vdd=0.9,1.08,1.2,1.32` run on commit dff40bc, whose circuits and
+benches are this landing's; at 0.9 V the same figures as CI). The period is 20 ns below 1.08 V and
+10 ns from 1.08 V.
+
+| corner | 0.9 V | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|---|
+| tt | 2.20 / 1.90 | 1.23 / 1.19 | 0.92 / 0.97 | 0.75 / 0.81 |
+| ss | 3.10 / 2.63 | 1.56 / 1.54 | 1.15 / 1.19 | 0.90 / 0.98 |
+| ff | 1.58 / 1.40 | 0.94 / 0.93 | 0.75 / 0.76 | 0.62 / 0.66 |
+| sf | 2.29 / 1.96 | 1.24 / 1.21 | 0.94 / 0.95 | 0.76 / 0.81 |
+| fs | 2.16 / 1.88 | 1.21 / 1.18 | 0.92 / 0.94 | 0.74 / 0.81 |
+
+![Access against supply at each corner](plots/access_supply.png)
 
 **Clock high time.** A read's Q stays right with CLK held high for 2 us at fs (0.9 V, 85 C) and ff
 (1.32 V, 85 C), the corners where 15 unselected cells leak most (row column_keeper, CI): a keeper on
@@ -97,9 +143,43 @@ All at 0.9 V unless named. CI: this landing's `.ci/run` (README, Results).
 | VDDA - VDD of +50 and -50 mV | reads right; one column's VDDA idle current 37 to 40 nA at ff (38.7 with none) | every corner | column, CI, schematic |
 
 The standby is over the specification's 5 nA a bit, which binds the array's row (met); the project
-holds the whole macro to it too, and that row is open (README, Open items). The kit has Liberty only
-at 1.08 V and up; timing at 1.08, 1.2 and 1.32 V beyond the runs named here has not been
-characterised yet.
+holds the whole macro to it too, and that row is open (README, Open items).
+
+![The hold butterfly at ss, 0.9 V, -40 C, with each lobe's largest square](plots/butterfly_ss.png)
+
+## Failure rates
+
+From the Python cell model (model/cell.py), fitted afresh by each bench to the bitcell's
+transistors at the row's corner, and the Gibbs-sampling estimator (model/estimator.py: a linear
+start, Gibbs sweeps in spherical coordinates, then importance sampling). Each device's local shift
+is in units of its sigma, the threshold equivalent of the kit's four mismatch terms. The intervals
+are 95%. "Evaluations" counts model evaluations: the Gibbs estimator's two stages, and what plain
+Monte Carlo (from the binomial) and minimum-norm importance sampling (run on the same model and
+seed) need for the same interval. These are model figures, not transistor runs; the model's read
+current agrees with the transistors within 4.3% at every held-out point, out to the 2 uA point
+(model, CI).
+
+| figure | value | condition | evaluations: Gibbs / Monte Carlo / min-norm IS | run, from |
+|---|---|---|---|---|
+| read current below 15.45 uA (the model's 1e-3 threshold) | 1.101e-3 [1.067, 1.135]e-3; brute force 1.048e-3 [0.986, 1.113]e-3 over 10^6 draws | ss, 0.9 V, -40 C | 17,871 / 3.6e6 / 14,030 | rare, CI, model |
+| read current below 4.69 uA, the read current that just meets the 6 ns access | 7.79e-31 [7.53, 8.05]e-31, nearest failure 11.5 sigma out | ss, 0.9 V, -40 C | 17,771 / 4.3e33 / 44,293 | rare_access, CI, model (the current from column runs) |
+| hold: a lobe of the butterfly closed | 3.52e-110 [3.32, 3.72]e-110, nearest failure 22.3 sigma out | ss, 0.8 V, -40 C | 58,465 / 3.5e112 / 88,470 | rare_hold, CI, model |
+
+The access current: the column bench's circuit (extracted bit-line loads, precharge, keeper,
+sense and the control from kit cells) reads a 0 from its far cell with that cell's RD weakened in
+steps; 6 ns from CLK to Q is reached at 243 mV on RD's threshold, where one cell's DC read current
+is 4.69 uA against 20.45 nominal (rare_access, CI, schematic column). That run carries the sense's
+dynamic trip (RBL at 0.20 VDD when the sense output crosses half, against a static trip near 0.6)
+and the keeper's current against the weak cell (design review R15). The column's nominal CLK to Q,
+3.07 ns, is within 1% of the macro's access at the same corner (3.10 ns), so its clock path stands
+for the macro's.
+
+The hold rate rests on the model's lobes fitted out to +24 and -20 sigma a device; the nearest
+failure lies inside that range (design notes, Cell model).
+
+![Read current: the model's spread against 100 transistor samples at ss, and the model against transistors at held-out points at each corner](plots/iread_model.png)
+
+![The estimator against brute force on the read-current model at ss](plots/rare_vs_brute.png)
 
 ## Area and layout
 

@@ -318,6 +318,42 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
   that no threshold moves (junctions and gates); when cold (ss, -40 C: 0.62 pA in all) that part
   is 45% of it. The model bench prints it (leak_nom_pa); no row judges it.
 
+## Estimator and the rare benches (model/estimator.py, model/rare.py)
+
+Figures from the benches rare, rare_access and rare_hold at ss (model; CI of commit 1b04a51, the
+same as `signoff sim ... --corner ss` gave but for minimum-norm IS's counts, 44,294 and 88,444) and
+from `python3 scripts/estimator_study.py --seeds 100` (docs/estimator-study.md, on regions with
+exact rates).
+- **The second stage's g biased the rate low.** With g = N(mu, S) fitted to the Gibbs samples, as
+  the method states it, a half-plane's weights f/g have infinite variance: over 100 seeds the 95%
+  intervals held the exact rate 81 to 95 times in 100 and every mean error was below zero. Fix: g
+  = 0.9 N(mu, 2S) + 0.1 N(mu, S with its eigenvalues at least 0.8), a defensive mixture: 92 to 98
+  in 100, no bias. (`defensive=0, inflate=1` gives the method's g back.)
+- **The linear start found nothing on the hold lobes.** The fitted lobes are flat to first order
+  near the origin in some directions, so the linear model's direction met no failure out to
+  37.5 sigma. Fix: where that happens, a scan of 32 d random rays, counted in stage 1.
+- **A chain crashed on a sliver.** At d = 6, beta 12, one seed met a line whose failure set was
+  narrower than the bisection's 1e-3 tolerance. Fix: the chain keeps its point for that draw.
+- **The read margin as a log.** ln(I / I_th) is -inf where the model's current underflows, which
+  the estimator rightly refuses as non-finite; the benches use I / I_th - 1.
+- **The access row's current without a formula.** The architecture's I_req = C_RBL (VDD - V_trip)
+  / (6 ns - t_periphery), with the keeper's current added (R15), needs C_RBL and t_periphery that
+  no bench measures apart. rare_access instead runs the column's circuit (benches/column_circuit.inc,
+  shared with the column bench) with the far cell's RD threshold raised in eight steps, takes
+  CLK to Q and one cell's DC read current at each, and interpolates where CLK to Q reaches 6 ns: 243
+  mV, 4.69 uA at ss, 0.9 V, -40 C. The dynamic trip (RBL at 0.20 VDD when the sense output crosses
+  half) and the keeper are in the run. From 0.29 V on, the read fails outright within the high
+  phase. The column's nominal CLK to Q is 3.07 ns against the macro's 3.10 (access, CI), so the
+  column's clock path stands for the macro's. The bench takes about 40 s.
+- **Speed, as measured.** On the read (2 dimensions) and hold (two lobes of 4) regions, which are
+  nearly flat near their nearest failure point, minimum-norm importance sampling reaches the same
+  interval in fewer evaluations than the Gibbs estimator at the 1e-3 read threshold (14,030
+  against 17,871) and more at the access current (44,293 against 17,771) and on the hold lobes
+  (88,470 against 58,465); plain Monte Carlo would need 3.6e6, 4.3e33 and 3.5e112. On the
+  non-convex test regions minimum-norm IS is biased (0.54 of the rate on a union of two half-planes)
+  or never reaches the interval (outside a centred disc), while the Gibbs estimate holds
+  (docs/estimator-study.md).
+
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
 Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on this worktree, and the row

@@ -12,14 +12,14 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 input latches reopened under a live word line | checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst 0.295 ns (ff), 1.672 ns at ss |
+| R1 input latches reopened under a live word line | logic bench with planted fault `latch_on_clk` (the latches open on CLK low instead of LOPEN, tests/faults/latch_on_clk.patch) against logic_bench; checkerboard (every corner): inputs change to a distractor (complement address and data, WE inverted) 0.4 ns after CLK rises, as a user's flip-flops would; ordering (4) `order4_inputs_held` and bits_ok | met at all five corners (CI): 160 bits at each; order4_inputs_held worst 0.295 ns (ff), 1.672 ns at ss; latch_on_clk caught: 143,868 failures where the bench has none (CI) |
 | R2 drivers and dummy row let go before the word line | orderings (2) `order2_wordline_off`, (3) `order3_write_drivers`, (5) `order5_sense_latch`, rows with min 0 at every corner | met at all five corners (CI): worst 0.198 ns (2, ff), 0.200 ns (3, ff), 0.608 ns (5, ff) |
 | R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the first pattern's last write (word 7) and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle); the five reads after it read back every word written before the reset, word 7 included | met at all five corners (CI): idle_ok 1 and bits_ok 160 at each |
 | R4 the ordering margins gated nothing | seven project rows `order1` to `order7`, min 0, every corner | all met at all five corners (CI) |
 | R5 the checkerboard could not see a decoder fault | words 15, 14, 13, 11, 7 by address parity; every read changes all 16 outputs; a word scores only if its own word line rose alone in its read and in its last write; planted fault `al_bus_reversed` (tests/faults/al_bus_reversed.patch) against `function_tt` | caught (CI): function_tt falls to 32 of 160 bits |
-| R6 rate at the access current past the model's fit | the cell model and estimator are not built yet | later work (signoff/pending: cell_model, estimator, fault_rd_double_length) |
-| R7 threshold-only model missed a third of the mismatch | as R6 | later work |
-| R8 the estimator's evaluation budget | as R6 | later work |
+| R6 rate at the access current past the model's fit | the read-current form finite through threshold (softplus), fitted out to about 0.7 to 0.9 uA at each corner; bench `model` judges it at a held-out far point at 2 uA; the access rate in a bench of its own, `rare_access`; a half-plane test at beta 12 (tests/test_estimator.py); project row `iread_nom_ss` (the model's nominal read current at ss, at least 15 uA) and planted fault `rd_half_width` (tests/faults/rd_half_width.patch, RD at half its width) | model_iread met at all five corners (CI), worst 4.30% (ff, at the 2 uA point); rate at the access current 7.79e-31 at 11.5 sigma (rare_access, CI); beta-12 tests within 2.5% of Phi(-12) in 2 and 6 dimensions (pytest, CI); iread_nom_ss 20.44 uA, the fault caught at 13.87 uA (CI) |
+| R7 threshold-only model missed a third of the mismatch | each device's sigma is the threshold equivalent of delvto, factuo, w and l, from sensitivities measured by alter at the corner (model/fit.py); model_iread at points left out of the fit (nominal, RD and RA together at +-3 sigma, the 1e-3 failure point, the 2 uA point); a 100-sample transistor run of read current at ss against the model's spread (bench iread, model/spread.py) | met at every corner (CI); RD's sigma 14.65 mV at ss against 13.96 from delvto alone; 100 samples 20.49 +- 1.751 uA, model 20.42 +- 1.687 uA, sigma ratio 0.963 (sim, design notes, Cell model) |
+| R8 the estimator's evaluation budget | defaults of about 18,000 evaluations for a 2-dimensional read problem and 58,000 for the two 4-dimensional hold lobes, counted per stage and printed beside each rate with brute force's own interval and what plain Monte Carlo and minimum-norm IS need | rare: 12,871 + 5,000; rare_access: 12,771 + 5,000; rare_hold: 48,465 + 10,000 (CI); brute force 1.048e-3 [0.986, 1.113]e-3, 1,048 hits of 10^6; rare_read met, 5.06% (CI) |
 | R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver; the mismatch benches are one column, one cell or the decoder alone | 25.6 s a 20 ns cycle at ss and 21.6 s a 10 ns cycle at tt, with eight runs sharing 8 cores (CI); .ci/run 23.8 min on 8 cores, within the 30-minute budget (README, Run time) |
 
 ## Review of the first cut (R10 to R19)
@@ -31,8 +31,8 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 | R12 restore before the write drivers let go, and WWL before WDEN | PCHB = CLK or DWL or WDEN (OPN a NOR3 whose WDEN NMOS holds it), WDEN = WSEL and (CLK or DWL), so WDEN starts without the clock gate's delay; the checkerboard prints ordering (7) and WDEN's lead over WWL; project rows `order7_restore_after_drivers` (every corner) and `order7_mismatch` (decoder alone, ff and ss, 15 samples) | met (CI): order7 worst 0.079 ns (ff), under mismatch 0.080 (every sample of 15; 0.488 at ss) ns (ff); WDEN leads WWL by 0.12 ns at ff to 0.57 ns at ss (CI) |
 | R13 the dummy word line carried 88% more gate than a real one | the dummy load is 40 gates of the cell's PG (0.20/0.13 um) against a WWL's 32, and 1.25 times a word line's wire, now the extracted 28.4 fF (35.5 fF); the size comments of the decoder and the block benches give the cell as it is | orderings (2) and (3) met at every corner (CI): worst 0.198 and 0.200 ns (ff) |
 | R14 an idle cycle cost half a read | the energy bench runs the checkerboard and then two idle cycles with CE = 0 and prints e_read_pj, e_read_max_pj, e_write_pj and e_idle_pj from the same run | printed (CI, 1.2 V, tt): read 2.06 pJ, largest 2.19, write 1.83, idle 0.64 pJ. The idle cycle is still 3 times its 0.2 pJ budget: gating PCHB and the predecoders on CE is not done (README, Open items) |
-| R15 the sense trips far lower on a falling RBL than its static trip | the cell model's required read current takes the crossing that the column bench measures at the corner and the keeper's current | later work, with the cell model (signoff/pending: cell_model). Seen meanwhile: at ss, -40 C the skewed inverter's PMOS turns on only near half of VDD, which sets the read path's delay (design notes, Repairs of the first cut) |
-| R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic's bench drives it at those limits | the datasheet says so; the logic bench is later work (signoff/pending: logic_bench, logic_reset) |
+| R15 the sense trips far lower on a falling RBL than its static trip | rare_access takes the access row's read current from the column's circuit itself: the far cell's RD weakened in steps until CLK to Q reaches 6 ns, so the dynamic trip and the keeper are in the run (meas/access_req.py, benches/access_req.sp) | 4.69 uA at ss, 0.9 V, -40 C, against 20.45 nominal; RBL at 0.20 VDD at the sense output's half crossing (rare_access, CI, schematic column) |
+| R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic bench (tb/dactyl_tb.sv, 20,000 cycles a run) moves RST_N exactly at its setup and hold limits like CE, and the behavioural model makes a pin moved inside its window unknown; the reset test (tb/dactyl_reset_tb.sv) fails on any unknown WCLK, RCLK or WSEL after reset | logic_bench 0 failures and logic_reset 0 unknown (CI), on the RTL and the synthesised netlist at both supply ranges |
 | R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: 43 of 43 cases with every row met (docs/crossings.md, commit 955254d) |
 | R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: 124 of 128 bits (CI) |
 | R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.02 to 1.05 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.07 to 3.08 ns at ss (lanes, ss, sim); Q valid from 0.93 ns at tt and 3.08 ns at ss |
