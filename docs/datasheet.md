@@ -40,7 +40,7 @@ column's idle current then stays at nanoamperes, since no device on VDD meets a 
 | minimum period, 50% duty | 20 ns | 10 ns | 10 ns is run at 1.08 V, ss, -40 C (row checkerboard_10ns_1v08) |
 | setup: A, D, CE, WE, RST_N stable before CLK rises | 2 ns | 1 ns | covers the input latch and the predecoder before the word-line enable (ordering 6) |
 | hold: A, D, CE, WE, RST_N stable after CLK rises | 0.4 ns | 0.4 ns | the input latches close on LOPEN, shortly after CLK rises |
-| access: CLK rise to Q, a read that changes Q | see Figures | | CLK 50% to Q 50% |
+| access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%; at most 3.10 ns at 0.9 V, 1.56 ns at 1.08 V |
 | Q valid: CLK rise to the last move of Q in a read | see "Q during a read" | | sample Q at CLK falling or later |
 
 Setup and hold are given at the macro's pins; the checkerboard bench drives them from kit buffers and

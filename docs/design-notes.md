@@ -356,7 +356,7 @@ exact rates).
 
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
-Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on this worktree, and the row
+Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on the commits that brought the logic (and in CI), and the row
 decoder's bench at ss 0.9 V, ss 1.08 V and ff 1.32 V (`signoff sim signoff/dactyl.toml rowdec
 --corner C`, schematic), whose edges set the model's delays and the SDC's LOPEN.
 
