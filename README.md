@@ -61,7 +61,9 @@ rest. The two may differ by 50 mV either way. The pins, the cycle and the timing
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
 on a clean clone (commit 1b04a51, 2026-12-25, 21.0 min on 8 cores, empty HOME), that is the Python
 tests and `signoff run` on both configurations. The figures of the rows that the first cut and the
-drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). Where each comes from:
+drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). A last
+clean-clone run on commit e02b600, after changes to docs alone, took 21.4 min and gave every
+figure the same. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
