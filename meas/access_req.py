@@ -86,12 +86,11 @@ def required_current(points, t_max):
     pts = sorted(points)
     if len(pts) < 2:
         raise WaveError("fewer than two steps")
-    d0, i0, t0 = pts[0]
+    d0, _, t0 = pts[0]
     if t0 is None or t0 >= t_max:
         raise WaveError(f"the first step (D = {d0}) already misses {t_max * 1e9:.3g} ns")
+    # each pair's ta is the previous pair's tb, which has read within t_max by then
     for (da, ia, ta), (db, ib, tb) in zip(pts, pts[1:]):
-        if ta is None:
-            raise WaveError(f"step D = {da} failed to read while a weaker step bracketed nothing")
         if tb is None:
             raise WaveError(f"access {ta * 1e9:.3g} ns at D = {da} and no read at D = {db}: "
                             "no time to interpolate; refine the sweep")
@@ -123,16 +122,15 @@ def analyse(run_dir, log_text, t_max):
     points = []
     nominal = None
     for d, i in steps.items():
-        path = os.path.join(run_dir, f"areq_{d:g}")
-        t_acc, v_trip = access_time(read_wrdata(path))
+        waves = read_wrdata(os.path.join(run_dir, f"areq_{d:g}"))
+        t_acc, v_trip = access_time(waves)
         points.append((d, i, t_acc))
         if d == 0:
-            nominal = (i, t_acc, v_trip)
+            nominal = (i, t_acc, v_trip, float(np.max(need(waves, "v(clk_p)"))))
     if nominal is None or nominal[1] is None or nominal[2] is None:
         raise WaveError("no nominal step (D = 0) that reads")
     d_req, i_req = required_current(points, t_max)
-    waves0 = read_wrdata(os.path.join(run_dir, "areq_0"))
-    vdd = float(np.max(need(waves0, "v(clk_p)")))
+    vdd = nominal[3]
     return {
         "i_nom_ua": nominal[0] * 1e6,
         "t_nom_ns": nominal[1] * 1e9,

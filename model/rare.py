@@ -57,10 +57,9 @@ def rate_lines(name, result):
             (f"{name}_ci_high", result.ci_high)]
 
 
-def speed_lines(result, margin, d, x0=None):
-    """The evaluations that plain MC (binomial) and minimum-norm IS (run) need for the Gibbs
-    estimate's 95% interval, and the Gibbs estimate's own per stage."""
-    evals_mc, mnis = estimator.speed(result, margin, d, SEED, x0=x0)
+def speed_lines(result, evals_mc, mnis):
+    """The Gibbs estimate's evaluations per stage, beside those that plain MC (binomial) and
+    minimum-norm IS (run: mnis, its Result) need for the same 95% interval."""
     return [("evals_stage1", result.evals_stage1), ("evals_stage2", result.evals_stage2),
             ("evals_gibbs", result.evals), ("evals_mc", evals_mc), ("evals_mnis", mnis.evals),
             ("mnis_reached", int(mnis.reached)), ("mnis_rate", mnis.rate),
@@ -80,7 +79,7 @@ def bench_read(c):
     lines += rate_lines("gibbs_rate", g) + rate_lines("brute_rate", b)
     lines += [("brute_hits", b.hits), ("brute_evals", b.evals)]
     lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))]
-    return lines + speed_lines(g, m, 2)
+    return lines + speed_lines(g, *estimator.speed(g, m, 2, SEED))
 
 
 def bench_access(c):
@@ -95,7 +94,7 @@ def bench_access(c):
     lines = [(f"req_{k}", v) for k, v in req.items()]
     lines += [("i_model_nom_ua", i_nom * 1e6)] + rate_lines("fail_rate", g)
     lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))]
-    return lines + speed_lines(g, m, 2)
+    return lines + speed_lines(g, *estimator.speed(g, m, 2, SEED))
 
 
 def bench_hold(c):
@@ -107,12 +106,7 @@ def bench_hold(c):
     lines += rate_lines("fail_rate", g)
     for k, part in enumerate(g.parts):
         lines += [(f"lobe{k}_rate", part.rate), (f"lobe{k}_beta", float(np.linalg.norm(part.mlfp)))]
-    evals_mc, mnis = estimator.speed_parts(g, margins, 4, SEED)
-    lines += [("evals_stage1", g.evals_stage1), ("evals_stage2", g.evals_stage2),
-              ("evals_gibbs", g.evals), ("evals_mc", evals_mc), ("evals_mnis", mnis.evals),
-              ("mnis_reached", int(mnis.reached)), ("mnis_rate", mnis.rate),
-              ("rel_halfwidth_pct", 100.0 * g.rel_halfwidth)]
-    return lines
+    return lines + speed_lines(g, *estimator.speed_parts(g, margins, 4, SEED))
 
 
 BENCHES = {"read": bench_read, "access": bench_access, "hold": bench_hold}

@@ -6,6 +6,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from model import cell  # noqa: E402
+
 
 class PlotError(Exception):
     """A run folder or table that a plot cannot be drawn from."""
@@ -15,6 +17,14 @@ def figure(width=4.8, height=3.4, ncols=1):
     """A figure and its axes (a tuple of ncols axes when ncols > 1)."""
     fig, ax = plt.subplots(1, ncols, figsize=(width, height), dpi=110)
     return fig, (tuple(ax) if ncols > 1 else ax)
+
+
+def load_params(path):
+    """The cell model's parameters from a run's model_params.json."""
+    try:
+        return cell.Params.load(path)
+    except (OSError, ValueError, KeyError) as e:
+        raise PlotError(f"{path}: {e}")
 
 
 def save(fig, out, source):

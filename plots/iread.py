@@ -59,10 +59,7 @@ def read_checks(folder):
 
 def draw(spread_csv, params_json, model_runs, out, source):
     tran = read_spread(spread_csv)
-    try:
-        p = cell.Params.load(params_json)
-    except (OSError, ValueError, KeyError) as e:
-        raise PlotError(f"{params_json}: {e}")
+    p = common.load_params(params_json)
     model = cell.read_current(np.random.default_rng(SEED).standard_normal((10 ** 6, 2)), p) * 1e6
     checks = read_checks(model_runs)
 

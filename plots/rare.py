@@ -22,11 +22,14 @@ QUANTILES = (1e-2, 1e-3, 1e-4)
 FAR_UA = (12.0, 8.0, 5.0)   # thresholds past brute force's reach, at ss (uA)
 
 
+def rate_bar(ax, th, result, **style):
+    """One estimate at threshold th (A) with its 95% interval as an error bar."""
+    ax.errorbar([th * 1e6], [result.rate], yerr=[[result.rate - result.ci_low],
+                [result.ci_high - result.rate]], capsize=2, **style)
+
+
 def draw(params_json, out, source):
-    try:
-        p = cell.Params.load(params_json)
-    except (OSError, ValueError, KeyError) as e:
-        raise PlotError(f"{params_json}: {e}")
+    p = common.load_params(params_json)
     x = np.random.default_rng(SEED_Q).standard_normal((10 ** 6, 2))
     i = cell.read_current(x, p)
     ths = [float(np.quantile(i, q)) for q in QUANTILES] + [u * 1e-6 for u in FAR_UA]
@@ -34,18 +37,14 @@ def draw(params_json, out, source):
     for k, th in enumerate(ths):
         m = read_margin(p, th)
         g = estimator.gibbs_rate(m, 2, seed=SEED_G)
-        ax.errorbar([th * 1e6], [g.rate], yerr=[[g.rate - g.ci_low], [g.ci_high - g.rate]], fmt="o",
-                    color="C1", ms=4, capsize=2, label="Gibbs sampling" if k == 0 else None)
+        rate_bar(ax, th, g, fmt="o", color="C1", ms=4, label="Gibbs sampling" if k == 0 else None)
         if k < len(QUANTILES):
-            b = estimator.brute_force(m, 2, N_BRUTE, SEED_B)
-            ax.errorbar([th * 1e6], [b.rate], yerr=[[b.rate - b.ci_low], [b.ci_high - b.rate]],
-                        fmt="s", mfc="none", color="C0", ms=7, capsize=2,
-                        label="brute force, 10^7 draws" if k == 0 else None)
+            rate_bar(ax, th, estimator.brute_force(m, 2, N_BRUTE, SEED_B), fmt="s", mfc="none",
+                     color="C0", ms=7, label="brute force, 10^7 draws" if k == 0 else None)
         else:
-            n = estimator.min_norm_is(m, 2, g.rel_halfwidth, SEED_G, 2000000)
-            ax.errorbar([th * 1e6], [n.rate], yerr=[[n.rate - n.ci_low], [n.ci_high - n.rate]],
-                        fmt="^", mfc="none", color="C2", ms=6, capsize=2,
-                        label="minimum-norm IS" if k == len(QUANTILES) else None)
+            rate_bar(ax, th, estimator.min_norm_is(m, 2, g.rel_halfwidth, SEED_G, 2000000), fmt="^",
+                     mfc="none", color="C2", ms=6,
+                     label="minimum-norm IS" if k == len(QUANTILES) else None)
     ax.set_yscale("log")
     ax.set_xlabel(f"read-current threshold at {p.corner}, {p.vdd:g} V, {p.temp:g} C (uA)")
     ax.set_ylabel("P(read current < threshold)")
