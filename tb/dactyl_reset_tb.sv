@@ -23,7 +23,7 @@
 // From the first CLK rise on, the gating signals are checked at every change and at both CLK
 // edges; Q is checked at T_ACCESS after each read and at the next CLK rise. Prints
 // `logic.reset_unknown = N` (checks that found an unknown) and `logic.reset_wrong = N` (a known
-// but wrong Q, which the logic bench counts as a failure too).
+// but wrong Q; tb/run.sh sums it over the runs, and the project row logic_reset_wrong holds it at 0).
 `timescale 1ns / 1ps
 
 module dactyl_reset_tb #(

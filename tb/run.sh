@@ -102,7 +102,7 @@ if [ "$MODE" = bench ] || [ "$MODE" = all ]; then
     echo "failures = $total"
 fi
 if [ "$MODE" = reset ] || [ "$MODE" = all ]; then
-    total=0; checks=0
+    total=0; checks=0; wrong=0
     for view in $VIEWS; do
         for low in $RANGES; do
             n=reset_${view}_$(range_name $low)
@@ -112,9 +112,10 @@ if [ "$MODE" = reset ] || [ "$MODE" = all ]; then
             ch=$(figure logic.reset_checks "$OUT/$n.log")
             [ "$ch" -gt 0 ] || fail "$n: no check ran"
             echo "logic: reset, $view at $(range_name $low): $ch checks, $u unknown, $w wrong"
-            total=$((total + u)); checks=$((checks + ch))
+            total=$((total + u)); checks=$((checks + ch)); wrong=$((wrong + w))
         done
     done
     echo "reset_checks = $checks"
+    echo "reset_wrong = $wrong"
     echo "reset_unknown = $total"
 fi

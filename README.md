@@ -151,6 +151,7 @@ Other rows:
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
 | iread_nom_ss: the model's nominal read current | at least 15 uA | 20.44 uA | ss, 0.9 V, -40 C | model |
+| logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (sim: `signoff sim signoff/dactyl.toml logic`; the row came after the CI run, whose log shows 0 wrong in each of the four reset runs) | RTL and synthesised netlist, both supply ranges | logic |
 | standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
 standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
