@@ -61,9 +61,9 @@ rest. The two may differ by 50 mV either way. The pins, the cycle and the timing
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
 on a clean clone (commit 1b04a51, 2026-12-25, 21.0 min on 8 cores, empty HOME), that is the Python
 tests and `signoff run` on both configurations. The figures of the rows that the first cut and the
-drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). A last
-clean-clone run on commit e02b600, after changes to docs alone, took 21.4 min and gave every
-figure the same. Where each comes from:
+drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). Later
+clean-clone runs gave every figure the same: on commit e02b600 (docs alone changed) in 21.4 min,
+and on d988482 (a review's mends and the row logic_reset_wrong, met at 0) in 21.8 min. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -151,7 +151,7 @@ Other rows:
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
 | iread_nom_ss: the model's nominal read current | at least 15 uA | 20.44 uA | ss, 0.9 V, -40 C | model |
-| logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (sim: `signoff sim signoff/dactyl.toml logic`; the row came after the CI run, whose log shows 0 wrong in each of the four reset runs) | RTL and synthesised netlist, both supply ranges | logic |
+| logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (CI of d988482) | RTL and synthesised netlist, both supply ranges | logic |
 | standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
 standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
