@@ -9,19 +9,26 @@ Steps, all in $SIGNOFF_DIR, every simulation afresh (model/fit.py):
    x ~ N(0, I_2) with the fixed seed SEED;
 3. the most likely failure point at that threshold and at the far threshold I_FAR (2 uA, inside the
    fitted range, which reaches about 1 uA): the point of {I(x) = I_th} nearest the origin;
-4. the transistor read current at five held-out points (nominal, RD and RA together at +3 and -3
-   sigma, the two failure points), in one ngspice session (model_check), against the model.
+4. the transistor read current at the held-out points, in one ngspice session (model_check),
+   against the model: nominal, RD and RA together at +3 and -3 sigma, the two failure points, and
+   each failure point turned by ROTATIONS degrees about the origin (off the fit's rays).
 
 Prints, as name = number:
-  iread_err_pct    the worst |model - transistor| / transistor over the five points, %
-  err_nom_pct, err_p3_pct, err_m3_pct, err_mlfp_pct, err_far_pct: each point's (model - transistor)
-                   / transistor, %
+  iread_err_pct    the worst |model - transistor| / transistor over the held-out points, %
+  err_NAME_pct     each point's (model - transistor) / transistor, %: nom, p3, m3, mlfp, far,
+                   then far_p20, far_m20, far_p40, far_m40 and mlfp_p20 ... mlfp_m40 (p: +, m: -)
+  off_ray_min_dist the least distance from a turned point to a fit point, sigma
+  fit_dist_far_p20_sigma ... fit_dist_far_m40_sigma: each turned far point's distance to the
+                   nearest fit point, sigma
   iread_nom_ua     the model's nominal read current, uA
   ith_ua, mlfp_beta, mlfp_x_rd, mlfp_x_ra: the 1e-3 threshold and its failure point
   far_ith_ua, far_beta: the far threshold and its failure point's distance
   sigma_rd_mv, sigma_ra_mv: RD's and RA's threshold-equivalent sigmas
   fit_rms_pct, fit_max_pct, fit_points, fit_imin_ua: the read fit at its own points
+  read_eta, read_kappa_per_v: RD's fitted coupling to RA's shift at the nominal point and how
+                   fast it fades as RA gets stronger (model/cell.py, read_current)
   hold_nom_mv, hold_fit_max_mv, leak_nom_pa, leak_fit_max_pct: the other parts' fits
+model_check.csv holds every held-out point with its distance to the nearest fit point (fit_dist).
 Exits non-zero, with a message, on any failure.
 """
 import math
@@ -39,6 +46,7 @@ RATE = 1e-3
 I_FAR = 2e-6          # A: the far threshold, twice the current where the fit ends
 R_MAX = 200.0         # sigmas: the farthest a failure point is sought
 N_ANGLES = 721
+ROTATIONS = (20.0, -20.0, 40.0, -40.0)   # degrees, counter-clockwise in (x_RD, x_RA)
 
 
 def threshold_at_rate(p, rate=RATE, n=N_DRAWS, seed=SEED):
@@ -90,6 +98,31 @@ def read_ok(p, x, i_th):
     return bool(np.all(cell.read_current(x, p) >= i_th))
 
 
+def rotate(x, deg):
+    """x = (x_RD, x_RA) turned by deg degrees about the origin, counter-clockwise (RD toward RA)."""
+    t = math.radians(deg)
+    c, s = math.cos(t), math.sin(t)
+    return np.array([c * x[0] - s * x[1], s * x[0] + c * x[1]])
+
+
+def rotation_name(base, deg):
+    return f"{base}_{'p' if deg > 0 else 'm'}{abs(deg):g}"
+
+
+def fit_distance(xs, fit_pts):
+    """Each point's distance (sigma) to the nearest fit point."""
+    xs = np.asarray(xs, float).reshape(-1, 2)
+    return np.min(np.hypot(xs[:, None, 0] - fit_pts[None, :, 0],
+                           xs[:, None, 1] - fit_pts[None, :, 1]), axis=1)
+
+
+def check_held_out(names, held, fit_pts):
+    """Refuse a held-out point that is one of the fit's points (within 1e-6 sigma)."""
+    for name, x in zip(names, held):
+        if np.min(np.max(np.abs(fit_pts - x), axis=1)) < 1e-6:
+            raise ValueError(f"held-out point {name} ({fit.x_str(x)}) is a fit point")
+
+
 def main(env=None):
     t0 = time.time()
     c = fit.Corner.from_env(env)
@@ -105,24 +138,32 @@ def main(env=None):
                          f"the far threshold {I_FAR * 1e6:.1f} uA")
     far = nearest_failure_point(p, I_FAR)
 
-    names = ("nom", "p3", "m3", "mlfp", "far")
-    held = np.array([[0.0, 0.0], [3.0, 3.0], [-3.0, -3.0], mlfp, far])
+    names = ["nom", "p3", "m3", "mlfp", "far"]
+    held = [np.zeros(2), np.array([3.0, 3.0]), np.array([-3.0, -3.0]), mlfp, far]
+    n_ray = len(held)
+    for base, x in (("far", far), ("mlfp", mlfp)):
+        for deg in ROTATIONS:
+            names.append(rotation_name(base, deg))
+            held.append(rotate(x, deg))
+    held = np.array(held)
     fit_pts = fit.read_grid()
-    for name, x in zip(names, held):
-        if np.min(np.max(np.abs(fit_pts - x), axis=1)) < 1e-6:
-            raise ValueError(f"held-out point {name} ({fit.x_str(x)}) is a fit point")
+    check_held_out(names, held, fit_pts)
+    dist = fit_distance(held, fit_pts)
     tran = fit.simulate_read(c, held, sigma, direction, name="model_check")
     mod = cell.read_current(held, p)
     err = 100.0 * (mod - tran) / tran
 
     with open(os.path.join(c.workdir, "model_check.csv"), "w") as f:
-        f.write("point,x_rd,x_ra,transistor_a,model_a,err_pct\n")
-        for name, x, it, im, e in zip(names, held, tran, mod, err):
-            f.write(f"{name},{x[0]:.6f},{x[1]:.6f},{it:.6e},{im:.6e},{e:.4f}\n")
+        f.write("point,x_rd,x_ra,fit_dist,transistor_a,model_a,err_pct\n")
+        for name, x, d, it, im, e in zip(names, held, dist, tran, mod, err):
+            f.write(f"{name},{x[0]:.6f},{x[1]:.6f},{d:.4f},{it:.6e},{im:.6e},{e:.4f}\n")
 
     rf, hf, lf = p.meta["read_fit"], p.meta["hold_fit"], p.meta["leak_fit"]
     lines = [("iread_err_pct", float(np.max(np.abs(err))))]
     lines += [(f"err_{n}_pct", float(e)) for n, e in zip(names, err)]
+    lines += [("off_ray_min_dist", float(np.min(dist[n_ray:])))]
+    lines += [(f"fit_dist_{n}_sigma", float(d)) for n, d in zip(names, dist)
+              if n.startswith("far_")]
     lines += [("iread_nom_ua", i_nom * 1e6), ("ith_ua", i_th * 1e6),
               ("mlfp_beta", float(np.hypot(*mlfp))), ("mlfp_x_rd", float(mlfp[0])),
               ("mlfp_x_ra", float(mlfp[1])), ("far_ith_ua", I_FAR * 1e6),
@@ -130,6 +171,7 @@ def main(env=None):
               ("sigma_rd_mv", sigma["RD"] * 1e3), ("sigma_ra_mv", sigma["RA"] * 1e3),
               ("fit_rms_pct", rf["rms_pct"]), ("fit_max_pct", rf["max_pct"]),
               ("fit_points", rf["points"]), ("fit_imin_ua", rf["i_min_a"] * 1e6),
+              ("read_eta", float(p.read["eta"])), ("read_kappa_per_v", float(p.read["kappa"])),
               ("hold_nom_mv", float(cell.hold_margin(np.zeros((1, 4)), p)[0]) * 1e3),
               ("hold_fit_max_mv", hf["max_mv"]),
               ("leak_nom_pa", float(cell.leakage(np.zeros((1, 8)), p)[0]) * 1e12),

@@ -14,7 +14,8 @@ Device order, for every x of this module:
 The figures (each function's docstring gives its equation):
     read current   I = 1 / (1/I_RD + 1/I_RA),
                    I_k = b_k [ln(1 + exp((V_k - u_k) / (2 n_k U_T)))]^a_k,
-                   u_RA = s_RA x_RA,  u_RD = s_RD x_RD + eta s_RA x_RA
+                   u_RA = s_RA x_RA,  u_RD = s_RD x_RD + eta g(u_RA),
+                   g(u) = (2 / kappa) ln((1 + exp(kappa u)) / 2)   (g(u) = u at kappa = 0)
     hold margin    M_j = m_j + g_j . u + u^T H_j u + c_j . u^3 (u_k = s_k x_k) for each lobe j,
                    the margin the smaller lobe
     leakage        I_leak = I_fixed + sum_k I0_k exp(-s_k x_k / (n_k U_T))
@@ -49,8 +50,9 @@ class Params:
 
     corner, vdd (V), temp (C): where they were fitted.
     sigma:  {device: s_k in volts}, all eight DEVICES.
-    read:   {"RD": {"b", "v", "n", "a"}, "RA": {...}, "eta": plain}: b_k in A, V_k in V, n_k, a_k
-            and eta (RD's coupling to RA's shift through the middle node) plain.
+    read:   {"RD": {"b", "v", "n", "a"}, "RA": {...}, "eta": plain, "kappa": 1/V}: b_k in A, V_k
+            in V, n_k, a_k and eta (RD's coupling to RA's shift through the middle node) plain,
+            kappa (>= 0) how fast that coupling fades as RA gets stronger.
     hold:   {"q0": {"m", "g", "h", "c"}, "q1": {...}}: m in V, g (4 values, V/V), h (4 x 4,
             symmetric, 1/V) and c (4 values, 1/V^2) over HOLD_DEVICES.
     leak:   {"i0": 8 values in A, "n": 8 values, DEVICES order; "fixed": A}.
@@ -97,6 +99,8 @@ class Params:
             if self.read[d]["b"] <= 0 or self.read[d]["n"] <= 0 or self.read[d]["a"] <= 0:
                 raise ValueError(f"model parameters: read[{d}] needs b, n and a positive")
         _num(self.read.get("eta"), "read[eta]")
+        if _num(self.read.get("kappa"), "read[kappa]") < 0:
+            raise ValueError("model parameters: read[kappa] must be >= 0")
 
     def check_hold(self):
         self.check_sigma(HOLD_DEVICES)
@@ -205,14 +209,30 @@ def log_device_current(u, b, v, n, a, ut):
     return math.log(b) + a * log_softplus((v - np.asarray(u, dtype=float)) / (2.0 * n * ut))
 
 
+def coupling(u, kappa):
+    """RD's share of RA's threshold shift u (V), before eta: the soft-plus
+        g(u) = (2 / kappa) ln((1 + exp(kappa u)) / 2),   g(0) = 0,
+        dg/du = 2 / (1 + exp(-kappa u)):  1 at u = 0, toward 0 as RA gets far stronger (u < 0),
+                                          toward 2 as RA gets far weaker (u > 0),
+    and g(u) = u at kappa = 0 (for |kappa u| < 1e-4 the series u (1 + kappa u / 4), within 1e-13
+    of g)."""
+    u = np.asarray(u, dtype=float)
+    z = float(kappa) * u
+    small = np.abs(z) < 1e-4
+    zs = np.where(small, 1.0, z)
+    return u * np.where(small, 1.0 + z / 4.0, 2.0 * (np.logaddexp(0.0, zs) - math.log(2.0)) / zs)
+
+
 def read_current(x, p):
     """Read current (A) of the stack RD (gate QB) under RA (gate RWL), RBL at VDD.
 
     x: shape (n, 2), columns [RD, RA]. Each device's threshold shift u_k, in volts:
         u_RA = s_RA x_RA
-        u_RD = s_RD x_RD + eta s_RA x_RA
+        u_RD = s_RD x_RD + eta g(u_RA),   g(u) = (2 / kappa) ln((1 + exp(kappa u)) / 2)
     (the two share the middle node: a weaker RA leaves it lower and RD with less drain voltage,
-    so that RD acts weaker too; eta is fitted, docs/design-notes.md, Cell model), then
+    so that RD acts weaker too, and a stronger RA lifts it, until it meets RBL and rises no more:
+    g's slope is 1 at the nominal point and falls to 0 as RA gets far stronger; eta and kappa are
+    fitted, docs/design-notes.md, Cell model), then
         I_k = b_k [ln(1 + exp((V_k - u_k) / (2 n_k U_T)))]^a_k
         I   = 1 / (1/I_RD + 1/I_RA)
     evaluated in logs, so that I stays finite however far out x lies (positive down to the
@@ -221,7 +241,8 @@ def read_current(x, p):
     x = _points(x, 2, "read_current")
     p.check_read()
     s = p.s(READ_DEVICES)
-    u = {"RD": s[0] * x[:, 0] + float(p.read["eta"]) * s[1] * x[:, 1], "RA": s[1] * x[:, 1]}
+    u_ra = s[1] * x[:, 1]
+    u = {"RD": s[0] * x[:, 0] + float(p.read["eta"]) * coupling(u_ra, p.read["kappa"]), "RA": u_ra}
     logs = []
     for d in READ_DEVICES:
         r = p.read[d]

@@ -11,11 +11,13 @@ $SIGNOFF_NETLIST) and control lines, and run with `ngspice -b` in that folder, o
    `alter` (central differences, one sigma each way) on the device's own current at its bias,
        s_k = sqrt( sum_t (sigma_t S_t / S_delvto)^2 ),   t in (delvto, factuo, w, l).
    x_k = 1 is then a threshold shift of s_k in the direction that weakens the device.
-2. model_iread: read current over RD and RA shifts, alone, together and in two mixed directions,
-   from -4 sigma out to where the current falls to about 1 uA (design review R6), fitted by least
-   squares on ln I (the fit points avoid the held-out points: x = 0 and RD = RA = +-3).
+2. model_iread: read current over RD and RA shifts, alone, together, in two mixed directions with
+   both weaker and in three with one weaker and the other stronger, from -4 sigma out to where the
+   current falls to about 1 uA (design review R6), fitted by least squares on ln I (the fit points
+   avoid the held-out points: x = 0 and RD = RA = +-3).
    The form is cell.read_current's: the architecture's series form with RD's threshold moved by
-   eta times RA's shift (docs/design-notes.md: the plain form missed ff's far tail by 16%).
+   eta g(u_RA), a share of RA's shift that fades as RA gets stronger (docs/design-notes.md: the
+   plain form missed ff's far tail by 16%, the linear share ff's turned far point by 10.1%).
 3. model_hold: butterfly curves over each pull-up's and pull-down's shift, alone out to 24 sigma and
    drawn together; meas.snm.snm_lobes gives both lobes; each lobe's expression is fitted by linear
    least squares.
@@ -27,6 +29,7 @@ state, a butterfly that is not one) raises FitError with a message that names th
 point. Each fit's misfit at its own points is kept in the parameters' meta (the bench prints it);
 the model's accuracy is judged at points left out of the fit (model/bench.py).
 """
+import itertools
 import math
 import os
 import re
@@ -53,11 +56,13 @@ SENS_BIAS = {"PUL": ("xh", "vddh"), "PUR": ("xh", "vddh"), "PDL": ("xh", "vssh")
 
 # Read-current fit: shift directions (x_RD, x_RA) and the steps along them (sigmas). The fit keeps
 # every point down to I_FLOOR; zero and (for the joint direction) +-3 are never fit points.
-READ_DIRS = ((1.0, 0.0), (0.0, 1.0), (1.0, 1.0), (1.0, 0.5), (0.5, 1.0))
+READ_DIRS = ((1.0, 0.0), (0.0, 1.0), (1.0, 1.0), (1.0, 0.5), (0.5, 1.0),   # alone, both weaker
+             (1.0, -0.5), (1.0, -1.0), (-1.0, 0.5))                         # one weaker, one stronger
 READ_STEPS = tuple(float(t) for t in np.round(np.concatenate((
     np.arange(-4.0, 6.01, 0.5), np.arange(7.0, 14.5, 1.0), np.arange(15.5, 70.0, 1.5),
     np.arange(70.0, 120.1, 5.0))), 2) if t != 0)
 I_FLOOR = 0.7e-6
+KAPPA_MAX = 50.0      # 1/V: the fastest fade of RD's coupling to RA that the fit may take
 
 # Hold fit: each pull-up and pull-down alone at these shifts (sigmas; a pull-down 30 sigma weaker
 # no longer pulls down at ss, 0.8 V), HOLD_MIXED points with all four drawn from N(0, HOLD_MIX_SIGMA^2)
@@ -333,13 +338,15 @@ def _read_params(theta):
                "n": math.exp(theta[4 * j + 2]), "a": float(theta[4 * j + 3])}
            for j, d in enumerate(READ_DEVICES)}
     out["eta"] = float(theta[8])
+    out["kappa"] = float(theta[9])
     return out
 
 
 def fit_read(xs, cur, sigma, temp, vdd, corner="fit"):
     """Least squares on ln I of the read-current form (cell.read_current) over the points xs (n, 2)
     and transistor currents cur (A), from several starts. Parameters: per device ln b, V, ln n, a;
-    then eta. Returns (read parameters, {"rms_pct", "max_pct", "points"} at the fit points)."""
+    then eta and kappa (0 to KAPPA_MAX, 1/V). Returns (read parameters, {"rms_pct", "max_pct",
+    "points"} at the fit points)."""
     xs, cur = np.asarray(xs, float), np.asarray(cur, float)
     if xs.ndim != 2 or xs.shape[1] != 2 or cur.shape != (len(xs),) or len(xs) < 12:
         raise FitError("fit_read: need at least 12 points (x_RD, x_RA) with a current each")
@@ -349,22 +356,23 @@ def fit_read(xs, cur, sigma, temp, vdd, corner="fit"):
     base.sigma.update({d: sigma[d] for d in READ_DEVICES})
     ut = cell.thermal_voltage(temp)
     i0 = float(np.max(cur))
-    lo = [-60.0, -1.0, math.log(0.6), 0.3] * 2 + [-1.0]
-    hi = [20.0, 2.0 * vdd, math.log(4.0), 5.0] * 2 + [2.0]
+    lo = [-60.0, -1.0, math.log(0.6), 0.3] * 2 + [-1.0, 0.0]
+    hi = [20.0, 2.0 * vdd, math.log(4.0), 5.0] * 2 + [2.0, KAPPA_MAX]
 
     def resid(theta):
         base.read = _read_params(theta)
         return np.log(cell.read_current(xs, base)) - np.log(cur)
 
     best = None
-    for vd, va, ad, aa in ((0.4, 0.4, 1.5, 1.3), (0.7, 0.4, 2.5, 1.3), (0.4, 0.7, 1.5, 2.0),
-                           (0.7, 0.7, 2.5, 2.0)):
+    device_starts = ((0.4, 0.4, 1.5, 1.3), (0.7, 0.4, 2.5, 1.3), (0.4, 0.7, 1.5, 2.0),
+                     (0.7, 0.7, 2.5, 2.0))
+    for (vd, va, ad, aa), kappa0 in itertools.product(device_starts, (0.5, 3.0)):
         theta0 = []
         for v0, a0, share in ((vd * vdd, ad, 3.0), (va * vdd, aa, 1.5)):
             lb = math.log(share * i0) - a0 * float(cell.log_softplus(
                 np.array([v0 / (2 * 1.3 * ut)]))[0])
             theta0 += [lb, v0, math.log(1.3), a0]
-        theta0.append(0.1)
+        theta0 += [0.1, kappa0]
         r = optimize.least_squares(resid, theta0, bounds=(lo, hi), x_scale="jac", max_nfev=3000)
         if best is None or r.cost < best.cost:
             best = r
@@ -532,7 +540,7 @@ def fit_corner(c, parts=("read", "hold", "leak")):
         p.meta["read_fit"]["i_min_a"] = float(np.min(cur[keep]))
     else:
         p.read = {d: {"b": 1.0, "v": 0.0, "n": 1.0, "a": 1.0} for d in READ_DEVICES}
-        p.read["eta"] = 0.0
+        p.read["eta"], p.read["kappa"] = 0.0, 0.0
     if "hold" in parts:
         xs = hold_grid()
         lobes = simulate_hold(c, xs, sigma, direction)

@@ -1,13 +1,13 @@
 """model/bench.py: the 1e-3 threshold and the nearest failure point on hand-made parameters, each
-against an answer worked independently; refusals. The bench's own ngspice runs are the model
-bench's (signoff sim signoff/dactyl.toml model --corner X)."""
+against an answer worked independently; the turned held-out points; refusals. The bench's own
+ngspice runs are the model bench's (signoff sim signoff/dactyl.toml model --corner X)."""
 import math
 
 import numpy as np
 import pytest
 from scipy.stats import norm
 
-from model import bench, cell
+from model import bench, cell, fit
 from model.cell import DEVICES, Params
 
 
@@ -17,7 +17,8 @@ def subthreshold_params():
     sigma = {d: 0.01 for d in DEVICES}
     sigma["RD"], sigma["RA"] = 0.02, 0.01
     read = {"RD": {"b": 1e-6, "v": -0.5, "n": 1.5, "a": 2.0},
-            "RA": {"b": 1.0, "v": 1.0, "n": 1.0, "a": 1.0}, "eta": 0.0}
+            "RA": {"b": 1.0, "v": 1.0, "n": 1.0, "a": 1.0}, "eta": 0.0,
+            "kappa": 0.0}
     hold = {lobe: {"m": 0.4, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
             for lobe in cell.LOBES}
     leak = {"i0": [0.0] * 8, "n": [1.0] * 8, "fixed": 1e-12}
@@ -68,6 +69,40 @@ def test_nearest_failure_point_refuses():
         bench.nearest_failure_point(p, 2 * i_nom)
     with pytest.raises(ValueError, match="no failure"):
         bench.nearest_failure_point(p, 1e-300)
+
+
+def test_rotate_known_answers():
+    assert bench.rotate(np.array([1.0, 0.0]), 90.0) == pytest.approx([0.0, 1.0], abs=1e-12)
+    assert bench.rotate(np.array([1.0, 0.0]), -90.0) == pytest.approx([0.0, -1.0], abs=1e-12)
+    c, s = math.cos(math.radians(20.0)), math.sin(math.radians(20.0))
+    assert bench.rotate(np.array([2.0, 0.0]), 20.0) == pytest.approx([2 * c, 2 * s], abs=1e-12)
+    x = np.array([34.9, 1.3])
+    back = bench.rotate(bench.rotate(x, 20.0), -20.0)
+    assert back == pytest.approx(x, abs=1e-12)
+    for deg in bench.ROTATIONS:
+        assert np.hypot(*bench.rotate(x, deg)) == pytest.approx(np.hypot(*x), rel=1e-12)
+
+
+def test_rotation_names():
+    assert [bench.rotation_name("far", d) for d in bench.ROTATIONS] == \
+        ["far_p20", "far_m20", "far_p40", "far_m40"]
+
+
+def test_fit_distance():
+    fit_pts = np.array([[1.0, 0.0], [0.0, 2.0]])
+    d = bench.fit_distance(np.array([[4.0, -4.0], [1.0, 0.0], [0.0, 2.5]]), fit_pts)
+    assert d == pytest.approx([5.0, 0.0, 0.5])
+
+
+def test_held_out_point_on_a_fit_point_refused():
+    fit_pts = fit.read_grid()
+    bench.check_held_out(["nom", "p3", "m3"], np.array([[0.0, 0.0], [3.0, 3.0], [-3.0, -3.0]]),
+                         fit_pts)
+    on = fit_pts[len(fit_pts) // 3]
+    with pytest.raises(ValueError, match="far_p20 .* is a fit point"):
+        bench.check_held_out(["nom", "far_p20"], np.array([[0.0, 0.0], on]), fit_pts)
+    with pytest.raises(ValueError, match="is a fit point"):
+        bench.check_held_out(["mlfp_m40"], np.array([on + 1e-8]), fit_pts)
 
 
 def test_main_refuses_without_signoff(tmp_path):

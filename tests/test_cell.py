@@ -17,7 +17,8 @@ def params():
     sigma = {d: 0.01 for d in cell.DEVICES}
     sigma.update({"RD": 0.02, "RA": 0.01, "PUL": 0.01, "PDL": 0.02, "PUR": 0.01, "PDR": 0.02})
     read = {"RD": {"b": 1e-5, "v": 0.3, "n": 1.5, "a": 2.0},
-            "RA": {"b": 2e-5, "v": 0.2, "n": 1.2, "a": 1.5}, "eta": 0.1}
+            "RA": {"b": 2e-5, "v": 0.2, "n": 1.2, "a": 1.5}, "eta": 0.1,
+            "kappa": 0.0}
     hold = {"q0": {"m": 0.40, "g": [0.3, -0.3, -0.1, 0.2], "h": [[0.0] * 4 for _ in range(4)],
                    "c": [0.0] * 4},
             "q1": {"m": 0.42, "g": [-0.1, 0.2, 0.3, -0.3], "h": [[0.0] * 4 for _ in range(4)],
@@ -46,19 +47,56 @@ def test_read_current_known(x, want):
     assert got == pytest.approx(want, rel=1e-5)
 
 
+# Worked by hand with kappa = 10 /V (the rest as above): g(u) = (2 / kappa) ln((1 + e^(kappa u)) / 2)
+#   x = (5, -30): u_RA = -0.3, g = 0.2 ln((1 + e^-3) / 2) = -0.128912, u_RD = 0.1 - 0.0128912
+#   = 0.087109: 67.1686 uA (linear coupling 75.80, kappa's sign swapped 84.74, g halved 64.01)
+#   x = (5, 10): u_RA = 0.1, g = 0.2 ln((1 + e) / 2) = 0.124023, u_RD = 0.112402: 27.1837 uA
+#   (linear 27.450, sign swapped 27.713, g halved 27.865, kappa doubled 26.967)
+#   x = (0, -60): u_RA = -0.6, g = -0.138130, u_RD = -0.013813: 140.007 uA (linear 175.21)
+@pytest.mark.parametrize("x,want", [((5, -30), 67.16855e-6), ((5, 10), 27.18368e-6),
+                                    ((0, -60), 140.0070e-6)])
+def test_read_current_coupling_known(x, want):
+    p = params()
+    p.read["kappa"] = 10.0
+    got = cell.read_current(np.array([x], float), p)[0]
+    assert got == pytest.approx(want, rel=1e-5)
+
+
+def test_coupling_shape():
+    u = np.array([-2.0, -0.3, -1e-3, 0.0, 1e-3, 0.1, 2.0])
+    assert cell.coupling(u, 0.0) == pytest.approx(u, abs=1e-15)
+    g = cell.coupling(u, 10.0)
+    assert g[3] == 0.0
+    assert g == pytest.approx([-0.2 * math.log(2) + 0.2 * math.log1p(math.exp(-20.0)),
+                               -0.128912, -0.99750e-3, 0.0, 1.00250e-3, 0.124023,
+                               4.0 - 0.2 * math.log(2) + 0.2 * math.log1p(math.exp(-20.0))],
+                              rel=2e-5, abs=1e-9)
+    # slope 1 at the origin, 0 with RA far stronger, 2 with RA far weaker
+    h = 1e-6
+    for u0, slope in ((0.0, 1.0), (-3.0, 0.0), (3.0, 2.0)):
+        d = (cell.coupling(np.array([u0 + h]), 10.0) - cell.coupling(np.array([u0 - h]), 10.0))
+        assert d[0] / (2 * h) == pytest.approx(slope, abs=1e-6)
+    # the series below |kappa u| = 1e-4 meets the closed form
+    inside, outside = cell.coupling(np.array([0.99999e-4, 1.00001e-4]), 1.0)
+    assert outside - inside == pytest.approx(2e-9, rel=1e-3)
+
+
 def test_read_current_is_the_written_equation():
     p = params()
 
     def dev(r, u):
         return r["b"] * math.log1p(math.exp((r["v"] - u) / (2 * r["n"] * UT27))) ** r["a"]
 
-    x = np.array([[0.7, -1.3], [2.5, 3.0], [-4.0, -4.0]])
-    got = cell.read_current(x, p)
-    for (xd, xa), g in zip(x, got):
-        ua = 0.01 * xa
-        ud = 0.02 * xd + 0.1 * ua
-        want = 1 / (1 / dev(p.read["RD"], ud) + 1 / dev(p.read["RA"], ua))
-        assert g == pytest.approx(want, rel=1e-9)
+    x = np.array([[0.7, -1.3], [2.5, 3.0], [-4.0, -4.0], [30.0, -45.0]])
+    for kappa in (0.0, 2.5):
+        p.read["kappa"] = kappa
+        got = cell.read_current(x, p)
+        for (xd, xa), g in zip(x, got):
+            ua = 0.01 * xa
+            share = ua if kappa == 0 else (2 / kappa) * math.log((1 + math.exp(kappa * ua)) / 2)
+            ud = 0.02 * xd + 0.1 * share
+            want = 1 / (1 / dev(p.read["RD"], ud) + 1 / dev(p.read["RA"], ua))
+            assert g == pytest.approx(want, rel=1e-9)
 
 
 def test_positive_shift_lowers_read_current():
@@ -161,6 +199,14 @@ def test_params_refuse_garbled(tmp_path):
     p = params()
     p.sigma["RD"] = -0.01
     with pytest.raises(ValueError, match="positive"):
+        p.check()
+    p = params()
+    p.read["kappa"] = -1.0
+    with pytest.raises(ValueError, match="kappa"):
+        p.check()
+    p = params()
+    del p.read["kappa"]
+    with pytest.raises(ValueError, match="kappa"):
         p.check()
     p = params()
     p.hold["q1"]["h"] = [0.0] * 4

@@ -192,7 +192,8 @@ def made_params():
     sigma = {d: 0.02 for d in DEVICES}
     sigma.update({"RD": 0.015, "RA": 0.019})
     read = {"RD": {"b": 2e-6, "v": 0.35, "n": 1.6, "a": 1.8},
-            "RA": {"b": 1e-6, "v": 0.30, "n": 1.3, "a": 2.2}, "eta": 0.05}
+            "RA": {"b": 1e-6, "v": 0.30, "n": 1.3, "a": 2.2}, "eta": 0.05,
+            "kappa": 3.0}
     hold = {"q0": {"m": 0.41, "g": [0.3, -0.3, -0.15, 0.22],
                    "h": [[-0.5, 0.1, 0, 0], [0.1, -0.7, 0, 0.2], [0, 0, -0.6, 0], [0, 0.2, 0, -0.8]],
                    "c": [0.1, -1.5, 0.0, 0.7]},
@@ -211,8 +212,11 @@ def test_fit_read_recovers_its_model():
     keep = cur >= fit.I_FLOOR
     read, st = fit.fit_read(xs[keep], cur[keep], p.sigma, p.temp, p.vdd)
     assert st["max_pct"] < 0.5
+    assert read["eta"] == pytest.approx(0.05, rel=1e-3)
+    assert read["kappa"] == pytest.approx(3.0, rel=1e-3)
     q = Params(p.corner, p.vdd, p.temp, p.sigma, read, p.hold, p.leak)
-    held = np.array([[0.0, 0.0], [3.0, 3.0], [-3.0, -3.0], [1.0, 8.0]])
+    # (20, -15): RD weaker, RA stronger, where kappa = 3 moves I by 4.7% from the linear coupling
+    held = np.array([[0.0, 0.0], [3.0, 3.0], [-3.0, -3.0], [1.0, 8.0], [20.0, -15.0]])
     assert cell.read_current(held, q) == pytest.approx(cell.read_current(held, p), rel=5e-3)
 
 
@@ -264,3 +268,12 @@ def test_read_grid_leaves_out_the_held_out_points():
     xs = fit.read_grid()
     for x in ([0, 0], [3, 3], [-3, -3]):
         assert np.min(np.max(np.abs(xs - np.array(x)), axis=1)) > 0.1
+
+
+def test_read_grid_reaches_the_opposed_quadrants():
+    xs = fit.read_grid()
+    # RD weaker with RA stronger, out to 45 sigma each way (ff's far point turned by -40 degrees
+    # lies at about (34, -27)), and RD stronger with RA weaker
+    assert np.any((xs[:, 0] >= 45) & (xs[:, 1] <= -45))
+    assert np.any((xs[:, 0] >= 45) & (xs[:, 1] <= -20) & (xs[:, 1] > -30))
+    assert np.any((xs[:, 0] <= -45) & (xs[:, 1] >= 20))

@@ -31,7 +31,8 @@ def test_model_spread_lognormal():
     # mean I0 e^(sigma_ln^2 / 2), sigma mean sqrt(e^(sigma_ln^2) - 1)
     sigma = {d: 0.01 for d in DEVICES}
     read = {"RD": {"b": 1e-6, "v": -0.5, "n": 1.5, "a": 2.0},
-            "RA": {"b": 1.0, "v": 1.0, "n": 1.0, "a": 1.0}, "eta": 0.0}
+            "RA": {"b": 1.0, "v": 1.0, "n": 1.0, "a": 1.0}, "eta": 0.0,
+            "kappa": 0.0}
     hold = {lobe: {"m": 0.4, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
             for lobe in cell.LOBES}
     p = Params("tt", 1.2, 27.0, sigma, read, hold, {"i0": [0.0] * 8, "n": [1.0] * 8, "fixed": 0.0})
@@ -45,7 +46,8 @@ def test_model_spread_lognormal():
 def test_main_writes_the_samples(tmp_path, capsys):
     sigma = {d: 0.01 for d in DEVICES}
     read = {"RD": {"b": 1e-5, "v": 0.3, "n": 1.5, "a": 2.0},
-            "RA": {"b": 2e-5, "v": 0.2, "n": 1.2, "a": 1.5}, "eta": 0.0}
+            "RA": {"b": 2e-5, "v": 0.2, "n": 1.2, "a": 1.5}, "eta": 0.0,
+            "kappa": 0.0}
     hold = {lobe: {"m": 0.4, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
             for lobe in cell.LOBES}
     p = Params("ss", 0.9, -40.0, sigma, read, hold, {"i0": [0.0] * 8, "n": [1.0] * 8, "fixed": 0.0})

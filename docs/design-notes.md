@@ -272,32 +272,109 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
   nodes at VDD/2, subthreshold when cold), are nearly delvto alone: PU 10.41 against 10.37 mV.
 - **Held-out points (model_iread, at most 10%)**, each (model - transistor) / transistor: the
   nominal point, RD and RA together at +3 and -3 sigma, the most likely failure point of the
-  model's 1e-3 threshold (0.1% quantile of 10^6 model draws, seed 20261225), and the most likely
-  failure point at the far threshold 2 uA (the fit reaches about 1 uA):
+  model's 1e-3 threshold (0.1% quantile of 10^6 model draws, seed 20261225), the most likely
+  failure point at the far threshold 2 uA (the fit reaches about 1 uA), and each failure point
+  turned about the origin (next note); the fit as it now stands (`signoff sim signoff/dactyl.toml
+  model --corner X --out build/r23b/X`, schematic bitcell, model):
 
-  | corner | nominal | +3 sigma | -3 sigma | 1e-3 point (beta) | 2 uA point (beta) | worst | I_nom (model) | 1e-3 threshold |
+  | corner | nominal | +3 sigma | -3 sigma | 1e-3 point (beta) | 2 uA point (beta) | worst of 13 | I_nom (model) | 1e-3 threshold |
   |---|---|---|---|---|---|---|---|---|
-  | tt 1.2 V 27 C | 0.19% | -0.31% | 0.87% | -0.41% (3.08) | -4.12% (34.9) | 4.12% | 90.54 uA | 79.33 uA |
-  | ss 0.9 V -40 C | -0.03% | 0.14% | 0.13% | 0.15% (3.09) | -2.38% (15.0) | 2.38% | 20.44 uA | 15.45 uA |
-  | ff 1.32 V 85 C | 0.33% | -0.21% | 0.99% | -0.33% (3.08) | -4.30% (43.7) | 4.30% | 132.03 uA | 119.11 uA |
-  | sf 0.9 V -40 C | -0.03% | 0.14% | 0.02% | 0.12% (3.09) | -2.43% (16.7) | 2.43% | 24.26 uA | 18.72 uA |
-  | fs 0.9 V 85 C | -0.04% | -0.14% | 0.29% | -0.13% (3.09) | -2.31% (24.2) | 2.31% | 37.30 uA | 30.93 uA |
+  | tt 1.2 V 27 C | 0.43% | -0.45% | 1.52% | 0.09% (3.09) | -2.72% (35.0) | 3.15% | 90.76 uA | 79.71 uA |
+  | ss 0.9 V -40 C | 0.09% | 0.12% | 0.37% | 0.81% (3.10) | 0.20% (15.1) | 1.84% | 20.47 uA | 15.55 uA |
+  | ff 1.32 V 85 C | 0.51% | -0.29% | 1.41% | 0.09% (3.09) | -0.37% (43.8) | 6.62% | 132.26 uA | 119.58 uA |
+  | sf 0.9 V -40 C | 0.13% | 0.24% | 0.18% | 0.90% (3.10) | -0.04% (16.8) | 1.75% | 24.30 uA | 18.86 uA |
+  | fs 0.9 V 85 C | 0.16% | -0.13% | 0.65% | 0.44% (3.09) | -0.60% (24.2) | 1.69% | 37.37 uA | 31.10 uA |
 
-  The bench takes 8 to 11 s a corner on one core (five ngspice sessions: sensitivities, read
+  The bench takes 10 to 16 s a corner on one core (five ngspice sessions: sensitivities, read
   sweep, 120 butterflies, leakage sweep, held-out points). Its parameters are left in the run
   folder as model_params.json, the held-out points as model_check.csv.
+- **Off the fit's rays the model missed ff's far tail by 10.1%.** The five points above lay 0.1
+  to 1.7 sigma from a fit point, on or beside the fit's rays. Eight more held-out points
+  (model_check, same session) take each failure point turned about the origin, at its own
+  radius, by +20, -20, +40 and -40 degrees (counter-clockwise in (x_RD, x_RA), from RD toward RA),
+  and model_iread is the worst of all 13. With the fit of the first note (five rays, coupling
+  linear in RA's shift), each (model - transistor) / transistor, with the turned 2 uA points'
+  distance to the nearest fit point in sigma (`signoff sim signoff/dactyl.toml model --corner X
+  --out build/r23/X`, schematic bitcell, model):
+
+  | corner | 2 uA +20 | 2 uA -20 | 2 uA +40 | 2 uA -40 | 1e-3 +20 | 1e-3 -20 | 1e-3 +40 | 1e-3 -40 | worst of 13 |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | -3.89% (11.9) | -1.53% (4.0) | -1.16% (22.4) | 3.35% (3.0) | -0.49% | -0.29% | -0.51% | -0.13% | 4.12% |
+  | ss | -3.45% (5.0) | -0.30% (1.6) | -3.67% (9.6) | 1.48% (1.3) | 0.09% | 0.13% | 0.00% | 0.01% | 3.67% |
+  | ff | 1.21% (3.4) | -3.19% (13.4) | -5.62% (2.2) | 10.07% (26.8) | -0.41% | -0.19% | -0.42% | 0.00% | 10.07% |
+  | sf | -3.53% (5.6) | -0.46% (1.9) | -3.61% (10.7) | 1.31% (1.4) | 0.02% | 0.12% | -0.13% | 0.03% | 3.61% |
+  | fs | -2.96% (8.2) | -0.41% (2.7) | -2.45% (15.5) | 1.55% (2.0) | -0.17% | -0.13% | -0.23% | -0.14% | 2.96% |
+
+  The turned 1e-3 points stayed 0.37 to 1.49 sigma from a fit point (off_ray_min_dist 0.367 to
+  0.391): at 3.1 sigma the fit's five rays, in steps of 0.5 sigma, leave little room. At ff the
+  2 uA point lies near RD alone (43.6, 1.6); turned by -40 degrees it comes to RD 34.5 sigma weaker
+  with RA 26.8 sigma stronger, where the fit had no point (it took RA no stronger than -4 sigma),
+  and the model read 23.68 uA against the transistors' 21.51 uA: model_iread missed at ff (10.07%
+  against at most 10%; a second run gave the same figures). Elsewhere the 2 uA point lies on RA
+  alone, and the same turn kept within 3.4%. Cause: every fit ray lay where both devices are
+  weaker, so eta, RD's share of RA's shift, was fitted only where RA is weaker and carried
+  straight on where RA is far stronger. There the middle node stops rising: on the transistors at
+  ff with RD 40 sigma weaker it sits at 0.73 V with RA nominal, 1.27 V with RA 40 sigma stronger
+  and 1.30 V (RBL at 1.32 V) at 60 sigma, and ln I, which falls 0.011 a sigma of RA about the
+  nominal point, no longer moves past -40 sigma (a scratch sweep at ff, not kept), while the
+  linear form kept making RD stronger. Three attempts follow; the third is kept.
+- **Attempt 1, rays where one device is weaker and the other stronger (not kept alone).** Three
+  more directions in READ_DIRS, (1, -0.5), (1, -1) and (-1, 0.5), on the same steps (413 fit
+  points at ff against 243), the coupling still linear: model_iread held at every corner (worst
+  tt 3.77%, ss 1.84, ff 6.93 (2 uA -20), sf 1.75, fs 2.03%; `--out build/r23b/try1/X`), but the
+  fit's worst point at its own points went from 5.7 to 15.7% at ff (RD 47 sigma weaker with RA 47
+  stronger, 0.8 uA) and from 5.8 to 12.6% at tt, fs 6.3 to 11.1%. Cause: one eta cannot serve
+  both RA weaker, where RD takes a full share of RA's shift, and RA far stronger, where it takes
+  none.
+- **Attempt 2, a coupling that fades as RA gets stronger, on the old rays (not kept alone).**
+  u_RD = s_RD x_RD + eta g(u_RA), g(u) = (2 / kappa) ln((1 + e^(kappa u)) / 2): g(u) = u at
+  kappa = 0, and g's slope is 1 at the nominal point, toward 0 as RA gets far stronger (the middle
+  node at RBL) and toward 2 as RA gets far weaker; kappa (0 to 50 /V) fitted with eta. On the five
+  old rays the fit at ff has no point that tells kappa apart and takes kappa = 0: the same 10.07%
+  (`--out build/r23b/try2/X`); at the other corners kappa 7 to 11 /V, set by the short negative
+  steps, moved each corner's worst by at most 0.4 points.
+- **Attempt 3, both (kept): the model now holds at every corner.** The three rays of attempt 1
+  and the coupling of attempt 2, with the fit started from kappa 0.5 and 3 /V at each of the four
+  device starts. Each turned point's error, with the turned 2 uA points' distance to the nearest
+  fit point in sigma (fit_dist_far_*_sigma), then the fit at its own points (`signoff sim
+  signoff/dactyl.toml model --corner X --out build/r23b/X`, schematic bitcell, model):
+
+  | corner | 2 uA +20 | 2 uA -20 | 2 uA +40 | 2 uA -40 | 1e-3 +20 | 1e-3 -20 | 1e-3 +40 | 1e-3 -40 | worst of 13 | fit rms / max | eta, kappa |
+  |---|---|---|---|---|---|---|---|---|---|---|---|
+  | tt | -2.30% (11.9) | -0.30% (4.0) | 1.44% (13.9) | 3.15% (3.0) | 0.31% | -0.14% | 0.51% | -0.33% | 3.15% | 2.57 / 8.62% | 0.037, 1.68 /V |
+  | ss | -0.67% (5.0) | 1.84% (1.6) | -0.59% (6.2) | 1.78% (1.2) | 1.05% | 0.37% | 1.12% | -0.21% | 1.84% | 2.13 / 8.18% | 0.029, 0 |
+  | ff | 5.25% (3.6) | -2.94% (6.5) | -6.62% (2.4) | 1.43% (5.3) | 0.23% | -0.04% | 0.38% | -0.12% | 6.62% | 2.50 / 8.12% | 0.032, 1.74 /V |
+  | sf | -0.87% (5.6) | 1.63% (1.9) | -0.43% (6.8) | 1.75% (1.3) | 1.12% | 0.46% | 1.15% | -0.11% | 1.75% | 2.22 / 9.33% | 0.033, 0 |
+  | fs | -0.98% (8.2) | 1.09% (2.7) | 0.33% (9.8) | 1.69% (2.0) | 0.66% | 0.10% | 0.77% | -0.28% | 1.69% | 2.22 / 7.96% | 0.043, 1.20 /V |
+
+  ff's -40 degree point (34.4, -27.0) now reads 1.43% high; ff's worst is the +40 degree point
+  (32.6, 29.2), 6.62% low (5.62% before). The new rays stay at least 5.3 sigma from every turned
+  2 uA point (ff's -40 degree point); the nearest distances, 1.2 to 2.0 sigma at ss, sf and fs,
+  are to the old joint and (0.5, 1) rays, as before. The turned 1e-3 points now lie 0.22 to 0.28
+  sigma from a fit point (off_ray_min_dist): the new rays' short steps fall around them. The
+  price is spread over the fit: its rms at its own points went from 0.9 to 2.0% to 2.1 to 2.6% and its worst from 4.4 to 6.3% to 8.0 to
+  9.3%, the largest misfits along (1, -1) at 11 to 26 sigma each way (model 7.4 to 8.6% high),
+  along (1, 0.5) at 15 to 28 sigma (6.6 to 8.6% low) and at the rays' ends near 0.8 uA (up to
+  9.3%), and the 1e-3 points at ss and sf read 0.8 to 0.9% high (0.1% before). At ss and sf the
+  fit takes kappa = 0, the linear coupling. The same form fitted straight to transistor currents
+  on a polar grid (every 5 degrees from -50 to 140, on the fit's steps: 954 points at ss, 1683 at
+  ff; scratch fits, not kept) leaves about the same rms, 2.1 and 2.6%: what is left is the form
+  of each device's current, not where the fit looks.
 - **Spread against transistors (R7).** `signoff sim signoff/dactyl.toml iread --corner ss --samples
   100 -j 2` (benches/iread.sp, the kit's four mismatch terms on every device, signoff's fixed
   seeds), against the ss model from `signoff sim signoff/dactyl.toml model --corner ss` over
   10^6 draws (seed 20261225), by `python3 -m model.spread build/signoff/dactyl.sim.iread/spec/iread
   build/signoff/dactyl.sim.model/spec/model/ss/model_params.json docs/data/iread_ss_100.csv`:
-  transistors 20.49 uA mean, 1.751 uA sigma (15.61 to 27.49 uA); model 20.42 uA and 1.687 uA. The
-  means differ by 0.35%, the sigmas by 3.7%, within the 7.1% standard error of a sigma from 100
-  samples. The 100 values are in docs/data/iread_ss_100.csv (sample,iread_ua).
+  transistors 20.49 uA mean, 1.751 uA sigma (15.61 to 27.49 uA); model 20.44 uA and 1.666 uA (the
+  fit of attempt 3 above; 20.42 and 1.687 with the fit before it). The means differ by 0.25%, the
+  sigmas by 4.9%, within the 7.1% standard error of a sigma from 100 samples. The 100 values are
+  in docs/data/iread_ss_100.csv (sample,iread_ua).
 - **The planted RD slip.** RD at half its width (0.30 um, tests/faults/rd_half_width.patch) gives a
-  model nominal read current at ss of 13.87 uA against the project row iread_nom_ss (at least
-  15 uA; 20.44 uA without it), with the model still within 0.40% of its transistors (the model
-  bench on a patched copy, ss). It replaces "RD at twice its length" (Bitcell, above).
+  model nominal read current at ss of 13.82 uA against the project row iread_nom_ss (at least
+  15 uA; 20.47 uA without it), with the model still within 3.12% of its transistors at all 13
+  held-out points (the model bench on a patched copy, ss, with the fit of attempt 3; before it,
+  13.87 uA and 0.40% over the first five points). It replaces "RD at twice its length" (Bitcell,
+  above).
 - **A quadratic hold lobe fitted near the origin was far off where the lobes close.** Each lobe as
   a quadratic in the four storage devices' shifts, fitted to 60 butterflies (each device alone at
   +-2.5 to 12 sigma, 28 points drawn within +-4 sigma), held 3 mV at points drawn N(0, 2^2) but
