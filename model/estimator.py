@@ -1,79 +1,34 @@
-"""Failure rate of a rare region by Gibbs sampling in spherical coordinates, then importance sampling.
+"""Failure rate of a rare region: Gibbs sampling in spherical coordinates, then importance sampling.
 
-The method of "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampling" (Y. Feng, chapters
-3 and 4), as restated in shared/architecture.md, section 7:
-
-    x ~ f = N(0, I_d),  failure set F = {x : margin(x) < 0},  P_f = P(x in F).
-
-1. Start. A linear model g(x) = a + b.x is fitted to the margin at 2d+1 points (the origin and
-   +-h on each axis); its nearest failure point x0 = -a b / |b|^2 is stepped outward along -b until
-   the margin is negative there. Where the model has no slope, or its direction meets no failure
-   out to 37.5 sigma (a region that curves away), 32 d random rays are scanned instead (counted in
-   stage 1) and the failing point of least radius taken.
-2. Spherical coordinates. x = r alpha / |alpha| with r ~ chi(d) and alpha ~ N(0, I_d) independent
-   (then x ~ N(0, I_d)); r0 = |x0|, alpha0 = eps x0 / r0.
-3. Gibbs sweeps. The optimal density g_opt(r, alpha) = I_F f(r) f(alpha) / P_f has one-dimensional
-   conditionals that are the priors truncated to the failure set on a line:
-       g_opt(r | alpha)           ~ chi_d(r)     I_F(r alpha/|alpha|)
-       g_opt(alpha_m | r, alpha_\\m) ~ phi(alpha_m) I_F(r alpha/|alpha|).
-   Each is sampled by inverse transform: the failure set on the line is found by a scan (one margin
-   call for the whole scan) and bisection of every sign change, as a union of intervals [u_k, v_k];
-   an interval is picked with probability proportional to its prior mass and a point drawn in it as
-   F^-1(s), s uniform between F(u) and F(v). On the upper tail side the survival function is used
-   (s between sf(v) and sf(u), x = isf(s)), so that a failure set 12 sigma out keeps its precision.
-   A sweep draws r, then alpha_1 .. alpha_d; after `burn` sweeps, K = n_keep sweeps are kept.
-   A failure set on a line narrower than the bisection's tolerance (a sliver seen edge-on) leaves
-   the chain where it is for that draw.
-4. Second stage. g is built on mu and S, the mean and covariance of the K samples; N draws
-   x_i ~ g, log weights ln f(x_i) - ln g(x_i), and
-       P = (1/N) sum I_F(x_i) w_i,    95% interval  P +- 1.96 s_w / sqrt(N)   (normal, s_w the
-   sample standard deviation of I_F w). The evaluations of each stage are counted.
-
-One departure from the report, with its reason. The report's g is N(mu, S). Here
-    g = 0.9 N(mu, 2 S) + 0.1 N(mu, S with its eigenvalues raised to at least 0.8)
-(inflate, defensive, var_floor; defensive = 0 and inflate = 1 give the report's own g, defensive = 1
-g floored alone). Weights f/g have a finite variance only if g has a component whose
-covariance's eigenvalues all exceed 1/2 (a finite fourth moment, which the interval's own spread
-needs, above 3/4); the Gibbs samples of a half-plane 6 sigma out have a radial variance near 1/36, so
-N(mu, S) alone gives weights of infinite variance. Over seeds 1000 to 1099 on ten regions with
-exact rates (scripts/estimator_study.py, docs/estimator-study.md), the report's N(mu, S) held the
-exact rate in 81 to 95 of its 95% intervals (87 to 91 on the half-planes), its mean error below
-zero on every region (-0.2 to -2.0%); g floored alone held 90 to 97, with intervals 1.5 to 3 times
-as wide on the half-planes; this mixture held 92 to 98, its mean errors within 0.35% of zero, its
-intervals about as narrow as the report's g.
-
-A region in parts (the hold margin's two lobes) is estimated part by part, each part from its own
-start, and the rates summed (gibbs_rate_parts); this is exact when the parts are disjoint. One g on
-a region of two far-apart parts straddles both and gives a wide interval (the report's own caveat,
-section 5.3): give such a region as parts.
-
-Beside it, for the project's measure of speed: plain Monte Carlo (brute_force, with the exact
-Clopper-Pearson interval; mc_evals_for, the binomial count for a given relative half-width) and
-minimum-norm importance sampling (min_norm_is: the nearest failure point x* found by SLSQP, then
-N(x*, I) grown until its interval is as narrow as asked); speed and speed_parts give both beside a
-Result, format_lines its 'name = number' lines.
-
-A margin is a vectorised function margin(X) -> (n,) for X of shape (n, d). Every row evaluated is
-counted. A margin value that is not finite is an error (ValueError), never a pass or a fail.
+After "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampling" (Y. Feng), chapters 3 and
+4; the steps as built and where they depart from it are in the design notes (Estimator). A margin is
+a vectorised function margin(X) -> (n,) of X (n, d), x ~ N(0, I_d), failing where it is negative;
+every row evaluated is counted, and a value that is not finite is an error, never a pass or a fail.
 """
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import optimize, stats
+from scipy import optimize, special, stats
 
 Z95 = float(stats.norm.isf(0.025))   # 1.959964: two-sided 95%
 
-# defaults sized by the design review's R8: about 42 evaluations a one-dimensional draw (a scan of
-# 24 and two bisections of 9), so a sweep costs 42 (d + 1): 120 sweeps are about 15,000 evaluations
-# in 2 dimensions and 25,000 in 4; with 5,000 second-stage draws, 20,000 for the read problem and
-# 30,000 for each of the hold margin's two lobes (60,000 in all).
 N_KEEP = 100
-BURN = 20
-N_SECOND = 5000
-N_SCAN = 24          # scan points on each line (plus the chain's own point, known to fail)
-TOL = 1e-3           # bisection tolerance, in sigma (of r or alpha_m)
-SPAN = 10.0          # a line is scanned where the prior's log density is within SPAN of the current point's
+BURN = 10
+N_SECOND = 4000
+N_CHAINS = 16        # at most this many modes, one chain each
+MIN_HITS = 10        # failing second-stage draws needed for an interval
+PILOT = 0.25         # second stage with several modes: the share of its draws that sets their weights
+PI_FLOOR = 0.2       # second stage: the least weight of a mode, times 1/K
+RAYS = 8             # random rays a dimension, scanned for the starts of the modes
+RAY_GROW = 1.5       # the ray scan's radii: 1, 1.5, 2.25, .. R_MAX
+RAY_TOL = 0.03       # a ray's first failure bisected to this share of its radius
+CHORD = (0.25, 0.5, 0.75)   # where a chord between two failing points is checked
+PUSH = 0.1           # the chord's ends carried out by this share of their radius
+STEP0 = 0.25         # a line's first bracketing step, until its own draws set it
+MAX_SHRINK = 60      # rejected draws on one line before the chain keeps its point
+TOL = 1e-3           # the least bracketing step, and the width below which a line's set is a sliver
+SPAN = 10.0          # a line is bracketed where the prior's log density is within SPAN of the current point's
 INFLATE = 2.0        # second stage: the fitted covariance's factor in g's main component
 DEFENSIVE = 0.1      # second stage: the weight of g's defensive component
 VAR_FLOOR = 0.8      # second stage: the defensive component's least eigenvalue
@@ -94,13 +49,15 @@ class Result:
     se: float = float("nan")              # standard error of the rate (normal intervals)
     hits: int = 0                         # failing samples in the rate's own stage
     n_samples: int = 0                    # samples in the rate's own stage
-    start: np.ndarray = None              # the Gibbs chain's start point x0 (or MNIS's x*)
-    samples: np.ndarray = None            # the K kept Gibbs samples, in x, shape (K, d)
+    start: np.ndarray = None              # the first mode's start point (or MNIS's x*)
+    samples: np.ndarray = None            # the kept Gibbs samples of every mode, in x, shape (., d)
     mlfp: np.ndarray = None               # the most likely failure point evaluated (least |x|)
-    mean: np.ndarray = None               # second stage's g: mean
-    cov: np.ndarray = None                # second stage's g: its main component's covariance
+    mean: np.ndarray = None               # second stage's g: the first mode's mean
+    cov: np.ndarray = None                # second stage's g: the first mode's main covariance
     ess: float = float("nan")             # effective sample size of the weights, (sum w)^2 / sum w^2
     reached: bool = True                  # min_norm_is: the asked half-width was reached
+    modes: int = 1                        # gibbs: the modes found, one chain and one part of g each
+    mode_hits: list = None                # gibbs: failing second-stage draws from each mode's part
     parts: list = field(default_factory=list)
 
     @property
@@ -183,7 +140,7 @@ def _check_start(m, x0, d):
 
 
 # ---------------------------------------------------------------------------------------------
-# 1. the start point
+# 1. the starts, one a mode
 
 def linear_start(m, d, h=1.0):
     """Step 1: g(x) = a + b.x fitted at the origin and +-h on each axis (2d+1 evaluations), then
@@ -212,39 +169,113 @@ def linear_start(m, d, h=1.0):
                        f"|x| = {R_MAX} (a rate below 1e-300, or a failure region the model misses)")
 
 
-def scan_start(m, d, rng, n_dirs=None, dr=1.0):
-    """A start where the linear model gives none: n_dirs random directions (32 d by default), each
-    ray evaluated at radii dr, 2 dr, .. R_MAX in one call; the failing point of least radius (then
-    least margin). Every evaluation counted. m is a Counted margin."""
-    n_dirs = 32 * d if n_dirs is None else n_dirs
-    U = rng.standard_normal((n_dirs, d))
+def ray_radii():
+    """The radii of the ray scan: 1, RAY_GROW, RAY_GROW^2, .. and R_MAX."""
+    n = int(math.floor(math.log(R_MAX) / math.log(RAY_GROW)))
+    r = RAY_GROW ** np.arange(n + 1)
+    return r if r[-1] >= R_MAX * (1 - 1e-9) else np.append(r, R_MAX)
+
+
+def ray_hits(m, d, rng, n_rays, rel_tol=RAY_TOL):
+    """n_rays random directions, each scanned outward over ray_radii() (one margin call a radius,
+    for the rays that have not failed yet), then its first failure bisected to rel_tol of its
+    radius (one call a step for all). Returns the failing points, nearest first, shape (k, d).
+    m is a Counted margin."""
+    U = rng.standard_normal((n_rays, d))
     U /= np.linalg.norm(U, axis=1, keepdims=True)
-    radii = np.arange(dr, R_MAX + 0.5 * dr, dr)
-    X = (radii[None, :, None] * U[:, None, :]).reshape(-1, d)
-    mm = m(X).reshape(n_dirs, len(radii))
-    fail = mm < 0
-    if not fail.any():
-        raise RuntimeError(f"no failure found on {n_dirs} random rays out to |x| = {R_MAX} either "
-                           "(a rate below 1e-300, or a failure region too thin to meet); give x0")
-    first = np.where(fail.any(axis=1), np.argmax(fail, axis=1), len(radii))
-    best = np.flatnonzero(first == first.min())
-    k = best[np.argmin(mm[best, first.min()])]
-    return radii[first.min()] * U[k]
+    radii = ray_radii()
+    first = np.full(n_rays, -1)
+    for i, r in enumerate(radii):
+        idx = np.flatnonzero(first < 0)
+        if not len(idx):
+            break
+        first[idx[m(r * U[idx]) < 0]] = i
+    hit = np.flatnonzero(first >= 0)
+    U = U[hit]
+    hi = radii[first[hit]]
+    lo = np.where(first[hit] > 0, radii[np.maximum(first[hit] - 1, 0)], 0.0)
+    while len(hit) and np.any(hi - lo > rel_tol * hi):
+        mid = 0.5 * (lo + hi)
+        f = m(mid[:, None] * U) < 0
+        hi, lo = np.where(f, mid, hi), np.where(f, lo, mid)
+    order = np.argsort(hi, kind="stable")
+    return (hi[:, None] * U)[order].reshape(-1, d)
+
+
+def ray_miss_angle(d, n_rays):
+    """The half-angle (radians) of a cone about any axis that holds, on average, one of n_rays
+    random directions in d dimensions: a failure region narrower than this is likely missed."""
+    if d == 1:
+        return math.pi / 2
+    frac = lambda th: 0.5 * float(special.betainc((d - 1) / 2, 0.5, math.sin(th) ** 2))
+    return float(optimize.brentq(lambda th: frac(th) - 1.0 / n_rays, 1e-12, math.pi / 2))
+
+
+def _no_failure(d, n_rays, why):
+    th = math.degrees(ray_miss_angle(d, n_rays))
+    return RuntimeError(f"no failure found: {why}, and none of {n_rays} random rays out to "
+                        f"|x| = {R_MAX} met one. A failure region narrower than a cone of about "
+                        f"{th:.2g} degrees about its axis (d = {d}) is likely missed, as is a rate "
+                        "below 1e-300: give a start point x0 in the failure set")
+
+
+def connected(m, a, b, push=0.0):
+    """Whether the chord from a to b, each carried out by the factor 1 + push, stays in the failure
+    set at CHORD's interior points (one margin call). Two failing points of a convex failure region
+    are always joined by the chord; two nearby points of the outside of a convex set, once pushed out
+    a little past its boundary."""
+    t = np.asarray(CHORD)[:, None]
+    return bool(np.all(m((1 + push) * ((1 - t) * a + t * b)) < 0))
+
+
+def find_starts(m, d, rng, h=1.0, x0=None, n_rays=None, n_chains=N_CHAINS):
+    """Step 1 for every mode: the candidate starts are x0 (if given) or the linear model's start,
+    then the first failing points of n_rays random rays (RAYS d by default), nearest first. A
+    candidate connected to an earlier start (the chord, its ends pushed out by PUSH) joins that
+    start's mode; one that joins none starts a mode of its own, up to n_chains. Returns (starts, unplaced): the
+    starts, one a mode, and the candidates that joined no mode once n_chains were taken."""
+    n_rays = RAYS * d if n_rays is None else n_rays
+    lin, why = (x0, "x0 was given") if x0 is not None else _linear_or_why(m, d, h)
+    cands = ([] if lin is None else [lin]) + list(ray_hits(m, d, rng, n_rays))
+    if not cands:
+        raise _no_failure(d, n_rays, why)
+    if x0 is None:
+        cands.sort(key=lambda x: float(x @ x))
+    starts, unplaced = [], []
+    for x in cands:
+        if any(connected(m, s, x, PUSH) for s in starts):
+            continue
+        (starts if len(starts) < n_chains else unplaced).append(x)
+    return starts, np.array(unplaced).reshape(-1, d)
+
+
+def _linear_or_why(m, d, h):
+    """linear_start's point, or None and why it gave none (no slope, or no failure along it)."""
+    try:
+        return linear_start(m, d, h)[0], ""
+    except ValueError as e:
+        if "no slope" not in str(e):
+            raise
+        return None, "the linear model has no slope"
+    except RuntimeError:
+        return None, f"the linear model's direction meets none out to |x| = {R_MAX}"
 
 
 def find_start(m, d, rng, h=1.0):
-    """Step 1, with a fallback: the linear model's start; where it has no slope or its direction
-    meets no failure out to R_MAX (a region that curves away from it), scan_start. Returns x0."""
-    try:
-        return linear_start(m, d, h)[0]
-    except (ValueError, RuntimeError) as e:
-        if isinstance(e, ValueError) and "no slope" not in str(e):
-            raise
-        return scan_start(m, d, rng)
+    """One start: the linear model's, or where it has no slope or its direction meets no failure
+    out to R_MAX (a region that curves away from it), the nearest first failing point of RAYS d
+    random rays. Every evaluation counted. Returns x0."""
+    x0, why = _linear_or_why(m, d, h)
+    if x0 is not None:
+        return x0
+    hits = ray_hits(m, d, rng, RAYS * d)
+    if not len(hits):
+        raise _no_failure(d, RAYS * d, why)
+    return hits[0]
 
 
 # ---------------------------------------------------------------------------------------------
-# 3. one-dimensional draws by inverse transform, on the failure set of a line
+# 2 and 3. one-dimensional draws by inverse transform, and the chains
 
 class _Prior:
     """A one-dimensional prior (standard normal, or chi with d degrees of freedom) with its
@@ -309,99 +340,123 @@ def chi_prior(d):
     return _Prior(stats.chi(d), 0.0, log_pdf, math.sqrt(d - 1.0))
 
 
-def failure_intervals(line, t_now, lo, hi, support, n_scan=N_SCAN, tol=TOL):
-    """The failure set of a line on [lo, hi], as sorted intervals [(u, v), ...].
+def draw_on_line(line, prior, t_now, rng, steps=(None, None), span=SPAN, tol=TOL,
+                 max_shrink=MAX_SHRINK):
+    """One Gibbs draw: the prior truncated to the failure interval that holds the chain's point.
 
-    line(t) evaluates the margin at the points t (one call for the whole scan, one per bisection
-    step for all boundaries at once); t_now is a point known to fail (the chain's). A scan point at
-    either end that fails extends its interval to the support's end there. Each sign change between
-    neighbouring scan points is bisected to tol; an interval's ends are the failing side."""
-    grid = np.linspace(lo, hi, n_scan)
-    m = line(grid)
-    t = np.append(grid, t_now)
-    fail = np.append(m < 0, True)
-    order = np.argsort(t, kind="stable")
-    t, fail = t[order], fail[order]
-    edges = np.nonzero(fail[1:] != fail[:-1])[0]        # between t[i] and t[i+1]
-    bound = {}
-    if len(edges):
-        a = t[edges].copy()                              # left ends
-        b = t[edges + 1].copy()                          # right ends
-        fa = fail[edges].copy()
-        spacing = float(np.max(b - a))
-        steps = max(1, int(math.ceil(math.log2(max(spacing, tol) / tol))))
-        for _ in range(steps):
-            mid = 0.5 * (a + b)
-            fm = line(mid) < 0
-            same = fm == fa
-            a = np.where(same, mid, a)
-            b = np.where(same, b, mid)
-        for k, i in enumerate(edges):
-            bound[i] = a[k] if fa[k] else b[k]          # the failing side
-    intervals = []
-    i, n = 0, len(t)
-    while i < n:
-        if not fail[i]:
-            i += 1
-            continue
-        j = i
-        while j + 1 < n and fail[j + 1]:
-            j += 1
-        u = support[0] if i == 0 else bound[i - 1]
-        v = support[1] if j == n - 1 else bound[j]
-        intervals.append((u, v))
-        i = j + 1
-    return intervals
+    line(t) -> margins at the points t; t_now is the chain's current value (known to fail). Each
+    side is bracketed from t_now: a first step (steps[side], or the range's end when infinite),
+    doubled while it fails, up to the end of the range where the prior's log density is within
+    span of t_now's; a failing range end extends the interval to the support's end. Then t is drawn
+    by inverse transform (sf/isf on the upper tail side) from the prior on the bracket of passing
+    points, accepted where it lies between failing points already seen or fails itself, and the
+    bracket shrunk to t where it passes. An interval narrower than tol that max_shrink draws never
+    meet (a sliver seen edge-on) leaves the chain where it is.
 
-
-def draw_on_line(line, prior, t_now, rng, n_scan=N_SCAN, tol=TOL, span=SPAN):
-    """One Gibbs draw: the prior truncated to the failure set of a line, by inverse transform.
-
-    line(t) -> margins at the points t; t_now is the chain's current value (known to fail). The line
-    is scanned where the prior's log density is within span of t_now's, the failure set found as
-    intervals (failure_intervals), one picked with probability proportional to its prior mass and a
-    point drawn in it by the inverse of the prior's distribution (sf/isf on the upper tail side)."""
-    lo, hi = prior.scan_range(t_now, span)
-    iv = failure_intervals(line, t_now, lo, hi, (prior.lo, prior.hi), n_scan, tol)
-    u = np.array([a for a, _ in iv])
-    v = np.array([b for _, b in iv])
-    mass = prior.masses(u, v)
-    total = float(mass.sum())
-    if not total > 0 and np.all(v - u <= tol):
-        # the failure set on this line is narrower than the bisection's tolerance (a thin sliver
-        # of the region, seen from here): the conditional is a point mass at this resolution
-        return float(t_now)
-    if not total > 0:
-        raise RuntimeError(f"the failure set on a Gibbs line, {iv}, has no prior mass in double "
-                           "precision (a rate below about 1e-300)")
-    k = int(np.searchsorted(np.cumsum(mass), rng.uniform() * total, side="right"))
-    k = min(k, len(iv) - 1)
-    t = prior.draw(u[k], v[k], rng.uniform())
-    return float(np.clip(t, u[k], v[k]))
+    Returns (t, steps): the draw and the next draw's first steps on this line (its distance to each
+    passing end, inf where the interval reached the support's end)."""
+    ends = prior.scan_range(t_now, span)
+    fail = [t_now, t_now]               # the failing points seen nearest each end
+    bracket = [prior.lo, prior.hi]
+    open_ = [True, True]                # failing out to the range's end: on to the support's end
+    for side, sgn in ((0, -1.0), (1, 1.0)):
+        end = ends[side]
+        s = max(STEP0 if steps[side] is None else steps[side], tol)
+        while True:
+            t = end if sgn * (t_now + sgn * s - end) >= 0 else t_now + sgn * s
+            if line(np.array([t]))[0] < 0:
+                fail[side] = t
+                if t == end:
+                    break
+                s *= 2.0
+            else:
+                bracket[side], open_[side] = t, False
+                break
+    u, v = bracket
+    for _ in range(max_shrink):
+        mass = float(prior.masses(np.array([u]), np.array([v]))[0])
+        if not mass > 0:
+            if v - u <= tol or fail[1] - fail[0] <= tol:
+                return float(t_now), steps
+            raise RuntimeError(f"the failure set on a Gibbs line, [{u}, {v}], has no prior mass in "
+                               "double precision (a rate below about 1e-300)")
+        t = float(np.clip(prior.draw(u, v, rng.uniform()), u, v))
+        if fail[0] <= t <= fail[1] or line(np.array([t]))[0] < 0:
+            if open_[0] and open_[1]:
+                return t, (math.inf, math.inf)
+            w = v - u if not (open_[0] or open_[1]) else (t - u if open_[1] else v - t)
+            return t, (math.inf if open_[0] else max(t - u, 0.25 * w),
+                       math.inf if open_[1] else max(v - t, 0.25 * w))
+        if t < t_now:
+            u, open_[0] = t, False
+        else:
+            v, open_[1] = t, False
+    return float(t_now), steps
 
 
-# ---------------------------------------------------------------------------------------------
-# 2 and 3. the Gibbs chain in spherical coordinates
+class GibbsChain:
+    """Steps 2 and 3 from a failing x0: r and alpha with alpha0 = eps x0 / |x0|, swept by
+    draw_on_line, each line keeping its own first steps from one sweep to the next."""
 
-def gibbs_chain(m, d, x0, rng, n_keep=N_KEEP, burn=BURN, eps=0.1, n_scan=N_SCAN, tol=TOL, span=SPAN):
-    """Steps 2 and 3: from x0 (failing), burn + n_keep sweeps; returns the kept points (n_keep, d)."""
-    r = float(np.linalg.norm(x0))
-    alpha = eps * x0 / r
-    chi, nrm = chi_prior(d), normal_prior()
-    kept = np.empty((n_keep, d))
-    for sweep in range(burn + n_keep):
+    def __init__(self, m, d, x0, rng, eps=0.1, span=SPAN, tol=TOL):
+        self.m, self.d, self.rng, self.span, self.tol = m, d, rng, span, tol
+        self.r = float(np.linalg.norm(x0))
+        self.alpha = eps * np.asarray(x0, dtype=float) / self.r
+        self.chi, self.nrm = chi_prior(d), normal_prior()
+        self.steps = [(None, None)] * (d + 1)
+
+    @property
+    def x(self):
+        return self.r * self.alpha / np.linalg.norm(self.alpha)
+
+    def _draw(self, k, line, prior, t):
+        t, self.steps[k] = draw_on_line(line, prior, t, self.rng, self.steps[k], self.span, self.tol)
+        return t
+
+    def sweep(self):
+        """One sweep: r, then alpha_1 .. alpha_d. Returns the point x."""
+        m, alpha = self.m, self.alpha
         u = alpha / np.linalg.norm(alpha)
-        r = draw_on_line(lambda t: m(np.outer(t, u)), chi, r, rng, n_scan, tol, span)
-        for j in range(d):
+        self.r = self._draw(0, lambda t: m(np.outer(t, u)), self.chi, self.r)
+        for j in range(self.d):
             def line(t, j=j):
                 A = np.repeat(alpha[None, :], len(t), axis=0)
                 A[:, j] = t
                 nrm_a = np.linalg.norm(A, axis=1, keepdims=True)
-                return m(np.divide(r * A, nrm_a, out=np.zeros_like(A), where=nrm_a > 0))
-            alpha[j] = draw_on_line(line, nrm, alpha[j], rng, n_scan, tol, span)
-        if sweep >= burn:
-            kept[sweep - burn] = r * alpha / np.linalg.norm(alpha)
-    return kept
+                return m(np.divide(self.r * A, nrm_a, out=np.zeros_like(A), where=nrm_a > 0))
+            alpha[j] = self._draw(j + 1, line, self.nrm, alpha[j])
+        return self.x
+
+    def run(self, n):
+        """n sweeps; returns their points, shape (n, d)."""
+        return np.array([self.sweep() for _ in range(n)]).reshape(n, self.d)
+
+
+def own_cell(m, centres, k):
+    """The margin restricted to mode k's cell: the points whose direction lies nearer centres[k]'s
+    than any other centre's (by cosine); a point outside the cell passes and is not evaluated."""
+    C = np.asarray(centres, dtype=float)
+    C = C / np.linalg.norm(C, axis=1, keepdims=True)
+    if len(C) == 1:
+        return m
+    def margin(X):
+        out = np.ones(len(X))
+        mine = np.argmax(X @ C.T, axis=1) == k
+        if mine.any():
+            out[mine] = m(X[mine])
+        return out
+    return margin
+
+
+def merged(m, chains):
+    """The chains after burn-in, one a mode: a chain whose point is joined to an earlier chain's
+    (connected, pushed out by PUSH) is dropped, its cell going to the others."""
+    keep = []
+    for c in chains:
+        x = c.x
+        if not any(connected(m, k.x, x, PUSH) for k in keep):
+            keep.append(c)
+    return keep
 
 
 # ---------------------------------------------------------------------------------------------
@@ -422,34 +477,105 @@ def _weighted_rate(fail, logw):
     return mean * scale, sd * scale / math.sqrt(n), ess, hits
 
 
+class Mixture:
+    """The second stage's g: for each mode k (its Gibbs samples), with weight pi_k (1/K unless given),
+        (1 - defensive) N(mu_k, inflate S_k) + defensive N(mu_k, S_k with eigenvalues >= var_floor)."""
+
+    def __init__(self, sample_sets, var_floor=VAR_FLOOR, defensive=DEFENSIVE, inflate=INFLATE,
+                 pi=None):
+        k_modes = len(sample_sets)
+        pi = np.full(k_modes, 1.0 / k_modes) if pi is None else np.asarray(pi, dtype=float)
+        self.sets, self.opts, self.pi = sample_sets, (var_floor, defensive, inflate), pi
+        self.comps = []                               # (log weight, mode, mu, V, eigenvalues)
+        for k, samples in enumerate(sample_sets):
+            mu = samples.mean(axis=0)
+            S = np.atleast_2d(np.cov(samples, rowvar=False))
+            lam0, V = np.linalg.eigh(0.5 * (S + S.T))
+            for w, lam in ((1.0 - defensive, np.maximum(inflate * lam0, FIT_FLOOR)),
+                           (defensive, np.maximum(lam0, var_floor))):
+                if w > 0:
+                    self.comps.append((math.log(w * pi[k]), k, mu, V, lam))
+        self.d = len(self.comps[0][2])
+        self.n_modes = k_modes
+
+    def reweighted(self, pi):
+        """The same modes with the weights pi."""
+        return Mixture(self.sets, *self.opts, pi=pi)
+
+    def draw(self, n, rng):
+        """n draws of g, with ln g at each, and the mode of the component that drew each."""
+        p = np.exp([c[0] for c in self.comps])
+        pick = np.searchsorted(np.cumsum(p)[:-1], rng.uniform(size=n), side="right")
+        z = rng.standard_normal((n, self.d))
+        x = np.empty((n, self.d))
+        for i, (_, _, mu, V, lam) in enumerate(self.comps):
+            sel = pick == i
+            x[sel] = mu + (z[sel] * np.sqrt(lam)) @ V.T
+        return x, self.log_density(x), np.array([self.comps[i][1] for i in pick], dtype=int)
+
+    def _terms(self, x):
+        out = []
+        for lw, _, mu, V, lam in self.comps:
+            y = (x - mu) @ V / np.sqrt(lam)
+            out.append(lw - 0.5 * np.einsum("ij,ij->i", y, y) - 0.5 * float(np.sum(np.log(lam))))
+        return np.array(out)
+
+    def log_density(self, x):
+        """ln g(x), up to the (2 pi)^(d/2) that f shares."""
+        return np.logaddexp.reduce(self._terms(x), axis=0)
+
+    def shares(self, x):
+        """Each mode's share of g at x, shape (n, K): pi_k g_k(x) / g(x)."""
+        t = self._terms(x)
+        t = np.exp(t - np.logaddexp.reduce(t, axis=0))
+        mode = np.array([c[1] for c in self.comps])
+        return np.stack([t[mode == k].sum(axis=0) for k in range(self.n_modes)], axis=1)
+
+
+def _sample(m, g, n, rng, chunk=50000):
+    """n draws of g: failing flags, ln f/g and the mode of each draw's component."""
+    fail, logw, mode = np.empty(n, dtype=bool), np.empty(n), np.empty(n, dtype=int)
+    for s in range(0, n, chunk):
+        k = min(chunk, n - s)
+        x, log_g, mode[s:s + k] = g.draw(k, rng)
+        logw[s:s + k] = -0.5 * np.einsum("ij,ij->i", x, x) - log_g
+        fail[s:s + k] = m(x) < 0
+        if s == 0:
+            first = x
+    return fail, logw, mode, first
+
+
 def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
-                 inflate=INFLATE, chunk=50000):
-    """Step 4: g from the samples' mean mu and covariance S, n_second draws, weights f/g in logs:
-        g = (1 - defensive) N(mu, inflate S) + defensive N(mu, S with eigenvalues >= var_floor)
-    (see the module's docstring). Returns (rate, se, ess, hits, mu, inflate S)."""
-    d = samples.shape[1]
-    mu = samples.mean(axis=0)
-    S = np.atleast_2d(np.cov(samples, rowvar=False))
-    lam0, V = np.linalg.eigh(0.5 * (S + S.T))
-    comps = [(1.0 - defensive, np.maximum(inflate * lam0, FIT_FLOOR)),     # (weight, eigenvalues)
-             (defensive, np.maximum(lam0, var_floor))]
-    comps = [(w, lam) for w, lam in comps if w > 0]
-    fail = np.empty(n_second, dtype=bool)
-    logw = np.empty(n_second)
-    for s in range(0, n_second, chunk):
-        n = min(chunk, n_second - s)
-        pick = np.searchsorted(np.cumsum([w for w, _ in comps])[:-1], rng.uniform(size=n), side="right")
-        sd = np.sqrt(np.array([lam for _, lam in comps]))[pick]
-        y = rng.standard_normal((n, d)) * sd              # x - mu in the eigenbasis of S
-        x = mu + y @ V.T
-        # ln g = ln sum_c w_c N(x; mu, V diag(lam_c) V^T),  ln f = -|x|^2/2 (the 2 pi terms cancel)
-        log_g = np.logaddexp.reduce(np.array([
-            math.log(w) - 0.5 * np.einsum("ij,ij->i", y / np.sqrt(lam), y / np.sqrt(lam))
-            - 0.5 * float(np.sum(np.log(lam))) for w, lam in comps]), axis=0)
-        logw[s:s + n] = -0.5 * np.einsum("ij,ij->i", x, x) - log_g
-        fail[s:s + n] = m(x) < 0
-    rate, se, ess, hits = _weighted_rate(fail, logw)
-    return rate, se, ess, hits, mu, (V * comps[0][1]) @ V.T
+                 inflate=INFLATE):
+    """Step 4: g from the samples of each mode (an array (K, d), or a list of them, one a mode),
+    n_second draws, weights f/g in logs. With several modes, a pilot of PILOT n_second draws with
+    equal weights sets each mode's weight to its share of the pilot's rate (at least
+    PI_FLOOR / K), and the rest are drawn from that g; the two passes' estimates are added with
+    their counts as weights. Returns (rate, se, ess, hits, g, failing draws of each mode's own
+    components)."""
+    sets = [samples] if isinstance(samples, np.ndarray) else list(samples)
+    g = Mixture(sets, var_floor, defensive, inflate)
+    k_modes = g.n_modes
+    n_pilot = int(PILOT * n_second) if k_modes > 1 else 0
+    passes = []
+    if n_pilot:
+        fail, logw, mode, x = _sample(m, g, n_pilot, rng, chunk=n_pilot)
+        passes.append((fail, logw, mode))
+        c = float(np.max(logw[fail])) if fail.any() else 0.0
+        w = np.where(fail, np.exp(np.where(fail, logw - c, -np.inf)), 0.0)
+        mass = (w[:, None] * g.shares(x)).sum(axis=0)
+        if mass.sum() > 0:
+            g = g.reweighted(PI_FLOOR / k_modes + (1 - PI_FLOOR) * mass / mass.sum())
+    fail, logw, mode, _ = _sample(m, g, n_second - n_pilot, rng)
+    passes.append((fail, logw, mode))
+    n = [len(p[0]) for p in passes]
+    est = [_weighted_rate(p[0], p[1]) for p in passes]
+    rate = sum(k * e[0] for k, e in zip(n, est)) / n_second
+    se = math.sqrt(sum((k * e[1]) ** 2 for k, e in zip(n, est))) / n_second
+    fail = np.concatenate([p[0] for p in passes])
+    _, _, ess, hits = _weighted_rate(fail, np.concatenate([p[1] for p in passes]))
+    mode = np.concatenate([p[2] for p in passes])
+    return rate, se, ess, hits, g, np.bincount(mode[fail], minlength=k_modes)
 
 
 def _normal_interval(rate, se):
@@ -457,46 +583,74 @@ def _normal_interval(rate, se):
 
 
 def gibbs_rate(margin, d, *, seed, n_keep=N_KEEP, burn=BURN, n_second=N_SECOND, eps=0.1, x0=None,
-               h=1.0, n_scan=N_SCAN, tol=TOL, span=SPAN, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
-               inflate=INFLATE):
+               h=1.0, tol=TOL, span=SPAN, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
+               inflate=INFLATE, n_chains=N_CHAINS, n_rays=None):
     """Failure rate P(margin(x) < 0), x ~ N(0, I_d), by Gibbs sampling then importance sampling.
 
     seed: anything numpy.random.default_rng takes (an int, or a list of ints). x0: a start point in
-    the failure set, in place of step 1's linear model. Returns a Result (rate, ci_low, ci_high,
-    evals_stage1 = the start and the Gibbs chain, evals_stage2 = the importance samples)."""
+    the failure set, in place of step 1's linear model. One chain a mode (find_starts, at most
+    n_chains), g a mixture over the modes. Returns a Result (rate, ci_low, ci_high, evals_stage1 =
+    the starts and the Gibbs chains, evals_stage2 = the importance samples, ess, modes)."""
     d = _check_d(d)
     n_keep = _check_count("n_keep", n_keep, 2)
     burn = _check_count("burn", burn, 0)
     n_second = _check_count("n_second", n_second, 2)
-    n_scan = _check_count("n_scan", n_scan, 3)
+    n_chains = _check_count("n_chains", n_chains, 1)
+    n_rays = RAYS * d if n_rays is None else _check_count("n_rays", n_rays, 0)
     if not (eps > 0 and tol > 0 and span > 0 and var_floor > 0.5 and 0 <= defensive <= 1 and inflate > 0):
         raise ValueError(f"eps, tol, span and inflate must be > 0, var_floor > 0.5 and 0 <= defensive <= 1 "
                          f"(finite weight variance); got eps={eps}, tol={tol}, span={span}, "
                          f"var_floor={var_floor}, defensive={defensive}, inflate={inflate}")
     rng = np.random.default_rng(seed)
     m = Counted(margin, d)
-    if x0 is None:
-        x0 = find_start(m, d, rng, h)
-    else:
+    if x0 is not None:
         x0 = _check_start(m, x0, d)
-    samples = gibbs_chain(m, d, x0, rng, n_keep, burn, eps, n_scan, tol, span)
+    starts, unplaced = find_starts(m, d, rng, h, x0, n_rays, n_chains)
+    if len(unplaced):
+        x = min(unplaced, key=lambda x: float(x @ x))
+        raise RuntimeError(
+            f"the failure region has more modes than the {n_chains} chains: {len(unplaced)} failing "
+            f"ray points join no mode's start by a chord in the failure set, the nearest at "
+            f"|x| = {np.linalg.norm(x):.3g}; no rate: give the region as parts (gibbs_rate_parts) or "
+            "raise n_chains")
+    chains = [GibbsChain(own_cell(m, starts, k), d, s, rng, eps, span, tol)
+              for k, s in enumerate(starts)]
+    for c in chains:
+        c.run(burn)
+    chains = merged(m, chains)              # the first chain always stays
+    centres = [c.x for c in chains]
+    sets = []
+    for k, c in enumerate(chains):
+        c.m = own_cell(m, centres, k)
+        sets.append(c.run(n_keep))
     evals1 = m.count
-    rate, se, ess, hits, mu, cov = second_stage(m, samples, rng, n_second, var_floor, defensive, inflate)
+    rate, se, ess, hits, g, mode_hits = second_stage(m, sets, rng, n_second, var_floor, defensive,
+                                                     inflate)
     evals2 = m.count - evals1
-    if hits == 0:
-        raise RuntimeError(f"no second-stage sample of {n_second} failed: the Gibbs samples "
-                           f"(mean {mu.tolist()}) do not cover the failure region; no rate")
+    if hits < MIN_HITS:
+        raise RuntimeError(f"only {hits} of {n_second} second-stage samples failed (at least "
+                           f"{MIN_HITS} for an interval): the Gibbs samples (mean "
+                           f"{sets[0].mean(axis=0).tolist()}) do not cover the failure region; no rate")
+    dry = np.flatnonzero(mode_hits == 0)
+    if len(dry):
+        raise RuntimeError(f"no draw of mode {int(dry[0])}'s part of g failed (of {len(sets)} modes, "
+                           f"hits {mode_hits.tolist()}): its chain does not describe a failure region; no rate")
     lo, hi = _normal_interval(rate, se)
+    samples = np.vstack(sets)
+    main = g.comps[0]
     return Result("gibbs", rate, lo, hi, evals1, evals2, se=se, hits=hits, n_samples=n_second,
-                  start=x0, samples=samples, mlfp=m.mlfp, mean=mu, cov=cov, ess=ess)
+                  start=starts[0], samples=samples, mlfp=m.mlfp, mean=main[2],
+                  cov=(main[3] * main[4]) @ main[3].T, ess=ess, modes=len(sets),
+                  mode_hits=mode_hits.tolist())
 
 
 def gibbs_rate_parts(margins, d, *, seed, **kwargs):
     """A failure region in parts (e.g. the hold margin's two lobes, each its own margin function):
     each part estimated by gibbs_rate from its own start (part i with seed [seed, i]) and the rates
-    summed, exact for disjoint parts. The standard errors add in quadrature; evaluations add; the
-    most likely failure point is the parts' nearest. Result.parts holds each part's Result. x0, if
-    given, is a list of one start (or None) a part; other keywords go to gibbs_rate."""
+    summed, exact for disjoint parts. The standard errors add in quadrature; evaluations and modes
+    add; the most likely failure point is the parts' nearest; ess is the least of the parts'.
+    Result.parts holds each part's Result. x0, if given, is a list of one start (or None) a part;
+    other keywords go to gibbs_rate."""
     margins = list(margins)
     if not margins:
         raise ValueError("gibbs_rate_parts needs at least one margin function")
@@ -515,7 +669,8 @@ def gibbs_rate_parts(margins, d, *, seed, **kwargs):
     mlfp = min(near, key=lambda x: float(x @ x)) if near else None
     return Result("gibbs, in parts", rate, lo, hi, sum(p.evals_stage1 for p in parts),
                   sum(p.evals_stage2 for p in parts), se=se, hits=sum(p.hits for p in parts),
-                  n_samples=sum(p.n_samples for p in parts), mlfp=mlfp, parts=parts)
+                  n_samples=sum(p.n_samples for p in parts), mlfp=mlfp, parts=parts,
+                  ess=min(p.ess for p in parts), modes=sum(p.modes for p in parts))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -632,13 +787,13 @@ def speed(result, margin, d, seed, max_evals=2000000, x0=None):
 def speed_parts(result, margins, d, seed, max_evals=2000000):
     """speed() for a gibbs_rate_parts Result: plain Monte Carlo from the summed rate and its
     relative half-width; minimum-norm IS run on each part to that part's own relative half-width
-    (seed [seed, i], from the part's Gibbs start), its rates and evaluations summed. Returns
-    (evals_mc, mnis Result)."""
+    (seed [seed, i]), from a start of its own, found and counted as gibbs_rate finds and counts
+    its own; its rates and evaluations summed. Returns (evals_mc, mnis Result)."""
     margins = list(margins)
     if len(margins) != len(result.parts):
         raise ValueError(f"{len(margins)} margins for a Result of {len(result.parts)} parts")
     base = list(seed) if isinstance(seed, (list, tuple)) else [seed]
-    runs = [min_norm_is(mg, d, p.rel_halfwidth, base + [i], max_evals, x0=p.start)
+    runs = [min_norm_is(mg, d, p.rel_halfwidth, base + [i], max_evals)
             for i, (p, mg) in enumerate(zip(result.parts, margins))]
     rate = sum(r.rate for r in runs)
     se = math.sqrt(sum(r.se ** 2 for r in runs))
@@ -655,6 +810,8 @@ def format_lines(result, prefix="", evals_mc=None, mnis=None):
     out = [f"{prefix}rate = {result.rate:.6g}", f"{prefix}ci_low = {result.ci_low:.6g}",
            f"{prefix}ci_high = {result.ci_high:.6g}", f"{prefix}evals_stage1 = {result.evals_stage1}",
            f"{prefix}evals_stage2 = {result.evals_stage2}"]
+    if math.isfinite(result.ess):
+        out += [f"{prefix}ess = {result.ess:.6g}", f"{prefix}modes = {result.modes}"]
     if evals_mc is not None:
         out.append(f"{prefix}evals_mc = {evals_mc}")
     if mnis is not None:

@@ -58,9 +58,11 @@ def rate_lines(name, result):
 
 
 def speed_lines(result, evals_mc, mnis):
-    """The Gibbs estimate's evaluations per stage, beside those that plain MC (binomial) and
-    minimum-norm IS (run: mnis, its Result) need for the same 95% interval."""
+    """The Gibbs estimate's evaluations per stage, the second stage's effective sample size and the
+    modes found, beside the evaluations that plain MC (binomial) and minimum-norm IS (run: mnis,
+    its Result) need for the same 95% interval."""
     return [("evals_stage1", result.evals_stage1), ("evals_stage2", result.evals_stage2),
+            ("ess", result.ess), ("modes", result.modes),
             ("evals_gibbs", result.evals), ("evals_mc", evals_mc), ("evals_mnis", mnis.evals),
             ("mnis_reached", int(mnis.reached)), ("mnis_rate", mnis.rate),
             ("rel_halfwidth_pct", 100.0 * result.rel_halfwidth)]
@@ -105,7 +107,8 @@ def bench_hold(c):
     lines = [("hold_nom_mv", float(cell.hold_margin(np.zeros((1, 4)), p)[0]) * 1e3)]
     lines += rate_lines("fail_rate", g)
     for k, part in enumerate(g.parts):
-        lines += [(f"lobe{k}_rate", part.rate), (f"lobe{k}_beta", float(np.linalg.norm(part.mlfp)))]
+        lines += [(f"lobe{k}_rate", part.rate), (f"lobe{k}_beta", float(np.linalg.norm(part.mlfp))),
+                  (f"lobe{k}_ess", part.ess)]
     return lines + speed_lines(g, *estimator.speed_parts(g, margins, 4, SEED))
 
 

@@ -397,10 +397,34 @@ bench lists dactyl_bitcell alone), one corner at a time, each run fitting afresh
 
 ## Estimator and the rare benches (model/estimator.py, model/rare.py)
 
-Figures from the benches rare, rare_access and rare_hold at ss (model; CI of commit 1b04a51, the
-same as `signoff sim ... --corner ss` gave but for minimum-norm IS's counts, 44,294 and 88,444) and
-from `python3 scripts/estimator_study.py --seeds 100` (docs/estimator-study.md, on regions with
-exact rates).
+The method is that of "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampling"
+(chapters 3 and 4) on x ~ N(0, I_d), failing where the margin is negative. As built:
+1. Starts, one a mode: the linear model's start (a + b.x fitted at the origin and +-1 on each axis,
+   stepped out along -b until it fails), then the first failing point of each of 8 d random rays
+   (radii 1, 1.5, 2.25, .. 37.5, bisected to 3% of the radius), nearest first. A candidate whose
+   chord to an earlier start, both ends pushed out by 10% of their radius, stays failing at three
+   points joins that start's mode; one that joins none starts a mode, up to 16. More candidates
+   than that, joined to none, refuse the estimate with a message.
+2. One chain a mode, each confined to its cell of directions (nearer its start's than any other's):
+   x = r alpha / |alpha|, r ~ chi(d), alpha ~ N(0, I), alpha0 = 0.1 x0 / |x0|.
+3. Each sweep draws r, then alpha_1 .. alpha_d, each from its prior truncated to the failure
+   interval on its line that holds the chain's point: bracketed from that point (a first step, the
+   line's own from the last sweep, doubled while it fails, up to where the prior's log density has
+   fallen by 10; a failing end runs on to the support's end), then drawn by inverse transform
+   (survival function on the upper tail side) on the bracket, accepted where it lies between
+   failing points already seen or fails itself, the bracket shrunk to it where it passes. After 10
+   sweeps, chains whose points are joined (as in 1) are merged; 100 sweeps a chain are kept.
+4. g = a mixture over the modes, each (0.9 N(mu_k, 2 S_k) + 0.1 N(mu_k, S_k with eigenvalues at
+   least 0.8)); with several modes a pilot of a quarter of the 4,000 draws sets each mode's weight
+   to its share of the pilot's rate (at least 0.2 / K). The rate is the mean of I_F f/g over all
+   draws, its 95% interval normal, printed with the effective sample size (sum w)^2 / sum w^2.
+   Fewer than 10 failing draws, or a mode whose draws never fail, refuse the estimate.
+5. A region given in parts (the hold lobes) is estimated part by part and summed.
+
+Figures from the benches rare, rare_access and rare_hold at ss (model; `signoff sim
+signoff/dactyl.toml BENCH --corner ss`, the same as this landing's CI) and from `python3
+scripts/estimator_study.py --seeds 100 --jobs 8` (the study of the estimator on regions with exact
+rates, docs/estimator-study.md).
 - **The second stage's g biased the rate low.** With g = N(mu, S) fitted to the Gibbs samples, as
   the method states it, a half-plane's weights f/g have infinite variance: over 100 seeds the 95%
   intervals held the exact rate 81 to 95 times in 100 and every mean error was below zero. Fix: g
@@ -408,9 +432,42 @@ exact rates).
   in 100, no bias. (`defensive=0, inflate=1` gives the method's g back.)
 - **The linear start found nothing on the hold lobes.** The fitted lobes are flat to first order
   near the origin in some directions, so the linear model's direction met no failure out to
-  37.5 sigma. Fix: where that happens, a scan of 32 d random rays, counted in stage 1.
+  37.5 sigma. Fix: random rays, counted in stage 1 (now scanned for every region, for its modes).
+- **One chain on a region in two modes gave a confident wrong interval.** The union of two
+  half-planes at 4.5 and 4.8 sigma, 90 degrees apart in 6 dimensions, given as one region: the
+  chain never left its first arm, -16.5% with 4 of 40 intervals holding (design review, R21). The
+  method's own draw takes every failing interval on a line, but the arms never meet on one.
+  First fix, not kept: a second chain from a ray that hit the other arm; unconfined, it drifted
+  through the arms' overlap into the first arm in some seeds (-19% over 10 seeds, 1 of 10 held).
+  Fix: each mode's chain confined to its cell of directions and g a mixture over the modes: two
+  modes in every seed, 95 of 100 held, mean error +0.32% (study).
+- **Checks of ray points beyond the chains' count that failed.** Letting such a point pass where g
+  weighed it at most 100 times the rate refused the outside of an offset disc (g's floor of 0.8
+  makes f/g grow without bound far out); a chord or an arc to the chains' samples refused it too,
+  or let the union's second arm through to one chain. Fix: 16 chains, and more modes than that
+  refuse the estimate (`n_chains=1` on the union is refused; a test).
+- **Plain chords split curved regions into many modes.** Two failing points on a ray's boundary
+  are joined by no chord when the passing set between them is convex: the read region split into
+  6 modes (ESS 430 of 3,000, relative half-width 8.8%) and each hold lobe into 5 (17%). An arc at
+  the larger radius joined them, but after burn-in it also joined the union's two arms through
+  their overlap in 3 of 100 seeds. Fix: chords with their ends pushed out by 10% of their radius,
+  for the starts and for merging after burn-in (read 2 modes, hold 2 a lobe), and a pilot that sets
+  each mode's weight in g.
 - **A chain crashed on a sliver.** At d = 6, beta 12, one seed met a line whose failure set was
-  narrower than the bisection's 1e-3 tolerance. Fix: the chain keeps its point for that draw.
+  narrower than the bisection's 1e-3 tolerance. Fix then: the chain keeps its point for that draw.
+  The draw has no bisection now; a set that 60 rejected draws never meet keeps the point.
+- **One failing draw gave an interval.** A slab 2e-6 sigma thick (exact 2.68e-10): with the
+  bracketed draws the chain moves along it, and one second-stage draw of 3,000 failed: 1.26e-11,
+  interval [0, 3.7e-11]. Fix: fewer than 10 failing draws refuse the estimate.
+- **The cost.** A one-dimensional draw scanned 24 points and bisected every boundary: about 42
+  evaluations, 33,956 in stage 1 for a half-plane at 1e-9 in 6 dimensions (design review, R22).
+  Bracketing from the chain's point with rejection on the bracket takes 4 to 6, and needs no
+  tolerance. The kept samples, burn-in and second stage were then cut as far as the study held
+  every region in at least 92 of 100 intervals: K = 60 lost four regions, N = 3,000 one, burn-in
+  10 none (study, The cuts): K = 100 after 10 sweeps, N = 4,000; 3,698 + 4,000 evaluations at
+  seed 1, 7,725 on average, relative half-width 5.4%. The least-norm failing point a chain
+  evaluates comes less close to the true one (0.079 sigma on the region that curves away, against
+  0.05 asked; a listed miss of the tests).
 - **The read margin as a log.** ln(I / I_th) is -inf where the model's current underflows, which
   the estimator rightly refuses as non-finite; the benches use I / I_th - 1.
 - **The access row's current without a formula.** The architecture's I_req = C_RBL (VDD - V_trip)
@@ -421,15 +478,12 @@ exact rates).
   mV, 4.69 uA at ss, 0.9 V, -40 C. The dynamic trip (RBL at 0.20 VDD when the sense output crosses
   half) and the keeper are in the run. From 0.29 V on, the read fails outright within the high
   phase. The column's nominal CLK to Q is 3.07 ns against the macro's 3.10 (access, CI), so the
-  column's clock path stands for the macro's. The bench takes about 40 s.
-- **Speed, as measured.** On the read (2 dimensions) and hold (two lobes of 4) regions, which are
-  nearly flat near their nearest failure point, minimum-norm importance sampling reaches the same
-  interval in fewer evaluations than the Gibbs estimator at the 1e-3 read threshold (14,030
-  against 17,871) and more at the access current (44,293 against 17,771) and on the hold lobes
-  (88,470 against 58,465); plain Monte Carlo would need 3.6e6, 4.3e33 and 3.5e112. On the
-  non-convex test regions minimum-norm IS is biased (0.54 of the rate on a union of two half-planes)
-  or never reaches the interval (outside a centred disc), while the Gibbs estimate holds
-  (docs/estimator-study.md).
+  column's clock path stands for the macro's. The bench takes about 45 s.
+- **Speed, as measured.** Gibbs (both stages) against minimum-norm importance sampling to the same
+  interval, each now paying for its own start: at the 1e-3 read threshold 6,585 against 6,780, at
+  the access current 5,633 against 28,294, on the hold lobes 19,535 against 66,274; plain Monte
+  Carlo would need 1.9e6, 1.2e34 and 3.3e112. On the regions in two arms minimum-norm IS is biased
+  (0.77 to 0.83 of the rate) and round a centred disc it never reaches the interval (study).
 
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 

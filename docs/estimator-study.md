@@ -1,88 +1,78 @@
 # The estimator on regions with exact rates
 
-Made by `python3 scripts/estimator_study.py --seeds 100` (model/estimator.py at its defaults: K = 100 kept after 20 sweeps, N = 5,000 second-stage draws).
+Made by `python3 scripts/estimator_study.py --seeds 100` (model/estimator.py with K = 100 kept after 10 sweeps a chain, N = 4,000 second-stage draws).
 
 ## Coverage over seeds 1000 to 1099
 
-| case | exact | held | mean error | sd of error | largest error | mean rel. half-width |
-|---|---|---|---|---|---|---|
-| half-plane, d=2, beta=3 | 0.00135 | 95/100 | -0.02% | 1.44% | 4.67% | 3.09% |
-| half-plane, d=2, beta=6 | 9.866e-10 | 96/100 | -0.01% | 1.53% | 4.22% | 3.32% |
-| half-plane, d=2, beta=12 | 1.776e-33 | 98/100 | -0.16% | 1.61% | 4.08% | 3.42% |
-| half-plane, d=6, beta=3 | 0.00135 | 93/100 | +0.29% | 2.51% | 6.34% | 4.69% |
-| half-plane, d=6, beta=6 | 9.866e-10 | 96/100 | +0.05% | 2.53% | 6.42% | 5.00% |
-| half-plane, d=6, beta=12 | 1.776e-33 | 94/100 | +0.22% | 2.81% | 8.10% | 5.13% |
-| union of two half-planes, d=2 | 0.001 | 95/100 | +0.06% | 4.32% | 13.05% | 7.95% |
-| outside of an offset disc, d=2 | 0.001 | 95/100 | -0.03% | 3.42% | 13.65% | 5.93% |
-| outside of a centred disc, d=2 (x0 given) | 0.001 | 92/100 | +0.34% | 5.25% | 15.33% | 9.34% |
-| two parts, d=4, beta 5 and 5.5 | 3.056e-07 | 94/100 | -0.17% | 1.93% | 5.85% | 3.80% |
+| case | exact | held | mean error | sd of error | largest error | mean rel. half-width | mean evaluations | mean ESS | modes |
+|---|---|---|---|---|---|---|---|---|---|
+| half-plane, d=2, beta=3 | 0.00135 | 92/100 | +0.04% | 1.90% | 5.30% | 3.51% | 5,426 | 1,772 | 1 to 1 |
+| half-plane, d=2, beta=6 | 9.866e-10 | 98/100 | +0.08% | 1.72% | 3.89% | 3.73% | 5,531 | 1,650 | 1 to 1 |
+| half-plane, d=2, beta=12 | 1.776e-33 | 95/100 | +0.18% | 1.98% | 5.28% | 3.88% | 5,554 | 1,574 | 1 to 1 |
+| half-plane, d=6, beta=3 | 0.00135 | 92/100 | +0.06% | 2.85% | 7.01% | 5.19% | 7,497 | 1,074 | 1 to 1 |
+| half-plane, d=6, beta=6 | 9.866e-10 | 96/100 | +0.33% | 2.51% | 5.66% | 5.36% | 7,725 | 1,036 | 1 to 1 |
+| half-plane, d=6, beta=12 | 1.776e-33 | 95/100 | -0.14% | 3.09% | 9.52% | 5.63% | 7,772 | 976 | 1 to 1 |
+| half-plane, d=24, beta=6 | 9.866e-10 | 94/100 | +0.57% | 12.16% | 29.78% | 21.78% | 16,845 | 92 | 1 to 1 |
+| union of two half-planes, d=2 | 0.001 | 95/100 | +0.05% | 2.12% | 6.58% | 3.70% | 6,324 | 1,692 | 1 to 2 |
+| union of two half-planes at 4.5 and 4.8, 90 degrees, d=6, as one region | 4.191e-06 | 95/100 | +0.32% | 3.12% | 7.49% | 5.92% | 10,583 | 886 | 2 to 2 |
+| outside of an offset disc, d=2 | 0.001 | 94/100 | +0.11% | 2.78% | 7.58% | 5.67% | 7,487 | 941 | 2 to 4 |
+| outside of a centred disc, d=2 (x0 given) | 0.001 | 96/100 | -0.40% | 3.58% | 8.67% | 7.43% | 6,271 | 623 | 2 to 4 |
+| outside of a centred disc, d=2 (scanned) | 0.001 | 93/100 | -0.59% | 3.87% | 9.11% | 7.46% | 6,255 | 612 | 2 to 4 |
+| two parts, d=4, beta 5 and 5.5 | 3.056e-07 | 93/100 | -0.15% | 2.24% | 6.81% | 4.26% | 13,256 | 1,194 | 2 to 2 |
+
+Misses (held fewer than 92 in 100): none.
 
 ## Evaluations at seed 1, against plain Monte Carlo and minimum-norm IS
 
-| case | rate / exact | 95% interval / exact | stage 1 | stage 2 | MC (binomial) | MNIS | MNIS rate / exact | MNIS reached |
-|---|---|---|---|---|---|---|---|---|
-| half-plane, d=2, beta=3 | 1.020 | 0.990 to 1.050 | 13095 | 5000 | 3.21e+06 | 15012 | 1.012 | yes |
-| half-plane, d=2, beta=6 | 1.025 | 0.992 to 1.058 | 13696 | 5000 | 3.6e+12 | 24768 | 1.014 | yes |
-| half-plane, d=2, beta=12 | 1.024 | 0.991 to 1.058 | 14011 | 5000 | 1.95e+36 | 50770 | 1.001 | yes |
-| half-plane, d=6, beta=3 | 1.058 | 1.006 to 1.109 | 32504 | 5000 | 1.13e+06 | 5774 | 0.982 | yes |
-| half-plane, d=6, beta=6 | 1.056 | 1.001 to 1.110 | 33956 | 5000 | 1.4e+12 | 10524 | 0.986 | yes |
-| half-plane, d=6, beta=12 | 1.021 | 0.965 to 1.077 | 34126 | 5000 | 7.02e+35 | 18274 | 1.033 | yes |
-| union of two half-planes, d=2 | 1.012 | 0.934 to 1.091 | 13986 | 5000 | 6.29e+05 | 23540 | 0.536 | yes |
-| outside of an offset disc, d=2 | 1.035 | 0.978 to 1.091 | 12735 | 5000 | 1.24e+06 | 19018 | 0.975 | yes |
-| outside of a centred disc, d=2 (x0 given) | 1.038 | 0.943 to 1.134 | 9652 | 5000 | 4.36e+05 | 2000000 | 0.463 | no |
-| two parts, d=4, beta 5 and 5.5 | 1.029 | 0.977 to 1.081 | 47702 | 10000 | 4.77e+09 | 24268 | 1.011 | yes |
+| case | rate / exact | 95% interval / exact | stage 1 | stage 2 | ESS | MC (binomial) | MNIS | MNIS rate / exact | MNIS reached |
+|---|---|---|---|---|---|---|---|---|---|
+| half-plane, d=2, beta=3 | 1.011 | 0.977 to 1.044 | 1399 | 4000 | 1863 | 2.55e+06 | 12012 | 1.008 | yes |
+| half-plane, d=2, beta=6 | 0.973 | 0.936 to 1.011 | 1543 | 4000 | 1564 | 2.67e+12 | 17518 | 1.015 | yes |
+| half-plane, d=2, beta=12 | 0.994 | 0.959 to 1.029 | 1528 | 4000 | 1731 | 1.73e+36 | 43520 | 1.005 | yes |
+| half-plane, d=6, beta=3 | 1.048 | 0.995 to 1.101 | 3371 | 4000 | 1098 | 1.07e+06 | 5274 | 0.981 | yes |
+| half-plane, d=6, beta=6 | 1.052 | 0.988 to 1.116 | 3698 | 4000 | 822 | 9.97e+11 | 7524 | 0.985 | yes |
+| half-plane, d=6, beta=12 | 1.026 | 0.980 to 1.073 | 3715 | 4000 | 1275 | 1.03e+36 | 26774 | 1.027 | yes |
+| half-plane, d=24, beta=6 | 0.835 | 0.672 to 0.999 | 12734 | 4000 | 98 | 1.21e+11 | 828 | 0.918 | yes |
+| union of two half-planes, d=2 | 0.996 | 0.959 to 1.032 | 2306 | 4000 | 1666 | 2.86e+06 | 2000000 | 0.832 | no |
+| union of two half-planes at 4.5 and 4.8, 90 degrees, d=6, as one region | 1.063 | 1.008 to 1.118 | 6591 | 4000 | 1046 | 3.18e+08 | 7533 | 0.766 | yes |
+| outside of an offset disc, d=2 | 1.011 | 0.954 to 1.067 | 3442 | 4000 | 929 | 1.2e+06 | 18268 | 0.972 | yes |
+| outside of a centred disc, d=2 (x0 given) | 0.992 | 0.934 to 1.049 | 2851 | 4000 | 888 | 1.15e+06 | 2000000 | 0.463 | no |
+| outside of a centred disc, d=2 (scanned) | 1.034 | 0.961 to 1.107 | 2254 | 4000 | 645 | 7.43e+05 | 2000000 | 0.427 | no |
+| two parts, d=4, beta 5 and 5.5 | 1.031 | 0.986 to 1.075 | 5271 | 8000 | 1245 | 6.47e+09 | 22286 | 1.007 | yes |
 
-Run time 318 s on one core.
+Run time 159 s on 8 workers.
 
-Reading the second table: the evaluations are per stage for Gibbs, the binomial count for plain
-Monte Carlo (N = z^2 (1 - p) / (p h^2) at the Gibbs interval's relative half-width h), and, for
-minimum-norm IS, its search plus the draws of N(x*, I) until its interval was as narrow (for the two
-parts, each part to that part's own width). On the union of two half-planes MNIS reached the width
-on one arm and missed the other (0.536 of the rate); around the centred disc it did not reach the
-width within 2,000,000 evaluations (0.463 of the rate).
+Reading the second table: the evaluations are per stage for Gibbs (stage 1: the linear start, the ray
+scan, the chord checks and every chain), its second stage's effective sample size (ESS, (sum w)^2 /
+sum w^2 over the failing draws), the binomial count for plain Monte Carlo (N = z^2 (1 - p) / (p h^2)
+at the Gibbs interval's relative half-width h), and, for minimum-norm IS, its own start and search
+plus the draws of N(x*, I) until its interval was as narrow (for the two parts, each part to that
+part's own width, each from a start of its own). Minimum-norm IS is biased on the regions in two arms
+(0.77 to 0.83 of the rate) and never reaches the interval round a centred disc.
 
-## The second stage's g: the report's own and g floored alone, for comparison
+## The cuts, and what held
 
-The defaults' g is 0.9 N(mu, 2 S) + 0.1 N(mu, S with eigenvalues at least 0.8) (model/estimator.py's
-docstring gives the reason). The same cases and seeds with the report's g = N(mu, S) held the exact
-rate in 81 to 95 intervals of 100, every mean error below zero; with the floored g alone, 90 to 97,
-with intervals 1.5 to 3 times as wide on the half-planes and the two parts.
+The one-dimensional draw now brackets its interval from the chain's own point and draws by
+inverse transform with rejection on the bracket, so there is no bisection tolerance left to cut;
+the kept samples K, the burn-in and the second stage's N were cut as far as every region above
+still held the exact rate in at least 92 of 100 intervals. Each row is a run of `python3
+scripts/estimator_study.py --seeds 100 --no-speed` with those settings (`--n-keep K --burn 10
+--n-second N`), on the same estimator; the last row is the defaults' run above:
 
-### g = N(mu, S), the report's own
+| K | burn-in | N | regions under 92 of 100 |
+|---|---|---|---|
+| 60 | 10 | 3,000 | half-plane, d=2, beta=12: 91 of 100; half-plane, d=24, beta=6: 84 of 100; union of two half-planes at 4.5 and 4.8, 90 degrees, d=6, as one region: 89 of 100; outside of a centred disc, d=2 (x0 given): 91 of 100 |
+| 100 | 10 | 3,000 | union of two half-planes at 4.5 and 4.8, 90 degrees, d=6, as one region: 91 of 100 |
+| 60 | 10 | 4,000 | half-plane, d=24, beta=6: 88 of 100 |
+| 100 | 10 | 4,000 | none |
 
-Made by `python3 scripts/estimator_study.py --seeds 100 --defensive 0 --inflate 1 --no-speed` (model/estimator.py at its defaults, but {'defensive': 0.0, 'inflate': 1.0}: K = 100 kept after 20 sweeps, N = 5,000 second-stage draws).
+Before this study the defaults were K = 100 after 20 sweeps and N = 5,000, with a 24-point scan and
+two bisections a draw: the earlier study gave 33,956 + 5,000 evaluations for the half-plane at 1e-9
+in 6 dimensions at seed 1, against 3,698 + 4,000 now (mean over the 100 seeds 7,725, relative half-width 5.4%).
 
-| case | exact | held | mean error | sd of error | largest error | mean rel. half-width |
-|---|---|---|---|---|---|---|
-| half-plane, d=2, beta=3 | 0.00135 | 91/100 | -0.54% | 1.71% | 6.58% | 2.95% |
-| half-plane, d=2, beta=6 | 9.866e-10 | 87/100 | -0.66% | 1.78% | 5.01% | 3.01% |
-| half-plane, d=2, beta=12 | 1.776e-33 | 89/100 | -0.67% | 1.74% | 4.78% | 3.03% |
-| half-plane, d=6, beta=3 | 0.00135 | 91/100 | -0.33% | 2.40% | 11.42% | 3.99% |
-| half-plane, d=6, beta=6 | 9.866e-10 | 88/100 | -0.77% | 2.37% | 8.66% | 4.16% |
-| half-plane, d=6, beta=12 | 1.776e-33 | 91/100 | -0.43% | 2.42% | 6.84% | 4.26% |
-| union of two half-planes, d=2 | 0.001 | 95/100 | -0.18% | 4.89% | 32.32% | 8.15% |
-| outside of an offset disc, d=2 | 0.001 | 81/100 | -2.04% | 2.93% | 7.99% | 5.64% |
-| outside of a centred disc, d=2 (x0 given) | 0.001 | 95/100 | -0.47% | 3.76% | 10.89% | 8.52% |
-| two parts, d=4, beta 5 and 5.5 | 3.056e-07 | 90/100 | -0.40% | 2.07% | 6.58% | 3.34% |
-
-Run time 296 s on one core.
-
-### g = N(mu, S with eigenvalues at least 0.8) alone
-
-Made by `python3 scripts/estimator_study.py --seeds 100 --defensive 1 --no-speed` (model/estimator.py at its defaults, but {'defensive': 1.0}: K = 100 kept after 20 sweeps, N = 5,000 second-stage draws).
-
-| case | exact | held | mean error | sd of error | largest error | mean rel. half-width |
-|---|---|---|---|---|---|---|
-| half-plane, d=2, beta=3 | 0.00135 | 90/100 | +0.18% | 2.75% | 7.10% | 4.82% |
-| half-plane, d=2, beta=6 | 9.866e-10 | 94/100 | -0.29% | 3.56% | 9.54% | 6.91% |
-| half-plane, d=2, beta=12 | 1.776e-33 | 93/100 | -0.37% | 5.29% | 12.52% | 9.97% |
-| half-plane, d=6, beta=3 | 0.00135 | 96/100 | +0.05% | 2.70% | 8.67% | 5.34% |
-| half-plane, d=6, beta=6 | 9.866e-10 | 96/100 | +0.07% | 3.22% | 12.14% | 7.51% |
-| half-plane, d=6, beta=12 | 1.776e-33 | 95/100 | -0.57% | 5.36% | 14.65% | 10.86% |
-| union of two half-planes, d=2 | 0.001 | 97/100 | -0.34% | 3.60% | 8.86% | 7.55% |
-| outside of an offset disc, d=2 | 0.001 | 91/100 | -0.05% | 3.27% | 10.52% | 6.00% |
-| outside of a centred disc, d=2 (x0 given) | 0.001 | 95/100 | -0.47% | 3.76% | 10.89% | 8.52% |
-| two parts, d=4, beta 5 and 5.5 | 3.056e-07 | 95/100 | -0.02% | 3.12% | 8.23% | 6.13% |
-
-Run time 286 s on one core.
-
+The half-plane in 24 dimensions held 94 of 100 at the defaults, with a mean relative half-width of
+22% for 16,845 evaluations and an effective sample size near 90 of 4,000: a covariance from 100
+samples in 24 dimensions is a poor g. The union of two half-planes 90 degrees apart in 6 dimensions,
+given as one region, is found as two modes in every seed (one chain and one part of g each) and
+held 95 of 100 with a mean error of +0.32%; the earlier estimator's one chain gave a mean error of
+-16.5% there, with 4 of 40 intervals holding (design review, R21).
