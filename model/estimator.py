@@ -1,9 +1,6 @@
 """Failure rate of a rare region: Gibbs sampling in spherical coordinates, then importance sampling.
 
-After "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampling" (Y. Feng), chapters 3 and
-4; the steps as built and where they depart from it are in the design notes (Estimator). A margin is
-a vectorised function margin(X) -> (n,) of X (n, d), x ~ N(0, I_d), failing where it is negative;
-every row evaluated is counted, and a value that is not finite is an error, never a pass or a fail.
+After "Efficient Failure Rate Prediction for SRAM Cells via Gibbs Sampling" (Y. Feng), chapters 3-4.
 """
 import math
 from dataclasses import dataclass, field

@@ -1,13 +1,4 @@
-"""Tests of model/estimator.py on regions with exact rates, and of its parts.
-
-Known answers: a half-plane {u.x > beta}, |u| = 1, has P = Phi(-beta) in any dimension; the union of
-{x1 > b} and {x2 > c} has P = Phi(-b) + Phi(-c) - Phi(-b) Phi(-c); outside an offset disc {|x - c| >
-R}, the sf of the noncentral chi-square (d, |c|^2) at R^2; two disjoint half-planes in parts, the sum
-of their tails. Each Gibbs estimate must lie within TOL (15%: a factor of 2 fails by far) of its
-exact value, and the exact value inside its 95% interval; fixed seeds throughout. A case that misses
-at its seed is a listed miss (xfail, not strict) with its coverage over seeds 1000 to 1099 from the
-study (scripts/estimator_study.py).
-"""
+"""Tests of model/estimator.py on regions with exact rates, and of its parts."""
 import functools
 import math
 
@@ -21,7 +12,7 @@ from model.estimator import (Z95, Counted, Mixture, brute_force, chi_prior, clop
                              gibbs_rate_parts, mc_evals_for, min_norm_is, normal_prior,
                              ray_miss_angle, speed, speed_parts)
 
-TOL = 0.15
+TOL = 0.15          # estimate against its exact value: a factor of 2 fails by far
 BF_N = 10 ** 6
 
 

@@ -91,10 +91,10 @@ and on d988482 (a review's mends and the row logic_reset_wrong, met at 0) in 21.
 | rule_lu_b: N+ within 20 um of a substrate tie (layout/rules.py) | 0 violations | 0 (worst 11.28 um) | the array's GDS | layout | met |
 | rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
 | array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
-| model_iread: the model's read current against transistors at held-out points | at most 10% | 4.30% (ff) | tt 4.12, ss 2.38, ff 4.30, sf 2.43, fs 2.31; the worst point at each corner is the 2 uA one | model | met |
-| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 5.06% | ss, 0.9 V: 1.101e-3 [1.067, 1.135] against 1.048e-3 [0.986, 1.113] (1,048 hits) | model | met |
-| rate_at_access (stretch, reported): read current below that which meets the access row | - | 7.79e-31 [7.53, 8.05]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out | model | printed |
-| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.52e-110 [3.32, 3.72]e-110 | ss, 0.8 V, -40 C: the two lobes part by part, 22.3 sigma out | model | met |
+| model_iread: the model's read current against transistors at held-out points | at most 10% | 6.62% (ff) | tt 3.15, ss 1.84, ff 6.62, sf 1.75, fs 1.69 over 13 points: five on or beside the fit's rays, and the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees off them; the worst at ff is the 2 uA point turned by +40 degrees | model | met |
+| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 0.18% | ss, 0.9 V: 1.058e-3 [1.011, 1.105] against 1.060e-3 [0.997, 1.126] (1,060 hits) | model | met |
+| rate_at_access (stretch, reported): read current below that which meets the access row | - | 1.71e-31 [1.63, 1.78]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.6 sigma out | model | printed |
+| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.49e-110 [3.28, 3.69]e-110 | ss, 0.8 V, -40 C: the two lobes part by part, 22.3 sigma out | model | met |
 | logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,820 checks of Q, RTL and synthesised netlist, both supply ranges | logic | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | 544 checks | logic | met |
 | flow_violations: routing violations | 0 | 0 | the control through the kit's stock OpenROAD flow | logic | met |
@@ -102,9 +102,15 @@ and on d988482 (a review's mends and the row logic_reset_wrong, met at 0) in 21.
 | flow_hold_slack: the same | at least 0 ns | 0.157 ns | a DL latch, slow corner | logic | met |
 
 Beside each rate, the model evaluations (Gibbs stage 1 + stage 2; plain Monte Carlo for the same
-95% interval, from the binomial; minimum-norm importance sampling, run to the same interval):
-rare 12,871 + 5,000, 3.6e6, 14,030; rare_access 12,771 + 5,000, 4.3e33, 44,293; rare_hold 48,465 +
-10,000, 3.5e112, 88,470 (CI).
+95% interval, from the binomial; minimum-norm importance sampling from a start of its own, run to
+the same interval) and the second stage's effective sample size: rare 2,585 + 4,000, 1.9e6, 6,780,
+ESS 1,323 (2 modes); rare_access 1,633 + 4,000, 1.2e34, 28,294, ESS 1,353; rare_hold 11,535 +
+8,000, 3.3e112, 66,274, ESS 882 and 990 (2 modes a lobe) (CI). The rate at the access current moved
+from 7.79e-31 with the read model's refit (datasheet, Failure rates). On regions with exact rates
+([the estimator study](docs/estimator-study.md), model, 100 seeds a region): a half-plane at 1e-9
+in 6 dimensions within 10% in 7,698 evaluations at seed 1 (7,725 on average, 96 of 100 intervals
+held), and two half-planes 90 degrees apart given as one region found as two modes, 95 of 100
+held; every region 92 to 98 of 100.
 
 The drawn array passes the kit's DRC (zero errors) and LVS (2048 devices, 82 ports): SIGNOFF PASS
 on signoff/dactyl_array.toml. Its area is 3413.4 um2, 13.33 um2 a bit (budget 25).
@@ -150,7 +156,7 @@ Other rows:
 | lanes_tt: 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and inverses, every bit | at least 128 bits | 128 | tt | extracted |
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
-| iread_nom_ss: the model's nominal read current | at least 15 uA | 20.44 uA | ss, 0.9 V, -40 C | model |
+| iread_nom_ss: the model's nominal read current | at least 15 uA | 20.47 uA | ss, 0.9 V, -40 C | model |
 | logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (CI of d988482) | RTL and synthesised netlist, both supply ranges | logic |
 | standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
@@ -167,7 +173,7 @@ decoder with word-line drivers 291, senses' latches and Q drivers 163, write dri
 | sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.201 ns at ss |
 | q_lanes_swapped: Q0 and Q2 exchanged in the macro's generator | lanes_tt | caught: 124 of 128 bits |
 | tie_spacing_widened: the array script's tie columns every 16 bit columns instead of 4 | rule_lu_b | caught: 304 violations |
-| rd_half_width: RD typed at half its width in the bitcell | iread_nom_ss | caught: 13.87 uA at ss |
+| rd_half_width: RD typed at half its width in the bitcell | iread_nom_ss | caught: 13.82 uA at ss |
 | latch_on_clk: the input latches open on CLK low instead of LOPEN | logic_bench | caught: 143,868 failures |
 
 Rows not met or not built yet are in `signoff/pending`, each with its reason. CI prints that list;
@@ -249,7 +255,11 @@ Also open, though no row holds it:
   the transistor netlist simulated in the macro does not; its worst setup path ends at AL, whose
   0.35 ns before CLK rises is an estimate of the predecoder's need (flow/constraints.sdc);
 - the failure rates are the model's: the hold rate rests on lobes fitted out to +24 and -20 sigma
-  a device, and no transistor run checks a rate in the tail.
+  a device, and no transistor run checks a rate in the tail;
+- the estimator in many dimensions: a half-plane at 1e-9 in 24 dimensions took 16,845 evaluations
+  for a relative half-width of 22% (ESS about 90 of 4,000) in the estimator study; and it finds a
+  region's modes by 8 d random rays, so a mode narrower than the cone those rays are likely to miss
+  is not seen unless a start in it is given.
 
 Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 

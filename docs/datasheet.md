@@ -150,20 +150,26 @@ holds the whole macro to it too, and that row is open (README, Open items).
 ## Failure rates
 
 From the Python cell model (model/cell.py), fitted afresh by each bench to the bitcell's
-transistors at the row's corner, and the Gibbs-sampling estimator (model/estimator.py: a linear
-start, Gibbs sweeps in spherical coordinates, then importance sampling). Each device's local shift
-is in units of its sigma, the threshold equivalent of the kit's four mismatch terms. The intervals
-are 95%. "Evaluations" counts model evaluations: the Gibbs estimator's two stages, and what plain
-Monte Carlo (from the binomial) and minimum-norm importance sampling (run on the same model and
-seed) need for the same interval. These are model figures, not transistor runs; the model's read
-current agrees with the transistors within 4.3% at every held-out point, out to the 2 uA point
-(model, CI).
+transistors at the row's corner, and the Gibbs-sampling estimator (model/estimator.py: starts from a
+linear model and random rays, one chain a mode in spherical coordinates, then importance sampling
+from a mixture over the modes). Each device's local shift is in units of its sigma, the threshold
+equivalent of the kit's four mismatch terms. The intervals are 95%. "Evaluations" counts model
+evaluations: the Gibbs estimator's two stages, and what plain Monte Carlo (from the binomial) and
+minimum-norm importance sampling (run on the same model and seed, from a start of its own) need for
+the same interval; ESS is the second stage's effective sample size. These are model figures, not
+transistor runs; the model's read current agrees with the transistors within 6.6% at every
+held-out point, out to the 2 uA point and the points turned 20 and 40 degrees from it (model, CI).
 
-| figure | value | condition | evaluations: Gibbs / Monte Carlo / min-norm IS | run, from |
+| figure | value | condition | evaluations: Gibbs (stage 1 + 2) / Monte Carlo / min-norm IS; ESS, modes | run, from |
 |---|---|---|---|---|
-| read current below 15.45 uA (the model's 1e-3 threshold) | 1.101e-3 [1.067, 1.135]e-3; brute force 1.048e-3 [0.986, 1.113]e-3 over 10^6 draws | ss, 0.9 V, -40 C | 17,871 / 3.6e6 / 14,030 | rare, CI, model |
-| read current below 4.69 uA, the read current that just meets the 6 ns access | 7.79e-31 [7.53, 8.05]e-31, nearest failure 11.5 sigma out | ss, 0.9 V, -40 C | 17,771 / 4.3e33 / 44,293 | rare_access, CI, model (the current from column runs) |
-| hold: a lobe of the butterfly closed | 3.52e-110 [3.32, 3.72]e-110, nearest failure 22.3 sigma out | ss, 0.8 V, -40 C | 58,465 / 3.5e112 / 88,470 | rare_hold, CI, model |
+| read current below 15.55 uA (the model's 1e-3 threshold) | 1.058e-3 [1.011, 1.105]e-3; brute force 1.060e-3 [0.997, 1.126]e-3 over 10^6 draws | ss, 0.9 V, -40 C | 2,585 + 4,000 / 1.9e6 / 6,780; ESS 1,323, 2 modes | rare, CI, model |
+| read current below 4.69 uA, the read current that just meets the 6 ns access | 1.71e-31 [1.63, 1.78]e-31, nearest failure 11.6 sigma out | ss, 0.9 V, -40 C | 1,633 + 4,000 / 1.2e34 / 28,294; ESS 1,353, 1 mode | rare_access, CI, model (the current from column runs) |
+| hold: a lobe of the butterfly closed | 3.49e-110 [3.28, 3.69]e-110, nearest failure 22.3 sigma out | ss, 0.8 V, -40 C | 11,535 + 8,000 / 3.3e112 / 66,274; ESS 882 and 990 (the lobes), 2 modes a lobe | rare_hold, CI, model |
+
+The rate at the access current was 7.79e-31 before the read model was refitted with rays where one
+device is weaker and the other stronger (design notes, Cell model); the earlier estimator on the new
+fit gives 1.76e-31 [1.70, 1.82]e-31 (a scratch run), so the change is the refit's, not the
+estimator's. At ss the refitted model is within 1.8% of the transistors at every held-out point.
 
 The access current: the column bench's circuit (extracted bit-line loads, precharge, keeper,
 sense and the control from kit cells) reads a 0 from its far cell with that cell's RD weakened in

@@ -1,8 +1,8 @@
 # dactyl review table
 
-Each finding of the design review (round one, R1 to R9, and the review of the first cut, R10 to
-R19) and each of four cases found while the first cut was built, with the test or run that shows it
-and its result. Results marked CI come from the whole `signoff run` of each configuration that
+Each finding of the design review (round one, R1 to R9; the review of the first cut, R10 to R19;
+and those of the later reviews that landed work covers, R21 to R24 and R38) and each of four cases
+found while the first cut was built, with the test or run that shows it and its result. Results marked CI come from the whole `signoff run` of each configuration that
 `.ci/run` made on a clean clone of this landing (README, Results): the macro's benches simulate the
 **extracted** array inside a **schematic** periphery, and the blocks' own benches (column, rowdec,
 write, ordering, hold) the schematic. Results marked sim come from one `signoff sim
@@ -17,9 +17,9 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 | R3 reset moved the address under a live word line | checkerboard: RST_N falls 0.4 ns after the CLK rise of the first pattern's last write (word 7) and stays low through the next cycle, which presents a write of 0x0000 to word 15; row `reset_idle` (no word line in that cycle); the five reads after it read back every word written before the reset, word 7 included | met at all five corners (CI): idle_ok 1 and bits_ok 160 at each |
 | R4 the ordering margins gated nothing | seven project rows `order1` to `order7`, min 0, every corner | all met at all five corners (CI) |
 | R5 the checkerboard could not see a decoder fault | words 15, 14, 13, 11, 7 by address parity; every read changes all 16 outputs; a word scores only if its own word line rose alone in its read and in its last write; planted fault `al_bus_reversed` (tests/faults/al_bus_reversed.patch) against `function_tt` | caught (CI): function_tt falls to 32 of 160 bits |
-| R6 rate at the access current past the model's fit | the read-current form finite through threshold (softplus), fitted out to about 0.7 to 0.9 uA at each corner; bench `model` judges it at a held-out far point at 2 uA; the access rate in a bench of its own, `rare_access`; a half-plane test at beta 12 (tests/test_estimator.py); project row `iread_nom_ss` (the model's nominal read current at ss, at least 15 uA) and planted fault `rd_half_width` (tests/faults/rd_half_width.patch, RD at half its width) | model_iread met at all five corners (CI), worst 4.30% (ff, at the 2 uA point); rate at the access current 7.79e-31 at 11.5 sigma (rare_access, CI); beta-12 tests within 2.5% of Phi(-12) in 2 and 6 dimensions (pytest, CI); iread_nom_ss 20.44 uA, the fault caught at 13.87 uA (CI) |
-| R7 threshold-only model missed a third of the mismatch | each device's sigma is the threshold equivalent of delvto, factuo, w and l, from sensitivities measured by alter at the corner (model/fit.py); model_iread at points left out of the fit (nominal, RD and RA together at +-3 sigma, the 1e-3 failure point, the 2 uA point); a 100-sample transistor run of read current at ss against the model's spread (bench iread, model/spread.py) | met at every corner (CI); RD's sigma 14.65 mV at ss against 13.96 from delvto alone; 100 samples 20.49 +- 1.751 uA, model 20.42 +- 1.687 uA, sigma ratio 0.963 (sim, design notes, Cell model) |
-| R8 the estimator's evaluation budget | defaults of about 18,000 evaluations for a 2-dimensional read problem and 58,000 for the two 4-dimensional hold lobes, counted per stage and printed beside each rate with brute force's own interval and what plain Monte Carlo and minimum-norm IS need | rare: 12,871 + 5,000; rare_access: 12,771 + 5,000; rare_hold: 48,465 + 10,000 (CI); brute force 1.048e-3 [0.986, 1.113]e-3, 1,048 hits of 10^6; rare_read met, 5.06% (CI) |
+| R6 rate at the access current past the model's fit | the read-current form finite through threshold (softplus), fitted out to about 0.7 to 0.9 uA at each corner; bench `model` judges it at a held-out far point at 2 uA; the access rate in a bench of its own, `rare_access`; a half-plane test at beta 12 (tests/test_estimator.py); project row `iread_nom_ss` (the model's nominal read current at ss, at least 15 uA) and planted fault `rd_half_width` (tests/faults/rd_half_width.patch, RD at half its width) | model_iread met at all five corners (CI), worst 6.62% (ff, the 2 uA point turned by +40 degrees; 0.37% at the 2 uA point itself); rate at the access current 1.71e-31 at 11.6 sigma (rare_access, CI); beta-12 tests within 2.5% of Phi(-12) in 2 and 6 dimensions (pytest, CI); iread_nom_ss 20.47 uA, the fault caught at 13.82 uA (CI) |
+| R7 threshold-only model missed a third of the mismatch | each device's sigma is the threshold equivalent of delvto, factuo, w and l, from sensitivities measured by alter at the corner (model/fit.py); model_iread at points left out of the fit (nominal, RD and RA together at +-3 sigma, the 1e-3 failure point, the 2 uA point); a 100-sample transistor run of read current at ss against the model's spread (bench iread, model/spread.py) | met at every corner (CI); RD's sigma 14.65 mV at ss against 13.96 from delvto alone; 100 samples 20.49 +- 1.751 uA, model 20.44 +- 1.666 uA, sigma ratio 0.951 (sim, design notes, Cell model) |
+| R8 the estimator's evaluation budget | evaluations counted per stage and printed beside each rate with brute force's own interval and what plain Monte Carlo and minimum-norm IS need (the budget itself is now R22's) | rare: 2,585 + 4,000; rare_access: 1,633 + 4,000; rare_hold: 11,535 + 8,000 (CI); brute force 1.060e-3 [0.997, 1.126]e-3, 1,060 hits of 10^6; rare_read met, 0.18% (CI) |
 | R9 macro benches could overrun CI | checkerboard prints `sec_per_cycle`; access preloads by .ic (3 cycles) and leakage by .ic, both started with `uic`; the checkerboard in 23 cycles; circuit faults aim at the one-column bench; KLU solver; the mismatch benches are one column, one cell or the decoder alone | 25.6 s a 20 ns cycle at ss and 21.6 s a 10 ns cycle at tt, with eight runs sharing 8 cores (CI); .ci/run 23.8 min on 8 cores, within the 30-minute budget (README, Run time) |
 
 ## Review of the first cut (R10 to R19)
@@ -36,6 +36,19 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 | R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: 43 of 43 cases with every row met (docs/crossings.md, commit 955254d) |
 | R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: 124 of 128 bits (CI) |
 | R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.02 to 1.05 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.07 to 3.08 ns at ss (lanes, ss, sim); Q valid from 0.93 ns at tt and 3.08 ns at ss |
+
+## Later reviews: the estimator (R21 to R24, R38)
+
+The other findings of the review of the specification built (R20, R25 to R33) and of the plan's
+section 12 (R34 to R37, R39) are open; the issues that take them up name them.
+
+| finding | test or run | result |
+|---|---|---|
+| R21 a region in two modes, given as one, got a confident wrong interval | the starts of the modes (the linear start and the first failures of 8 d random rays; a candidate whose pushed-out chord to a start stays failing joins it), one chain a mode confined to its cell of directions, merged after burn-in where joined, and g a mixture over the modes; more modes than chains refuse the estimate; tests `test_union_in_two_modes_given_as_one_region` (the review's case, five seeds), `test_starts_one_a_mode`, `test_more_modes_than_chains_refused`, `test_mixture_density_known_answer`; the study's case "union of two half-planes at 4.5 and 4.8, 90 degrees, d=6, as one region" | two modes in every seed; 95 of 100 intervals held the exact 4.191e-6, mean error +0.32% (study, docs/estimator-study.md); the docstring and design notes no longer claim a wide interval |
+| R22 the estimator cost 20 to 100 times the reference's evaluations | each one-dimensional draw bracketed from the chain's own point, drawn by inverse transform with rejection on the bracket (no scan, no bisection); the second stage's effective sample size printed beside every rate (ess, and lobeK_ess on the hold lobes); test `test_cost_of_1e9_in_6_dimensions` (a count, not a time); the study's 24-dimensional half-plane | the half-plane at 1e-9 in 6 dimensions: 3,698 + 4,000 evaluations at seed 1, interval 0.988 to 1.116 of the exact rate; 7,725 on average over 100 seeds, relative half-width 5.4%, 96 of 100 held (against 33,956 + 5,000 before); in 24 dimensions 16,845 evaluations, half-width 22%, 94 of 100 held, ESS about 90 (study) |
+| R23 the model's held-out read points sat on its fit rays | bench `model`: eight more held-out points, the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees, printed with each turned far point's distance to the nearest fit point; the read form refitted to hold them (fit rays with one device weaker and the other stronger; RD's coupling to RA fading as RA gets stronger; design notes, Cell model) | model_iread met at every corner (CI): worst of 13 points tt 3.15, ss 1.84, ff 6.62, sf 1.75, fs 1.69%; the turned 2 uA points lie 1.2 to 13.9 sigma from a fit point |
+| R24 evaluation counts favoured the comparison | speed_parts runs minimum-norm IS from a start of its own on each part, counted as Gibbs counts its own; a region no ray meets without a start is refused with the cone that the rays are likely to miss; tests `test_speed_parts_minimum_norm_pays_for_its_start`, `test_thin_cone_without_a_start_refused_with_the_reason` (d = 3, half-angle 0.02 rad: "about 24 degrees"), `test_thin_cone_with_a_start` | rare_hold: minimum-norm IS 66,274 against Gibbs 19,535 (CI); the thin cone refused with its reason, and estimated within 15% with a start |
+| R38 the estimator's goal did not add up | the kept samples, burn-in and second stage cut only as far as the study held every region in at least 92 of 100 intervals (study, The cuts): K = 60 lost four regions, N = 3,000 one; K = 100 after 10 sweeps with N = 4,000 kept all | every region 92 to 98 of 100; the 6-dimensional 1e-9 half-plane within 10% in 7,698 evaluations at seed 1 (goal 10,000) |
 
 ## Four cases found while building the first cut
 
