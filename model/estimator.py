@@ -229,8 +229,9 @@ def find_starts(m, d, rng, h=1.0, x0=None, n_rays=None, n_chains=N_CHAINS):
     """Step 1 for every mode: the candidate starts are x0 (if given) or the linear model's start,
     then the first failing points of n_rays random rays (RAYS d by default), nearest first. A
     candidate connected to an earlier start (the chord, its ends pushed out by PUSH) joins that
-    start's mode; one that joins none starts a mode of its own, up to n_chains. Returns (starts, unplaced): the
-    starts, one a mode, and the candidates that joined no mode once n_chains were taken."""
+    start's mode; one that joins none starts a mode of its own, up to n_chains. Returns (starts,
+    unplaced): the starts, one a mode, and the candidates that joined no mode once n_chains were
+    taken."""
     n_rays = RAYS * d if n_rays is None else n_rays
     lin, why = (x0, "x0 was given") if x0 is not None else _linear_or_why(m, d, h)
     cands = ([] if lin is None else [lin]) + list(ray_hits(m, d, rng, n_rays))

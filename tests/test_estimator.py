@@ -593,6 +593,12 @@ def test_bad_counts_fail():
         gibbs_rate(m, 2, seed=1, n_second=0)
     with pytest.raises(ValueError, match="var_floor"):
         gibbs_rate(m, 2, seed=1, var_floor=0.5)
+    with pytest.raises(ValueError, match="n_chains must be"):
+        gibbs_rate(m, 2, seed=1, n_chains=0)
+    with pytest.raises(ValueError, match="n_rays must be"):
+        gibbs_rate(m, 2, seed=1, n_rays=-1)
+    with pytest.raises(ValueError, match="n_rays must be"):
+        gibbs_rate(m, 2, seed=1, n_rays=2.5)
 
 
 @pytest.mark.parametrize("margin", [lambda X: 300.0 - X[:, 0], lambda X: np.ones(len(X))])

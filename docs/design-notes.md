@@ -468,6 +468,11 @@ rates, docs/estimator-study.md).
   seed 1, 7,725 on average, relative half-width 5.4%. The least-norm failing point a chain
   evaluates comes less close to the true one (0.079 sigma on the region that curves away, against
   0.05 asked; a listed miss of the tests).
+- **A thin region with no start was refused without a reason.** A cone of half-angle 0.02 rad in
+  3 dimensions, flat outside (design review, R24): no slope for the linear start and no ray meets
+  it. Fix: the refusal says why and what to do: none of the 24 rays met a failure, a region
+  narrower than a cone of about 24 degrees is likely missed, give a start in it (a test; with a
+  start the rate is within 15%).
 - **The read margin as a log.** ln(I / I_th) is -inf where the model's current underflows, which
   the estimator rightly refuses as non-finite; the benches use I / I_th - 1.
 - **The access row's current without a formula.** The architecture's I_req = C_RBL (VDD - V_trip)
