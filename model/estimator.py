@@ -531,16 +531,14 @@ class Mixture:
 
 
 def _sample(m, g, n, rng, chunk=50000):
-    """n draws of g: failing flags, ln f/g and the mode of each draw's component."""
-    fail, logw, mode = np.empty(n, dtype=bool), np.empty(n), np.empty(n, dtype=int)
+    """n draws of g: the draws, failing flags, ln f/g and the mode of each draw's component."""
+    x, fail, logw, mode = np.empty((n, g.d)), np.empty(n, dtype=bool), np.empty(n), np.empty(n, dtype=int)
     for s in range(0, n, chunk):
         k = min(chunk, n - s)
-        x, log_g, mode[s:s + k] = g.draw(k, rng)
-        logw[s:s + k] = -0.5 * np.einsum("ij,ij->i", x, x) - log_g
-        fail[s:s + k] = m(x) < 0
-        if s == 0:
-            first = x
-    return fail, logw, mode, first
+        x[s:s + k], log_g, mode[s:s + k] = g.draw(k, rng)
+        logw[s:s + k] = -0.5 * np.einsum("ij,ij->i", x[s:s + k], x[s:s + k]) - log_g
+        fail[s:s + k] = m(x[s:s + k]) < 0
+    return x, fail, logw, mode
 
 
 def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defensive=DEFENSIVE,
@@ -557,14 +555,14 @@ def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defens
     n_pilot = int(PILOT * n_second) if k_modes > 1 else 0
     passes = []
     if n_pilot:
-        fail, logw, mode, x = _sample(m, g, n_pilot, rng, chunk=n_pilot)
+        x, fail, logw, mode = _sample(m, g, n_pilot, rng)
         passes.append((fail, logw, mode))
         c = float(np.max(logw[fail])) if fail.any() else 0.0
         w = np.where(fail, np.exp(np.where(fail, logw - c, -np.inf)), 0.0)
         mass = (w[:, None] * g.shares(x)).sum(axis=0)
         if mass.sum() > 0:
             g = g.reweighted(PI_FLOOR / k_modes + (1 - PI_FLOOR) * mass / mass.sum())
-    fail, logw, mode, _ = _sample(m, g, n_second - n_pilot, rng)
+    _, fail, logw, mode = _sample(m, g, n_second - n_pilot, rng)
     passes.append((fail, logw, mode))
     n = [len(p[0]) for p in passes]
     est = [_weighted_rate(p[0], p[1]) for p in passes]
