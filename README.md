@@ -59,11 +59,13 @@ rest. The two may differ by 50 mV either way. The pins, the cycle and the timing
 ## Results
 
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
-on a clean clone (commit 1b04a51, 2026-12-25, 21.0 min on 8 cores, empty HOME), that is the Python
-tests and `signoff run` on both configurations. The figures of the rows that the first cut and the
-drawn array brought are the same as at the previous landing's runs (commits 78b914a and 5a3b2e6). Later
-clean-clone runs gave every figure the same: on commit e02b600 (docs alone changed) in 21.4 min,
-and on d988482 (a review's mends and the row logic_reset_wrong, met at 0) in 21.8 min. Where each comes from:
+on a clean clone (commit 6d4fa50, 2026-12-26, 21.7 min on 8 cores, empty HOME), that is the Python
+tests and `signoff run` on both configurations. The figures that the cell model and the estimator
+make (model_iread, iread_nom_ss, rare_read, rate_at_access, hold_rate_0v8 and the rd_half_width
+fault) changed with this landing's refit of the read model and its estimator; every other figure
+is the same as at the previous landing's runs (commits 1b04a51, e02b600 and d988482). A run of
+commit f51c986, whose code differs only in how the second stage hands back its draws, gave every
+figure the same. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -224,19 +226,20 @@ file. `signoff run` compares the two itself.
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
 3,500 PSP devices. In the CI run of this landing, with up to eight runs sharing 8 cores, one
-checkerboard cycle took 15.7 s of ngspice time at tt (10 ns) and 19.2 s at ss (20 ns)
+checkerboard cycle took 14.7 s of ngspice time at tt (10 ns) and 18.2 s at ss (20 ns)
 (`sec_per_cycle`).
 
-On 8 cores, `.ci/run` on a clean clone of commit 1b04a51 took 21.0 min in all, with an empty HOME:
-74 s for the 461 Python tests (3 listed misses of the estimator's own cases, not failures), then
-the two sign-off configurations side by side: the drawn array's in about 2 min, and the macro's in
-19.7 min (14.0 min for the rows, then 5.6 min for the six planted faults). The budget is 30
-minutes. The bench times this landing added, on one core each: model 8 to 13 s a corner, rare 2 s,
-rare_access 41 s (eight column runs), rare_hold 7 s, logic about 25 s, flow about 42 s on two
-cores. What keeps it there: the mismatch rows run on short benches (one column, one cell, the
-decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps 23 cycles; the leakage
-bench idles with a 1 ns step; the crossings and the datasheet's sweeps run outside CI (`make
-crossings`, `make plots`).
+On 8 cores, `.ci/run` on a clean clone of commit 6d4fa50 took 21.7 min in all, with an empty HOME:
+107 s for the Python tests (493 passed, and 1 listed miss of the estimator's own cases, not a
+failure), then the two sign-off configurations side by side: the drawn array's in about 2 min, and
+the macro's in 19.9 min (13.8 min for the rows, then 6.0 min for the six planted faults). The
+budget is 30 minutes. The cell model's and the estimator's benches, on one core each: model 11 to
+15 s a corner, rare 3 s, rare_access 46 s (eight column runs), rare_hold 11 s; logic about 25 s,
+flow about 42 s on two cores. What keeps it there: the mismatch rows run on short benches (one
+column, one cell, the decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps
+23 cycles; the leakage bench idles with a 1 ns step; the crossings, the datasheet's sweeps and the
+estimator study (about 2.5 min on 8 workers) run outside CI (`make crossings`, `make plots`,
+`python3 scripts/estimator_study.py`).
 
 ## Open items
 
