@@ -13,7 +13,7 @@ $SIGNOFF_NETLIST) and control lines, and run with `ngspice -b` in that folder, o
    x_k = 1 is then a threshold shift of s_k in the direction that weakens the device.
 2. model_iread: read current over RD and RA shifts, alone, together, in two mixed directions with
    both weaker and in three with one weaker and the other stronger, from -4 sigma out to where the
-   current falls to about 1 uA (design review R6), fitted by least squares on ln I (the fit points
+   current falls to about 1 uA, fitted by least squares on ln I (the fit points
    avoid the held-out points: x = 0 and RD = RA = +-3).
    The form is cell.read_current's: the architecture's series form with RD's threshold moved by
    eta g(u_RA), a share of RA's shift that fades as RA gets stronger (docs/design-notes.md: the
