@@ -460,14 +460,19 @@ def merged(m, chains):
 # ---------------------------------------------------------------------------------------------
 # 4. the second stage
 
+def _scaled_weights(fail, logw):
+    """I_F w / e^c with c the largest ln w of a failing draw (0 where none fails), and c."""
+    c = float(np.max(logw[fail])) if fail.any() else 0.0
+    return np.where(fail, np.exp(np.where(fail, logw - c, 0.0)), 0.0), c
+
+
 def _weighted_rate(fail, logw):
     """Rate, standard error and effective sample size of I_F w with w = exp(logw), in logs."""
     n = len(fail)
     hits = int(fail.sum())
     if hits == 0:
         return 0.0, 0.0, 0.0, 0
-    c = float(np.max(logw[fail]))
-    ws = np.where(fail, np.exp(np.where(fail, logw - c, 0.0)), 0.0)
+    ws, c = _scaled_weights(fail, logw)
     mean = float(ws.mean())
     sd = float(ws.std(ddof=1)) if n > 1 else float("inf")
     scale = math.exp(c)
@@ -483,7 +488,7 @@ class Mixture:
                  pi=None):
         k_modes = len(sample_sets)
         pi = np.full(k_modes, 1.0 / k_modes) if pi is None else np.asarray(pi, dtype=float)
-        self.sets, self.opts, self.pi = sample_sets, (var_floor, defensive, inflate), pi
+        self.sets, self.opts = sample_sets, (var_floor, defensive, inflate)
         self.comps = []                               # (log weight, mode, mu, V, eigenvalues)
         for k, samples in enumerate(sample_sets):
             mu = samples.mean(axis=0)
@@ -557,9 +562,7 @@ def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defens
     if n_pilot:
         x, fail, logw, mode = _sample(m, g, n_pilot, rng)
         passes.append((fail, logw, mode))
-        c = float(np.max(logw[fail])) if fail.any() else 0.0
-        w = np.where(fail, np.exp(np.where(fail, logw - c, -np.inf)), 0.0)
-        mass = (w[:, None] * g.shares(x)).sum(axis=0)
+        mass = (_scaled_weights(fail, logw)[0][:, None] * g.shares(x)).sum(axis=0)
         if mass.sum() > 0:
             g = g.reweighted(PI_FLOOR / k_modes + (1 - PI_FLOOR) * mass / mass.sum())
     _, fail, logw, mode = _sample(m, g, n_second - n_pilot, rng)
