@@ -63,9 +63,9 @@ on a clean clone (commit 6d4fa50, 2026-12-26, 21.7 min on 8 cores, empty HOME), 
 tests and `signoff run` on both configurations. The figures that the cell model and the estimator
 make (model_iread, iread_nom_ss, rare_read, rate_at_access, hold_rate_0v8 and the rd_half_width
 fault) changed with this landing's refit of the read model and its estimator; every other figure
-is the same as at the previous landing's runs (commits 1b04a51, e02b600 and d988482). A run of
-commit f51c986, whose code differs only in how the second stage hands back its draws, gave every
-figure the same. Where each comes from:
+is the same as at the previous landing's runs (commits 1b04a51, e02b600 and d988482). Runs of
+commit f51c986 and of 3b91e52 (the latest code; both differ from 6d4fa50 only in how the second
+stage handles its draws and weights) gave every figure the same, the latter in 21.7 min. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
