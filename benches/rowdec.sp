@@ -12,8 +12,9 @@
 .param thold = 0.4n
 .param tsetup = {vdd < 1.075 ? 2n : 1n}
 .param tedge = 100p
-* estimated wires (0.2 fF/um) of the periphery: PCHB, WDEN and RCLK across the 16 columns (about 70 um)
-.param cwire = 14.08f
+* estimated wires (0.2 fF/um) of the periphery: PCHB, WDEN and RCLK across the drawn array's
+* 95.24 um (cells/gen_macro.py derives the same from the layout script)
+.param cwire = 19.05f
 * the word lines' wire as the drawn array's extraction gives it (signoff extract, capacitance only)
 .param cwwl = 28.4f
 .param crwl = 24.5f
@@ -24,6 +25,11 @@
 Vvdec vdec 0 {vdd}
 Vvdda VDDA 0 {vdd}
 Vvdrv VDRV 0 {vdd}
+* SLP held low (access) by a kit buffer on the array's supply behind 50 ohm, as a user's
+* always-on logic drives it
+Vslp slp_s 0 0
+Rslp slp_s slp_r 50
+Xslp SLP slp_r VDDA 0 sg13g2_buf_1
 * bit-lines held at VDD: the word lines see their cells' gates and nothing moves on the columns
 Vbl BL 0 {vdd}
 
@@ -82,7 +88,7 @@ Cw_rclk RCLK 0 {cwire}
 Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PCHB LOPEN WDEN vdec 0 dactyl_rowdec
++ PCHB LOPEN WDEN SLP VDDA vdec 0 dactyl_rowdec
 
 * the array's rows: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL).
 * With every bit-line held at VDD the 16 cells of a row are one circuit: each row is the cell's eight

@@ -11,15 +11,16 @@
 *   LOPEN = not CLK and not DWL     (the input latches open only after every word line is low)
 *   WDEN  = WSEL and (CLK or DWL)   (the write drivers start from CLK, ahead of WWL, which waits for
 *                                    the clock gate, and hold until DWL has fallen: R12)
+* SLP (retention, on VDDA): 1 clamps every word line and DWL to VSS, with VDD on or off.
 *
 * Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
 *   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 28.4 fF of wire (the drawn array's extracted WWL),
 *   about 38 fF; RWL 16 RA gates 0.35/0.13 (about 8 fF) + 24.5 fF of wire (extracted), about 33 fF
 *   PAN/PBN line: 8 NOR3 inputs (1.8 um of gate each) + 10 fF wire down the 16 rows (about 30 fF)
 *   WENB/RENB:   16 NOR3 enable inputs (1.3 um each) + 10 fF wire (about 40 fF)
-*   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 14 fF wire (about 80 fF)
+*   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 19 fF wire (about 85 fF)
 *   LOPEN: the control's input-latch gate pins (about 22 x 2.2 fF)
-*   WDEN: 16 write drivers (32 NMOS gates 0.6 to 1 um) + 14 fF wire (about 50 fF)
+*   WDEN: 16 write drivers (32 NMOS gates 0.6 to 1 um) + 19 fF wire (about 55 fF)
 * Word-line, PCHB and WDEN wires are outside (the macro holds them); the decoder's own internal wires
 * (predecode lines, enable lines, dummy word line) are the capacitors Cw_* below.
 *
@@ -94,7 +95,7 @@ XN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .subckt dactyl_rowdec A0 A1 A2 A3 CLK WCLK RCLK WSEL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PCHB LOPEN WDEN VDD VSS
++ PCHB LOPEN WDEN SLP VDDA VDD VSS
 
 * address inverters: true and complement of each bit, one inverter load on the control's latch
 Xai0 A0 A0B VDD VSS dactyl_rowdec_ainv
@@ -176,6 +177,55 @@ Xr12 PAN0 PBN3 RENB RWL12 VHR VDD VSS dactyl_rowdec_row
 Xr13 PAN1 PBN3 RENB RWL13 VHR VDD VSS dactyl_rowdec_row
 Xr14 PAN2 PBN3 RENB RWL14 VHR VDD VSS dactyl_rowdec_row
 Xr15 PAN3 PBN3 RENB RWL15 VHR VDD VSS dactyl_rowdec_row
+
+* ---- retention clamps (SLP, on VDDA) -----------------------------------------------------------------
+* SLP buffered by two inverters on VDDA, the supply that stays on in retention: SLPC holds the gate
+* of one clamp NMOS on every word line and the dummy's, so no word line can rise while VDD is off or
+* ramping. The buffer's PMOS sit in an n-well on VDDA.
+* first inverter: minimum, into the second's gates (about 2 fF)
+XslP1 SLPB SLP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XslN1 SLPB SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* second inverter: 33 clamp gates (about 15 fF) and 50 um of wire; SLP moves only on entry and exit,
+* so 0.6/0.3 um is ample (a few ns)
+XslP2 SLPC SLPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XslN2 SLPC SLPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw_slpc SLPC VSS 10f
+* clamps 0.3/0.13: off in access (gate at VSS, drain on a word line at VSS when idle), so they add
+* only their drain (about 0.3 fF) to a word line of about 35 fF; on in retention, where nothing
+* drives the lines
+XcW0   WWL0   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW1   WWL1   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW2   WWL2   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW3   WWL3   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW4   WWL4   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW5   WWL5   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW6   WWL6   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW7   WWL7   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW8   WWL8   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW9   WWL9   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW10  WWL10  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW11  WWL11  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW12  WWL12  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW13  WWL13  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW14  WWL14  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcW15  WWL15  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR0   RWL0   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR1   RWL1   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR2   RWL2   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR3   RWL3   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR4   RWL4   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR5   RWL5   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR6   RWL6   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR7   RWL7   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR8   RWL8   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR9   RWL9   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR10  RWL10  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR11  RWL11  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR12  RWL12  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR13  RWL13  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR14  RWL14  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcR15  RWL15  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcD    DWL    SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * ---- dummy row ----------------------------------------------------------------------------------------
 * DEN = NOR2(WCLK, RCLK) stands in the enable inverter: low while either gated clock is high. Same

@@ -3,9 +3,10 @@
 
 Usage: python3 cells/gen_macro.py OUTPUT
 
-The macro is regular: one control block, one row decoder, one array and 16 instances of each column
-slice (precharge, write driver, sense). The periphery's wires across the columns (PCHB, WDEN, RCLK)
-are estimated loads, always present. The array's own lines (bit-lines and word lines) carry
+The macro is regular: one control block, one row decoder (with the word lines' retention clamps on
+SLP), one array and 16 instances of each column slice (precharge, write driver, sense). The
+periphery's wires across the columns (PCHB, WDEN, RCLK) are estimated loads, always present, each as
+long as the drawn array is wide (its width from the layout script's own constants). The array's own lines (bit-lines and word lines) carry
 estimated loads behind the parameter wire_array: 0, since the array is drawn and simulated from its
 extracted netlist, which holds their capacitance; 1 puts the estimates back for a study of the
 schematic array alone (signoff sim --schematic with -D or .param). A bad argument is
@@ -16,6 +17,8 @@ pins VDDA and VDD, and dactyl_macro_split, the same circuit with each block's su
 its own (SPLIT below), which only the leakage bench uses to print the idle current block by block
 (design review R10).
 """
+import os
+import re
 import sys
 
 BITS = 16
@@ -24,13 +27,35 @@ WORDS = 16
 # Bit-lines run over 16 cell pitches of about 2.8 um; word lines over 16 cell widths of about 4.4 um.
 C_BITLINE_F = 16 * 2.8 * 0.2e-15      # 8.96 fF per RBL, WBL, WBLB
 C_WORDLINE_F = 16 * 4.4 * 0.2e-15     # 14.08 fF per WWL, RWL
-# Control wires across the 16 columns (about 70 um each): PCHB, WDEN, RCLK.
-C_COLBUS_F = 16 * 4.4 * 0.2e-15
+LAYOUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout",
+                      "dactyl_array.tcl")
+
+
+def array_width_um(path=LAYOUT):
+    """The drawn array's width: COLS bit cells of W and a tie column of WT before every tie_every
+    columns and after the last (the layout script's own constants)."""
+    with open(path) as f:
+        text = f.read()
+    k = {}
+    for name in ("W", "WT", "COLS", "tie_every"):
+        m = re.search(rf"^set {name}\s+([0-9.]+)", text, re.M)
+        if not m:
+            raise ValueError(f"{path}: no 'set {name}'")
+        k[name] = float(m.group(1))
+    cols, every = int(k["COLS"]), int(k["tie_every"])
+    if cols != BITS or every < 1:
+        raise ValueError(f"{path}: {cols} columns, ties every {every}")
+    return cols * k["W"] + (-(-cols // every) + 1) * k["WT"]
+
+
+# Control wires across the columns (PCHB, WDEN, RCLK): the drawn array's width (95.24 um).
+C_COLBUS_F = round(array_width_um() * 0.2e-15, 19)
 
 
 def ports():
     return (["CLK", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)]
-            + [f"D{i}" for i in range(BITS)] + [f"Q{i}" for i in range(BITS)] + ["VDDA", "VDD", "VSS"])
+            + [f"D{i}" for i in range(BITS)] + [f"Q{i}" for i in range(BITS)]
+            + ["SLP", "VDDA", "VDD", "VSS"])
 
 
 def wrap(words, lead):
@@ -48,6 +73,7 @@ def wrap(words, lead):
 SPLIT = (("VDDA_ARR", "VDDA", "the array"),
          ("VDDA_PRE", "VDDA", "the precharge and restore devices"),
          ("VDDA_SA", "VDDA", "the senses' front ends (skewed inverter, keeper)"),
+         ("VDDA_SLP", "VDDA", "the buffer of the word lines' retention clamps (SLP)"),
          ("VDD_CTRL", "VDD", "the control logic"),
          ("VDD_DEC", "VDD", "the row decoder with its word-line drivers and dummy row"),
          ("VDD_SA", "VDD", "the senses' latches and output drivers"),
@@ -55,9 +81,10 @@ SPLIT = (("VDDA_ARR", "VDDA", "the array"),
 
 
 def body(name, sup):
-    """The macro's subcircuit NAME; sup maps ARR, PRE, SAA, CTRL, DEC, SA, WD to supply nets."""
+    """The macro's subcircuit NAME; sup maps ARR, PRE, SAA, SLP, CTRL, DEC, SA, WD to supply nets."""
     out = []
-    supplies = list(dict.fromkeys(sup[k] for k in ("ARR", "PRE", "SAA", "CTRL", "DEC", "SA", "WD")))
+    supplies = list(dict.fromkeys(sup[k] for k in ("ARR", "PRE", "SAA", "SLP", "CTRL", "DEC", "SA",
+                                                   "WD")))
     pins = ports()[:-3] + supplies + ["VSS"]
     out += wrap(pins + ["params:", "wire_array=0"], f".subckt {name}")
     al = " ".join(f"AL{i}" for i in range(4))
@@ -66,10 +93,11 @@ def body(name, sup):
     out += wrap(["CLK", "LOPEN", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)]
                 + [f"D{i}" for i in range(BITS)] + al.split() + dl
                 + ["WCLK", "RCLK", "WSEL", sup["CTRL"], "VSS", "dactyl_ctrl"], "Xctrl")
-    out.append("* row decoder, word-line drivers and the dummy row (PCHB, LOPEN, WDEN)")
+    out.append("* row decoder, word-line drivers and the dummy row (PCHB, LOPEN, WDEN); the word lines'")
+    out.append("* retention clamps on SLP, buffered on VDDA")
     out += wrap(al.split() + ["CLK", "WCLK", "RCLK", "WSEL"] + [f"WWL{r}" for r in range(WORDS)]
-                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", sup["DEC"], "VSS",
-                                                       "dactyl_rowdec"], "Xdec")
+                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", "SLP", sup["SLP"],
+                                                       sup["DEC"], "VSS", "dactyl_rowdec"], "Xdec")
     out.append("* the 16 x 16 bitcell array on VDDA")
     out += wrap([f"WBL{c}" for c in range(BITS)] + [f"WBLB{c}" for c in range(BITS)]
                 + [f"RBL{c}" for c in range(BITS)] + [f"WWL{r}" for r in range(WORDS)]
@@ -101,12 +129,13 @@ def netlist():
         "* GENERATED by cells/gen_macro.py (python3 cells/gen_macro.py cells/dactyl_macro.sp); do not",
         "* edit by hand. Blocks: dactyl_ctrl (kit standard cells, build/ctrl/dactyl_ctrl.sp from the RTL),",
         "* dactyl_rowdec, dactyl_array (cells/dactyl_array.sp), 16 x dactyl_precharge, dactyl_wdrv and",
-        "* dactyl_sense. VDDA feeds the array and the precharge/restore devices; VDD all the rest.",
+        "* dactyl_sense. VDDA feeds the array, the precharge/restore devices, the senses' front ends",
+        "* and the buffer of the word lines' retention clamps (SLP); VDD all the rest.",
         "* Leaf cells (bitcell, rowdec, column slices) come from the sign-off's cell list; benches",
         "* .include this file and build/ctrl/dactyl_ctrl.sp.",
         ".include cells/dactyl_array.sp",
     ]
-    out += body("dactyl_macro", {"ARR": "VDDA", "PRE": "VDDA", "SAA": "VDDA", "CTRL": "VDD",
+    out += body("dactyl_macro", {"ARR": "VDDA", "PRE": "VDDA", "SAA": "VDDA", "SLP": "VDDA", "CTRL": "VDD",
                                  "DEC": "VDD", "SA": "VDD", "WD": "VDD"})
     out.append("")
     out.append("* dactyl_macro_split: the same circuit with each block's supply on its own pin, for the")
@@ -114,6 +143,7 @@ def netlist():
     for pin, of, what in SPLIT:
         out.append(f"*   {pin:9s} ({of}) {what}")
     out += body("dactyl_macro_split", {"ARR": "VDDA_ARR", "PRE": "VDDA_PRE", "SAA": "VDDA_SA",
+                                       "SLP": "VDDA_SLP",
                                        "CTRL": "VDD_CTRL", "DEC": "VDD_DEC", "SA": "VDD_SA",
                                        "WD": "VDD_WD"})
     return "\n".join(out) + "\n"

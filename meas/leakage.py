@@ -5,7 +5,7 @@ Reads $SIGNOFF_DIR/lk.txt: the branch currents of every block supply of two idle
 all 0s (suffix 0) and one all 1s (suffix 1), sources vs_<block><state> with the blocks of BLOCKS.
 Over the last WINDOW of the run (CLK low since its last fall, at least 5 ns before), each supply's
 mean delivered current. Prints, each the worse of the two states:
-  ileak_na_per_bit     VDDA (array, precharge, senses' front ends) / 256 bits, nA: the
+  ileak_na_per_bit     VDDA (array, precharge, senses' front ends, SLP buffer) / 256 bits, nA: the
                        specification's row
   ileak_array_na_per_bit  the array's own supply / 256 bits, nA
   imacro_na_per_bit    the whole macro, (VDDA + VDD) / 256 bits, nA: the project's row (R10)
@@ -23,8 +23,8 @@ from meas.waves import WaveError, crossings, fmt, integrate, need, read_wrdata, 
 BITS = 256
 WINDOW = 5e-9
 # block: (supply pin of dactyl_macro_split, the product's pin it belongs to)
-BLOCKS = {"arr": "VDDA", "pre": "VDDA", "saa": "VDDA", "ctrl": "VDD", "dec": "VDD", "sa": "VDD",
-          "wd": "VDD"}
+BLOCKS = {"arr": "VDDA", "pre": "VDDA", "saa": "VDDA", "slp": "VDDA", "ctrl": "VDD", "dec": "VDD",
+          "sa": "VDD", "wd": "VDD"}
 
 
 def mean_delivered(t, i_branch, start, stop):

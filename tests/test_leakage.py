@@ -7,9 +7,11 @@ import pytest
 from meas.leakage import BLOCKS
 from waveio import VDD, ramp_wave, run, write
 
-# nA per block for state 0 and state 1 (VDDA blocks: arr, pre, saa)
-STATE0 = {"arr": 512.0, "pre": 16.0, "saa": 16.0, "ctrl": 400.0, "dec": 200.0, "sa": 100.0, "wd": 50.0}
-STATE1 = {"arr": 768.0, "pre": 8.0, "saa": 8.0, "ctrl": 300.0, "dec": 250.0, "sa": 100.0, "wd": 60.0}
+# nA per block for state 0 and state 1 (VDDA blocks: arr, pre, saa, slp)
+STATE0 = {"arr": 512.0, "pre": 16.0, "saa": 16.0, "slp": 4.0, "ctrl": 400.0, "dec": 200.0, "sa": 100.0,
+          "wd": 50.0}
+STATE1 = {"arr": 768.0, "pre": 8.0, "saa": 8.0, "slp": 2.0, "ctrl": 300.0, "dec": 250.0, "sa": 100.0,
+          "wd": 60.0}
 
 
 def leak_file(folder, s0=STATE0, s1=STATE1, t_end=40.0, drop=None, garble=False):
@@ -37,11 +39,11 @@ def test_leakage_known_answer_either_state_worse(tmp_path, swap):
     leak_file(tmp_path, s0, s1)
     rc, f, err = run("leakage", tmp_path)
     assert rc == 0, err
-    # VDDA: state 0 544, state 1 784 nA -> 784 / 256
-    assert f["ileak_na_per_bit"] == pytest.approx(784 / 256, rel=1e-3)
+    # VDDA: state 0 548, state 1 786 nA -> 786 / 256
+    assert f["ileak_na_per_bit"] == pytest.approx(786 / 256, rel=1e-3)
     assert f["ileak_array_na_per_bit"] == pytest.approx(3.0, rel=1e-3)
-    # whole macro: state 0 1294, state 1 1494 nA -> 1494 / 256
-    assert f["imacro_na_per_bit"] == pytest.approx(1494 / 256, rel=1e-3)
+    # whole macro: state 0 1298, state 1 1496 nA -> 1496 / 256
+    assert f["imacro_na_per_bit"] == pytest.approx(1496 / 256, rel=1e-3)
     # VDD: state 0 750, state 1 710 -> 750
     assert f["ivdd_idle_na"] == pytest.approx(750, rel=1e-3)
     assert f["i_ctrl_na"] == pytest.approx(400, rel=1e-3)
