@@ -43,7 +43,7 @@ $(CTRL_JSON): rtl/dactyl_ctrl.sv rtl/synth_ctrl.tcl
 $(CTRL_SP): $(CTRL_JSON) scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_JSON) $(CTRL_SP)
 
-checkerboard: ctrl $(PYDEPS)
+checkerboard: ctrl layout $(PYDEPS)
 	signoff sim signoff/dactyl.toml checkerboard --corner tt
 
 # The control logic inside the macro's behavioural model (rtl/dactyl.sv), in Icarus: the model's
