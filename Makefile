@@ -47,8 +47,8 @@ checkerboard: ctrl $(PYDEPS)
 	signoff sim signoff/dactyl.toml checkerboard --corner tt
 
 # The control logic inside the macro's behavioural model (rtl/dactyl.sv), in Icarus: the model's
-# own timing checks, random traffic and the reset test, on the RTL and on the synthesised netlist
-# (about 25 s); signoff's command bench "logic".
+# own timing and retention checks, random traffic with a retention sequence, and the reset test, on
+# the RTL and on the synthesised netlist (about 35 s on one core); signoff's command bench "logic".
 logic: ctrl
 	tb/run.sh all
 

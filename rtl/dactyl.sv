@@ -1,9 +1,12 @@
 // dactyl: behavioural model of the whole macro, the user's view (architecture sections 2 and 8).
 //
-// Ports as cells/dactyl_macro.sp, less the supplies: CLK RST_N CE WE A[3:0] D[15:0] Q[15:0].
+// Ports: CLK RST_N CE WE SLP A[3:0] D[15:0] Q[15:0], and under USE_POWER_PINS the supplies VDDA
+// VDD VSS (1 on, 0 off; without the define, all on).
 // One access a cycle, on the rising edge of CLK: CE = 0 idle, CE = 1 and WE = 1 write D to word A,
 // CE = 1 and WE = 0 read word A to Q. RST_N low at an edge makes that cycle idle, whatever CE says:
 // it clears only the latched CE and WE (design review R3) and has CE's setup and hold (R16).
+// SLP = 1 holds every word line at VSS: retention, in which VDD may be off and VDDA low (still 1
+// here).
 //
 // The control is the real RTL, rtl/dactyl_ctrl.sv, with the kit's clock gate and buffer
 // (sg13g2_lgcp_1, sg13g2_buf_4: their Verilog models come from the kit at run time). Around it
@@ -11,6 +14,7 @@
 // decoder's transistor runs:
 //   row decoder   word lines from AL gated by WCLK and RCLK; the dummy word line DWL falls last;
 //                 LOPEN = not CLK and not DWL; WDEN = WSEL and (CLK or DWL); PCHB = CLK or DWL or WDEN
+//                 (SLP high clamps WWL, RWL and DWL low)
 //   write drivers and array   16 words of 16 bits, unknown at power-up; a write word line with
 //                 WDEN high writes DL into its row
 //   senses and output latches   read bit-lines from the rows whose read word line is high, the
@@ -21,13 +25,19 @@
 //   at the pins   a setup or hold violation of A, D, CE, WE or RST_N around CLK rising, or a period
 //                 or clock phase shorter than the datasheet's, makes the latched value of that pin
 //                 unknown for the access (the word lines, the data written and Q follow);
+//   retention     an access (CLK rising, CE and RST_N not low) with SLP not low, a supply off,
+//                 VDD back but not yet the exit's reset (RST_N low over a CLK low phase and its
+//                 rise), or sooner than T_WAKE after SLP fell: its word and Q unknown; SLP moving
+//                 with CLK high or within a period of an access's rise: the access under way;
+//   supplies      VDDA off, or VDD off with SLP low, loses every word; Q is unknown while VDD is
+//                 off and until the next read;
 //   inside        the latched address or data (AL, DL) moving while a word line is high, or the
 //                 write drivers letting go or the precharge turning on under a live word line,
 //                 makes every word touched in the access unknown, and Q too if the output latch
 //                 is open; a write word line shorter than the cell's flip time leaves its word
 //                 unknown.
-// Each such event is counted (pin_violations, internal_violations); the first five of each kind
-// are reported.
+// Each event at the pins or in retention is counted in pin_violations, inside in
+// internal_violations (a supply turned off is none); the first five of each kind are reported.
 //
 // Timing figures (ns), for the supply range that LOW_VDD names:
 //                              0.9 V to below 1.08 V   1.08 V to 1.32 V   source
@@ -36,6 +46,7 @@
 //   hold of A D CE WE RST_N          0.4                   0.4            datasheet
 //   access, CLK rise to Q valid      3.10                  3.10           datasheet (worst corner, 0.9 V)
 //   Q held after CLK rise            0.25                  0.25           datasheet (earliest Q move, ff)
+//   t_wake, SLP falling to access   40                    40              datasheet (two 0.9 V periods)
 // The decoder's delays below are its slowest corner at 0.9 V (benches/rowdec.sp, ss, -40 C); the
 // 1.08 V range keeps them: a later end of the access only narrows the latches' open phase, which
 // the bench's inputs still meet at the setup time.
@@ -45,10 +56,16 @@ module dactyl #(
     parameter int LOW_VDD = 1,      // 1: 0.9 V to below 1.08 V; 0: 1.08 V to 1.32 V
     parameter int VERBOSE = 1       // 1: report the first few violations of each kind
 ) (
+`ifdef USE_POWER_PINS
+    inout  wire         VDDA,
+    inout  wire         VDD,
+    inout  wire         VSS,
+`endif
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        CE,
     input  logic        WE,
+    input  logic        SLP,
     input  logic [3:0]  A,
     input  logic [15:0] D,
     output logic [15:0] Q
@@ -59,6 +76,7 @@ module dactyl #(
     localparam real T_HOLD   = 0.4;
     localparam real T_ACCESS = 3.10;
     localparam real T_QHOLD  = 0.25;
+    localparam real T_WAKE   = 40.0;
 
     // ---- the decoder's and the array's delays ----------------------------------------------------
     // From the row decoder's bench at its slowest (benches/rowdec.sp, ss, 0.9 V, -40 C, schematic,
@@ -79,6 +97,15 @@ module dactyl #(
     localparam int NB = 16;  // bits a word (columns)
     localparam int REPORTS = 5;
 
+    // ---- the supplies --------------------------------------------------------------------------
+`ifdef USE_POWER_PINS
+    wire vdda_on = (VDDA === 1'b1) && (VSS === 1'b0);
+    wire vdd_on  = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+    wire vdda_on = 1'b1;
+    wire vdd_on  = 1'b1;
+`endif
+
     // ---- the control: the real RTL ---------------------------------------------------------------
     logic [3:0]  AL;
     logic [15:0] DL;
@@ -96,6 +123,7 @@ module dactyl #(
     logic [NB-1:0] so = 'x;           // the senses' outputs
     logic          w_bad = 1'b0;      // the write in progress is corrupt
     logic          r_bad = 1'b0;      // the read in progress is corrupt
+    logic [NB-1:0] q_lat = 'x;        // the output latches
 
     // ---- timing checks at the pins ---------------------------------------------------------------
     // Times in integer picoseconds, so that a change exactly at a limit meets it.
@@ -107,6 +135,7 @@ module dactyl #(
     localparam longint P_HOLD = longint'(T_HOLD * 1000.0);
     localparam longint P_PERIOD = longint'(T_PERIOD * 1000.0);
     localparam longint P_HALF = P_PERIOD / 2;
+    localparam longint P_WAKE = longint'(T_WAKE * 1000.0);
     localparam longint NEVER = -64'sd1000000000;
 
     int pin_violations = 0;
@@ -120,6 +149,11 @@ module dactyl #(
 
     longint t_rise = NEVER, t_fall = NEVER;
     longint t_a[4], t_d[NB], t_ce = NEVER, t_we = NEVER, t_rst = NEVER;
+    longint t_access = NEVER;     // the last access's CLK rise
+    longint t_slp_fall = NEVER;   // SLP's last fall
+    longint t_rst_low = 0;        // RST_N low since (if low)
+    longint t_vdd_on = 0;         // VDD on since (if on)
+    logic   ctrl_lost = 1'b0;     // VDD was off and the exit's reset has not come yet
     initial begin
         foreach (t_a[i]) t_a[i] = NEVER;
         foreach (t_d[i]) t_d[i] = NEVER;
@@ -157,6 +191,21 @@ module dactyl #(
         if (setup_bad(t_ce, now))  begin xc = 1'b1; pin_violation("setup of CE"); end
         if (setup_bad(t_we, now))  begin xc = 1'b1; pin_violation("setup of WE"); end
         if (setup_bad(t_rst, now)) begin xc = 1'b1; pin_violation("setup of RST_N"); end
+        // the exit's reset: RST_N low over the CLK low phase (since VDD came on) and at this edge
+        if (ctrl_lost && vdd_on && RST_N === 1'b0 &&
+            t_rst_low <= ((t_fall > t_vdd_on) ? t_fall : t_vdd_on))
+            ctrl_lost = 1'b0;
+        if (CE !== 1'b0 && RST_N !== 1'b0) begin
+            if (SLP !== 1'b0)
+                bad_access("an access in retention (SLP not low)");
+            else if (!vdda_on || !vdd_on)
+                bad_access("an access with a supply off");
+            else if (ctrl_lost)
+                bad_access("an access after VDD was off, before the exit's reset");
+            else if (t_slp_fall != NEVER && now - t_slp_fall < P_WAKE)
+                bad_access("an access sooner than t_wake after SLP fell");
+            t_access = now;
+        end
         t_rise = now;
     end
 
@@ -192,8 +241,33 @@ module dactyl #(
     end
     always @(RST_N) begin
         t_rst = ps($realtime);
+        if (RST_N === 1'b0) t_rst_low = t_rst;
         if (hold_bad(t_rst)) begin xc = 1'b1; pin_violation("hold of RST_N"); end
     end
+    // SLP moves only with CLK low and a period after the last access's CLK rise (its setting at
+    // time 0 aside)
+    always @(SLP) begin : slp_change
+        longint now;
+        now = ps($realtime);
+        if (now > 0) begin
+            if (CLK !== 1'b0) pin_violation("SLP moved while CLK was high");
+            else if (t_access != NEVER && now - t_access < P_PERIOD)
+                pin_violation("SLP moved within a period of an access");
+            if (SLP === 1'b0) t_slp_fall = now;
+        end
+        if (SLP !== 1'b0 && (wwl !== '0 || rwl !== '0 || dwl !== 1'b0)) corrupt_access("SLP rose");
+    end
+
+    // An access that retention forbids: its word (every word if A is unknown) and Q unknown, and
+    // the gated clocks and WSEL unknown for it.
+    task automatic bad_access(input string what);
+        pin_violation(what);
+        xc = 1'b1;
+        if ($isunknown(A)) foreach (mem[r]) mem[r] = 'x;
+        else mem[A] = 'x;
+        so = 'x;
+        q_lat = 'x;
+    endtask
 
     // What the blocks below see of the control's outputs: unknown where a pin was violated.
     logic [3:0]  al_v;
@@ -210,11 +284,11 @@ module dactyl #(
 
     // ---- row decoder (behavioural) ---------------------------------------------------------------
     for (genvar r = 0; r < NW; r++) begin : g_rows
-        assign #(T_WL_ON, T_WL_OFF) wwl[r] = wclk_v & (al_v == 4'(r));
-        assign #(T_WL_ON, T_WL_OFF) rwl[r] = rclk_v & (al_v == 4'(r));
+        assign #(T_WL_ON, T_WL_OFF) wwl[r] = wclk_v & (al_v == 4'(r)) & ~SLP;
+        assign #(T_WL_ON, T_WL_OFF) rwl[r] = rclk_v & (al_v == 4'(r)) & ~SLP;
     end
     // the dummy row copies a row's enable path on a heavier load: up with the rows, down last
-    assign #(T_WL_ON, T_DWL_OFF) dwl = wclk_v | rclk_v;
+    assign #(T_WL_ON, T_DWL_OFF) dwl = (wclk_v | rclk_v) & ~SLP;
     // the latches shut shortly after CLK rises and open only once DWL is down (design review R1)
     assign #(T_LOPEN_ON, T_LOPEN_OFF) LOPEN = ~CLK & ~dwl;
     // write drivers from CLK, ahead of the word line, until DWL is down (R12)
@@ -228,6 +302,19 @@ module dactyl #(
 
     // ---- array, write drivers ---------------------------------------------------------------------
     initial foreach (mem[r]) mem[r] = 'x;   // unknown at power-up
+
+    // the supplies: VDDA off loses the words, and so does VDD off with the word lines not clamped;
+    // VDD off loses the output latches and the control's latched CE and WE
+    always @(vdda_on or vdd_on or SLP) begin
+        if (!vdda_on || (!vdd_on && SLP !== 1'b1)) foreach (mem[r]) mem[r] = 'x;
+    end
+    always @(vdd_on) begin
+        if (!vdd_on) begin
+            if ($realtime > 0) ctrl_lost = 1'b1;   // not the supplies' settling at time 0
+            so = 'x;
+            q_lat = 'x;
+        end else t_vdd_on = ps($realtime);
+    end
 
     realtime       t_wwl_on [NW];
 
@@ -289,7 +376,7 @@ module dactyl #(
                     end
                 end
                 1'b0: begin
-                    if (w_unk[r] || w_bad || $isunknown(dl_v) ||
+                    if (w_unk[r] || w_bad || $isunknown(dl_v) || !vdda_on ||
                         ($realtime - t_wwl_on[r]) < T_FLIP)
                         mem[r] = 'x;
                     else
@@ -316,6 +403,7 @@ module dactyl #(
         // a read bit-line stays high unless a cell on a live read word line stores 0
         logic [NB-1:0] rbl;
         rbl = '1;
+        if (!vdda_on) return 'x;
         for (int r = 0; r < NW; r++)
             if (rwl[r] !== 1'b0) rbl = rbl & ((rwl[r] === 1'b1) ? mem[r] : (mem[r] | 'x));
         return rbl;
@@ -336,13 +424,14 @@ module dactyl #(
         r_bad = 1'b0;
     end
 
-    // output latch, open while RCLK is high, then the Q driver
-    logic [NB-1:0] q_lat = 'x;
+    // output latch, open while RCLK is high, then the Q driver (on VDD)
+    logic [NB-1:0] q_out = 'x;
     always @(rclk_v or so) begin
         if (rclk_v === 1'b1) q_lat = so;
         else if (rclk_v !== 1'b0) q_lat = 'x;
     end
-    always @(q_lat) Q <= #(T_QHOLD) q_lat;
+    always @(q_lat) q_out <= #(T_QHOLD) q_lat;
+    assign Q = vdd_on ? q_out : 'x;
 
     // the checks' totals, once at the end of the simulation
     final begin

@@ -42,7 +42,7 @@ module dactyl_reset_tb #(
     wire  [15:0] Q;
 
     dactyl #(.LOW_VDD(LOW_VDD)) dut (
-        .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q)
+        .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE), .SLP(1'b0), .A(A), .D(D), .Q(Q)
     );
 
     int unknown = 0, wrong = 0, checks = 0;

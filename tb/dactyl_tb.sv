@@ -24,6 +24,12 @@
 //     T_QHOLD after CLK rises (Q holds through idle, write and reset cycles).
 // An unknown Q where the scoreboard expects data fails the check like a wrong bit.
 //
+// Retention, after the traffic, on a clock of its own held low between its cycles: every word
+// written afresh, an idle cycle, SLP up, the pins unknown and VDD off for 1 us with VDDA on, RST_N
+// low and VDD up, the exit's reset cycle (CE unknown), SLP down, and from exactly t_wake on every
+// word read back at the minimum period, Q checked as above (retention_checks; failures count them
+// too). Needs USE_POWER_PINS.
+//
 // Prints `logic.failures = N` and the traffic's counts; the model prints its violations.
 `timescale 1ns / 1ps
 
@@ -39,15 +45,20 @@ module dactyl_tb #(
     localparam real TQH    = 0.25;                    // Q held after CLK rises
     localparam real TFALL  = 0.05;                    // "fall" timing: after CLK falls
     localparam real TEPS   = 0.001;                   // 1 ps
+    localparam real TWAKE  = 40.0;                    // SLP falling to the first access
 
     logic        CLK = 1'b0;
     logic        RST_N, CE, WE;
+    logic        SLP = 1'b0;
     logic [3:0]  A;
     logic [15:0] D;
     wire  [15:0] Q;
+    logic        vdda = 1'b1, vdd = 1'b1;
+    wire         VDDA = vdda, VDD = vdd, VSS = 1'b0;
 
     dactyl #(.LOW_VDD(LOW_VDD)) dut (
-        .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q)
+        .VDDA(VDDA), .VDD(VDD), .VSS(VSS),
+        .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE), .SLP(SLP), .A(A), .D(D), .Q(Q)
     );
 
     // ---- a fixed-seed generator (xorshift32), the same on any simulator -------------------------
@@ -143,7 +154,8 @@ module dactyl_tb #(
     endfunction
 
     // ---- clock -----------------------------------------------------------------------------------
-    // cycle k's CLK rises at (k + 1) T; 50% duty
+    // cycle k's CLK rises at (k + 1) T; 50% duty; one idle cycle after the last, then the
+    // retention phase drives CLK
     initial begin
         repeat (CYCLES + 1) begin
             #(T / 2) CLK = 1'b0;
@@ -156,7 +168,7 @@ module dactyl_tb #(
     logic [15:0] ref_mem [16];
     logic [15:0] last_q;
     logic        q_defined = 1'b0;
-    int failures = 0, checks = 0;
+    int failures = 0, checks = 0, ret_checks = 0;
     int n_read = 0, n_write = 0, n_idle = 0, n_reset = 0, n_reset_access = 0;
     int n_tm [4] = '{0, 0, 0, 0};
 
@@ -187,6 +199,51 @@ module dactyl_tb #(
             if (exp_read[k]) check_q(exp_word[k], "CLK falling", k);
         end
     end
+
+    // ---- retention --------------------------------------------------------------------------------
+    // one cycle of the retention phase's clock, from its rise: the next cycle's pins at the hold
+    // time, and Q checked at T_ACCESS and at CLK falling when the cycle reads `want`
+    int rk = CYCLES + 1;   // the retention phase's cycles, numbered on from the traffic's
+    task automatic mcycle(input logic rd, input logic [15:0] want, input logic rst_n,
+                          input logic ce, input logic we, input logic [3:0] a, input logic [15:0] d);
+        CLK = 1'b1;
+        #(TH) begin RST_N = rst_n; CE = ce; WE = we; A = a; D = d; end
+        #(TACC + TEPS - TH) if (rd) begin ret_checks++; check_q(want, "retention, T_ACCESS", rk); end
+        #(T / 2 - TACC - TEPS) if (rd) begin ret_checks++; check_q(want, "retention, CLK falling", rk); end
+        CLK = 1'b0;
+        #(T / 2);
+        rk++;
+    endtask
+
+    // starts with CLK low, at least a period after the last rise, the pins of an idle cycle set
+    task automatic retention();
+        logic [15:0] w [16];
+        foreach (w[i]) w[i] = 16'(rnd());
+        CE = 1'b1; WE = 1'b1; A = 4'd0; D = w[0];
+        #(T / 2);
+        for (int i = 0; i < 16; i++)
+            if (i < 15) mcycle(1'b0, 'x, 1'b1, 1'b1, 1'b1, 4'(i + 1), w[i + 1]);
+            else mcycle(1'b0, 'x, 1'b1, 1'b0, 1'bx, 'x, 'x);
+        foreach (ref_mem[i]) ref_mem[i] = w[i];
+        // entry: an idle cycle, CLK held low, SLP up, the user's pins and VDD down
+        mcycle(1'b0, 'x, 1'b1, 1'b0, 1'bx, 'x, 'x);
+        SLP = 1'b1;
+        #(T) begin RST_N = 1'bx; CE = 1'bx; end
+        vdd = 1'b0;
+        #(1000.0);
+        // exit: RST_N low, VDD up, the reset cycle, SLP down, the first read at t_wake
+        RST_N = 1'b0;
+        #(T) vdd = 1'b1;
+        #(T);
+        mcycle(1'b0, 'x, 1'b1, 1'b0, 1'bx, 'x, 'x);
+        SLP = 1'b0;
+        #(TSU) begin CE = 1'b1; WE = 1'b0; A = 4'd0; end
+        #(TWAKE - TSU);
+        for (int i = 0; i < 16; i++)
+            if (i < 15) mcycle(1'b1, ref_mem[i], 1'b1, 1'b1, 1'b0, 4'(i + 1), 'x);
+            else mcycle(1'b1, ref_mem[i], 1'b1, 1'b0, 1'bx, 'x, 'x);
+        mcycle(1'b0, 'x, 1'b1, 1'b0, 1'bx, 'x, 'x);
+    endtask
 
     initial begin : main
         cyc_t c;
@@ -227,8 +284,10 @@ module dactyl_tb #(
                 join_none
             end
         end
-        // let the last read's checks finish
-        #(T);
+        // the last cycle's pins are held; the next rise is idle
+        #(TH) begin CE = 1'b0; RST_N = 1'b1; A = 'x; D = 'x; WE = 'x; end
+        #(2 * T - TH);
+        retention();
         $display("logic.cycles = %0d", CYCLES);
         $display("logic.reads = %0d", n_read);
         $display("logic.writes = %0d", n_write);
@@ -240,6 +299,7 @@ module dactyl_tb #(
         $display("logic.timing_fall = %0d", n_tm[TM_FALL]);
         $display("logic.timing_late = %0d", n_tm[TM_LATE]);
         $display("logic.checks = %0d", checks);
+        $display("logic.retention_checks = %0d", ret_checks);
         $display("logic.pin_violations = %0d", dut.pin_violations);
         $display("logic.internal_violations = %0d", dut.internal_violations);
         $display("logic.failures = %0d", failures);
