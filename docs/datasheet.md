@@ -25,11 +25,12 @@ this landing (README, Results); sim is one `signoff sim signoff/dactyl.toml BENC
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, latched; holds through idle and write cycles (but see "Q during a read") |
 | RST_N | in | low clears the latched CE and WE through the input latches' open phase, so the next cycle is idle; an access already under way completes. It is sampled like CE and has CE's setup and hold |
+| SLP | in | on VDDA's domain: 1 holds every word line at VSS and the array in retention, where VDD may be off and VDDA at V_ret; 0 for access. See "Retention (SLP)" |
 | VDDA | supply | the array, the bit-line precharge and restore, and the senses' front ends (skewed inverter and keeper), all the devices that meet a bit-line |
 | VDD | supply | the control, the decoder, the write drivers, the senses' latches and Q drivers |
 | VSS | ground | |
 
-**Supplies.** VDDA and VDD may differ by at most 50 mV, either way. Row supplies_apart reads 0 and
+**Supplies.** Outside retention, VDDA and VDD may differ by at most 50 mV, either way. Row supplies_apart reads 0 and
 1 right on one column with VDDA 50 mV above and below VDD at every corner (CI, schematic); the
 column's idle current then stays at nanoamperes, since no device on VDD meets a bit-line.
 
@@ -42,6 +43,7 @@ column's idle current then stays at nanoamperes, since no device on VDD meets a 
 | hold: A, D, CE, WE, RST_N stable after CLK rises | 0.4 ns | 0.4 ns | the input latches close on LOPEN, shortly after CLK rises |
 | access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%; at most 3.10 ns at 0.9 V, 1.56 ns at 1.08 V |
 | Q valid: CLK rise to the last move of Q in a read | see "Q during a read" | | sample Q at CLK falling or later |
+| t_wake: SLP falling to the first access's CLK rise | 40 ns | 40 ns | see "Retention (SLP)" |
 
 Setup and hold are given at the macro's pins; the checkerboard bench drives them from kit buffers and
 prints what the pins saw (t_setup_pin_ns, t_hold_pin_ns). The kit has Liberty only at 1.08, 1.2 and
@@ -119,6 +121,51 @@ At ss, 0.9 V, -40 C, the pulse ends at 3.08 ns, within that corner's access time
 worst, in the Figures below). A user who samples Q at CLK falling (5 ns after the rise at the 10 ns
 period, 10 ns at 20 ns) never sees the pulse. A later revision may open the output latch from a
 replica column instead, so that Q moves once.
+
+## Retention (SLP)
+
+SLP = 1 holds every word line (write, read and the dummy row's) at VSS through a clamp whose gate
+is SLP buffered on VDDA, so nothing on VDD is needed to keep the words: in retention VDD may be
+switched off and VDDA lowered to V_ret. Q is not driven while VDD is off; the user's isolation
+holds it.
+
+| step | what the pins do |
+|---|---|
+| entry | after the last access, one cycle of CE = 0 (or CLK held low for a period); SLP rises while CLK is low, at least one minimum period after the last access's CLK rise; then VDD may fall to 0 and VDDA to V_ret |
+| retention | CLK held low, no access; A, D, CE, WE and RST_N are not sampled |
+| exit | VDDA back in the operating range; VDD up with CLK still low; RST_N low over one CLK low phase and its rising edge (the exit's reset); SLP falls while CLK is low |
+| first access | its CLK rise at least t_wake after SLP falls; Q is defined again from the first read |
+
+| parameter | value | note |
+|---|---|---|
+| SLP rising to VDD and VDDA falling | TBD (circuit bench) | the clamps holding every word line |
+| t_wake: SLP falling to the first access's CLK rise | at least 40 ns | two cycles at the 0.9 V period, both supply ranges; transistor run: TBD (circuit bench) |
+| V_ret: lowest VDDA in retention | TBD (circuit bench) | hold failure rate below 1e-9 a bit at each of the five corners |
+| retention current, VDD off, VDDA = V_ret + 50 mV | TBD (circuit bench) | tt, 27 C |
+| retention current, VDD off, VDDA = 1.32 V | TBD (circuit bench) | ff, 85 C |
+
+If VDD stays on through retention, the exit needs no reset: SLP falls while CLK is low and the
+first access follows t_wake later. The words are lost if VDDA goes off, or if VDD goes off while
+SLP is low (the word lines are then not held).
+
+**In the behavioural model.** The model (rtl/dactyl.sv) has the pin SLP and, under the define
+USE_POWER_PINS, the supplies VDDA, VDD and VSS as ports holding 1 (on) or 0 (off); without the
+define they are taken as on, and a VDDA at V_ret is 1 too. It keeps the words while VDDA is on and
+makes them all unknown when VDDA goes off, or VDD goes off while SLP is low; Q is unknown while VDD
+is off and until the first read after it. An access (CLK rising with CE and RST_N not low) while SLP
+is not low, with a supply off, after VDD was off and before the exit's reset, or sooner than
+t_wake after SLP fell makes its word and Q unknown and counts as a pin violation; so does SLP
+moving while CLK is high or within a minimum period of an access's CLK rise.
+
+The logic bench's random traffic ends with a retention sequence, on the control's RTL and its
+synthesised netlist at both supply ranges: every word written, entry, VDD off for 1 us with VDDA
+on and the other pins unknown, the exit's reset with CE unknown, SLP falling, the first read at
+exactly t_wake, every word read back (128 checks of Q over the four runs, none failed, no pin
+violation). The model's check bench runs 71 retention cases at each supply range: a full
+retention cycle keeps every word; an access in retention, one 1 ps before t_wake and one after VDD
+came back without the exit's reset leave their word and Q unknown and count one violation; VDD
+off with SLP low, or VDDA off, loses the words (logic, `make -s logic` on commit 56d1610, not yet
+in CI). No transistor bench of retention has run yet.
 
 ## Figures
 
