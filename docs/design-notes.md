@@ -513,6 +513,15 @@ decoder's bench at ss 0.9 V, ss 1.08 V and ff 1.32 V (`signoff sim signoff/dacty
 - **The planted latch fault could not be built as first written.** Opening the latches on `!CLK`
   left LOPEN unconnected, and scripts/ctrl_netlist.py refuses an unconnected port. The patch opens
   them on `LOPEN | ~CLK`, the same function (LOPEN is high only while CLK is low), with LOPEN kept.
+- **Retention checks that could not fail (tb/dactyl_checks_tb.sv, first runs on commit 56d1610's
+  tree).** Each retention rule of the model was taken out in turn in a scratch copy (not kept):
+  two went unseen. Q was checked only 500 ns into VDD off, when the output latches' loss had made
+  it unknown anyway, so Q driven with VDD off passed; and only resets held over the whole low phase
+  or none at all were tried, so a reset that fell within the low phase passed as the exit's. Fix:
+  Q is checked 1 ps after VDD falls too, and a case reads after a reset short of the low phase.
+  The word-line clamp changes no word (the access in retention is made unknown either way), so a
+  case checks the word lines low during that access. Also `+define+USE_POWER_PINS` on iverilog's
+  command line is read as a file name; the define is `-D` there.
 - **OpenSTA gives a borrowing latch a slack of 0.** The input latches are open when the inputs
   arrive at the setup time, so every latch D pin showed 0 ns and the worst setup slack was 0
   whatever the margins. flow/sta.tcl takes, at a latch that borrows, the borrow it has left (max
