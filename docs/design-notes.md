@@ -513,8 +513,8 @@ decoder's bench at ss 0.9 V, ss 1.08 V and ff 1.32 V (`signoff sim signoff/dacty
 - **The planted latch fault could not be built as first written.** Opening the latches on `!CLK`
   left LOPEN unconnected, and scripts/ctrl_netlist.py refuses an unconnected port. The patch opens
   them on `LOPEN | ~CLK`, the same function (LOPEN is high only while CLK is low), with LOPEN kept.
-- **Retention checks that could not fail (tb/dactyl_checks_tb.sv, first runs on commit 56d1610's
-  tree).** Each retention rule of the model was taken out in turn in a scratch copy (not kept):
+- **Retention checks that could not fail (tb/dactyl_checks_tb.sv, first runs, before commit
+  56d1610).** Each retention rule of the model was taken out in turn in a scratch copy (not kept):
   two went unseen. Q was checked only 500 ns into VDD off, when the output latches' loss had made
   it unknown anyway, so Q driven with VDD off passed; and only resets held over the whole low phase
   or none at all were tried, so a reset that fell within the low phase passed as the exit's. Fix:
