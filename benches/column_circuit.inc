@@ -138,7 +138,11 @@ Xc15 WBL WBLB RBL WWL15 RWL15 S15 SB15 VDDA 0 dactyl_bitcell
 CRBL  RBL  0 11.8f
 CWBL  WBL  0 10.8f
 CWBLB WBLB 0 8.8f
-Xpre PCHB RBL WBL WBLB VDDA dactyl_precharge
+* SLPC (the decoder's buffered SLP, low in access) from a kit buffer on VDDA behind 50 ohm
+Vslpc slpc_s 0 0
+Rslpc slpc_s slpc_r 50
+Xslpc SLPC slpc_r VDDA 0 sg13g2_buf_1
+Xpre PCHB SLPC RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
 Xsa  RBL rclk Q VDDA VDD 0 dactyl_sense
 * Q's load: a kit inverter and about 25 um of wire

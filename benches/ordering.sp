@@ -119,7 +119,7 @@ Cw_rclk RCLK 0 {cwire}
 Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PCHB LOPEN WDEN SLP VDDA vdec 0 dactyl_rowdec
++ PCHB LOPEN WDEN SLP SLPC VDDA vdec 0 dactyl_rowdec
 
 * ---- the array's 16 rows on the word lines
 Xrow0 WWL0 RWL0 BL VDDA 0 ordering_rowload
@@ -141,22 +141,22 @@ Xrow15 WWL15 RWL15 BL VDDA 0 ordering_rowload
 
 * ---- next stages of PCHB and WDEN: the 16 column slices' precharge and write drivers on the same
 * held bit-lines; the write drivers' data (DL) held at 0 by a kit tie cell
-Xpre0 PCHB BL BL BL VDDA dactyl_precharge
-Xpre1 PCHB BL BL BL VDDA dactyl_precharge
-Xpre2 PCHB BL BL BL VDDA dactyl_precharge
-Xpre3 PCHB BL BL BL VDDA dactyl_precharge
-Xpre4 PCHB BL BL BL VDDA dactyl_precharge
-Xpre5 PCHB BL BL BL VDDA dactyl_precharge
-Xpre6 PCHB BL BL BL VDDA dactyl_precharge
-Xpre7 PCHB BL BL BL VDDA dactyl_precharge
-Xpre8 PCHB BL BL BL VDDA dactyl_precharge
-Xpre9 PCHB BL BL BL VDDA dactyl_precharge
-Xpre10 PCHB BL BL BL VDDA dactyl_precharge
-Xpre11 PCHB BL BL BL VDDA dactyl_precharge
-Xpre12 PCHB BL BL BL VDDA dactyl_precharge
-Xpre13 PCHB BL BL BL VDDA dactyl_precharge
-Xpre14 PCHB BL BL BL VDDA dactyl_precharge
-Xpre15 PCHB BL BL BL VDDA dactyl_precharge
+Xpre0 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre1 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre2 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre3 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre4 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre5 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre6 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre7 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre8 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre9 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre10 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre11 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre12 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre13 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre14 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre15 PCHB SLPC BL BL BL VDDA dactyl_precharge
 Xtdl dl0 VDRV 0 sg13g2_tielo
 Xwd0 dl0 WDEN BL BL VDRV 0 dactyl_wdrv
 Xwd1 dl0 WDEN BL BL VDRV 0 dactyl_wdrv

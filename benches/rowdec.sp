@@ -88,7 +88,7 @@ Cw_rclk RCLK 0 {cwire}
 Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PCHB LOPEN WDEN SLP VDDA vdec 0 dactyl_rowdec
++ PCHB LOPEN WDEN SLP SLPC VDDA vdec 0 dactyl_rowdec
 
 * the array's rows: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL).
 * With every bit-line held at VDD the 16 cells of a row are one circuit: each row is the cell's eight
@@ -132,22 +132,22 @@ Cw_rwl15 RWL15 0 {crwl}
 
 * next stages of PCHB and WDEN: the 16 column slices' precharge and write drivers on the same held
 * bit-lines; each write driver takes its data from one of the 16 spare latches (holding 0)
-Xpre0 PCHB BL BL BL VDDA dactyl_precharge
-Xpre1 PCHB BL BL BL VDDA dactyl_precharge
-Xpre2 PCHB BL BL BL VDDA dactyl_precharge
-Xpre3 PCHB BL BL BL VDDA dactyl_precharge
-Xpre4 PCHB BL BL BL VDDA dactyl_precharge
-Xpre5 PCHB BL BL BL VDDA dactyl_precharge
-Xpre6 PCHB BL BL BL VDDA dactyl_precharge
-Xpre7 PCHB BL BL BL VDDA dactyl_precharge
-Xpre8 PCHB BL BL BL VDDA dactyl_precharge
-Xpre9 PCHB BL BL BL VDDA dactyl_precharge
-Xpre10 PCHB BL BL BL VDDA dactyl_precharge
-Xpre11 PCHB BL BL BL VDDA dactyl_precharge
-Xpre12 PCHB BL BL BL VDDA dactyl_precharge
-Xpre13 PCHB BL BL BL VDDA dactyl_precharge
-Xpre14 PCHB BL BL BL VDDA dactyl_precharge
-Xpre15 PCHB BL BL BL VDDA dactyl_precharge
+Xpre0 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre1 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre2 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre3 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre4 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre5 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre6 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre7 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre8 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre9 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre10 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre11 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre12 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre13 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre14 PCHB SLPC BL BL BL VDDA dactyl_precharge
+Xpre15 PCHB SLPC BL BL BL VDDA dactyl_precharge
 Xwd0 lx0 WDEN BL BL VDRV 0 dactyl_wdrv
 Xwd1 lx1 WDEN BL BL VDRV 0 dactyl_wdrv
 Xwd2 lx2 WDEN BL BL VDRV 0 dactyl_wdrv

@@ -11,7 +11,8 @@
 *   LOPEN = not CLK and not DWL     (the input latches open only after every word line is low)
 *   WDEN  = WSEL and (CLK or DWL)   (the write drivers start from CLK, ahead of WWL, which waits for
 *                                    the clock gate, and hold until DWL has fallen: R12)
-* SLP (retention, on VDDA): 1 clamps every word line and DWL to VSS, with VDD on or off.
+* SLP (retention, on VDDA): 1 clamps every word line and DWL to VSS, with VDD on or off; SLPC, its
+* buffered copy, also turns off the write bit-lines' restore headers in the column slices.
 *
 * Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
 *   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 28.4 fF of wire (the drawn array's extracted WWL),
@@ -95,7 +96,7 @@ XN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .subckt dactyl_rowdec A0 A1 A2 A3 CLK WCLK RCLK WSEL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PCHB LOPEN WDEN SLP VDDA VDD VSS
++ PCHB LOPEN WDEN SLP SLPC VDDA VDD VSS
 
 * address inverters: true and complement of each bit, one inverter load on the control's latch
 Xai0 A0 A0B VDD VSS dactyl_rowdec_ainv
@@ -182,13 +183,14 @@ Xr15 PAN3 PBN3 RENB RWL15 VHR VDD VSS dactyl_rowdec_row
 * SLP buffered by two inverters on VDDA, the supply that stays on in retention: SLPC holds the gate
 * of one clamp NMOS on every word line and the dummy's, so no word line can rise while VDD is off or
 * ramping. The buffer's PMOS sit in an n-well on VDDA.
-* first inverter: minimum, into the second's gates (about 2 fF)
+* first inverter: minimum, into the second's gates (about 3 fF)
 XslP1 SLPB SLP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XslN1 SLPB SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* second inverter: 33 clamp gates (about 15 fF) and 50 um of wire; SLP moves only on entry and exit,
-* so 0.6/0.3 um is ample (a few ns)
-XslP2 SLPC SLPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XslN2 SLPC SLPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* second inverter: 33 clamp gates (about 15 fF), the 32 restore headers of the column slices
+* (1.5/0.30 each, about 160 fF) and their wire (about 20 fF); SLP moves only on entry and exit, two
+* cycles ahead of the first access, so 1.2/0.6 um (a few ns at ss) is ample
+XslP2 SLPC SLPB VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XslN2 SLPC SLPB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 Cw_slpc SLPC VSS 10f
 * clamps 0.3/0.13: off in access (gate at VSS, drain on a word line at VSS when idle), so they add
 * only their drain (about 0.3 fF) to a word line of about 35 fF; on in retention, where nothing

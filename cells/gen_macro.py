@@ -5,7 +5,7 @@ Usage: python3 cells/gen_macro.py OUTPUT
 
 The macro is regular: one control block, one row decoder (with the word lines' retention clamps on
 SLP), one array and 16 instances of each column slice (precharge, write driver, sense). The
-periphery's wires across the columns (PCHB, WDEN, RCLK) are estimated loads, always present, each as
+periphery's wires across the columns (PCHB, WDEN, RCLK, SLPC) are estimated loads, always present, each as
 long as the drawn array is wide (its width from the layout script's own constants). The array's own lines (bit-lines and word lines) carry
 estimated loads behind the parameter wire_array: 0, since the array is drawn and simulated from its
 extracted netlist, which holds their capacitance; 1 puts the estimates back for a study of the
@@ -48,7 +48,7 @@ def array_width_um(path=LAYOUT):
     return cols * k["W"] + (-(-cols // every) + 1) * k["WT"]
 
 
-# Control wires across the columns (PCHB, WDEN, RCLK): the drawn array's width (95.24 um).
+# Control wires across the columns (PCHB, WDEN, RCLK, SLPC): the drawn array's width (95.24 um).
 C_COLBUS_F = round(array_width_um() * 0.2e-15, 19)
 
 
@@ -96,7 +96,7 @@ def body(name, sup):
     out.append("* row decoder, word-line drivers and the dummy row (PCHB, LOPEN, WDEN); the word lines'")
     out.append("* retention clamps on SLP, buffered on VDDA")
     out += wrap(al.split() + ["CLK", "WCLK", "RCLK", "WSEL"] + [f"WWL{r}" for r in range(WORDS)]
-                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", "SLP", sup["SLP"],
+                + [f"RWL{r}" for r in range(WORDS)] + ["PCHB", "LOPEN", "WDEN", "SLP", "SLPC", sup["SLP"],
                                                        sup["DEC"], "VSS", "dactyl_rowdec"], "Xdec")
     out.append("* the 16 x 16 bitcell array on VDDA")
     out += wrap([f"WBL{c}" for c in range(BITS)] + [f"WBLB{c}" for c in range(BITS)]
@@ -104,7 +104,7 @@ def body(name, sup):
                 + [f"RWL{r}" for r in range(WORDS)] + [sup["ARR"], "VSS", "dactyl_array"], "Xarr")
     out.append("* column slices, one instance per bit (no m=)")
     for c in range(BITS):
-        out.append(f"Xpre{c} PCHB RBL{c} WBL{c} WBLB{c} {sup['PRE']} dactyl_precharge")
+        out.append(f"Xpre{c} PCHB SLPC RBL{c} WBL{c} WBLB{c} {sup['PRE']} dactyl_precharge")
     for c in range(BITS):
         out.append(f"Xwd{c} DL{c} WDEN WBL{c} WBLB{c} {sup['WD']} VSS dactyl_wdrv")
     for c in range(BITS):
@@ -117,7 +117,7 @@ def body(name, sup):
     for r in range(WORDS):
         for net in ("WWL", "RWL"):
             out.append(f"Cw_{net.lower()}{r} {net}{r} VSS {{wire_array*{C_WORDLINE_F:.4g}}}")
-    for net in ("PCHB", "WDEN", "RCLK"):
+    for net in ("PCHB", "WDEN", "RCLK", "SLPC"):
         out.append(f"Cw_{net.lower()} {net} VSS {C_COLBUS_F:.4g}")
     out.append(f".ends {name}")
     return out
