@@ -55,7 +55,9 @@ def read_curve(path):
     return np.array(rows)
 
 
-def check_curve(vin, vout, name):
+def check_curve(vin, vout, name, min_swing=0.5):
+    """Refuse a curve that is too short, not finite, not swept upwards or rising; and, unless
+    min_swing is 0, one whose output swings less than min_swing of the sweep (not an inverter)."""
     if len(vin) < MIN_POINTS:
         raise CurveError(f"{name}: {len(vin)} points, need at least {MIN_POINTS}")
     if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
@@ -65,8 +67,64 @@ def check_curve(vin, vout, name):
     if np.any(np.diff(vout) > RISE_TOL):
         raise CurveError(f"{name}: output rises with input; not an inverter curve")
     span = vin[-1] - vin[0]
-    if vout[0] - vout[-1] < 0.5 * span:
+    if vout[0] - vout[-1] < min_swing * span:
         raise CurveError(f"{name}: output swings less than half the sweep; not an inverter curve")
+
+
+def diagonal_gap(q_in, qb_out, qb_in, q_out, min_swing=0.5):
+    """d(c) = x_f(c) - x_g(c) on the lines x - y = c that both curves meet: (c, x_f, x_g), c
+    increasing, on the union of both curves' samples (the curves checked first, check_curve)."""
+    q_in, qb_out, qb_in, q_out = (np.asarray(a, dtype=float) for a in (q_in, qb_out, qb_in, q_out))
+    check_curve(q_in, qb_out, "curve QB(Q)", min_swing)
+    check_curve(qb_in, q_out, "curve Q(QB)", min_swing)
+    if abs(q_in[0] - qb_in[0]) > 0.01 * (q_in[-1] - q_in[0]) or \
+            abs(q_in[-1] - qb_in[-1]) > 0.01 * (q_in[-1] - q_in[0]):
+        raise CurveError("the two sweeps do not cover the same range")
+    # c = x - y along each curve, strictly increasing along f (x up, y down) and, for g,
+    # increasing as QB falls: reverse g's samples.
+    cf = q_in - qb_out
+    cg = (q_out - qb_in)[::-1]
+    xg = q_out[::-1]
+    lo, hi = max(cf[0], cg[0]), min(cf[-1], cg[-1])
+    if not lo < hi:
+        raise CurveError("the curves share no diagonal; not a butterfly")
+    c = np.union1d(cf, cg)
+    c = np.concatenate(([lo], c[(c > lo) & (c < hi)], [hi]))
+    return c, np.interp(c, cf, q_in), np.interp(c, cg, xg)
+
+
+def signed_lobes(q_in, qb_out, qb_in, q_out):
+    """Each lobe's square side with a sign, for a cell that may have lost a state: (q0, q1), in
+    the curves' unit. Where a lobe is open it is the largest square of that lobe, as snm_lobes
+    gives it; where it is closed (the curves no longer cross on its side) it is negative.
+
+    The curves need not swing (a cell that lost a state has an inverter stuck near a rail), only
+    be finite, long enough, swept upwards and not rising. With d(c) = x_f(c) - x_g(c)
+    (diagonal_gap): the upper-left lobe (Q = 0 held) lies where d > 0 on the side c <= 0 of the
+    diagonal Q = QB, the lower-right (Q = 1) where d < 0 on the side c >= 0. Lobe q0 is the
+    largest d over the run of d > 0 that holds the largest d on c <= 0 (a lobe that reaches past
+    the diagonal is measured whole); when no d on c <= 0 is positive, the lobe is closed and q0
+    is that largest d, <= 0. Likewise q1 with -d on c >= 0. The run keeps each lobe apart from the
+    other's stable corner, where d meets 0 (snm_lobes reads about 0 for a closed lobe there).
+    A closed lobe's value is its sign: past closure it jumps (the stable point vanishes), so only
+    an open lobe's size is a margin."""
+    c, x_f, x_g = diagonal_gap(q_in, qb_out, qb_in, q_out, min_swing=0.0)
+    d = x_f - x_g
+    out = []
+    for sgn, side in ((1.0, c <= 0), (-1.0, c >= 0)):
+        s = sgn * d
+        idx = np.flatnonzero(side)
+        i = int(idx[np.argmax(s[idx])])
+        if s[i] <= 0:
+            out.append(float(s[i]))
+            continue
+        a = b = i
+        while a > 0 and s[a - 1] > 0:
+            a -= 1
+        while b < len(s) - 1 and s[b + 1] > 0:
+            b += 1
+        out.append(float(np.max(s[a:b + 1])))
+    return tuple(out)
 
 
 def snm_squares(q_in, qb_out, qb_in, q_out):
@@ -76,24 +134,7 @@ def snm_squares(q_in, qb_out, qb_in, q_out):
     f: QB = f(Q) sampled as (q_in, qb_out); g: Q = g(QB) sampled as (qb_in, q_out).
     A lobe that does not exist gives a side of 0 or below.
     """
-    q_in, qb_out, qb_in, q_out = (np.asarray(a, dtype=float) for a in (q_in, qb_out, qb_in, q_out))
-    check_curve(q_in, qb_out, "curve QB(Q)")
-    check_curve(qb_in, q_out, "curve Q(QB)")
-    if abs(q_in[0] - qb_in[0]) > 0.01 * (q_in[-1] - q_in[0]) or \
-            abs(q_in[-1] - qb_in[-1]) > 0.01 * (q_in[-1] - q_in[0]):
-        raise CurveError("the two sweeps do not cover the same range")
-    # c = x - y along each curve, strictly increasing along f (x up, y down) and, for g,
-    # increasing as QB falls: reverse g's samples.
-    cf = q_in - qb_out
-    xf = q_in
-    cg = (q_out - qb_in)[::-1]
-    xg = q_out[::-1]
-    lo, hi = max(cf[0], cg[0]), min(cf[-1], cg[-1])
-    if not lo < hi:
-        raise CurveError("the curves share no diagonal; not a butterfly")
-    c = np.union1d(cf, cg)
-    c = np.concatenate(([lo], c[(c > lo) & (c < hi)], [hi]))
-    x_f, x_g = np.interp(c, cf, xf), np.interp(c, cg, xg)
+    c, x_f, x_g = diagonal_gap(q_in, qb_out, qb_in, q_out)
     d = x_f - x_g
     i, j = int(np.argmax(d)), int(np.argmax(-d))
     # upper-left: from g's corner (x_g, x_g - c) to f's; lower-right: from f's corner to g's

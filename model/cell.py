@@ -16,8 +16,9 @@ The figures (each function's docstring gives its equation):
                    I_k = b_k [ln(1 + exp((V_k - u_k) / (2 n_k U_T)))]^a_k,
                    u_RA = s_RA x_RA,  u_RD = s_RD x_RD + eta g(u_RA),
                    g(u) = (2 / kappa) ln((1 + exp(kappa u)) / 2)   (g(u) = u at kappa = 0)
-    hold margin    M_j = m_j + g_j . u + u^T H_j u + c_j . u^3 (u_k = s_k x_k) for each lobe j,
-                   the margin the smaller lobe
+    hold margin    M_j = m_j + g_j . u + u^T H_j u + c_j . u^3 (u_k = rho_j s_k x_k) for each lobe j,
+                   the margin the smaller lobe (rho_j = 1 but where the lobe was refitted along
+                   its most likely failure point, model/check.py)
     leakage        I_leak = I_fixed + sum_k I0_k exp(-s_k x_k / (n_k U_T))
 
 Any input or output that is not finite raises ValueError: never a pass, a fail or a zero.
@@ -54,7 +55,9 @@ class Params:
             in V, n_k, a_k and eta (RD's coupling to RA's shift through the middle node) plain,
             kappa (>= 0) how fast that coupling fades as RA gets stronger.
     hold:   {"q0": {"m", "g", "h", "c"}, "q1": {...}}: m in V, g (4 values, V/V), h (4 x 4,
-            symmetric, 1/V) and c (4 values, 1/V^2) over HOLD_DEVICES.
+            symmetric, 1/V) and c (4 values, 1/V^2) over HOLD_DEVICES; optional "rho" (plain,
+            positive, 1 when absent): the lobe's radial factor, set where the lobe was refitted
+            along its most likely failure point (model/check.py).
     leak:   {"i0": 8 values in A, "n": 8 values, DEVICES order; "fixed": A}.
     meta:   what the fit records beside (ranges, fit errors, runs); not used by the figures.
     """
@@ -118,6 +121,8 @@ class Params:
                     raise ValueError(f"model parameters: hold[{lobe}][{key}] needs shape {shape}")
                 if not np.all(np.isfinite(arr)):
                     raise ValueError(f"model parameters: hold[{lobe}][{key}] is not finite")
+            if _num(self.hold[lobe].get("rho", 1.0), f"hold[{lobe}][rho]") <= 0:
+                raise ValueError(f"model parameters: hold[{lobe}][rho] must be positive")
 
     def check_leak(self):
         self.check_sigma(DEVICES)
@@ -254,19 +259,21 @@ def read_current(x, p):
 def hold_lobes(x, p):
     """Each lobe's hold margin (V): the side of the largest square in that lobe of the butterfly.
 
-    x: shape (n, 4), columns [PUL, PDL, PUR, PDR]. With u_k = s_k x_k, for lobe j in (q0, q1),
+    x: shape (n, 4), columns [PUL, PDL, PUR, PDR]. With u_k = rho_j s_k x_k, for lobe j in
+    (q0, q1),
         M_j = m_j + sum_k g_jk u_k + sum_k sum_l H_jkl u_k u_l + sum_k c_jk u_k^3
     (H_j symmetric: the quadratic with each device's own cubic term, fitted out to where the
-    lobes near zero).
+    lobes near zero; rho_j, 1 unless given, moves the lobe's failure boundary along every ray from
+    the origin by the factor 1 / rho_j, keeping its shape).
     q0 is the lobe with Q = 0 held (upper left in the plane Q, QB), q1 with Q = 1 held.
     Returns shape (n, 2), columns [q0, q1]. A lobe at or below 0 has lost that state.
     """
     x = _points(x, 4, "hold_lobes")
     p.check_hold()
-    u = x * p.s(HOLD_DEVICES)
     out = np.empty((x.shape[0], 2))
     for j, lobe in enumerate(LOBES):
         h = p.hold[lobe]
+        u = x * p.s(HOLD_DEVICES) * float(h.get("rho", 1.0))
         hm = np.asarray(h["h"], float)
         with np.errstate(over="ignore", invalid="ignore"):     # refused just below
             out[:, j] = float(h["m"]) + u @ np.asarray(h["g"], float) + \

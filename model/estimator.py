@@ -570,7 +570,7 @@ def second_stage(m, samples, rng, n_second=N_SECOND, var_floor=VAR_FLOOR, defens
     n = [len(p[0]) for p in passes]
     est = [_weighted_rate(p[0], p[1]) for p in passes]
     rate = sum(k * e[0] for k, e in zip(n, est)) / n_second
-    se = math.sqrt(sum((k * e[1]) ** 2 for k, e in zip(n, est))) / n_second
+    se = math.hypot(*(k * e[1] for k, e in zip(n, est))) / n_second   # hypot: no underflow far out
     fail = np.concatenate([p[0] for p in passes])
     _, _, ess, hits = _weighted_rate(fail, np.concatenate([p[1] for p in passes]))
     mode = np.concatenate([p[2] for p in passes])
@@ -662,7 +662,7 @@ def gibbs_rate_parts(margins, d, *, seed, **kwargs):
     parts = [gibbs_rate(mg, d, seed=base + [i], x0=x0, **kwargs)
              for i, (mg, x0) in enumerate(zip(margins, starts))]
     rate = sum(p.rate for p in parts)
-    se = math.sqrt(sum(p.se ** 2 for p in parts))
+    se = math.hypot(*(p.se for p in parts))
     lo, hi = _normal_interval(rate, se)
     near = [p.mlfp for p in parts if p.mlfp is not None]
     mlfp = min(near, key=lambda x: float(x @ x)) if near else None
@@ -795,7 +795,7 @@ def speed_parts(result, margins, d, seed, max_evals=2000000):
     runs = [min_norm_is(mg, d, p.rel_halfwidth, base + [i], max_evals)
             for i, (p, mg) in enumerate(zip(result.parts, margins))]
     rate = sum(r.rate for r in runs)
-    se = math.sqrt(sum(r.se ** 2 for r in runs))
+    se = math.hypot(*(r.se for r in runs))
     lo, hi = _normal_interval(rate, se)
     mnis = Result("minimum-norm IS, in parts", rate, lo, hi, sum(r.evals_stage1 for r in runs),
                   sum(r.evals_stage2 for r in runs), se=se, hits=sum(r.hits for r in runs),

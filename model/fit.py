@@ -18,14 +18,18 @@ $SIGNOFF_NETLIST) and control lines, and run with `ngspice -b` in that folder, o
    The form is cell.read_current's: the architecture's series form with RD's threshold moved by
    eta g(u_RA), a share of RA's shift that fades as RA gets stronger (docs/design-notes.md: the
    plain form missed ff's far tail by 16%, the linear share ff's turned far point by 10.1%).
-3. model_hold: butterfly curves over each pull-up's and pull-down's shift, alone out to 24 sigma and
-   drawn together; meas.snm.snm_lobes gives both lobes; each lobe's expression is fitted by linear
-   least squares.
+3. model_hold: butterfly curves over each pull-up's and pull-down's shift; meas.snm.signed_lobes
+   gives both lobes, negative where one has closed. The points reach out as far as the lobes do at
+   the supply: the nominal cell and each device alone at +-3 sigma first give the reach R (the
+   nominal lobe over its slope, the smaller lobe's), then each device alone from -0.8 R to R,
+   points in random directions at 0.3 R to R and points near the origin. Each lobe's expression
+   is fitted by linear least squares on the points where that lobe is open (past closure a lobe
+   is no margin: the stable point vanishes and the square jumps).
 4. model_leak: idle current of the cell storing 0 over each device's shift; each device's
    subthreshold term I0_k exp(-s_k x_k / (n_k U_T)) from its own sweep.
 
-Every failure (ngspice error or non-convergence, missing or garbled output, a cell that lost its
-state, a butterfly that is not one) raises FitError with a message that names the deck and the
+Every failure (ngspice error or non-convergence, missing or garbled output, a leakage cell that
+lost its state, a butterfly that is not one) raises FitError with a message that names the deck and the
 point. Each fit's misfit at its own points is kept in the parameters' meta (the bench prints it);
 the model's accuracy is judged at points left out of the fit (model/bench.py).
 """
@@ -38,7 +42,7 @@ import subprocess
 import numpy as np
 from scipy import optimize
 
-from meas.snm import CurveError, read_curve, snm_lobes
+from meas.snm import CurveError, read_curve, signed_lobes
 from model import cell
 from model.cell import DEVICES, HOLD_DEVICES, READ_DEVICES, Params
 
@@ -64,16 +68,21 @@ READ_STEPS = tuple(float(t) for t in np.round(np.concatenate((
 I_FLOOR = 0.7e-6
 KAPPA_MAX = 50.0      # 1/V: the fastest fade of RD's coupling to RA that the fit may take
 
-# Hold fit: each pull-up and pull-down alone at these shifts (sigmas; a pull-down 30 sigma weaker
-# no longer pulls down at ss, 0.8 V), HOLD_MIXED points with all four drawn from N(0, HOLD_MIX_SIGMA^2)
-# and HOLD_NEAR points uniform within +-HOLD_NEAR_SPREAD (fixed seed): the lobes are fitted out to
-# where they near zero (the estimator's hold failure), and near the origin.
-HOLD_STEPS = (-20.0, -12.0, -6.0, -3.0, 3.0, 6.0, 12.0, 18.0, 24.0)
+# Hold fit, in units of the reach R (hold_reach: the nominal lobe over its slope from each device
+# alone at +-HOLD_PROBE sigma, the smaller lobe's; about 37 sigma at ss, 0.8 V and 7 at sf, 0.3 V):
+# each pull-up and pull-down alone at HOLD_STEPS R, HOLD_MIXED points in random directions at
+# radii uniform in HOLD_MIX_RANGE R, and HOLD_NEAR points uniform within +-HOLD_NEAR_SPREAD R (fixed
+# seed): the lobes are fitted out to where they close (the estimator's hold failure) at any supply,
+# and near the origin. A point where a lobe has closed is left out of that lobe's fit.
+HOLD_PROBE = 3.0
+HOLD_STEPS = (-0.8, -0.5, -0.25, -0.1, 0.1, 0.25, 0.5, 0.7, 0.85, 1.0)
 HOLD_MIXED = 60
-HOLD_MIX_SIGMA = 6.0
+HOLD_MIX_RANGE = (0.3, 1.0)
 HOLD_NEAR = 20
-HOLD_NEAR_SPREAD = 3.0
+HOLD_NEAR_SPREAD = 0.1
 HOLD_SEED = 7
+HOLD_REACH = (2.0, 60.0)      # sigmas: the least and most reach taken
+HOLD_SWEEP = 160              # DC steps over the supply in a butterfly of the fit (5 mV at 0.8 V)
 
 # Leakage fit: each device alone at these shifts (sigmas).
 LEAK_STEPS = (-3.0, -1.5, 1.5, 3.0)
@@ -81,6 +90,10 @@ LEAK_STEPS = (-3.0, -1.5, 1.5, 3.0)
 
 class FitError(ValueError):
     pass
+
+
+class NoStateError(FitError):
+    """The nominal cell holds no state at this supply (a lobe closed): no hold model to fit."""
 
 
 # ---- the kit's mismatch and the cell's devices ---------------------------------------------------
@@ -260,6 +273,24 @@ class Corner:
     def run(self, template, control, name):
         return run_deck(render(template, self.header, self.netlist, control), name, self.workdir)
 
+    def at_vdd(self, vdd):
+        """The same corner at another supply: signoff's header with its `.param vdd` line set to
+        vdd (written beside it in a folder of its own, vdd_X.XXX, where that supply's decks run).
+        Refuses a header that sets vdd other than on exactly one such line."""
+        vdd = float(vdd)
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise FitError(f"supply {vdd!r} is not a positive number")
+        text = open(self.header).read()
+        pat = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.I | re.M)
+        if len(pat.findall(text)) != 1:
+            raise FitError(f"{self.header}: no single '.param vdd=' line to set the supply by")
+        folder = os.path.join(self.workdir, f"vdd_{vdd:.3f}")
+        os.makedirs(folder, exist_ok=True)
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as f:
+            f.write(pat.sub(f".param vdd={vdd:.6g}", text))
+        return Corner(folder, header, self.netlist, self.corner, vdd, self.temp)
+
 
 # ---- 1. sigmas ---------------------------------------------------------------------------------------
 
@@ -342,16 +373,21 @@ def _read_params(theta):
     return out
 
 
-def fit_read(xs, cur, sigma, temp, vdd, corner="fit"):
+def fit_read(xs, cur, sigma, temp, vdd, corner="fit", weights=None):
     """Least squares on ln I of the read-current form (cell.read_current) over the points xs (n, 2)
-    and transistor currents cur (A), from several starts. Parameters: per device ln b, V, ln n, a;
-    then eta and kappa (0 to KAPPA_MAX, 1/V). Returns (read parameters, {"rms_pct", "max_pct",
-    "points"} at the fit points)."""
+    and transistor currents cur (A), from several starts, each point's squared misfit times its
+    weight (1 unless given). Parameters: per device ln b, V, ln n, a; then eta and kappa (0 to
+    KAPPA_MAX, 1/V). Returns (read parameters, {"rms_pct", "max_pct", "points"} at the fit
+    points)."""
     xs, cur = np.asarray(xs, float), np.asarray(cur, float)
     if xs.ndim != 2 or xs.shape[1] != 2 or cur.shape != (len(xs),) or len(xs) < 12:
         raise FitError("fit_read: need at least 12 points (x_RD, x_RA) with a current each")
     if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(cur)) and np.all(cur > 0)):
         raise FitError("fit_read: points and currents must be finite, currents positive")
+    w = np.ones(len(xs)) if weights is None else np.asarray(weights, float)
+    if w.shape != (len(xs),) or not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise FitError("fit_read: need one positive finite weight a point")
+    sw = np.sqrt(w)
     base = Params(corner, vdd, temp, {d: 1.0 for d in DEVICES}, {}, {}, {})
     base.sigma.update({d: sigma[d] for d in READ_DEVICES})
     ut = cell.thermal_voltage(temp)
@@ -361,7 +397,7 @@ def fit_read(xs, cur, sigma, temp, vdd, corner="fit"):
 
     def resid(theta):
         base.read = _read_params(theta)
-        return np.log(cell.read_current(xs, base)) - np.log(cur)
+        return sw * (np.log(cell.read_current(xs, base)) - np.log(cur))
 
     best = None
     device_starts = ((0.4, 0.4, 1.5, 1.3), (0.7, 0.4, 2.5, 1.3), (0.4, 0.7, 1.5, 2.0),
@@ -384,75 +420,141 @@ def fit_read(xs, cur, sigma, temp, vdd, corner="fit"):
 
 # ---- 3. hold margin ---------------------------------------------------------------------------------
 
-def hold_grid():
+def hold_grid(reach):
+    """The hold fit's points (n, 4) for a reach of `reach` sigma (module constants HOLD_*)."""
+    r = float(reach)
+    if not (math.isfinite(r) and r > 0):
+        raise FitError(f"hold_grid: the reach {reach!r} is not a positive number of sigmas")
     pts = []
     for k in range(len(HOLD_DEVICES)):
         for t in HOLD_STEPS:
             x = np.zeros(len(HOLD_DEVICES))
-            x[k] = t
+            x[k] = t * r
             pts.append(x)
     rng = np.random.default_rng(HOLD_SEED)
-    pts += list(rng.normal(0.0, HOLD_MIX_SIGMA, (HOLD_MIXED, len(HOLD_DEVICES))))
-    pts += list(rng.uniform(-HOLD_NEAR_SPREAD, HOLD_NEAR_SPREAD, (HOLD_NEAR, len(HOLD_DEVICES))))
+    u = rng.standard_normal((HOLD_MIXED, len(HOLD_DEVICES)))
+    u /= np.linalg.norm(u, axis=1, keepdims=True)
+    pts += list(u * (r * rng.uniform(*HOLD_MIX_RANGE, HOLD_MIXED))[:, None])
+    pts += list(rng.uniform(-HOLD_NEAR_SPREAD * r, HOLD_NEAR_SPREAD * r,
+                            (HOLD_NEAR, len(HOLD_DEVICES))))
     return np.array(pts)
+
+
+def probe_points():
+    """The nominal cell, then each hold device alone at -HOLD_PROBE and +HOLD_PROBE sigma."""
+    pts = [np.zeros(len(HOLD_DEVICES))]
+    for k in range(len(HOLD_DEVICES)):
+        for t in (-HOLD_PROBE, HOLD_PROBE):
+            x = np.zeros(len(HOLD_DEVICES))
+            x[k] = t
+            pts.append(x)
+    return np.array(pts)
+
+
+def reach_from_probe(lobes):
+    """The reach (sigma) from the lobes at probe_points(): for each lobe its nominal value over the
+    norm of its slope (central differences), the smaller of the two, within HOLD_REACH. Refuses a
+    nominal cell with a lobe closed, or lobes that do not move."""
+    lobes = np.asarray(lobes, float)
+    if lobes.shape != (1 + 2 * len(HOLD_DEVICES), 2) or not np.all(np.isfinite(lobes)):
+        raise FitError("hold reach: need both lobes, finite, at the nominal cell and 8 probes")
+    if np.any(lobes[0] <= 0):
+        raise NoStateError(f"hold reach: the nominal cell has a lobe closed "
+                           f"({', '.join(f'{v * 1e3:.2f}' for v in lobes[0])} mV): no state to "
+                           "hold at this supply")
+    reach = []
+    for j in range(2):
+        g = np.array([(lobes[2 + 2 * k, j] - lobes[1 + 2 * k, j]) / (2 * HOLD_PROBE)
+                      for k in range(len(HOLD_DEVICES))])
+        ng = float(np.linalg.norm(g))
+        if not ng > 0:
+            raise FitError("hold reach: a lobe does not move with the devices' shifts")
+        reach.append(lobes[0, j] / ng)
+    return float(np.clip(min(reach), *HOLD_REACH))
 
 
 # In benches/model_hold.sp, XB carries the left inverter (PUL, PDL) and XA the right (PUR, PDR).
 HOLD_INST = {"PUL": "xb", "PDL": "xb", "PUR": "xa", "PDR": "xa"}
 
 
-def simulate_hold(c, xs, sigma, direction, name="model_hold"):
-    """Both lobes (V) of the butterfly at each point x = (x_PUL, x_PDL, x_PUR, x_PDR)."""
+def simulate_hold(c, xs, sigma, direction, name="model_hold", steps=HOLD_SWEEP):
+    """Both lobes (V) of the butterfly at each point x = (x_PUL, x_PDL, x_PUR, x_PDR), signed
+    (meas.snm.signed_lobes: negative where the lobe has closed), each curve swept in `steps` DC
+    steps over the supply."""
     xs = np.asarray(xs, float).reshape(-1, 4)
+    step = c.vdd / int(steps)
     ctl = []
     for i, x in enumerate(xs):
         for dev, xv in zip(HOLD_DEVICES, x):
             ctl.append(f"alter {device_path(HOLD_INST[dev], dev, c.devs, 'delvto')} = "
                        f"{direction[dev] * sigma[dev] * xv:.9e}")
-        ctl += [f"dc VFA 0 {c.vdd:.6g} 5m", f"wrdata {name}_q_{i}.txt v(aqb)",
-                f"dc VFB 0 {c.vdd:.6g} 5m", f"wrdata {name}_qb_{i}.txt v(bq)"]
+        ctl += [f"dc VFA 0 {c.vdd:.6g} {step:.6g}", f"wrdata {name}_q_{i}.txt v(aqb)",
+                f"dc VFB 0 {c.vdd:.6g} {step:.6g}", f"wrdata {name}_qb_{i}.txt v(bq)"]
     c.run("model_hold.sp", ctl, name)
     out = np.empty((len(xs), 2))
     for i in range(len(xs)):
         try:
             fq = read_curve(os.path.join(c.workdir, f"{name}_q_{i}.txt"))
             fqb = read_curve(os.path.join(c.workdir, f"{name}_qb_{i}.txt"))
-            out[i] = snm_lobes(fq[:, 0], fq[:, 1], fqb[:, 0], fqb[:, 1])
+            out[i] = signed_lobes(fq[:, 0], fq[:, 1], fqb[:, 0], fqb[:, 1])
         except CurveError as e:
             raise FitError(f"{name}: point {i} ({x_str(xs[i])}): {e}")
     return out
+
+
+def hold_reach(c, sigma, direction, name="model_reach"):
+    """The reach (sigma) at corner c, with the probe points and their lobes: (R, xs, lobes)."""
+    xs = probe_points()
+    lobes = simulate_hold(c, xs, sigma, direction, name)
+    return reach_from_probe(lobes), xs, lobes
 
 
 def x_str(x):
     return ", ".join(f"{v:+.2f}" for v in x)
 
 
-def fit_hold(xs, lobes, sigma):
+def hold_design(xs, sigma):
+    """The hold expression's columns at the points xs (n, 4): 1, u, u_k u_l (k <= l), u^3."""
+    u = np.asarray(xs, float) * np.array([sigma[d] for d in HOLD_DEVICES])
+    iu = np.triu_indices(len(HOLD_DEVICES))
+    return np.hstack([np.ones((len(u), 1)), u, (u[:, :, None] * u[:, None, :])[:, iu[0], iu[1]],
+                      u ** 3])
+
+
+def fit_hold(xs, lobes, sigma, weights=None):
     """Each lobe M_j = m_j + sum_k g_jk u_k + sum_{k<=l} H_jkl u_k u_l + sum_k c_jk u_k^3,
-    u_k = s_k x_k, by linear least squares.
-    Returns (hold parameters, {"rms_mv", "max_mv", "points"} at the fit points)."""
+    u_k = s_k x_k, by linear least squares over the points where lobe j is open (> 0), each
+    point's squared misfit times its weight (1 unless given).
+    Returns (hold parameters, {"rms_mv", "max_mv", "points", "closed"} at the fit points)."""
     xs, lobes = np.asarray(xs, float), np.asarray(lobes, float)
     if xs.ndim != 2 or xs.shape[1] != 4 or lobes.shape != (len(xs), 2) or len(xs) < 12:
         raise FitError("fit_hold: need at least 12 points of 4 shifts, with two lobes each")
-    if not np.all(np.isfinite(lobes)):
-        raise FitError("fit_hold: a lobe is not finite")
-    u = xs * np.array([sigma[d] for d in HOLD_DEVICES])
+    if not np.all(np.isfinite(lobes)) or not np.all(np.isfinite(xs)):
+        raise FitError("fit_hold: a point or a lobe is not finite")
+    w = np.ones(len(xs)) if weights is None else np.asarray(weights, float)
+    if w.shape != (len(xs),) or not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise FitError("fit_hold: need one positive finite weight a point")
+    a = hold_design(xs, sigma)
     iu = np.triu_indices(len(HOLD_DEVICES))
-    a = np.hstack([np.ones((len(xs), 1)), u, (u[:, :, None] * u[:, None, :])[:, iu[0], iu[1]],
-                   u ** 3])
-    hold, errs = {}, []
+    hold, errs, closed = {}, [], 0
     for j, lobe in enumerate(cell.LOBES):
-        coef, *_ = np.linalg.lstsq(a, lobes[:, j], rcond=None)
+        keep = lobes[:, j] > 0
+        closed += int(np.sum(~keep))
+        if np.sum(keep) < 2 * a.shape[1]:
+            raise FitError(f"fit_hold: lobe {lobe} is open at {int(np.sum(keep))} points, fewer "
+                           f"than twice its {a.shape[1]} terms")
+        sw = np.sqrt(w[keep])
+        coef, *_ = np.linalg.lstsq(a[keep] * sw[:, None], lobes[keep, j] * sw, rcond=None)
         hmat = np.zeros((4, 4))
         hmat[iu] = coef[5:15]
         hmat = (hmat + hmat.T) / 2      # u^T H u with H symmetric
         hold[lobe] = {"m": float(coef[0]), "g": [float(v) for v in coef[1:5]],
                       "h": [[float(v) for v in row] for row in hmat],
                       "c": [float(v) for v in coef[15:19]]}
-        errs.append(a @ coef - lobes[:, j])
+        errs.append(a[keep] @ coef - lobes[keep, j])
     errs = np.abs(np.concatenate(errs)) * 1e3
     return hold, {"rms_mv": float(np.sqrt(np.mean(errs ** 2))), "max_mv": float(np.max(errs)),
-                  "points": int(len(xs))}
+                  "points": int(len(xs)), "closed": closed}
 
 
 # ---- 4. leakage ----------------------------------------------------------------------------------------
@@ -535,6 +637,7 @@ def fit_corner(c, parts=("read", "hold", "leak")):
         cur = simulate_read(c, xs, sigma, direction)
         keep = cur >= I_FLOOR
         p.read, p.meta["read_fit"] = fit_read(xs[keep], cur[keep], sigma, c.temp, c.vdd, c.corner)
+        p.meta["read_points"] = {"x": xs[keep].tolist(), "i": cur[keep].tolist()}
         p.meta["read_fit"]["x_max"] = {d: float(np.max(xs[keep][:, j]))
                                        for j, d in enumerate(READ_DEVICES)}
         p.meta["read_fit"]["i_min_a"] = float(np.min(cur[keep]))
@@ -542,9 +645,12 @@ def fit_corner(c, parts=("read", "hold", "leak")):
         p.read = {d: {"b": 1.0, "v": 0.0, "n": 1.0, "a": 1.0} for d in READ_DEVICES}
         p.read["eta"], p.read["kappa"] = 0.0, 0.0
     if "hold" in parts:
-        xs = hold_grid()
-        lobes = simulate_hold(c, xs, sigma, direction)
+        reach, xp, lp = hold_reach(c, sigma, direction)
+        xs = np.vstack([xp, hold_grid(reach)])
+        lobes = np.vstack([lp, simulate_hold(c, xs[len(xp):], sigma, direction)])
         p.hold, p.meta["hold_fit"] = fit_hold(xs, lobes, sigma)
+        p.meta["hold_fit"]["reach_sigma"] = reach
+        p.meta["hold_points"] = {"x": xs.tolist(), "lobes": lobes.tolist()}
     else:
         p.hold = {lobe: {"m": 0.0, "g": [0.0] * 4, "h": [[0.0] * 4 for _ in range(4)], "c": [0.0] * 4}
                   for lobe in cell.LOBES}

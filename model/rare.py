@@ -16,7 +16,15 @@ Failure sets, x ~ N(0, I) in each device's sigma (model/cell.py):
     read:   I(x_RD, x_RA) < I_th, as the margin I / I_th - 1 < 0
     hold:   lobe_k(x_PUL, x_PDL, x_PUR, x_PDR) < 0 for either lobe k (the cell holds no state)
 
-Each writes the fitted parameters to model_params.json in the run folder (for the datasheet's
+Each model is checked on transistors at the estimator's own most likely failure point x* of its
+region (of each lobe, for hold), at the row's corner and supply, and refitted along x* where its
+failure boundary misses the transistors' by more than 0.1 sigma (model/check.py); the rate is then
+the checked model's, and the distance is printed beside it, in sigma (signed: > 0 the transistors
+still hold at x*): read_model_at_x (read and access: |ln(I_tr / I_th)| / |grad ln I|) and
+hold_model_at_x (the worse lobe's |lobe_tr| / |grad lobe|), with the first fit's distances
+(..._fit) before any refit.
+
+Each writes the checked parameters to model_params.json in the run folder (for the datasheet's
 plots). Prints name = number lines; exits non-zero, with a message, on any failure (a fit, a simulation,
 a non-finite model value, an estimate with no failing sample).
 """
@@ -28,7 +36,7 @@ import time
 import numpy as np
 
 from meas import access_req
-from model import cell, estimator, fit
+from model import cell, check, estimator, fit
 from model.bench import threshold_at_rate
 
 SEED = 20261225          # the estimator's seed; brute force and the threshold take others
@@ -37,19 +45,11 @@ N_BRUTE = 10 ** 6
 T_ACCESS = 6e-9          # the specification's access row at 0.9 V
 
 
-def read_margin(p, i_th):
-    """I(x) / I_th - 1: negative where the read current is below the threshold (a ratio, not a
-    log, so that a current that underflows to zero is a failure, not a non-finite value)."""
-    def margin(x):
-        return cell.read_current(x, p) / i_th - 1.0
-    return margin
-
-
-def lobe_margin(p, k):
-    """Lobe k's margin in volts: negative where that lobe has closed."""
-    def margin(x):
-        return cell.hold_lobes(x, p)[:, k]
-    return margin
+# I(x) / I_th - 1: negative where the read current is below the threshold (a ratio, not a log,
+# so that a current that underflows to zero is a failure, not a non-finite value).
+read_margin = check.read_margin
+# Lobe k's margin in volts: negative where that lobe has closed.
+lobe_margin = check.lobe_margin
 
 
 def rate_lines(name, result):
@@ -68,47 +68,73 @@ def speed_lines(result, evals_mc, mnis):
             ("rel_halfwidth_pct", 100.0 * result.rel_halfwidth)]
 
 
+def read_check_lines(attempts):
+    """The read check's figures: the distance at x* (row figure, |d|), signed, before any refit
+    (_fit), x* and the currents there, and the refits taken."""
+    last, first = attempts[-1], attempts[0]
+    return [("read_model_at_x", abs(last.dist)), ("read_model_dist", last.dist),
+            ("read_model_dist_fit", first.dist), ("read_refits", len(attempts) - 1),
+            ("xstar_beta", last.beta), ("xstar_x_rd", float(last.x[0])),
+            ("xstar_x_ra", float(last.x[1])), ("xstar_i_tr_ua", last.i_tr * 1e6),
+            ("xstar_i_model_ua", last.i_model * 1e6), ("xstar_grad_lni", last.grad_norm)]
+
+
 def bench_read(c):
     p = fit.fit_corner(c, parts=("read",))
+    p, g, i_th, attempts = check.checked_read(c, p, threshold_at_rate, SEED)
     p.save(os.path.join(c.workdir, "model_params.json"))
-    i_th = threshold_at_rate(p)
     m = read_margin(p, i_th)
-    g = estimator.gibbs_rate(m, 2, seed=SEED)
     b = estimator.brute_force(m, 2, N_BRUTE, SEED_BRUTE)
     if b.hits == 0:
         raise ValueError("brute force found no failure: no rate to compare")
     lines = [("ith_ua", i_th * 1e6), ("rate_err_pct", 100.0 * abs(g.rate - b.rate) / b.rate)]
     lines += rate_lines("gibbs_rate", g) + rate_lines("brute_rate", b)
     lines += [("brute_hits", b.hits), ("brute_evals", b.evals)]
-    lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))]
+    lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))] + read_check_lines(attempts)
     return lines + speed_lines(g, *estimator.speed(g, m, 2, SEED))
 
 
 def bench_access(c):
     p = fit.fit_corner(c, parts=("read",))
-    p.save(os.path.join(c.workdir, "model_params.json"))
     log = access_req.run(c.workdir, c.header, c.netlist)
     req = access_req.analyse(c.workdir, log, T_ACCESS)
     i_req = req["i_req_ua"] * 1e-6
+    p, g, _, attempts = check.checked_read(c, p, lambda q: i_req, SEED)
+    p.save(os.path.join(c.workdir, "model_params.json"))
     m = read_margin(p, i_req)
-    g = estimator.gibbs_rate(m, 2, seed=SEED)
     i_nom = float(cell.read_current(np.zeros((1, 2)), p)[0])
     lines = [(f"req_{k}", v) for k, v in req.items()]
     lines += [("i_model_nom_ua", i_nom * 1e6)] + rate_lines("fail_rate", g)
-    lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))]
+    lines += [("mlfp_beta", float(np.linalg.norm(g.mlfp)))] + read_check_lines(attempts)
     return lines + speed_lines(g, *estimator.speed(g, m, 2, SEED))
+
+
+def hold_check_lines(attempts):
+    """The hold check's figures: the worse lobe's distance at x* (row figure, |d|), then each
+    lobe's signed distance, its distance before any refit (_fit), x*'s norm, the transistors'
+    lobe there and the model's gradient, and the refits taken."""
+    last, first = attempts[-1], attempts[0]
+    k = check.worst([ch.dist for ch in last])
+    lines = [("hold_model_at_x", abs(last[k].dist)), ("hold_model_lobe", k),
+             ("hold_refits", len(attempts) - 1)]
+    for ch, ch0 in zip(last, first):
+        lines += [(f"lobe{ch.lobe}_dist", ch.dist), (f"lobe{ch.lobe}_dist_fit", ch0.dist),
+                  (f"lobe{ch.lobe}_beta_fit", ch0.beta), (f"lobe{ch.lobe}_lobe_tr_mv", ch.m_tr * 1e3),
+                  (f"lobe{ch.lobe}_grad_mv", ch.grad_norm * 1e3)]
+    return lines
 
 
 def bench_hold(c):
     p = fit.fit_corner(c, parts=("hold",))
+    p, g, attempts = check.checked_hold(c, p, SEED)
     p.save(os.path.join(c.workdir, "model_params.json"))
     margins = [lobe_margin(p, k) for k in range(2)]
-    g = estimator.gibbs_rate_parts(margins, 4, seed=SEED)
     lines = [("hold_nom_mv", float(cell.hold_margin(np.zeros((1, 4)), p)[0]) * 1e3)]
     lines += rate_lines("fail_rate", g)
     for k, part in enumerate(g.parts):
         lines += [(f"lobe{k}_rate", part.rate), (f"lobe{k}_beta", float(np.linalg.norm(part.mlfp))),
                   (f"lobe{k}_ess", part.ess)]
+    lines += hold_check_lines(attempts)
     return lines + speed_lines(g, *estimator.speed_parts(g, margins, 4, SEED))
 
 

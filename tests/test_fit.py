@@ -232,8 +232,9 @@ def test_fit_read_refuses_garbled():
 
 def test_fit_hold_recovers_its_model():
     p = made_params()
-    xs = fit.hold_grid()
+    xs = fit.hold_grid(6.0)
     lobes = cell.hold_lobes(xs, p)
+    assert np.all(lobes > 0)             # every point open: none left out
     hold, st = fit.fit_hold(xs, lobes, p.sigma)
     assert st["max_mv"] < 1e-6
     for lobe in cell.LOBES:
@@ -277,3 +278,100 @@ def test_read_grid_reaches_the_opposed_quadrants():
     assert np.any((xs[:, 0] >= 45) & (xs[:, 1] <= -45))
     assert np.any((xs[:, 0] >= 45) & (xs[:, 1] <= -20) & (xs[:, 1] > -30))
     assert np.any((xs[:, 0] <= -45) & (xs[:, 1] >= 20))
+
+
+# ---- the hold fit's reach, closed lobes, weights and the supply ---------------------------------
+
+def test_hold_grid_scales_with_the_reach():
+    a, b = fit.hold_grid(10.0), fit.hold_grid(30.0)
+    assert a.shape == b.shape == (4 * len(fit.HOLD_STEPS) + fit.HOLD_MIXED + fit.HOLD_NEAR, 4)
+    assert np.allclose(b, 3 * a)                  # the same seed: the same points, scaled
+    axis = a[:4 * len(fit.HOLD_STEPS)]
+    assert np.max(np.abs(axis)) == pytest.approx(10.0)
+    mixed = np.linalg.norm(a[4 * len(fit.HOLD_STEPS):][:fit.HOLD_MIXED], axis=1)
+    assert np.all((mixed >= 3.0 - 1e-9) & (mixed <= 10.0 + 1e-9))
+    with pytest.raises(fit.FitError, match="reach"):
+        fit.hold_grid(float("nan"))
+
+
+def test_reach_from_probe_known():
+    # lobes linear in x: q0 = 0.1 - 0.003 x_PDL + 0.004 x_PUL (slope norm 5 mV / sigma: reach 20),
+    # q1 = 0.12 - 0.012 x_PDR (10 sigma): the smaller, 10
+    xs = fit.probe_points()
+    lobes = np.column_stack([0.1 - 0.003 * xs[:, 1] + 0.004 * xs[:, 0], 0.12 - 0.012 * xs[:, 3]])
+    assert fit.reach_from_probe(lobes) == pytest.approx(10.0)
+    lobes[0, 1] = -0.001                          # the nominal cell lost a state
+    with pytest.raises(fit.NoStateError, match="no state"):
+        fit.reach_from_probe(lobes)
+    with pytest.raises(fit.FitError, match="8 probes"):
+        fit.reach_from_probe(lobes[:5])
+
+
+def test_fit_hold_leaves_closed_lobes_out_and_weighs():
+    p = made_params()
+    xs = fit.hold_grid(6.0)
+    lobes = cell.hold_lobes(xs, p)
+    bad = lobes.copy()
+    bad[:10, 0] = -0.2                            # closed: a jump, no margin; must not be fitted
+    hold, st = fit.fit_hold(xs, bad, p.sigma)
+    assert st["closed"] == 10
+    assert hold["q0"]["m"] == pytest.approx(p.hold["q0"]["m"], abs=1e-9)
+    # a wrong point with a tiny weight barely moves the fit; with weight 1 it does
+    wrong = lobes.copy()
+    wrong[50, 1] += 0.05
+    w = np.ones(len(xs))
+    w[50] = 1e-9
+    assert fit.fit_hold(xs, wrong, p.sigma, w)[0]["q1"]["m"] == pytest.approx(0.42, abs=1e-6)
+    assert abs(fit.fit_hold(xs, wrong, p.sigma)[0]["q1"]["m"] - 0.42) > 1e-4
+    with pytest.raises(fit.FitError, match="weight"):
+        fit.fit_hold(xs, lobes, p.sigma, np.zeros(len(xs)))
+    few = lobes.copy()
+    few[:-20, 0] = -0.1
+    with pytest.raises(fit.FitError, match="open at 20 points"):
+        fit.fit_hold(xs, few, p.sigma)
+
+
+def test_fit_read_weights():
+    p = made_params()
+    xs = fit.read_grid()
+    cur = cell.read_current(xs, p)
+    keep = cur >= fit.I_FLOOR
+    with pytest.raises(fit.FitError, match="weight"):
+        fit.fit_read(xs[keep], cur[keep], p.sigma, p.temp, p.vdd, weights=-np.ones(keep.sum()))
+
+
+def test_corner_at_another_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp -40\n.param vdd=0.9\n.param other=1\n")
+    c = fit.Corner(str(tmp_path), str(header), BITCELL, "ss", 0.9, -40.0)
+    d = c.at_vdd(0.3)
+    assert d.vdd == 0.3 and d.temp == -40.0 and d.corner == "ss" and d.netlist == BITCELL
+    text = open(d.header).read()
+    assert ".param vdd=0.3\n" in text and ".param vdd=0.9" not in text and ".param other=1" in text
+    assert os.path.dirname(d.header) == d.workdir == str(tmp_path / "vdd_0.300")
+    header.write_text("* no supply here\n")
+    with pytest.raises(fit.FitError, match="param vdd"):
+        c.at_vdd(0.3)
+    with pytest.raises(fit.FitError, match="positive"):
+        c.at_vdd(-0.3)
+
+
+def test_simulate_hold_signed_and_its_sweep(tmp_path, monkeypatch):
+    # a canned butterfly: the left inverter stuck high (a pull-down that no longer pulls down):
+    # lobe q0 closed, negative, with no error; q1 open. The sweep's step follows the supply.
+    c = corner(tmp_path)
+    seen = []
+    v = np.linspace(0, 1.2, 121)
+    f = 0.6 * (1 - np.tanh((v - 0.6) / 0.05))       # QB(Q): a good inverter
+    g = 1.2 - 0.05 * v / 1.2                        # Q(QB): stuck near VDD
+
+    def run(template, control, name):
+        seen.extend(control)
+        np.savetxt(tmp_path / f"{name}_q_0.txt", np.column_stack([v, f]))
+        np.savetxt(tmp_path / f"{name}_qb_0.txt", np.column_stack([v, g]))
+        return ""
+    monkeypatch.setattr(c, "run", run)
+    sig = {d: 0.01 for d in DEVICES}
+    lobes = fit.simulate_hold(c, np.zeros((1, 4)), sig, {d: 1 for d in DEVICES}, steps=400)
+    assert lobes[0, 0] < 0 < lobes[0, 1]
+    assert "dc VFA 0 1.2 0.003" in seen

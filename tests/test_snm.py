@@ -144,3 +144,67 @@ def test_square_corners_asym():
     upper, lower = snm.snm_squares(q_in, qb_out, qb_in, q_out)
     assert upper == pytest.approx((0.35, 0.0, 0.65), abs=2e-3)
     assert lower == pytest.approx((0.55, 0.45, 0.0), abs=2e-3)
+
+
+# ---- signed lobes (the cell model's fit and its check at x*) ---------------------------------------
+
+def test_signed_lobes_equal_the_squares_where_both_are_open():
+    v = 1.0
+    x = np.linspace(0, v, 201)
+    f = v / 2 * (1 - np.tanh((x - 0.45) / 0.04))
+    g = v / 2 * (1 - np.tanh((x - 0.55) / 0.06))
+    assert snm.signed_lobes(x, f, x, g) == pytest.approx(snm.snm_lobes(x, f, x, g), abs=1e-12)
+    for case in ("snm_asym", "snm_sym"):
+        q_in, qb_out = snm.read_curve(os.path.join(CASES, case, "hold_q.txt")).T
+        qb_in, q_out = snm.read_curve(os.path.join(CASES, case, "hold_qb.txt")).T
+        assert snm.signed_lobes(q_in, qb_out, qb_in, q_out) == \
+            pytest.approx(snm.snm_lobes(q_in, qb_out, qb_in, q_out), abs=1e-12)
+
+
+def test_signed_lobe_of_a_monostable_cell_is_negative():
+    # the monostable cell above: snm_lobes reads about 0 for the closed lobe (the curves meet at
+    # the other state's corner); signed_lobes reads it negative, the other lobe unchanged
+    x = np.linspace(0, 1.0, 101)
+    f = 0.5 * (1 - np.tanh((x - 0.15) / 0.1))
+    g = 0.5 * (1 - np.tanh((x - 0.85) / 0.1))
+    q0, q1 = snm.signed_lobes(x, f, x, g)
+    assert q0 < -0.02
+    assert q1 == pytest.approx(snm.snm_lobes(x, f, x, g)[1], abs=1e-12)
+
+
+def test_signed_lobes_of_a_stuck_inverter():
+    # Q(QB) stuck near VDD (a pull-down that no longer pulls down): the swing check of snm_lobes
+    # refuses it, signed_lobes reads q0 closed (negative) and q1 open
+    x = np.linspace(0, 1.0, 101)
+    f = 0.5 * (1 - np.tanh((x - 0.5) / 0.05))
+    g = 1.0 - 0.05 * x
+    with pytest.raises(snm.CurveError, match="swings"):
+        snm.snm_lobes(x, f, x, g)
+    q0, q1 = snm.signed_lobes(x, f, x, g)
+    assert q0 < 0 < q1
+
+
+def test_signed_lobes_close_continuously():
+    # the left inverter's low output lifted step by step (a weakening pull-down): q0 shrinks to 0
+    # and then reads negative; q1 stays open
+    x = np.linspace(0, 1.0, 401)
+    f = 0.5 * (1 - np.tanh((x - 0.5) / 0.05))
+    lobes = []
+    for off in np.linspace(0.0, 0.8, 17):
+        g = (1 - off) * 0.5 * (1 - np.tanh((x - 0.5) / 0.05)) + off
+        lobes.append(snm.signed_lobes(x, f, x, g))
+    q0s = np.array(lobes)[:, 0]
+    assert q0s[0] > 0.3 and q0s[-1] < 0
+    assert np.all(np.diff(q0s) < 0)
+    assert np.all(np.array(lobes)[:, 1] > 0)
+
+
+def test_signed_lobes_refuse_garbled():
+    x = np.linspace(0, 1.0, 101)
+    f = 0.5 * (1 - np.tanh((x - 0.5) / 0.05))
+    bad = f.copy()
+    bad[40] = np.nan
+    with pytest.raises(snm.CurveError, match="non-finite"):
+        snm.signed_lobes(x, f, x, bad)
+    with pytest.raises(snm.CurveError, match="rises"):
+        snm.signed_lobes(x, f, x, x)
