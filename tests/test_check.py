@@ -235,3 +235,13 @@ def test_checked_read_refuses_garbled(monkeypatch):
     model.meta["read_points"] = None
     with pytest.raises(check.CheckError, match="no fit points"):
         check.checked_read(FakeCorner(), model, lambda q: i_th, seed=5)
+
+
+def test_checked_hold_missing_curve_file(tmp_path, monkeypatch):
+    # the real simulate_hold on a run that wrote no curves: refused, naming the file
+    from tests.test_fit import corner
+    c = corner(tmp_path)
+    monkeypatch.setattr(c, "run", lambda template, control, name: "")
+    p = with_points(linear_hold(0.025, 0.030), linear_hold(0.025, 0.030))
+    with pytest.raises(fit.FitError, match="missing curve file: .*check0_q_0.txt"):
+        check.checked_hold(c, p, seed=3)

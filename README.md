@@ -65,7 +65,11 @@ make (model_iread, iread_nom_ss, rare_read, rate_at_access, hold_rate_0v8 and th
 fault) changed with this landing's refit of the read model and its estimator; every other figure
 is the same as at the previous landing's runs (commits 1b04a51, e02b600 and d988482). Runs of
 commit f51c986 and of 3b91e52 (the latest code; both differ from 6d4fa50 only in how the second
-stage handles its draws and weights) gave every figure the same, the latter in 21.7 min. Where each comes from:
+stage handles its draws and weights) gave every figure the same, the latter in 21.7 min. The
+figures of the model checked at its own failure points (rare_read, rate_at_access, hold_rate_0v8,
+hold_model_at_x, read_model_at_x, v_ret, v_ret_model_at_x) come from `signoff sim
+signoff/dactyl.toml BENCH --corner C` runs of branch issue11-model (marked sim), not yet from a CI
+run. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -94,9 +98,9 @@ stage handles its draws and weights) gave every figure the same, the latter in 2
 | rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
 | array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
 | model_iread: the model's read current against transistors at held-out points | at most 10% | 6.62% (ff) | tt 3.15, ss 1.84, ff 6.62, sf 1.75, fs 1.69 over 13 points: five on or beside the fit's rays, and the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees off them; the worst at ff is the 2 uA point turned by +40 degrees | model | met |
-| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 0.18% | ss, 0.9 V: 1.058e-3 [1.011, 1.105] against 1.060e-3 [0.997, 1.126] (1,060 hits) | model | met |
-| rate_at_access (stretch, reported): read current below that which meets the access row | - | 1.71e-31 [1.63, 1.78]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.6 sigma out | model | printed |
-| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.49e-110 [3.28, 3.69]e-110 | ss, 0.8 V, -40 C: the two lobes part by part, 22.3 sigma out | model | met |
+| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 4.12% (sim) | ss, 0.9 V: 1.104e-3 [1.059, 1.148] against 1.060e-3 [0.997, 1.126] (1,060 hits), on the model refitted along x* | model | met |
+| rate_at_access (stretch, reported): read current below that which meets the access row | - | 3.93e-31 [3.76, 4.11]e-31 (sim) | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out; the model 0.011 sigma from the transistors at x* | model | printed |
+| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.05e-173 [2.83, 3.26]e-173 (sim) | ss, 0.8 V, -40 C: the two lobes part by part, 28.1 sigma out; the model 0.050 sigma from the transistors at x* | model | met |
 | logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,820 checks of Q, RTL and synthesised netlist, both supply ranges | logic | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | 544 checks | logic | met |
 | flow_violations: routing violations | 0 | 0 | the control through the kit's stock OpenROAD flow | logic | met |
@@ -105,10 +109,12 @@ stage handles its draws and weights) gave every figure the same, the latter in 2
 
 Beside each rate, the model evaluations (Gibbs stage 1 + stage 2; plain Monte Carlo for the same
 95% interval, from the binomial; minimum-norm importance sampling from a start of its own, run to
-the same interval) and the second stage's effective sample size: rare 2,585 + 4,000, 1.9e6, 6,780,
-ESS 1,323 (2 modes); rare_access 1,633 + 4,000, 1.2e34, 28,294, ESS 1,353; rare_hold 11,535 +
-8,000, 3.3e112, 66,274, ESS 882 and 990 (2 modes a lobe) (CI). The rate at the access current moved
-from 7.79e-31 with the read model's refit (datasheet, Failure rates). On regions with exact rates
+the same interval) and the second stage's effective sample size: rare 2,602 + 4,000, 2.1e6, 8,280,
+ESS 1,475 (2 modes); rare_access 1,661 + 4,000, 5.0e33, 27,043, ESS 1,318; rare_hold 10,679 +
+8,000, 2.6e175, 106,488, ESS 660 and 852 (2 modes a lobe) (sim; the transistor checks and refits
+at x* are not counted). The rate at the access current moved from 7.79e-31 with the read model's
+refit (datasheet, Failure rates), and from 1.71e-31 with its refit along x*; the hold rate from
+3.49e-110 at 22.3 sigma, where the transistors' lobe was still 121.7 mV (design review R20). On regions with exact rates
 ([the estimator study](docs/estimator-study.md), model, 100 seeds a region): a half-plane at 1e-9
 in 6 dimensions within 10% in 7,698 evaluations at seed 1 (7,725 on average, 96 of 100 intervals
 held), and two half-planes 90 degrees apart given as one region found as two modes, 95 of 100
@@ -159,6 +165,10 @@ Other rows:
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
 | iread_nom_ss: the model's nominal read current | at least 15 uA | 20.47 uA | ss, 0.9 V, -40 C | model |
+| hold_model_at_x: the hold model's boundary against the transistors' at each lobe's x*, the worse | at most 0.1 sigma | 0.050 sigma (sim) | ss, 0.8 V: +1.97 and +0.83 sigma as fitted, two refits along x* | model against transistors |
+| read_model_at_x: the read model's boundary against the transistors' at x* of the rate at the access current | at most 0.1 sigma | 0.011 sigma (sim) | ss, 0.9 V: -0.081 as fitted, one refit (rare prints 0.039 at the 1e-3 threshold) | model against transistors |
+| v_ret: the lowest VDDA (10 mV grid) where the checked hold model's rate is below 1e-9 a bit | at most 0.29 V | 0.29 V (sf) (sim) | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V, each at the corner's temperature; the retention bench's VDDA 0.34 V | model |
+| v_ret_model_at_x: the hold model against the transistors at x*, at V_ret and 10 mV below | at most 0.1 sigma | 0.045 sigma (ff) (sim) | tt 0.001, ss 0.029, ff 0.045, sf 0.029, fs 0.026 | model against transistors |
 | logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (CI of d988482) | RTL and synthesised netlist, both supply ranges | logic |
 | standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
@@ -234,7 +244,9 @@ On 8 cores, `.ci/run` on a clean clone of commit 6d4fa50 took 21.7 min in all, w
 failure), then the two sign-off configurations side by side: the drawn array's in about 2 min, and
 the macro's in 19.9 min (13.8 min for the rows, then 6.0 min for the six planted faults). The
 budget is 30 minutes. The cell model's and the estimator's benches, on one core each: model 11 to
-15 s a corner, rare 3 s, rare_access 46 s (eight column runs), rare_hold 11 s; logic about 25 s,
+15 s a corner, rare 3 s, rare_access 46 s (eight column runs), rare_hold 11 s (CI; on this
+branch, with the checks at x*, rare 9 s, rare_access 52 s, rare_hold 26 s, and v_ret 112 to 148 s a
+corner with three corners sharing the machine: seven supplies a corner, each fitted afresh); logic about 25 s,
 flow about 42 s on two cores. What keeps it there: the mismatch rows run on short benches (one
 column, one cell, the decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps
 23 cycles; the leakage bench idles with a 1 ns step; the crossings, the datasheet's sweeps and the
@@ -257,8 +269,11 @@ Also open, though no row holds it:
 - the flow times the control's own routed netlist, which carries port and clock-tree buffers that
   the transistor netlist simulated in the macro does not; its worst setup path ends at AL, whose
   0.35 ns before CLK rises is an estimate of the predecoder's need (flow/constraints.sdc);
-- the failure rates are the model's: the hold rate rests on lobes fitted out to +24 and -20 sigma
-  a device, and no transistor run checks a rate in the tail;
+- the failure rates are the model's, checked on transistors at each region's most likely failure
+  point x* alone: a hold lobe's second mode and the region away from x* rest on the fit's shape,
+  and the hold model has the four storage devices only (the pass gates at nominal);
+- the v_ret bench adds five runs of about 2 to 2.5 min on one core each to CI; no CI run of this
+  branch has been made;
 - the estimator in many dimensions: a half-plane at 1e-9 in 24 dimensions took 16,845 evaluations
   for a relative half-width of 22% (ESS about 90 of 4,000) in the estimator study; and it finds a
   region's modes by 8 d random rays, so a mode narrower than the cone those rays are likely to miss

@@ -159,17 +159,24 @@ minimum-norm importance sampling (run on the same model and seed, from a start o
 the same interval; ESS is the second stage's effective sample size. These are model figures, not
 transistor runs; the model's read current agrees with the transistors within 6.6% at every
 held-out point, out to the 2 uA point and the points turned 20 and 40 degrees from it (model, CI).
+Each rate's model is run on transistors at the estimator's most likely failure point x* (of each
+lobe, for hold) and refitted along x* until the two failure boundaries lie within 0.05 sigma there
+(the rows allow 0.1); the distance is printed beside each rate (design notes, The model checked at
+its own failure points).
 
 | figure | value | condition | evaluations: Gibbs (stage 1 + 2) / Monte Carlo / min-norm IS; ESS, modes | run, from |
 |---|---|---|---|---|
-| read current below 15.55 uA (the model's 1e-3 threshold) | 1.058e-3 [1.011, 1.105]e-3; brute force 1.060e-3 [0.997, 1.126]e-3 over 10^6 draws | ss, 0.9 V, -40 C | 2,585 + 4,000 / 1.9e6 / 6,780; ESS 1,323, 2 modes | rare, CI, model |
-| read current below 4.69 uA, the read current that just meets the 6 ns access | 1.71e-31 [1.63, 1.78]e-31, nearest failure 11.6 sigma out | ss, 0.9 V, -40 C | 1,633 + 4,000 / 1.2e34 / 28,294; ESS 1,353, 1 mode | rare_access, CI, model (the current from column runs) |
-| hold: a lobe of the butterfly closed | 3.49e-110 [3.28, 3.69]e-110, nearest failure 22.3 sigma out | ss, 0.8 V, -40 C | 11,535 + 8,000 / 3.3e112 / 66,274; ESS 882 and 990 (the lobes), 2 modes a lobe | rare_hold, CI, model |
+| read current below 15.49 uA (the model's 1e-3 threshold) | 1.104e-3 [1.059, 1.148]e-3; brute force 1.060e-3 [0.997, 1.126]e-3 over 10^6 draws; the model 0.039 sigma from the transistors at x* | ss, 0.9 V, -40 C | 2,602 + 4,000 / 2.1e6 / 8,280; ESS 1,475, 2 modes | rare, sim, model checked on transistors |
+| read current below 4.69 uA, the read current that just meets the 6 ns access | 3.93e-31 [3.76, 4.11]e-31, nearest failure 11.5 sigma out; the model 0.011 sigma from the transistors at x* | ss, 0.9 V, -40 C | 1,661 + 4,000 / 5.0e33 / 27,043; ESS 1,318, 1 mode | rare_access, sim, model checked on transistors (the current from column runs) |
+| hold: a lobe of the butterfly closed | 3.05e-173 [2.83, 3.26]e-173, nearest failure 28.1 sigma out; the model 0.050 sigma from the transistors at x* | ss, 0.8 V, -40 C | 10,679 + 8,000 / 2.6e175 / 106,488; ESS 660 and 852 (the lobes), 2 modes a lobe | rare_hold, sim, model checked on transistors |
+| retention supply V_ret: the lowest VDDA (10 mV grid) with a hold rate below 1e-9 a bit | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V; at sf 1.58e-10 [1.53, 1.63]e-10 at 0.29 V, 1.94e-9 at 0.28 V | each corner at its own temperature | | v_ret, sim, model checked on transistors at each supply tried |
 
 The rate at the access current was 7.79e-31 before the read model was refitted with rays where one
 device is weaker and the other stronger (design notes, Cell model); the earlier estimator on the new
 fit gives 1.76e-31 [1.70, 1.82]e-31 (a scratch run), so the change is the refit's, not the
 estimator's. At ss the refitted model is within 1.8% of the transistors at every held-out point.
+At the rate's own x* it read 0.8% high (0.081 sigma, model optimistic); refitted along x* it lies
+0.011 sigma from the transistors there, and the rate is 3.93e-31.
 
 The access current: the column bench's circuit (extracted bit-line loads, precharge, keeper,
 sense and the control from kit cells) reads a 0 from its far cell with that cell's RD weakened in

@@ -490,6 +490,124 @@ rates, docs/estimator-study.md).
   Carlo would need 1.9e6, 1.2e34 and 3.3e112. On the regions in two arms minimum-norm IS is biased
   (0.77 to 0.83 of the rate) and round a centred disc it never reaches the interval (study).
 
+## The model checked at its own failure points, and V_ret (design review R20, R34; model/check.py, model/vret.py)
+
+Every rate now rests on a model checked on transistors at the estimator's own most likely failure
+point x*: the failing point of least norm that the estimator evaluated, carried onto the model's
+boundary by the minimum-norm search from it. At x* the bitcell runs through signoff's header and
+netlist at the row's corner and supply, and the distance between the two boundaries is the
+transistors' margin at x* over the model's gradient there, in sigma (> 0: the transistors still hold
+at x*, the model errs on the safe side). Hold: the lobe in volts; where the transistors' lobe has
+closed at x*, its value is no margin (see below), and the distance is measured on the neighbours
+along x*'s direction instead. Read: ln(I / I_th); the benches' margin I / I_th - 1 has the same zero
+and, at x*, where the model's current is I_th, the same gradient, so the two differ only in the
+numerator, at second order (0.0198 against 0.02 for a 2% miss); the log is the near-linear one in a
+threshold shift, so its first-order step lands nearest the transistors' boundary. Where a distance
+exceeds 0.05 sigma (half the rows' 0.1, so that no row is met by chance) the model is refitted along
+x* and checked again at the new x*. Rows (project, ss): hold_model_at_x (rare_hold, 0.8 V, the worse
+lobe), read_model_at_x (rare_access, the tail rate); v_ret and v_ret_model_at_x at every corner.
+
+- **Before: the hold model missed by 4.5 sigma at x*.** The fit as it was (`signoff sim
+  signoff/dactyl.toml rare_hold --corner ss`, commit effbbe2, schematic bitcell, with the check run
+  by hand at its x*): lobe q0's x* at 22.57 sigma, (PUL, PDL, PUR, PDR) = (-8.25, +18.21, -4.82,
+  +9.31), where the model's lobe is 0 and the transistors' 121.7 mV; the model's gradient there
+  27.2 mV a sigma: +4.47 sigma. Lobe q1 at 22.27 sigma: 121.2 mV, +4.43 sigma. Along q0's direction
+  the transistors' lobe falls about linearly, 11.6 mV a sigma, from 151 mV at 20 sigma to 0.8 mV at
+  33.0, and has vanished at 33.25 (the state's stable point merges with the metastable one): the
+  model, 7.4 mV at 22.3 sigma and -69 mV at 25, fell three times as fast out there.
+- **A closed lobe read 0, and a stuck inverter was no butterfly.** Past closure meas.snm's square
+  reads about 0 (the curves still meet at the other state's corner), and a pull-down that no longer
+  pulls down fails its swing check. Fix: meas.snm.signed_lobes, negative for a closed lobe (the
+  largest d on its own side of the diagonal Q = QB, taken over the run of d > 0 that holds it), no
+  swing asked; equal to snm_lobes wherever both lobes are open (tests). A closed lobe's value is a
+  sign only: along q0's direction it went from +0.81 mV at 33.0 sigma to -24.4 mV at 33.25 and
+  -112 mV at 33.5. The fit leaves each lobe's closed points out.
+- **The hold fit's points now reach as far as the lobes do at the supply.** Fixed steps of -20 to
+  +24 sigma stop short of the lobes' closure at 0.8 V (about 28 sigma) and lie far past it at 0.3 V
+  (a pull-down 7 sigma weaker closes a lobe at sf, 0.3 V). Each fit first runs the nominal cell and
+  each device alone at +-3 sigma: the reach R is the nominal lobe over the norm of its slope, the
+  smaller lobe's (37.0 sigma at ss, 0.8 V; 7.0 at sf, 0.3 V); then each device alone at -0.8 R to R,
+  60 points in random directions at 0.3 R to R and 20 within +-0.1 R. The price is spread over the
+  fit at high supply: at ss, 0.9 V (model bench) its worst point went from 17.3 to 68.2 mV and the
+  model's nominal margin from 411.4 to 405.5 mV (transistors: 407.1 mean, hold row); at 0.3 V the
+  fit holds its points within 3 mV (sf).
+- **Attempt 1, x* and its neighbours joining the fit (not kept).** At ss, 0.8 V, on the old
+  points: x* (1 +- 0.05 and 0.1) run on transistors and added with weight 30 (the grid's points
+  weigh 1), the fit redone, the check run at the new x*: the worse lobe's distance 4.47, 2.52,
+  0.50, 1.78, 0.47, 0.34, 0.30, 0.35 sigma over seven refits (scratch runs, model against
+  transistors): stuck near 0.3, the new points pulling against a hundred others. With weight 300
+  it swung (2.79, 6.29, 2.84, 4.79, 1.03, 0.51) and at the seventh refit the estimator refused: a
+  mode whose draws never failed.
+- **Attempt 2, the reach's points and the boundary weighted (not kept).** The reach's points (the note
+  above) gave +1.97 and +0.83 sigma at the first x*, and refits as in attempt 1 stuck at
+  0.23 to 0.24 after seven; weighting every point by 1 / (lobe / nominal + 0.1)^2 (the boundary
+  first) and the ray points 1,000 times gave the worse lobe 1.24, 1.42, 6.02, 0.30, 0.10, 0.11
+  sigma: near the row after four refits, but swinging from one to the next. A full cubic in the
+  four shifts (35 terms against 19) did no better: 1.19 and 1.89 at first, 0.20 and 0.39 after
+  five.
+- **Attempt 3 (kept): the ray points join the fit, and the lobe's boundary is moved to the
+  transistors' along x*.** For each lobe that misses, the neighbours x* + t u (u = x* / |x*|, t =
+  -2, -1, -0.4, 0, 0.4, 1, 2 times |d| held within 0.5 to 4 sigma) run on transistors; where their
+  lobe crosses zero (the line through the last two open points, within the bracket of the first
+  closed one) is the transistors' boundary r_tr on that ray. The points join the fit, the fit is
+  redone, and the lobe takes a radial factor rho (cell.hold_lobes: u = rho s x) that puts the
+  refitted model's boundary on that ray at r_tr; the shape elsewhere is the fit's. At a least-norm
+  point the normal lies along x*, so the next x* finds the transistors' boundary in one step where
+  the fit's shape does not move it. At ss, 0.8 V (`signoff sim signoff/dactyl.toml rare_hold
+  --corner ss`, model against transistors):
+
+  | try | q0: beta, distance | q1: beta, distance | rate |
+  |---|---|---|---|
+  | fit | 26.66, +1.968 | 26.89, +0.830 | 8.65e-157 |
+  | refit 1 | 28.92, -0.612 (closed at x*: the ray) | 28.05, +0.046 | 2.76e-173 |
+  | refit 2 | 28.31, +0.026 | 28.05, +0.050 | 3.05e-173 [2.83, 3.26]e-173 |
+
+  hold_model_at_x 0.0495 sigma (q1; the transistors' lobe at its x* 1.03 mV against the model's
+  gradient 20.9 mV a sigma). The rate at 0.8 V is 3.05e-173, 28.1 sigma out, against 3.49e-110 at
+  22.3 sigma before: the model erred on the safe side, as R20 found. The refit without the shape
+  (rho alone) reached 0.002 and 0.001 in one step (scratch run), with the model's direction kept.
+- **The rates' standard errors underflowed far out.** Squared, 1e-170 is 0: the interval at
+  2e-171 read [2.09, 2.09]e-171 with an ESS of 400. Fix: the errors of the passes and the parts add
+  by math.hypot (model/estimator.py).
+- **Read (the benches rare and rare_access, ss, 0.9 V).** The read model, as fitted, read 0.8% high
+  at both failure points: at the 1e-3 threshold (15.55 uA) x* = (0.80, 2.99), 3.096 sigma, the
+  transistors 15.43 uA: -0.0825 sigma; at the access current (4.687 uA) x* = (0.43, 11.60), 11.62
+  sigma, 4.613 uA: -0.0808 sigma (model optimistic). One refit along x* (x* (1 +- 0.05, 0.1) with
+  weight 20 in the ln I fit): -0.0395 sigma at the 1e-3 point (threshold 15.49 uA, transistors
+  15.43) and -0.0108 at the access current (x* 11.55 sigma, 4.677 uA against 4.687). (The points
+  before the refit are from a scratch run of the same fit at 4.689 uA; the benches print the
+  distances before, read_model_dist_fit, and after.) The rate at
+  the access current moved from 1.71e-31 to 3.93e-31 [3.76, 4.11]e-31; rare_read 4.12% (1.104e-3
+  [1.059, 1.148]e-3 against brute force 1.060e-3 on the refitted model; 0.18% before).
+- **V_ret by bisection (bench v_ret, model/vret.py).** The lowest VDDA on a 10 mV grid from 0.15 to
+  0.45 V at which the checked hold model's rate, with its whole 95% interval, is below 1e-9 a bit.
+  The top is tried first (none meets: refused), then the bottom (it meets: refused), then halving:
+  seven supplies a corner. Each is fitted afresh through signoff's header with its `.param vdd` set
+  (fit.Corner.at_vdd), at the corner's temperature, checked and refitted as above. The grid first
+  ran from 0.20 to 0.60 V: tt met 1e-9 at 0.20 already (6.2e-11) and was refused. Per corner
+  (`signoff sim signoff/dactyl.toml v_ret --corner X`, model against transistors):
+
+  | corner | V_ret | rate at V_ret | betas q0, q1 | distance q0, q1 | nominal (model) | 10 mV below | distance there | refits | run |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt, 27 C | 0.20 V | 7.20e-11 [6.65, 7.75]e-11 | 6.62, 6.62 | 0 (closed at x*), -0.0003 | 65.5 mV | 1.54e-9 | 0, -0.0007 | 1 | 146 s |
+  | ss, -40 C | 0.24 V | 1.88e-10 [1.78, 1.97]e-10 | 6.44, 6.36 | -0.029, +0.020 | 86.1 mV | 2.96e-9 | -0.021, +0.017 | 1 | 148 s |
+  | ff, 85 C | 0.21 V | 2.73e-10 [2.56, 2.90]e-10 | 6.43, 6.40 | -0.045, -0.014 | 63.2 mV | 5.87e-9 | -0.033, -0.011 | 0 | 132 s |
+  | sf, -40 C | 0.29 V | 1.58e-10 [1.53, 1.63]e-10 | 6.39, 6.42 | +0.029, 0 (closed at x*) | 84.5 mV | 1.94e-9 | +0.023, 0 | 1 | 112 s |
+  | fs, 85 C | 0.26 V | 1.23e-10 [1.19, 1.28]e-10 | 6.45, 6.48 | +0.026, +0.0001 | 74.5 mV | 1.62e-9 | +0.013, +0.0004 | 1 | 140 s |
+
+  A distance of 0 is a lobe closed on transistors at x* whose boundary, from its open neighbours,
+  lies at x* within the ladder's resolution (the refitted boundary sits on the transistors'). The
+  worst is sf at 0.29 V, as the kit notes expected (sf has the least margin at low supply); the row
+  v_ret holds at most 0.29 V, and the retention bench runs VDDA at 0.34 V. v_ret_model_at_x is the
+  worse of the four lobes at V_ret and 10 mV below (both decide V_ret): at most 0.045 sigma (ff).
+  Before the refit trigger was halved to 0.05 sigma, fs ran with no refit and printed 0.0994 sigma
+  (q1 at 0.26 V), met by 0.0006: that is why the trigger is half the row's limit. The run times are
+  with three corners sharing the machine, one core each.
+- **What the check does not cover.** It holds the model's boundary at the least-norm point of each
+  lobe; a lobe's second mode (the estimator finds two a lobe) and the neighbourhood away from x*
+  rest on the fit's shape. The hold model has the four storage devices only: the pass gates, off
+  with their bit-lines at VDDA, are at nominal.
+
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
 Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on the commits that brought the logic (and in CI), and the row

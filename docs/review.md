@@ -39,8 +39,8 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 
 ## Later reviews: the estimator (R21 to R24, R38)
 
-The other findings of the review of the specification built (R20, R25 to R33) and of the plan's
-section 12 (R34 to R37, R39) are open; the issues that take them up name them.
+The other findings of the review of the specification built (R25 to R33) and of the plan's
+section 12 (R35 to R37, R39) are open; the issues that take them up name them. R20 and R34 follow.
 
 | finding | test or run | result |
 |---|---|---|
@@ -61,3 +61,13 @@ own words.
 | 2 there was no setup time, and an address arriving late could write the word before it | setup defined at the macro's pins as the time before CLK rises by which A, D, CE and WE must be stable, covering the input latch and predecoder (datasheet: 1 ns from 1.08 V, 2 ns below); the checkerboard drives every input to a distractor in the low phase and to its real value exactly at the setup time; sixth ordering `order6_predecode_setup` (predecode lines settled before WENB or RENB starts to fall), a row at every corner | fixed; met at all five corners (CI) |
 | 3 a read 1 decays when CLK stays high for microseconds: 15 cells storing 0 leak the floating RBL down | weak PMOS keeper on RBL in dactyl_sense (0.15/2 um, gate = sense output), on VDDA since R11; bench `column_keep`: read a 1 with the other 15 cells storing 0, CLK held high 2 us, row `column_keeper` at fs and ff (85 C) | fixed; met (CI); without the keeper Q fell after 1.23 us at ff and 2.73 us at fs (sim, scratch copy without the keeper) |
 | 4 the 10 ns period had never run on slow silicon near the low end of the supply | datasheet: 10 ns holds from 1.08 V up, 20 ns below; row `checkerboard_10ns_1v08`: checkerboard at ss, -40 C, 1.08 V, 10 ns period | fixed; met (CI): 160 bits |
+
+## The model checked at its own failure points (R20, R34)
+
+Results marked sim come from `signoff sim signoff/dactyl.toml BENCH --corner C` on this branch
+(schematic bitcell, model against transistors).
+
+| finding | test or run | result |
+|---|---|---|
+| R20 the hold rate at 0.8 V was an extrapolation that the transistors contradict | model/check.py: every rate bench runs the bitcell at the estimator's own x* (of each lobe, for hold) at its row's corner and supply, prints the distance between the model's and the transistors' boundaries there (the transistors' margin over the model's gradient, sigma) and refits along x* past 0.05 sigma; project rows `hold_model_at_x` (rare_hold, ss, 0.8 V, the worse lobe) and `read_model_at_x` (rare_access, ss), at most 0.1 sigma; tests/test_check.py (linear margins with known distances, both lobe orders, a stand-in for the transistors, garbled input) | hold: +4.47 sigma at the old fit's x* (22.6 sigma; lobe 121.7 mV on transistors); now 0.050 after two refits, the rate 3.05e-173 at 28.1 sigma (sim). Read: -0.081 and -0.083 sigma before, -0.011 (access) and -0.040 (1e-3) after one refit; the access rate 3.93e-31 (sim). Design notes: The model checked at its own failure points |
+| R34 a transistor check in millivolts cannot certify 1e-9 at V_ret | the check is a distance in sigma, within 0.1 (R20's); bench `v_ret` (model/vret.py): the lowest VDDA on a 10 mV grid (bisection) where the checked hold model's rate, with its interval, is below 1e-9, at each corner's own supply; rows `v_ret` (at most 0.29 V) and `v_ret_model_at_x` (at most 0.1 sigma, at V_ret and 10 mV below), every corner; tests/test_vret.py (toy rates with known crossings, refusals) | V_ret tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V; distances at most 0.045 sigma (ff) (sim); the retention bench's VDDA 0.34 V |
