@@ -119,6 +119,7 @@ generated:
 	$(PYTHON) benches/gen_rowdec_stim.py benches/rowdec_stim.inc
 	$(PYTHON) benches/gen_wl_loads.py benches/wl_loads.inc
 	$(PYTHON) benches/gen_array_leak.py benches/array_leak_lines.inc
+	$(PYTHON) benches/gen_retention.py benches/retention_stim.inc
 
 # The drawn array (architecture section 9): Magic draws it from layout/dactyl_array.tcl and writes
 # build/layout/dactyl_array.gds, printing its area; layout-png renders the datasheet's picture of it.

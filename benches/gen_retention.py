@@ -1,20 +1,16 @@
 #!/usr/bin/env python3
-"""Type out the retention bench's sources and preload from meas/retention_plan.py (GENERATED file).
-
-Usage: python3 benches/gen_retention.py OUTPUT.inc
-
-Supplies: VDD and the user's drivers (VDRV) fall to 0 and come back; VDDA and the user's always-on
-supply (VSLP, which drives SLP) fall to vret and come back; each fall tramp long, each rise tup. Every input is a
-PWL behind 50 ohm into a kit buffer (CLK through two kit inverters), as in the other macro benches;
-after exit, each input takes the next cycle's value at thold after CLK rises. Times are expressions
-of the deck's parameters (tper, thold, tedge, td0, tramp, thret, tup, tx).
-"""
+"""Type out the retention bench's sources, preload and save list (benches/retention_stim.inc)."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches.gen_stim import pwl  # noqa: E402
 from meas import retention_plan as plan  # noqa: E402
+
+
+# Every input is a PWL behind 50 ohm into a kit buffer on the user's drivers' supply VDRV (CLK
+# through two kit inverters), SLP's on VSLP. Times are expressions of the deck's parameters: tper,
+# thold, tedge, td0, tramp, thret, tup, tx.
 
 
 def levels(c):
@@ -56,6 +52,20 @@ def clock_points():
     return pts
 
 
+STEPS = 40
+
+
+def pwl_words(words):
+    lines, line = [], "+"
+    for w in words:
+        if len(line) + len(w) > 96:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    lines.append(line + ")")
+    return lines
+
+
 def supply(name, node, low):
     """A supply's PWL: VDD-side ones fall first and rise last, VDDA-side ones fall last and rise
     first."""
@@ -63,18 +73,24 @@ def supply(name, node, low):
         t = ("td0", "td0+tramp", "td0+2*tramp+thret+tup", "td0+2*tramp+thret+2*tup")
     else:
         t = ("td0+tramp", "td0+2*tramp", "td0+2*tramp+thret", "td0+2*tramp+thret+tup")
-    pts = [("0", "{vdd}"), (f"{{{t[0]}}}", "{vdd}"), (f"{{{t[1]}}}", low), (f"{{{t[2]}}}", low),
-           (f"{{{t[3]}}}", "{vdd}")]
-    return [f"V{name} {node} 0 PWL(" + " ".join(f"{a} {b}" for a, b in pts) + ")"]
+    # each ramp in STEPS straight pieces: every corner is a time step of the simulator's, so the
+    # floating VDD domain is crossed in short steps, not the hold's long ones
+    lv = low.strip("{}")
+
+    def ramp(t0, dur, v0, v1):
+        return [(f"{{{t0}+{k}*{dur}/{STEPS}}}", f"{{{v0}+{k}*({v1}-{v0})/{STEPS}}}")
+                for k in range(1, STEPS)]
+    pts = [("0", "{vdd}"), (f"{{{t[0]}}}", "{vdd}")] + ramp(t[0], "tramp", "vdd", lv)
+    pts += [(f"{{{t[1]}}}", low), (f"{{{t[2]}}}", low)] + ramp(t[2], "tup", lv, "vdd")
+    pts.append((f"{{{t[3]}}}", "{vdd}"))
+    return [f"V{name} {node} 0 PWL("] + pwl_words([f"{a} {b}" for a, b in pts])
 
 
 def slp_points():
     """SLP: up at 3*tper (CLK low and CE = 0 since 1.5 periods), down a quarter period into exit
     cycle 1's low phase, 1.25 periods before the first access (25 ns at 0.9 V, 12.5 ns from 1.08 V:
-    less than the datasheet's t_wake); its level follows VSLP."""
-    return ("PWL(0 0 {3*tper} 0 {3*tper+tedge} {vdd} {td0+tramp} {vdd} {td0+2*tramp} {vret} "
-            "{td0+2*tramp+thret} {vret} {td0+2*tramp+thret+tup} {vdd} {tx+2.75*tper} {vdd} "
-            "{tx+2.75*tper+tedge} 0)")
+    less than the datasheet's t_wake)."""
+    return "PWL(0 0 {3*tper} 0 {3*tper+tedge} {vdd} {tx+2.75*tper} {vdd} {tx+2.75*tper+tedge} 0)"
 
 
 def text():
@@ -84,10 +100,11 @@ def text():
            f"* preload: default_rng({plan.SEED}), words 0..15 = "
            + " ".join(f"{v:04x}" for v in w),
            f".param nexit={plan.N_EXIT}"]
-    out += ["* supplies: the macro's VDD and VDDA, the user's drivers (VDRV, with VDD) and the user's",
-            "* always-on supply (VSLP, with VDDA)"]
-    out += supply("vdd", "VDD", "0") + supply("vdrv", "VDRV", "0")
-    out += supply("vdda", "VDDA", "{vret}") + supply("vslp", "VSLP", "{vret}")
+    out += ["* supplies: the macro's VDD and VDDA; the user's drivers (VDRV), which hold the inputs low",
+            "* through retention as a user's isolation does, and the user's always-on supply (VSLP),",
+            "* which drives SLP, stay on"]
+    out += supply("vdd", "VDD", "0") + supply("vdda", "VDDA", "{vret}")
+    out += ["Vvdrv VDRV 0 {vdd}", "Vvslp VSLP 0 {vdd}"]
     out += ["Vslp slp_s 0 " + slp_points(), "Rslp slp_s slp_r 50", "Xdrv_slp SLP slp_r VSLP 0 sg13g2_buf_1"]
     out += ["Vclk clk_s 0"] + pwl(clock_points()) + [
         "Rclk clk_s clk_r 50", "Xclk1 clk_n clk_r VDRV 0 sg13g2_inv_2", "Xclk2 CLK clk_n VDRV 0 sg13g2_inv_4"]

@@ -1,14 +1,10 @@
-* dactyl retention: the whole macro through entry, VDD off and VDDA at vret, and exit.
-* The 256 storage pairs preloaded by .ic with seeded words, one idle cycle under reset, SLP up, VDD
-* (and the user's drivers) ramped to 0 and then VDDA (and the user's always-on supply, which drives
-* SLP) to vret, held thret, VDDA back, VDD back; exit cycle 0 under reset, SLP down, two idle cycles,
-* then reads of three words (the far row among them), a write and its read (meas/retention_plan.py,
-* benches/retention_stim.inc). Scored by meas/retention.py. About 4 minutes a corner.
+* dactyl retention: the macro through entry, VDD off with VDDA at vret, and exit
+* preload, stimulus and save list: benches/retention_stim.inc, typed by benches/gen_retention.py
 .param tper = {vdd < 1.075 ? 20n : 10n}
 .param thold = 0.4n
 .param tedge = 100p
-* vret: the retention supply, the worst corner's V_ret + 50 mV (the v_ret bench)
-.param vret = 0.40
+* vret: the worst corner's V_ret (row v_ret, sf) + 50 mV
+.param vret = 0.34
 * entry: each supply falls over tramp; exit: each rises over tup
 .param tramp = 1u
 .param tup = 200n

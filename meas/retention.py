@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the retention bench (benches/retention.sp, plan meas/retention_plan.py).
-
-Reads $SIGNOFF_DIR/ret.txt. The held interval is where VDDA sits within HOLD_TOL of its least value
-(vret) while VDD is off; its last quarter is the current window, after the nodes that the ramps
-left floating have settled. Prints:
-  retention_ok         1 when all 256 cells kept their data and the four reads after exit were right
-  cells_kept           cells right at the end of the hold, before the first access and at the end of
-                       the run (Q and QB on the right sides, at least half the supply apart)
-  reads_ok             reads after exit whose 16 bits were all right (of 4)
-  iret_pa_per_bit      the supplies' current over the window, (I_VDDA + I_VDD if VDD delivers) / 256, pA;
-                       signed: cold, where the cells leak femtoamperes, the nodes still settling
-                       from the ramps can return more charge to VDDA than the cells draw
-  iret_vdda_pa_per_bit, iret_vdd_pa   each supply's mean delivered current (VDD's signed, whole macro)
-  iret_drift_pct       the supplies' current over the window's second half against its first, %
-  vret_mv, hold_sep_min_mv   VDDA in the hold; the least |Q - QB| of any cell at its end
-  ret_wl_max_mv        the highest word line over the hold
-  ret_so_max_mv, ret_pchb_max_mv   the highest SO of any sense and PCHB over the hold: nodes that
-                       meet a p+ drain in an n-well on VDD, which is off
-  ret_so_peak_mv, ret_pchb_peak_mv  the same over all the time that VDD is off (below VDD_OFF),
-                       VDDA's ramps included
-  t_wake_ns            SLP's fall (50%) to the first access's CLK rise
-  slpc_on_ns, slpc_off_ns   SLP's rise (50%) to SLPC, the clamps' gate, above 90% of VDDA, and
-                       SLP's fall to SLPC below 10%
-Missing or garbled data, a supply that never goes off or a plan that the clock does not follow is
-an error (exit 1).
-"""
+"""Figures of the retention bench."""
 import os
 import sys
 
@@ -35,9 +10,9 @@ from meas.waves import (WaveError, crossings, first_crossing, fmt, integrate, ne
                         run_dir, value_at)
 
 BITS = 256
-HOLD_TOL = 1e-3       # V
+HOLD_TOL = 1e-3       # V: the hold is where VDDA sits this close to its least value, VDD off
 VDD_OFF = 0.01        # V
-SEP_FRAC = 0.5
+SEP_FRAC = 0.5        # a kept cell's |Q - QB|, at least this share of VDDA
 
 
 def held_interval(t, vdda, vdd):
@@ -133,20 +108,28 @@ def retention(w):
     sos = [f"xm.xsa{c}.so" for c in range(16)]
     wl_max = highest([f"xm.{n}{r}" for n in ("wwl", "rwl") for r in range(16)], hold)
     return {
+        # every cell right at the hold's end, before the first access and at the end, and the four
+        # reads after exit right
         "retention_ok": int(kept == BITS and reads_ok == len(plan.expected_reads())),
         "cells_kept": kept,
         "reads_ok": reads_ok,
+        # over the hold's last quarter; VDD (at 0 V) counted only where it delivers. Signed: cold,
+        # the nodes still settling from the ramps can return more charge to VDDA than the cells draw
         "iret_pa_per_bit": (i_vdda + max(i_vdd, 0.0)) / BITS * 1e12,
         "iret_vdda_pa_per_bit": i_vdda / BITS * 1e12,
         "iret_vdd_pa": i_vdd * 1e12,
+        # the window's second half against its first
         "iret_drift_pct": 100.0 * (late - early) / late,
         "vret_mv": vret * 1e3,
         "hold_sep_min_mv": sep_hold * 1e3,
         "ret_wl_max_mv": wl_max * 1e3,
+        # nodes that meet a p+ drain in an n-well on VDD: over the hold, and over all the time VDD is
+        # off (VDDA's ramps included)
         "ret_so_max_mv": highest(sos, hold) * 1e3,
         "ret_pchb_max_mv": highest(["xm.pchb"], hold) * 1e3,
         "ret_so_peak_mv": highest(sos, off) * 1e3,
         "ret_pchb_peak_mv": highest(["xm.pchb"], off) * 1e3,
+        # SLP's fall to the first access's CLK rise; SLP to SLPC (the clamps' gate) at 90% and 10%
         "t_wake_ns": (first - slp_fall[0]) * 1e9,
         "slpc_on_ns": (slpc_up - slp_rise[0]) * 1e9,
         "slpc_off_ns": (slpc_down - slp_fall[0]) * 1e9,

@@ -1,16 +1,10 @@
-"""The retention bench's plan: the seeded preload, the timeline and the accesses after exit.
-
-Preload: word r holds WORDS[r], drawn from numpy's default_rng(SEED). Timeline (the deck's
-parameters, seconds): one idle cycle with RST_N low at tper, SLP up at 3*tper, VDD down to 0 from
-td0 over tramp, then VDDA down to vret over tramp, held for thret, VDDA back over tup, then VDD
-over tup; exit cycles from tx: cycle k's CLK rises at tx + (k+1)*tper. Exit cycle 0 keeps RST_N
-low over its rising edge, SLP falls a quarter period into cycle 1's low phase, cycles 1 and 2 are
-idle, then the accesses: reads of READS, a write of the complement of word WRITE's preload, and its
-read.
-"""
+"""The retention bench's plan: the seeded preload and the accesses after exit."""
 import numpy as np
 
+# word r holds words()[r], from numpy's default_rng(SEED)
 SEED = 20261226
+# after exit: cycle 0 under reset, SLP falls in cycle 1's low phase, cycles 1 and 2 idle, then reads
+# of READS (the far row among them), a write of the complement of word WRITE's preload, its read
 READS = (15, 0, 9)
 WRITE = 6
 N_EXIT = 8

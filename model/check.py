@@ -1,30 +1,4 @@
-"""The cell model checked on transistors at its own most likely failure point (design review R20,
-R34; architecture 12.1).
-
-The estimator's most likely failure point x* of a region is the failing point of least norm that
-it evaluated (Result.mlfp), carried onto the model's failure boundary by the minimum-norm search
-from it (estimator.min_norm_point). At x* the transistor cell is run through signoff's header and
-netlist, at the row's corner and supply, and the distance between the model's and the transistors'
-failure boundaries is
-    d = m_tr(x*) / |grad m_model(x*)|     (sigma)
-a first-order step along the model's normal: the transistors' margin at x* over the model's
-margin's gradient there. d > 0: the transistors still hold at x* (the model fails too soon, on the
-safe side); d < 0: they have failed already.
-    hold: m is a lobe in volts (meas.snm.signed_lobes). Where the transistor lobe has closed at
-          x* its value is no margin (the stable point vanishes and the square jumps), so d is
-          measured instead on the neighbours along x*'s direction (the ray, parallel to the normal
-          at a least-norm point): minus the distance back to where the lobe opens.
-    read: m is ln(I / I_th). The bench's margin I / I_th - 1 has the same zero and, at x*, where
-          the model's current is I_th, the same gradient; the two numerators differ at second
-          order (0.0198 against 0.02 for a 2% miss). The log is taken because ln I is the
-          near-linear one in a threshold shift (exponential below threshold, compressed above),
-          so its first-order step lands nearest the transistors' boundary.
-Where |d| > REFIT_AT (half the rows' TOL, so that no row is met by chance) the model is refitted
-along x*: x* and its neighbours on that direction (RAY
-sigma from it) join the fit, the fit is redone, and the check repeats at the new x*, up to a given
-number of refits. For a hold lobe the refit also sets its radial factor rho (cell.hold_lobes) so
-that the model's boundary on that ray falls where the transistors' does.
-"""
+"""The cell model checked on transistors at its own most likely failure point."""
 import dataclasses
 import math
 
@@ -60,8 +34,12 @@ def gradient(margin, x, h=1e-4):
 
 def distance(m_tr, grad):
     """d = m_tr / |grad| in sigma: the transistors' margin at x* (in the margin's unit) over the
-    norm of the model's gradient there (that unit per sigma). Refuses a margin that is not a
-    finite number and a gradient that is not finite or is zero."""
+    norm of the model's gradient there (that unit per sigma), a first-order step along the model's
+    normal from its boundary to the transistors'. d > 0: the transistors still hold at x* (the
+    model fails too soon, the safe side); d < 0: they have failed already. x* is the failing point
+    of least norm that the estimator evaluated, carried onto the model's boundary by the
+    minimum-norm search from it. Refuses a margin that is not a finite number and a gradient that
+    is not finite or is zero."""
     try:
         m = float(m_tr)
     except (TypeError, ValueError):
@@ -200,7 +178,12 @@ def hold_ray(c, p, chk, name, tries=3):
 
 def checked_hold(c, p, seed, refits=HOLD_REFITS, log=None):
     """The hold model checked at each lobe's x* (gibbs_rate_parts on its lobes), refitted along x*
-    where a lobe misses by more than REFIT_AT, up to `refits` times. p must come from fit.fit_corner
+    where a lobe misses by more than REFIT_AT, up to `refits` times. The margin is a lobe in volts
+    (meas.snm.signed_lobes); where the transistor lobe has closed at x* its value is no margin (the
+    stable point vanishes and the square jumps), so d is measured on the neighbours along x*'s
+    direction instead: minus the distance back to where the lobe opens. A refit adds x* and its
+    neighbours to the fit and sets the lobe's radial factor rho (cell.hold_lobes), so that the
+    model's boundary on that ray falls where the transistors' does. p must come from fit.fit_corner
     with its hold points in meta. Returns (p, the last estimate, attempts: a list of [LobeCheck,
     LobeCheck] a try, the last the one that counts)."""
     pts = p.meta.get("hold_points")
@@ -266,8 +249,9 @@ def log_read(p):
 def checked_read(c, p, threshold, seed, refits=READ_REFITS, log=None):
     """The read model checked at its x* (gibbs_rate on I / I_th - 1, I_th = threshold(p)),
     refitted along x* (READ_RAY neighbours with READ_RAY_WEIGHT) where it misses by more than
-    REFIT_AT,
-    up to `refits` times. Returns (p, the last estimate, I_th, attempts: a list of ReadCheck)."""
+    REFIT_AT, up to `refits` times. The distance is taken on ln(I / I_th): at x*, where the model's
+    current is I_th, it has the zero and the gradient of I / I_th - 1, and ln I is the near-linear
+    one in a threshold shift, so its first-order step lands nearest the transistors' boundary. Returns (p, the last estimate, I_th, attempts: a list of ReadCheck)."""
     pts = p.meta.get("read_points")
     if not pts:
         raise CheckError("the read parameters carry no fit points (fit.fit_corner keeps them)")

@@ -1,27 +1,4 @@
-"""Command bench v_ret (architecture 12.1, design review R34): the lowest array supply VDDA that
-holds every word, by the checked hold model.
-
-    python3 -m model.vret       (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _TEMP)
-
-V_ret is the lowest VDDA on a 10 mV grid (GRID) at which the hold failure rate of one bit, by the
-cell model checked on transistors at each lobe's most likely failure point at that supply
-(model/check.py), is below LIMIT with its whole 95% interval. At each supply tried the model is
-fitted afresh (model/fit.py) through signoff's header, its `.param vdd` set to that supply, and
-netlist, at signoff's corner and temperature; the two lobes' rates (model/estimator.py,
-gibbs_rate_parts) come from the model refitted along x* where it missed by more than 0.1 sigma.
-A supply where the nominal transistor cell already has a lobe closed fails outright (rate 1).
-
-The search is a bisection on the grid's index, not a scan: the top first (no grid point meets
-LIMIT: refused), then the bottom (it meets: refused, V_ret lies at or below the grid), then
-halving the bracket until its ends are 10 mV apart: V_ret is its upper end, and the lower end
-(10 mV below) has been shown to fail. Both ends' distances at x* are printed; v_ret_model_at_x is
-the worse of the four lobes, since both ends decide V_ret.
-
-Prints name = number: v_ret_v, the rate at V_ret with its interval, each lobe's beta, rate and
-distance there (signed, sigma: > 0 the transistors still hold at x*), the model's nominal hold
-margin there, the same below V_ret, v_ret_model_at_x, every supply tried with its rate and worst
-distance, and bench_s. Exits non-zero, with a message, on any failure or refusal.
-"""
+"""Command bench v_ret: the lowest VDDA that holds every word, by the checked hold model."""
 import dataclasses
 import math
 import sys
@@ -73,8 +50,10 @@ def grid(lo=GRID[0], hi=GRID[1], step=STEP):
 
 
 def search(evaluate, volts):
-    """Bisection for the lowest supply in volts (ascending) whose Point meets LIMIT, the rate
-    taken to fall as the supply rises. evaluate(v) -> Point. Returns (index, {v: Point}).
+    """Bisection for the lowest supply in volts (ascending) whose Point meets LIMIT (its whole 95%
+    interval below it), the rate taken to fall as the supply rises: the top first, then the
+    bottom, then halving the bracket until its ends are one step apart; V_ret is the upper end, and
+    the lower end has been shown to fail. evaluate(v) -> Point. Returns (index, {v: Point}).
     Refuses when the top does not meet LIMIT or the bottom does."""
     volts = list(volts)
     if len(volts) < 2 or any(b <= a for a, b in zip(volts, volts[1:])):
@@ -108,8 +87,10 @@ def search(evaluate, volts):
 
 
 def evaluate_at(base, vdd, seed=SEED, refits=check.HOLD_REFITS):
-    """The checked hold model's rate at supply vdd: fit at the corner base (a fit.Corner) moved
-    to vdd, then check.checked_hold. A nominal cell with a lobe closed fails outright."""
+    """The checked hold model's rate at supply vdd: fit afresh through signoff's header (its vdd
+    set to this supply) and netlist at the corner base (a fit.Corner) and its temperature, then
+    check.checked_hold, which refits along x* where a lobe misses. A nominal cell with a lobe
+    closed fails outright (rate 1)."""
     c = base.at_vdd(vdd)
     try:
         p = fit.fit_corner(c, parts=("hold",))

@@ -20,6 +20,7 @@ GENERATED = [
     (["benches/gen_macro_save.py"], "benches/macro_save.inc"),
     (["benches/gen_wl_loads.py"], "benches/wl_loads.inc"),
     (["benches/gen_array_leak.py"], "benches/array_leak_lines.inc"),
+    (["benches/gen_retention.py"], "benches/retention_stim.inc"),
 ]
 
 
@@ -46,6 +47,7 @@ def test_committed_equals_generated(tmp_path, args, committed):
     (["benches/gen_macro_save.py"], "x.sp"),
     (["benches/gen_wl_loads.py"], "x.sp"),
     (["benches/gen_array_leak.py"], "x.sp"),
+    (["benches/gen_retention.py"], "x.sp"),
 ])
 def test_bad_arguments_refused(tmp_path, args, bad):
     out = str(tmp_path / bad)

@@ -187,3 +187,22 @@ def test_plan_reads_and_write():
     assert plan.final_words()[plan.WRITE] == w[plan.WRITE] ^ 0xFFFF
     # the seed gives words with both values in every lane
     assert all(0 < sum((x >> b) & 1 for x in w) < 16 for b in range(16))
+
+
+def test_generated_preload_and_supply_order():
+    import re
+    from benches import gen_retention
+    text = gen_retention.text()
+    w = plan.words()
+    for r in range(16):
+        for c in range(16):
+            b = (w[r] >> c) & 1
+            q = "{vdd}" if b else "0"
+            assert f"v(xm.xarr.q{r}_{c})={q} " in text
+    # VDD falls first and rises last; VDDA falls after VDD and rises before it
+    vdd = text[text.index("Vvdd VDD 0 PWL("):text.index("Vvdda VDDA")]
+    vdda = text[text.index("Vvdda VDDA 0 PWL("):text.index("Vvdrv VDRV")]
+    assert "{td0+1*tramp/40}" in vdd and "{td0+tramp+1*tramp/40}" in vdda
+    assert "{td0+2*tramp+thret+tup+1*tup/40}" in vdd and "{td0+2*tramp+thret+1*tup/40}" in vdda
+    # SLP up while CLK is low before the entry, down in exit cycle 1's low phase
+    assert re.search(r"^Vslp slp_s 0 PWL\(0 0 \{3\*tper\} 0 .* \{tx\+2\.75\*tper\} \{vdd\}", text, re.M)

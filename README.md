@@ -202,7 +202,7 @@ Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`, default
 `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine, two commands do the work:
 
 ```
-make          # synthesise the control logic to kit cells, then run the checkerboard at typical
+make          # synthesise the control logic to kit cells, draw the array, run the checkerboard at typical
 make test     # the Python tests, then draw the array and `signoff run` each configuration in signoff/
 ```
 
@@ -214,7 +214,8 @@ and its OpenROAD flow alone.
 
 Both commands install, the first time, the Python packages that the project imports
 (`requirements.txt`, with pip). `.ci/run` is the CI entry: it also installs the apt packages it
-uses, then calls `make test`. It passes with an empty HOME.
+uses, then runs the two commands above, in that order, in its fresh clone. It passes with an empty
+HOME.
 
 ## Sign-off
 
