@@ -31,3 +31,8 @@ Xm CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SLP VDDA VDD 0 dactyl_macro wire_array={wire_array}
 
 .include benches/qload.inc
+
+* Gear integration: under the trapezoidal rule the 50 ohm source nodes (a kit buffer's gate behind
+* 50 ohm, a time constant of a fraction of a picosecond) rang until ngspice stopped with "timestep
+* too small" (the checkerboard at ff, 0.9 ns into the run, once SLP's driver had joined them)
+.options method=gear

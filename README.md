@@ -4,7 +4,8 @@ dactyl is a 16-word x 16-bit SRAM macro for IHP SG13G2. It uses sg13_lv MOS only
 1.32 V and -40 to 85 C. It is the packet buffer of a low-power radio. Each cell is an 8T cell whose
 two-transistor read stack never touches the storage nodes, so a read has the margin of a hold.
 One word is one row, with no column multiplexer. The macro does one read or write a cycle, starting
-on the rising clock edge.
+on the rising clock edge. A retention mode (pin SLP) keeps the words with VDD switched off and the
+array's supply VDDA lowered to 0.34 V, for 8.2 pA a bit at 27 C: the radio's buffer sleeps on it.
 
 The 16 x 16 array is drawn (layout/dactyl_array.tcl, Magic) and passes the kit's DRC and LVS; every
 bench of the whole macro simulates its **extracted** netlist (capacitance only), with the periphery
@@ -33,15 +34,17 @@ kit's stock OpenROAD flow.
  | NAND2 predecoders, NOR3 rows, |  | NMOS pull-downs on     |
  | 2-inverter WWL/RWL drivers    |->| WDEN                   |
  | (headers), dummy row DWL ->   |  +--+---------------------+
- | PCHB, LOPEN, WDEN             |     | WBL, WBLB [15:0]
- +--+--------------------+-------+  +--v---------------------+
-    | WWL, RWL [15:0]    | PCHB     | dactyl_array: 16 x 16  |
-    +--------------------|--------->| 8T, drawn (VDDA)       |
-                         |          +--+---------------------+
-                         v             | RBL [15:0]
+ | PCHB, LOPEN, WDEN;            |     | WBL, WBLB [15:0]
+ | SLP buffer (VDDA) -> SLPC:    |<-- SLP (VDDA's domain: retention)
+ | word-line clamps              |  +--v---------------------+
+ +--+--------------------+---+---+  | dactyl_array: 16 x 16  |
+    | WWL, RWL [15:0]    |   |      | 8T, drawn (VDDA)       |
+    +--------------------|---|----->|                        |
+                  PCHB   |   | SLPC +--+---------------------+
+                         v   v         | RBL [15:0]
                 +------------------+   |
-                | 16 x             |<--+  precharge RBL, restore WBL/WBLB (VDDA)
-                | dactyl_precharge |   |
+                | 16 x             |<--+  precharge RBL, restore WBL/WBLB (VDDA),
+                | dactyl_precharge |   |  the restore's headers off in retention
                 +------------------+   v
                            +------------------------------+
                  RCLK ---->| 16 x dactyl_sense: skewed    |----> Q[15:0]
@@ -51,9 +54,10 @@ kit's stock OpenROAD flow.
 ```
 
 The top level is `cells/dactyl_macro.sp`, with the ports
-`CLK RST_N CE WE A0..A3 D0..D15 Q0..Q15 VDDA VDD VSS`. VDDA feeds the cells, the bit-line
-precharge and restore, and the senses' front ends: every device that meets a bit-line. VDD feeds the
-rest. The two may differ by 50 mV either way. The pins, the cycle and the timing are in
+`CLK RST_N CE WE A0..A3 D0..D15 Q0..Q15 SLP VDDA VDD VSS`. VDDA feeds the cells, the bit-line
+precharge and restore, the senses' front ends (every device that meets a bit-line) and the buffer
+of SLP. VDD feeds the rest. The two may differ by 50 mV either way in access; in retention (SLP = 1)
+VDD may be off and VDDA at V_ret. The pins, the cycle and the timing are in
 [the datasheet](docs/datasheet.md).
 
 ## Results
@@ -214,8 +218,7 @@ and its OpenROAD flow alone.
 
 Both commands install, the first time, the Python packages that the project imports
 (`requirements.txt`, with pip). `.ci/run` is the CI entry: it also installs the apt packages it
-uses, then runs the two commands above, in that order, in its fresh clone. It passes with an empty
-HOME.
+uses, then calls `make test`. It passes with an empty HOME.
 
 ## Sign-off
 

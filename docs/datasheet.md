@@ -125,9 +125,10 @@ replica column instead, so that Q moves once.
 ## Retention (SLP)
 
 SLP = 1 holds every word line (write, read and the dummy row's) at VSS through a clamp whose gate
-is SLP buffered on VDDA, so nothing on VDD is needed to keep the words: in retention VDD may be
-switched off and VDDA lowered to V_ret. Q is not driven while VDD is off; the user's isolation
-holds it.
+is SLP buffered on VDDA, and lets the write bit-lines float, so nothing on VDD is needed to keep
+the words: in retention VDD may be switched off and VDDA lowered to V_ret. Q is not driven while
+VDD is off; the user's isolation holds it, and holds the inputs low. SLP is on VDDA's domain: its
+driver may sit on the user's always-on supply at the operating voltage while VDDA is at V_ret.
 
 | step | what the pins do |
 |---|---|
@@ -138,11 +139,13 @@ holds it.
 
 | parameter | value | note |
 |---|---|---|
-| SLP rising to VDD and VDDA falling | TBD (circuit bench) | the clamps holding every word line |
-| t_wake: SLP falling to the first access's CLK rise | at least 40 ns | two cycles at the 0.9 V period, both supply ranges; transistor run: TBD (circuit bench) |
-| V_ret: lowest VDDA in retention | TBD (circuit bench) | hold failure rate below 1e-9 a bit at each of the five corners |
-| retention current, VDD off, VDDA = V_ret + 50 mV | TBD (circuit bench) | tt, 27 C |
-| retention current, VDD off, VDDA = 1.32 V | TBD (circuit bench) | ff, 85 C |
+| SLP rising to VDD falling | at least 10 ns | the clamps' gate SLPC is at 90% of VDDA 1.0 (ff) to 2.8 ns (ss) after SLP's 50% (retention, every corner, extracted array, CI) |
+| ramps | VDD to 0 and VDDA to V_ret over 1 us each, back over 200 ns each | as the retention bench runs them; VDD falls first and rises last |
+| t_wake: SLP falling to the first access's CLK rise | at least 40 ns | two cycles at the 0.9 V period, both supply ranges; the retention bench's first access comes 25 ns after SLP falls at 0.9 V and 12.5 ns at 1.2 and 1.32 V, and reads right at every corner (CI); SLPC is below 10% 1.2 to 3.4 ns after SLP's 50% |
+| V_ret: lowest VDDA in retention | 0.29 V | the worst of the five corners (sf); tt 0.20, ss 0.24, ff 0.21, fs 0.26 V: the lowest VDDA on a 10 mV grid at which the hold failure rate of the cell model, checked on transistors at each lobe's most likely failure point, is below 1e-9 a bit with its whole interval (v_ret, model, CI) |
+| VDDA in retention | 0.34 V (V_ret + 50 mV) to 1.32 V | 256 cells kept and three reads, a write and its read right after exit at every corner with VDDA at 0.34 V and a 40 us hold (retention_ok, extracted array, CI) |
+| retention current, VDD off, VDDA = 0.34 V | 8.22 pA a bit (2.10 nA the macro) | tt, 27 C; over the hold's last quarter, still rising 2.1% across it; VDD's pin takes 0.27 nA back (retention_current_tt, at most 10; extracted array, CI) |
+| retention current, VDD off, VDDA = 1.32 V | 1.73 nA a bit | ff, 85 C (retention_current_ff, at most 2.5; extracted array, CI); at ff with VDDA at 0.34 V, 0.97 nA a bit; fs, 85 C, 0.34 V: 0.23 nA a bit |
 
 If VDD stays on through retention, the exit needs no reset: SLP falls while CLK is low and the
 first access follows t_wake later. The words are lost if VDDA goes off, or if VDD goes off while
@@ -165,7 +168,16 @@ violation). The model's check bench runs 71 retention cases at each supply range
 retention cycle keeps every word; an access in retention, one 1 ps before t_wake and one after VDD
 came back without the exit's reset leave their word and Q unknown and count one violation; VDD
 off with SLP low, or VDDA off, loses the words (logic, `make -s logic` on commit 56d1610, not yet
-in CI). No transistor bench of retention has run yet.
+in CI).
+
+**On transistors.** The bench `retention` runs the whole macro with the extracted array through the
+sequence above: the 256 storage pairs preloaded with seeded words, one idle cycle, SLP up, VDD and
+then VDDA down, a 40 us hold at 0.34 V, VDDA and then VDD back, the exit's reset, SLP down, two idle
+cycles, then reads of words 15, 0 and 9, a write and its read. Every storage node is compared with
+its preload at the end of the hold, before the first access and at the end. While VDD is off no
+device drives a VDD node above it: over the hold SO stays within 0.8 mV and PCHB at or below VSS
+(3.5 mV at ff with VDDA at 1.32 V); while VDDA rises with VDD still off, PCHB is coupled to at most
+274 mV (tt) for the 200 ns of the rise.
 
 ## Figures
 

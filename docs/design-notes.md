@@ -608,6 +608,74 @@ lobe), read_model_at_x (rare_access, the tail rate); v_ret and v_ret_model_at_x 
   rest on the fit's shape. The hold model has the four storage devices only: the pass gates, off
   with their bit-lines at VDDA, are at nominal.
 
+## Retention mode (SLP; cells/dactyl_rowdec.sp, cells/dactyl_precharge.sp, bench retention)
+
+SLP, on VDDA's domain, is buffered by two inverters on VDDA in the decoder; its buffered copy SLPC
+holds one clamp NMOS (0.3/0.13) on every word line and on the dummy's, and turns off the write
+bit-lines' restore headers in the column slices. The bench `retention` (benches/retention.sp, typed
+by benches/gen_retention.py from meas/retention_plan.py) runs the whole macro with the extracted
+array: the 256 storage pairs preloaded by .ic with seeded words (default_rng(20261226)), one idle
+cycle under reset, SLP up, VDD ramped to 0 and then VDDA to 0.34 V over 1 us each, a 40 us hold,
+VDDA and then VDD back over 200 ns each, the exit's reset, SLP down 1.25 periods before the first
+access, then reads of words 15, 0 and 9, a write of word 6's complement and its read. Every storage
+node is compared with its preload at the hold's end, before the first access and at the end.
+
+- **The retention current needed a lever (retention, tt, 27 C, VDDA 0.40 V, sim).** With the write
+  bit-lines held at VDDA by the restore devices (PCHB is low with VDD off), the macro settled at
+  2.66 nA, 10.4 pA a bit, against the 10 pA budget. One column in an operating point (16 cells of
+  alternate data, precharge, sense and write driver, VDD at 0; a scratch deck, not kept): the cells
+  59 pA, the precharge 81 (RBL 35, WBL and WBLB 20 each, into the access gates of the cells' low
+  nodes), the sense's front end 33 (its 1.5 um PMOS off); 10.9 pA a bit. Three recorded attempts:
+  1. A header 1.0/0.13 on SLPC in series with each write restore PMOS, so that the write bit-lines
+     float: they settled at 0.22 V (about VDDA / 2), held there by the header's own leakage against
+     the access gates; 10.3 pA a bit in the column at 0.40 V (10.9 held). Not enough.
+  2. The restore PMOS themselves off (gate at VDDA), the lines floating at 20 to 70 mV: 9.0 pA a bit
+     in the column at 0.35 V (10.3 held), but their gate would need an OR of PCHB and SLPC on VDDA
+     in the path that turns restore off before a word line rises (ordering 1). Not built.
+  3. Kept: the header long, 1.5/0.30, a third of the short one's leakage. The lines float at about
+     50 mV and the column draws 9.6 pA a bit at 0.40 V; the macro 8.76 pA a bit at 0.40 V and 8.22
+     at 0.34 V (retention, tt, sim). In access the header is on, about a 0.28 um device with the
+     0.5 um restore PMOS: a write bit-line restores in about 1.3 ns at ss, inside the 10 ns low
+     phase; write_flip_3sigma at ss stayed 9.175 ns (write, ss, sim).
+  Not tried: a header on the sense's skewed inverter (in the read-0 path, which read_delay_3sigma
+  holds to 1.7 ns with 73 ps to spare at ss), or RBL let down (SO would rise to VDDA into the
+  transmission gate's p+ drain in the n-well on VDD: a forward diode).
+- **A 3 us hold read 20% low (retention, tt, sim).** After the ramps the VDD domain's floating
+  nodes sit below VSS (PCHB at -0.18 V, pulled down by the 48 precharge gates as VDDA fell) and
+  recover over tens of microseconds; VDDA's current rose from 0.80 nA at 1 us into the hold to
+  2.63 nA at 12 us. Its mean over the second half of a 3 us hold was 8.29 pA a bit against about
+  10.4 settled. Fix: a 40 us hold with steps up to 50 ns (2.6 min a corner), the current taken over
+  its last quarter and the drift between that window's halves printed (2.1% at tt). Cold (ss, sf)
+  the cells leak femtoamperes and the settling nodes return more charge than they draw: the figure
+  is negative there, and no row asks for it.
+- **ngspice stopped with 'timestep too small' as VDD came back (retention, ss, sf, fs, sim).** The
+  node named changed from run to run (CLK, the clock inverters, SLP's driver); at ss it stopped
+  again at the start of VDDA's rise. A longer hold, itl4 = 100 or 50, reltol = 1e-4 or trapezoidal
+  integration did not help (scratch copies of the deck, 1 us holds); a longest step of 5 ns did,
+  at about three times the run time. Fix: each supply ramp typed in 40 straight pieces, whose
+  corners are time steps of the simulator's (25 ns on a 1 us fall, 5 ns on a 200 ns rise), and the
+  user's drivers and always-on supply kept on, holding the inputs low as a user's isolation would.
+  All six runs then finished.
+- **The clamps are not what keeps the words.** With SLP's buffer on VDD (the clamps' gate taken
+  from the VDD domain; a patched copy, retention, tt, sim), SLPC sits at VSS with VDD off: the word
+  lines float, coupled to -21 mV as VDDA fell, every cell is kept and the four accesses are right,
+  and the retention current is 6.39 pA a bit, lower than with the clamps (8.22), since the floating
+  word lines sit below VSS (drift 6.6%: they creep back). No row catches that slip, so it is not
+  planted. The clamps stay: they hold the word lines at VSS whatever the floating domain does.
+- **Which slip of the mode a row sees (patched copies, sim).** The restore headers taken from SLP's
+  first stage (SLPB, on in retention and off in access): every cell kept and the four accesses
+  right (retention, tt), 160 of 160 bits (checkerboard, tt). The lines restored in retention carry
+  the first write after exit, and a write still flips a cell against a floating line that sits low.
+  Not planted. SLP's buffer one inverter short (SLPC is SLP inverted: the clamps on against the
+  drivers in access, the headers off): access at ss, -40 C 3.568 ns, over the 3.196 ns of
+  access_with_clamps. Planted as `slp_buffer_inverted` (tests/faults/slp_buffer_inverted.patch).
+- **PCHB is coupled above VDD while VDDA rises with VDD still off** (retention, every corner, sim):
+  to 274 mV at tt and 182 mV at fs, for the 200 ns of VDDA's rise (ret_pchb_peak_mv); over the hold
+  PCHB sits at or below VSS (ret_pchb_max_mv -15 mV at tt, 3.5 mV at ff with VDDA at 1.32 V). SO
+  stays below 0.8 mV over the hold and peaks at 102 mV (ss) on the ramps. The p+ drain of PCHB's
+  driver in the n-well on VDD is forward biased by at most 0.27 V, for 200 ns: no device drives a VDD
+  node above VDD.
+
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
 Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on the commits that brought the logic (and in CI), and the row
