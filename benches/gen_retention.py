@@ -8,8 +8,9 @@ from benches.gen_stim import pwl  # noqa: E402
 from meas import retention_plan as plan  # noqa: E402
 
 
-# Every input is a PWL behind 50 ohm into a kit buffer on the user's drivers' supply VDRV (CLK
-# through two kit inverters), SLP's on VSLP. Times are expressions of the deck's parameters: tper,
+# Every input is a PWL behind 50 ohm and 10 fF of wire into a kit buffer on the user's drivers'
+# supply VDRV (CLK through two kit inverters), SLP's on VSLP. Without the wire the 50 ohm nodes, a
+# fraction of a picosecond, stopped ngspice ("timestep too small") as the VDD domain woke at sf. Times are expressions of the deck's parameters: tper,
 # thold, tedge, td0, tramp, thret, tup, tx.
 
 
@@ -52,7 +53,9 @@ def clock_points():
     return pts
 
 
-STEPS = 40
+# the ramps' pieces: a fall over tramp, a rise over tup
+FALL_STEPS = 20
+RISE_STEPS = 40
 
 
 def pwl_words(words):
@@ -73,24 +76,23 @@ def supply(name, node, low):
         t = ("td0", "td0+tramp", "td0+2*tramp+thret+tup", "td0+2*tramp+thret+2*tup")
     else:
         t = ("td0+tramp", "td0+2*tramp", "td0+2*tramp+thret", "td0+2*tramp+thret+tup")
-    # each ramp in STEPS straight pieces: every corner is a time step of the simulator's, so the
-    # floating VDD domain is crossed in short steps, not the hold's long ones
+    # each ramp in straight pieces: every corner is a time step of the simulator's, so the floating
+    # VDD domain is crossed in short steps, not the hold's long ones
     lv = low.strip("{}")
 
-    def ramp(t0, dur, v0, v1):
-        return [(f"{{{t0}+{k}*{dur}/{STEPS}}}", f"{{{v0}+{k}*({v1}-{v0})/{STEPS}}}")
-                for k in range(1, STEPS)]
-    pts = [("0", "{vdd}"), (f"{{{t[0]}}}", "{vdd}")] + ramp(t[0], "tramp", "vdd", lv)
-    pts += [(f"{{{t[1]}}}", low), (f"{{{t[2]}}}", low)] + ramp(t[2], "tup", lv, "vdd")
+    def ramp(t0, dur, v0, v1, n):
+        return [(f"{{{t0}+{k}*{dur}/{n}}}", f"{{{v0}+{k}*({v1}-{v0})/{n}}}") for k in range(1, n)]
+    pts = [("0", "{vdd}"), (f"{{{t[0]}}}", "{vdd}")] + ramp(t[0], "tramp", "vdd", lv, FALL_STEPS)
+    pts += [(f"{{{t[1]}}}", low), (f"{{{t[2]}}}", low)] + ramp(t[2], "tup", lv, "vdd", RISE_STEPS)
     pts.append((f"{{{t[3]}}}", "{vdd}"))
     return [f"V{name} {node} 0 PWL("] + pwl_words([f"{a} {b}" for a, b in pts])
 
 
 def slp_points():
     """SLP: up at 3*tper (CLK low and CE = 0 since 1.5 periods), down a quarter period into exit
-    cycle 1's low phase, 1.25 periods before the first access (25 ns at 0.9 V, 12.5 ns from 1.08 V:
-    less than the datasheet's t_wake)."""
-    return "PWL(0 0 {3*tper} 0 {3*tper+tedge} {vdd} {tx+2.75*tper} {vdd} {tx+2.75*tper+tedge} 0)"
+    cycle 0's low phase, after the exit's reset edge, 1.25 periods before the first access (25 ns
+    at 0.9 V, 12.5 ns from 1.08 V: less than the datasheet's t_wake)."""
+    return "PWL(0 0 {3*tper} 0 {3*tper+tedge} {vdd} {tx+1.75*tper} {vdd} {tx+1.75*tper+tedge} 0)"
 
 
 def text():
@@ -105,13 +107,17 @@ def text():
             "* which drives SLP, stay on"]
     out += supply("vdd", "VDD", "0") + supply("vdda", "VDDA", "{vret}")
     out += ["Vvdrv VDRV 0 {vdd}", "Vvslp VSLP 0 {vdd}"]
-    out += ["Vslp slp_s 0 " + slp_points(), "Rslp slp_s slp_r 50", "Xdrv_slp SLP slp_r VSLP 0 sg13g2_buf_1"]
+    out += ["* each source: 50 ohm and 10 fF of wire into the user's kit buffer (CLK: two inverters)"]
+    out += ["Vslp slp_s 0 " + slp_points(), "Rslp slp_s slp_r 50", "Cslp slp_r 0 10f",
+            "Xdrv_slp SLP slp_r VSLP 0 sg13g2_buf_1"]
     out += ["Vclk clk_s 0"] + pwl(clock_points()) + [
-        "Rclk clk_s clk_r 50", "Xclk1 clk_n clk_r VDRV 0 sg13g2_inv_2", "Xclk2 CLK clk_n VDRV 0 sg13g2_inv_4"]
+        "Rclk clk_s clk_r 50", "Cclk clk_r 0 10f", "Xclk1 clk_n clk_r VDRV 0 sg13g2_inv_2",
+        "Xclk2 CLK clk_n VDRV 0 sg13g2_inv_4"]
     for name in ["RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]:
         low = name.lower()
         out += [f"V{low} {low}_s 0"] + pwl(input_points(name)) + [
-            f"R{low} {low}_s {low}_r 50", f"Xdrv_{low} {name} {low}_r VDRV 0 sg13g2_buf_1"]
+            f"R{low} {low}_s {low}_r 50", f"C{low} {low}_r 0 10f",
+            f"Xdrv_{low} {name} {low}_r VDRV 0 sg13g2_buf_1"]
     out.append("* the preload on every storage pair")
     for r in range(16):
         pairs = []

@@ -43,11 +43,9 @@ Xlo LO lo_r VDRV 0 sg13g2_buf_4
 Vhi hi_s 0 {vdd}
 Rhi hi_s hi_r 50
 Xhi HI hi_r VDRV 0 sg13g2_buf_1
-* SLP low (access), from a kit buffer on the user's always-on supply at VDDA's level
+* SLP tied low (access) by a kit tie cell on the user's always-on supply at VDDA's level
 Vvslp VSLP 0 {vdd}
-Vslp slp_s 0 0
-Rslp slp_s slp_r 50
-Xslp SLP slp_r VSLP 0 sg13g2_buf_1
+Xslp SLP VSLP 0 sg13g2_tielo
 
 Xm0 CLK HI LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO 
 + Q0_0 Q0_1 Q0_2 Q0_3 Q0_4 Q0_5 Q0_6 Q0_7 Q0_8 Q0_9 Q0_10 Q0_11 Q0_12 Q0_13 Q0_14 Q0_15

@@ -17,12 +17,10 @@
 Vvdda VDDA 0 {vdd}
 Vvdd VDD 0 {vdd}
 Vvdrv VDRV 0 {vdd}
-* SLP held low (access) by a kit buffer behind 50 ohm on the user's always-on supply (VSLP, at VDDA's
-* level), apart from the macro's own pins
+* SLP tied low (access) by a kit tie cell on the user's always-on supply (VSLP, at VDDA's level),
+* apart from the macro's own pins: a user who never sleeps ties the pin
 Vvslp VSLP 0 {vdd}
-Vslp slp_s 0 0
-Rslp slp_s slp_r 50
-Xslp SLP slp_r VSLP 0 sg13g2_buf_1
+Xslp SLP VSLP 0 sg13g2_tielo
 
 * wire_array: the first cut's estimated loads on the array's own lines, 0 with the extracted array
 * (its netlist holds them); 1 only for a study of the schematic array (--schematic --at wire_array=1)
@@ -31,8 +29,3 @@ Xm CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SLP VDDA VDD 0 dactyl_macro wire_array={wire_array}
 
 .include benches/qload.inc
-
-* Gear integration: under the trapezoidal rule the 50 ohm source nodes (a kit buffer's gate behind
-* 50 ohm, a time constant of a fraction of a picosecond) rang until ngspice stopped with "timestep
-* too small" (the checkerboard at ff, 0.9 ns into the run, once SLP's driver had joined them)
-.options method=gear

@@ -11,7 +11,7 @@
 .param thret = 40u
 * the longest step: the ramps and the hold move slowly; edges and switching are held to the
 * truncation error
-.param tmax = 50n
+.param tmax = 200n
 .param td0 = {3*tper+10n}
 .param tx = {td0+2*tramp+thret+2*tup+20n}
 

@@ -11,7 +11,8 @@ import sys
 
 import numpy as np
 
-from meas.waves import WaveError, crossings, first_crossing, fmt, need, read_wrdata, run_dir, value_at
+from meas.waves import (WaveError, clock_rises, first_crossing, fmt, need, read_wrdata, run_dir,
+                        value_at)
 
 NS = 1e9
 
@@ -21,7 +22,7 @@ def access(w):
     vdd = float(np.median(need(w, "vdd")))
     if not vdd > 0.3:
         raise WaveError(f"VDD reads {vdd} V")
-    rises = crossings(t, need(w, "clk"), 0.5 * vdd, "rise")
+    rises = clock_rises(t, need(w, "clk"), vdd)
     if len(rises) != 3:
         raise WaveError(f"{len(rises)} CLK rising edges, the plan has 3 cycles")
     ends = [rises[1], rises[2], t[-1]]

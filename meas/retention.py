@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from meas import retention_plan as plan
-from meas.waves import (WaveError, crossings, first_crossing, fmt, integrate, need, read_wrdata,
-                        run_dir, value_at)
+from meas.waves import (WaveError, clock_rises, crossings, first_crossing, fmt, integrate, need,
+                        read_wrdata, run_dir, value_at)
 
 BITS = 256
 HOLD_TOL = 1e-3       # V: the hold is where VDDA sits this close to its least value, VDD off
@@ -59,7 +59,7 @@ def retention(w):
     if not v_op > 0.5:
         raise WaveError(f"VDD never exceeds {v_op:.3g} V")
     h0, h1, vret = held_interval(t, vdda, vdd)
-    rises = crossings(t, need(w, "clk"), 0.5 * v_op, "rise")
+    rises = clock_rises(t, need(w, "clk"), v_op)
     if len(rises) != 1 + plan.N_EXIT:
         raise WaveError(f"{len(rises)} CLK rises, the plan has {1 + plan.N_EXIT}")
     if not rises[0] < h0 < h1 < rises[1]:

@@ -3,12 +3,12 @@ import numpy as np
 
 # word r holds words()[r], from numpy's default_rng(SEED)
 SEED = 20261226
-# after exit: cycle 0 under reset, SLP falls in cycle 1's low phase, cycles 1 and 2 idle, then reads
-# of READS (the far row among them), a write of the complement of word WRITE's preload, its read
+# after exit: cycle 0 under reset, SLP falls in its low phase, cycle 1 idle, then reads of READS (the
+# far row among them), a write of the complement of word WRITE's preload, its read
 READS = (15, 0, 9)
 WRITE = 6
-N_EXIT = 8
-FIRST_ACCESS = 3
+N_EXIT = 7
+FIRST_ACCESS = 2
 
 
 def words():
@@ -20,7 +20,7 @@ def exit_cycles():
     """The cycles after exit, in order: dicts with op (idle, read, write), addr, data, rst (0 low)."""
     w = words()
     idle = dict(op="idle", addr=0, data=0)
-    out = [dict(idle, rst=0), dict(idle, rst=1), dict(idle, rst=1)]
+    out = [dict(idle, rst=0), dict(idle, rst=1)]
     out += [dict(op="read", addr=a, data=0, rst=1) for a in READS]
     out.append(dict(op="write", addr=WRITE, data=w[WRITE] ^ 0xFFFF, rst=1))
     out.append(dict(op="read", addr=WRITE, data=0, rst=1))

@@ -83,6 +83,16 @@ def crossings(t, v, level, edge):
     return t0 + frac * (t1 - t0)
 
 
+def clock_rises(t, clk, vdd, settle=0.5e-9):
+    """CLK's 50% rises after which CLK stands above 90% of vdd `settle` later: a clock edge, not the
+    start-up wobble of the clock's driver in a run started from its initial conditions."""
+    out = []
+    for r in crossings(t, clk, 0.5 * vdd, "rise"):
+        if r + settle <= t[-1] and np.interp(r + settle, t, clk) > 0.9 * vdd:
+            out.append(float(r))
+    return np.array(out)
+
+
 def first_crossing(t, v, level, edge, start, stop=math.inf):
     """First crossing in [start, stop), or None."""
     c = crossings(t, v, level, edge)

@@ -7,9 +7,10 @@ import pytest
 from waveio import VDD, ramp_wave, run, write  # noqa: F401
 
 
-def access_file(folder, fall_ns, rise_ns, tper=10.0, end_low=None):
+def access_file(folder, fall_ns, rise_ns, tper=10.0, end_low=None, wobble=False):
     t = np.arange(0, 4 * tper + 1e-9, 0.01) * 1e-9
-    clk_ev = []
+    # wobble: the clock's driver, started from its initial conditions, lifts CLK past 50% briefly
+    clk_ev = [(0.05, 0.55 * VDD), (0.3, 0.0)] if wobble else []
     for k in range(3):
         r = tper * (k + 1)
         clk_ev += [(r - 0.05, VDD), (r + tper / 2 - 0.05, 0.0)]
@@ -46,6 +47,13 @@ def test_access_worst_either_polarity(tmp_path, slow_fall):
     rc, f, err = run("access", tmp_path)
     assert rc == 0, err
     assert f["t_access_ns"] == pytest.approx(3.1, abs=0.01)
+
+
+def test_access_start_up_wobble_is_no_cycle(tmp_path):
+    access_file(tmp_path, [1.0] * 16, [0.8] * 16, wobble=True)
+    rc, f, err = run("access", tmp_path)
+    assert rc == 0, err
+    assert f["t_access_ns"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_access_output_that_never_rises_fails(tmp_path):

@@ -22,7 +22,7 @@ def ret_file(folder, i_vdda_pa=2560.0, i_vdd_pa=1.0, flip=None, bad_read=None, d
              garble=False, vdd_stays=False, so=(0.0, 0.0), n_exit=plan.N_EXIT, late_pa=None,
              slpc_stuck=False):
     rises = [20.0] + [EXIT0 + (k + 1) * TPER for k in range(n_exit)]
-    slp_fall = EXIT0 + 2.75 * TPER
+    slp_fall = EXIT0 + 1.75 * TPER
     edges = [r + d for r in rises for d in (-0.05, 0.05)] + [slp_fall, slp_fall + 0.1, 3079.9,
                                                                60.0, 60.1, 64.05, slp_fall + 1.55]
     t = np.union1d(np.arange(0.0, 3080.0, 2.5), edges)
@@ -48,7 +48,8 @@ def ret_file(folder, i_vdda_pa=2560.0, i_vdd_pa=1.0, flip=None, bad_read=None, d
     cols["vvdda#branch"] = i_a
     cols["vvdd#branch"] = np.where((t > 750) & (t < 2550), -i_vdd_pa * 1e-12, -1e-3)
     words = plan.words()
-    write_rise = EXIT0 + (6 + 1) * TPER
+    write_k = [c["op"] for c in plan.exit_cycles()].index("write")
+    write_rise = EXIT0 + (write_k + 1) * TPER
     final = plan.final_words()
     for r in range(16):
         for c in range(16):
@@ -202,7 +203,7 @@ def test_generated_preload_and_supply_order():
     # VDD falls first and rises last; VDDA falls after VDD and rises before it
     vdd = text[text.index("Vvdd VDD 0 PWL("):text.index("Vvdda VDDA")]
     vdda = text[text.index("Vvdda VDDA 0 PWL("):text.index("Vvdrv VDRV")]
-    assert "{td0+1*tramp/40}" in vdd and "{td0+tramp+1*tramp/40}" in vdda
+    assert "{td0+1*tramp/20}" in vdd and "{td0+tramp+1*tramp/20}" in vdda
     assert "{td0+2*tramp+thret+tup+1*tup/40}" in vdd and "{td0+2*tramp+thret+1*tup/40}" in vdda
-    # SLP up while CLK is low before the entry, down in exit cycle 1's low phase
-    assert re.search(r"^Vslp slp_s 0 PWL\(0 0 \{3\*tper\} 0 .* \{tx\+2\.75\*tper\} \{vdd\}", text, re.M)
+    # SLP up while CLK is low before the entry, down in exit cycle 0's low phase
+    assert re.search(r"^Vslp slp_s 0 PWL\(0 0 \{3\*tper\} 0 .* \{tx\+1\.75\*tper\} \{vdd\}", text, re.M)

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from meas.waves import (WaveError, crossings, first_crossing, fmt, integrate, last_crossing, need,
-                        peak, read_wrdata, value_at)
+from meas.waves import (WaveError, clock_rises, crossings, first_crossing, fmt, integrate,
+                        last_crossing, need, peak, read_wrdata, value_at)
 
 
 def test_read_wrdata_names_and_values(tmp_path):
@@ -61,3 +61,19 @@ def test_fmt_refuses_no_value():
     for bad in (None, math.nan, math.inf):
         with pytest.raises(WaveError):
             fmt("x", bad)
+
+
+def test_clock_rises_skip_the_start_up_wobble():
+    # a driver started from its initial conditions lifts CLK to 0.52 VDD for 0.2 ns at the start,
+    # then two real edges at 10 and 30 ns
+    t = np.arange(0, 40.0, 0.01) * 1e-9
+    v = 1.0
+    clk = np.interp(t * 1e9, [0, 0.01, 0.2, 0.3, 9.95, 10.05, 14.95, 15.05, 29.95, 30.05, 40],
+                    [0, 0.52, 0.52, 0, 0, v, v, 0, 0, v, v])
+    r = clock_rises(t, clk, v)
+    assert len(r) == 2
+    assert r[0] == pytest.approx(10e-9, abs=1e-12) and r[1] == pytest.approx(30e-9, abs=1e-12)
+    # every 50% crossing, the wobble included
+    assert len(crossings(t, clk, 0.5 * v, "rise")) == 3
+    # an edge too close to the end to show it stands high is not taken
+    assert len(clock_rises(t[:3006], clk[:3006], v)) == 1

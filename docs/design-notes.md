@@ -644,18 +644,32 @@ node is compared with its preload at the hold's end, before the first access and
   nodes sit below VSS (PCHB at -0.18 V, pulled down by the 48 precharge gates as VDDA fell) and
   recover over tens of microseconds; VDDA's current rose from 0.80 nA at 1 us into the hold to
   2.63 nA at 12 us. Its mean over the second half of a 3 us hold was 8.29 pA a bit against about
-  10.4 settled. Fix: a 40 us hold with steps up to 50 ns (2.6 min a corner), the current taken over
-  its last quarter and the drift between that window's halves printed (2.1% at tt). Cold (ss, sf)
+  10.4 settled. Fix: a 40 us hold with steps up to 200 ns, the current taken over its last quarter
+  and the drift between that window's halves printed (2.1% at tt). Cold (ss, sf)
   the cells leak femtoamperes and the settling nodes return more charge than they draw: the figure
   is negative there, and no row asks for it.
 - **ngspice stopped with 'timestep too small' as VDD came back (retention, ss, sf, fs, sim).** The
   node named changed from run to run (CLK, the clock inverters, SLP's driver); at ss it stopped
   again at the start of VDDA's rise. A longer hold, itl4 = 100 or 50, reltol = 1e-4 or trapezoidal
   integration did not help (scratch copies of the deck, 1 us holds); a longest step of 5 ns did,
-  at about three times the run time. Fix: each supply ramp typed in 40 straight pieces, whose
-  corners are time steps of the simulator's (25 ns on a 1 us fall, 5 ns on a 200 ns rise), and the
-  user's drivers and always-on supply kept on, holding the inputs low as a user's isolation would.
-  All six runs then finished.
+  at about three times the run time. Fixes: each supply ramp typed in straight pieces, whose
+  corners are time steps of the simulator's (20 on a 1 us fall, 40 on a 200 ns rise); the user's
+  drivers and always-on supply kept on, holding the inputs low as a user's isolation would; and,
+  after sf stopped once more as VDD woke (at SLP's driver), 10 fF of wire on each source's 50 ohm
+  node, whose time constant had been a fraction of a picosecond (the same run then finished).
+- **The checkerboard stopped 0.9 ns into its run at ff once SLP had a driver (checkerboard, ff,
+  sim).** With SLP held low by a kit buffer behind 50 ohm, as the other inputs are driven, ngspice
+  stopped with "timestep too small" at the clock's 50 ohm node (a buffer's gate behind 50 ohm, a
+  time constant of a fraction of a picosecond, under the trapezoidal rule). Tried: Gear integration
+  in the macro benches' common include, which ran, but a checkerboard cycle then took 22.1 s at tt
+  in CI (commit 7c7106a) against 14.7 s before, and the whole CI run 31.3 min; 10 fF on the two
+  nodes, which ran (15 ns, a scratch copy). Kept: SLP tied low by the kit's tie cell
+  (sg13g2_tielo), as a user who never uses retention ties the pin, and the trapezoidal rule as
+  before. The retention bench keeps Gear (its own deck), and drives SLP through a buffer there.
+- **An access run counted four clock edges (access, fs, -40 C, CI of commit 7c7106a).** Started
+  from its initial conditions (uic), the clock's inverters lifted CLK to 0.47 V for a few
+  picoseconds, past its 50% at 0.9 V. Fix: meas.waves.clock_rises takes a 50% rise as an edge only
+  where CLK stands above 90% 0.5 ns later (tests); the access and retention measurements use it.
 - **The clamps are not what keeps the words.** With SLP's buffer on VDD (the clamps' gate taken
   from the VDD domain; a patched copy, retention, tt, sim), SLPC sits at VSS with VDD off: the word
   lines float, coupled to -21 mV as VDDA fell, every cell is kept and the four accesses are right,
