@@ -1,6 +1,6 @@
 # dactyl: 16 x 16-bit 8T SRAM macro on IHP SG13G2.
 #   make        build the control logic from source and run the checkerboard at typical
-#   make test   the Python tests, then `signoff run` on each configuration in signoff/ (it draws the
+#   make test   the Python tests beside `signoff run` on each configuration in signoff/ (it draws the
 #               array first: make layout)
 #   make crossings   each block's shortest bench at the specification's crossings (docs/crossings.md)
 #   make generated   retype the generated netlists and stimulus (committed beside their scripts)
@@ -99,7 +99,10 @@ signoff: ctrl layout $(PYDEPS)
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: pytest signoff
+# The Python tests (about 2 minutes on one core) run beside the sign-off, whose runs fill the cores;
+# either failing fails the target.
+test:
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 # Each block's shortest bench once at the specification's crossings (outside CI, about 17 minutes
 # on two cores); writes docs/crossings.md, and fails when a case failed or missed a row.
