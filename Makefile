@@ -86,11 +86,14 @@ pytest: $(PYDEPS)
 # (every failure listed in signoff/pending) passes CI. Any other verdict fails. The configurations
 # run side by side: the drawn array's (DRC, LVS, its leakage) on two cores beside the macro's, whose
 # long transistor runs leave cores idle toward their end. Each log is printed whole afterwards.
+# signoff runs without this make's flags: its command benches (make -s logic, make -s flow) must
+# not inherit a parallel job server, under which the stock OpenROAD flow races.
 signoff: ctrl layout $(PYDEPS)
 	@rc=0; pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  j=""; [ "$$n" = dactyl ] || j="-j 2"; \
 	  echo "== signoff run $$c $$j: log in build/signoff-$$n.log"; \
-	  signoff run $$c $$j > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $$c $$j > build/signoff-$$n.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
 	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \

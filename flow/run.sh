@@ -18,7 +18,8 @@ mkdir -p "$WORK"
 cd "$WORK"
 
 # the whole flow up to the final report (6_final.odb and its extracted 6_final.spef)
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" DACTYL_ROOT="$ROOT" \
+# the stock flow is not safe under a parallel job server: run it without a calling make's flags
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" DACTYL_ROOT="$ROOT" \
         WORK_HOME="$WORK" finish > "$WORK/flow.log" 2>&1; then
     tail -n 30 "$WORK/flow.log" >&2
     echo "flow/run.sh: the OpenROAD flow failed (log: $WORK/flow.log)" >&2
