@@ -63,17 +63,13 @@ VDD may be off and VDDA at V_ret. The pins, the cycle and the timing are in
 ## Results
 
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
-on a clean clone (commit 6d4fa50, 2026-12-26, 21.7 min on 8 cores, empty HOME), that is the Python
-tests and `signoff run` on both configurations. The figures that the cell model and the estimator
-make (model_iread, iread_nom_ss, rare_read, rate_at_access, hold_rate_0v8 and the rd_half_width
-fault) changed with this landing's refit of the read model and its estimator; every other figure
-is the same as at the previous landing's runs (commits 1b04a51, e02b600 and d988482). Runs of
-commit f51c986 and of 3b91e52 (the latest code; both differ from 6d4fa50 only in how the second
-stage handles its draws and weights) gave every figure the same, the latter in 21.7 min. The
-figures of the model checked at its own failure points (rare_read, rate_at_access, hold_rate_0v8,
-hold_model_at_x, read_model_at_x, v_ret, v_ret_model_at_x) come from `signoff sim
-signoff/dactyl.toml BENCH --corner C` runs of branch issue11-model (marked sim), not yet from a CI
-run. Where each comes from:
+on a clean clone (commit 81bf413, 2026-12-26, 26.3 min on 8 cores, empty HOME), that is the Python
+tests and `signoff run` on both configurations, after the README's first command, `make`, in the same
+fresh clone (7.2 min). This landing adds the retention mode (its clamps and the write bit-lines'
+restore headers in the macro, so every whole-macro figure moved a little), the column wires at the
+drawn array's width, and the model checked on transistors at its own failure points (which moved
+rare_read, rate_at_access and hold_rate_0v8). A run of commit 6c4980d, with the same circuits and
+benches, gave every row's figure the same. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -94,18 +90,18 @@ run. Where each comes from:
 |---|---|---|---|---|---|
 | function_tt: checkerboard and inverse, five words, typical | at least 160 bits | 160 | tt | extracted | met |
 | checkerboard: the same at every corner | at least 160 bits | 160 at each | tt, ss, ff, sf, fs | extracted | met |
-| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 3.103 ns (ss, -40 C) | tt 2.196 / 1.897, ss 3.103 / 2.634, ff 1.576 / 1.402, sf 2.292 / 1.955, fs 2.158 / 1.876 ns (-40 / 85 C) | extracted | met |
+| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 3.133 ns (ss, -40 C) | tt 2.210 / 1.922, ss 3.133 / 2.664, ff 1.587 / 1.416, sf 2.307 / 1.968, fs 2.178 / 1.892 ns (-40 / 85 C) | extracted | met |
 | hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.14 mV | schematic | met |
-| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.450 nA | ff, the worse of all 0s and all 1s; VDDA: the array with the precharge and the senses' front ends | extracted | met |
-| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 2.063 pJ (mean of 10 reads; largest 2.188) | tt | extracted | met |
+| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.504 nA | ff, the worse of all 0s and all 1s; VDDA: the array with the precharge, the senses' front ends and SLP's buffer | extracted | met |
+| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 2.096 pJ (mean of 10 reads; largest 2.224) | tt | extracted | met |
 | rule_lu_b: N+ within 20 um of a substrate tie (layout/rules.py) | 0 violations | 0 (worst 11.28 um) | the array's GDS | layout | met |
 | rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
 | array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
 | model_iread: the model's read current against transistors at held-out points | at most 10% | 6.62% (ff) | tt 3.15, ss 1.84, ff 6.62, sf 1.75, fs 1.69 over 13 points: five on or beside the fit's rays, and the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees off them; the worst at ff is the 2 uA point turned by +40 degrees | model | met |
-| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 4.12% (sim) | ss, 0.9 V: 1.104e-3 [1.059, 1.148] against 1.060e-3 [0.997, 1.126] (1,060 hits), on the model refitted along x* | model | met |
-| rate_at_access (stretch, reported): read current below that which meets the access row | - | 3.93e-31 [3.76, 4.11]e-31 (sim) | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out; the model 0.011 sigma from the transistors at x* | model | printed |
-| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.05e-173 [2.83, 3.26]e-173 (sim) | ss, 0.8 V, -40 C: the two lobes part by part, 28.1 sigma out; the model 0.050 sigma from the transistors at x* | model | met |
-| logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,820 checks of Q, RTL and synthesised netlist, both supply ranges | logic | met |
+| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 4.12% | ss, 0.9 V: 1.104e-3 [1.059, 1.148] against 1.060e-3 [0.997, 1.126] (1,060 hits), on the model refitted along x* | model | met |
+| rate_at_access (stretch, reported): read current below that which meets the access row | - | 3.93e-31 [3.76, 4.11]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out; the model 0.011 sigma from the transistors at x* | model | printed |
+| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.05e-173 [2.83, 3.26]e-173 | ss, 0.8 V, -40 C: the two lobes part by part, 28.1 sigma out; the model 0.050 sigma from the transistors at x* | model | met |
+| logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,948 checks of Q (128 of them after a retention sequence), RTL and synthesised netlist, both supply ranges | logic | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | 544 checks | logic | met |
 | flow_violations: routing violations | 0 | 0 | the control through the kit's stock OpenROAD flow | logic | met |
 | flow_setup_slack: worst, slow and fast Liberty, 5% derate | at least 0 ns | 0.066 ns | AL[3], slow corner (1.08 V) | logic | met |
@@ -114,8 +110,8 @@ run. Where each comes from:
 Beside each rate, the model evaluations (Gibbs stage 1 + stage 2; plain Monte Carlo for the same
 95% interval, from the binomial; minimum-norm importance sampling from a start of its own, run to
 the same interval) and the second stage's effective sample size: rare 2,602 + 4,000, 2.1e6, 8,280,
-ESS 1,475 (2 modes); rare_access 1,661 + 4,000, 5.0e33, 27,043, ESS 1,318; rare_hold 10,679 +
-8,000, 2.6e175, 106,488, ESS 660 and 852 (2 modes a lobe) (sim; the transistor checks and refits
+ESS 1,475 (2 modes); rare_access 1,661 + 4,000, 5.0e33, 27,044, ESS 1,318; rare_hold 10,679 +
+8,000, 2.6e175, 106,488, ESS 660 and 852 (2 modes a lobe) (CI; the transistor checks and refits
 at x* are not counted). The rate at the access current moved from 7.79e-31 with the read model's
 refit (datasheet, Failure rates), and from 1.71e-31 with its refit along x*; the hold rate from
 3.49e-110 at 22.3 sigma, where the transistors' lobe was still 121.7 mV (design review R20). On regions with exact rates
@@ -133,13 +129,13 @@ Orderings on the whole macro's checkerboard (extracted), ns, min 0 at every corn
 
 | row | worst | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| order1_precharge_off | 0.181 | 0.260 | 0.890 | 0.181 | 0.649 | 0.519 |
-| order2_wordline_off | 0.198 | 0.318 | 1.159 | 0.198 | 0.731 | 0.722 |
-| order3_write_drivers | 0.200 | 0.323 | 1.088 | 0.200 | 0.708 | 0.692 |
-| order4_inputs_held | 0.295 | 0.473 | 1.672 | 0.295 | 1.079 | 1.058 |
-| order5_sense_latch | 0.608 | 0.878 | 2.722 | 0.608 | 1.857 | 1.796 |
-| order6_predecode_setup | 0.590 | 0.590 | 1.025 | 0.668 | 1.227 | 1.286 |
-| order7_restore_after_drivers | 0.079 | 0.140 | 0.521 | 0.079 | 0.298 | 0.320 |
+| order1_precharge_off | 0.174 | 0.253 | 0.876 | 0.174 | 0.635 | 0.512 |
+| order2_wordline_off | 0.201 | 0.331 | 1.160 | 0.201 | 0.729 | 0.724 |
+| order3_write_drivers | 0.198 | 0.322 | 1.091 | 0.198 | 0.710 | 0.696 |
+| order4_inputs_held | 0.302 | 0.478 | 1.674 | 0.302 | 1.059 | 1.096 |
+| order5_sense_latch | 0.612 | 0.893 | 2.743 | 0.612 | 1.874 | 1.807 |
+| order6_predecode_setup | 0.590 | 0.590 | 1.026 | 0.669 | 1.227 | 1.285 |
+| order7_restore_after_drivers | 0.087 | 0.141 | 0.519 | 0.087 | 0.315 | 0.321 |
 | reset_idle (at least 1) | 1 | 1 | 1 | 1 | 1 | 1 |
 
 One column (schematic):
@@ -147,7 +143,7 @@ One column (schematic):
 | row | limit | worst | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | column_read (reads right) | at least 4 | 4 | 4 | 4 | 4 | 4 | 4 |
-| column_delay: RWL to Q (ns) | at most 1.7 | 1.380 | 0.380 | 1.380 | 0.263 | 1.035 | 0.760 |
+| column_delay: RWL to Q (ns) | at most 1.7 | 1.379 | 0.380 | 1.379 | 0.263 | 1.035 | 0.760 |
 | supplies_apart: reads right, VDDA - VDD = +50 and -50 mV | at least 4 | 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
 
 Mismatch (schematic, fixed seeds; architecture section 5):
@@ -155,10 +151,10 @@ Mismatch (schematic, fixed seeds; architecture section 5):
 | row | limit | figure | where |
 |---|---|---|---|
 | read_mismatch: reads right in every sample | at least 4 | 4 in all 32 samples | column, ss and fs, 16 samples each |
-| read_delay_3sigma: RWL to Q, mean + 3 sigma | at most 1.7 ns | 1.627 ns (ss) | ss mean 1.376, sigma 0.081; fs mean 0.760, sigma 0.027 (0.844) |
+| read_delay_3sigma: RWL to Q, mean + 3 sigma | at most 1.7 ns | 1.607 ns (ss) | 16 samples at ss and at fs; 1.627 ns before this landing's restore headers joined the column slice |
 | write_mismatch: both writes hold in every sample | at least 1 | 1 in all 60 samples | one cell through the write driver, sf and ss, 0.9 V, -40 C, 30 samples each |
 | write_flip_3sigma: pulse's fall minus the flip, mean - 3 sigma | at least 0 | 9.175 ns (ss) | flip mean + 3 sigma 0.344 ns at ss, 0.261 ns at sf, in a 9.6 ns word-line pulse |
-| order1_mismatch, order2_mismatch, order3_mismatch, order7_mismatch: every sample | at least 0 ns | 0.164, 0.186, 0.192, 0.080 ns (ff) | the decoder and dummy row alone, ff and ss, 15 samples each; at ss 0.787, 1.027, 0.975, 0.488 ns |
+| order1_mismatch, order2_mismatch, order3_mismatch, order7_mismatch: every sample | at least 0 ns | 0.165, 0.179, 0.195, 0.084 ns (ff) | the decoder and dummy row alone, ff and ss, 15 samples each |
 
 Other rows:
 
@@ -169,17 +165,24 @@ Other rows:
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
 | iread_nom_ss: the model's nominal read current | at least 15 uA | 20.47 uA | ss, 0.9 V, -40 C | model |
-| hold_model_at_x: the hold model's boundary against the transistors' at each lobe's x*, the worse | at most 0.1 sigma | 0.050 sigma (sim) | ss, 0.8 V: +1.97 and +0.83 sigma as fitted, two refits along x* | model against transistors |
-| read_model_at_x: the read model's boundary against the transistors' at x* of the rate at the access current | at most 0.1 sigma | 0.011 sigma (sim) | ss, 0.9 V: -0.081 as fitted, one refit (rare prints 0.039 at the 1e-3 threshold) | model against transistors |
-| v_ret: the lowest VDDA (10 mV grid) where the checked hold model's rate is below 1e-9 a bit | at most 0.29 V | 0.29 V (sf) (sim) | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V, each at the corner's temperature; the retention bench's VDDA 0.34 V | model |
-| v_ret_model_at_x: the hold model against the transistors at x*, at V_ret and 10 mV below | at most 0.1 sigma | 0.045 sigma (ff) (sim) | tt 0.001, ss 0.029, ff 0.045, sf 0.029, fs 0.026 | model against transistors |
-| logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 (CI of d988482) | RTL and synthesised netlist, both supply ranges | logic |
-| standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.012 nA, missed** | ff, 1.32 V, 85 C | extracted |
+| hold_model_at_x: the hold model's boundary against the transistors' at each lobe's x*, the worse | at most 0.1 sigma | 0.050 sigma | ss, 0.8 V: +1.97 and +0.83 sigma as fitted, two refits along x* | model against transistors |
+| read_model_at_x: the read model's boundary against the transistors' at x* of the rate at the access current | at most 0.1 sigma | 0.011 sigma | ss, 0.9 V: -0.081 as fitted, one refit (rare prints 0.039 at the 1e-3 threshold) | model against transistors |
+| v_ret: the lowest VDDA (10 mV grid) where the checked hold model's rate is below 1e-9 a bit | at most 0.29 V | 0.29 V (sf) | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V, each at the corner's temperature; the retention bench's VDDA 0.34 V | model |
+| v_ret_model_at_x: the hold model against the transistors at x*, at V_ret and 10 mV below | at most 0.1 sigma | 0.045 sigma (ff) | tt 0.001, ss 0.029, ff 0.045, sf 0.029, fs 0.026 | model against transistors |
+| logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 | RTL and synthesised netlist, both supply ranges | logic |
+| retention_ok: 256 seeded cells kept through entry, VDD off, VDDA at 0.34 V (V_ret + 50 mV) for 40 us, and exit; three reads, a write and its read right | at least 1 | 1 at every corner | tt, ss, ff, sf, fs: every storage node right at the hold's end, before the first access and at the end; the first access 25 ns (0.9 V) and 12.5 ns (1.2, 1.32 V) after SLP falls | extracted |
+| retention_current_tt: (VDDA + VDD) per bit, VDD off, VDDA at 0.34 V | at most 10 pA | 8.23 pA | tt, 27 C: over the hold's last quarter (2.1% higher in its second half than its first); VDDA 2.11 nA, VDD's pin takes 0.27 nA back | extracted |
+| retention_current_ff: the same with VDDA kept at 1.32 V | at most 2.5 nA | 1.73 nA | ff, 85 C; at 0.34 V 0.97 nA (ff) and 0.23 nA (fs, 85 C) | extracted |
+| access_with_clamps: access at ss, -40 C, at most 3% over the 3.103 ns before the clamps | at most 3.196 ns | 3.133 ns | ss, 0.9 V, -40 C (+0.97%) | extracted |
+| standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.065 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
 standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
-the first cut). Its breakdown in the same run, nA: array 217, precharge and restore 313, senses'
-front ends 98 (these three on VDDA), control 443 (of which the 22 kit input latches about 374),
-decoder with word-line drivers 291, senses' latches and Q drivers 163, write drivers 15.
+the first cut). Its breakdown in the same run, nA: array 217, precharge and restore 321, senses'
+front ends 98, SLP's buffer 6 (these four on VDDA), control 443 (of which the 22 kit input latches
+about 374), decoder with word-line drivers 291, senses' latches and Q drivers 163, write drivers 15.
+A radio's buffer does not idle in this state: it sleeps in the retention mode, with VDD off and
+VDDA at 0.34 V, on 8.23 pA a bit at tt, 27 C, and 1.73 nA a bit at ff, 85 C with VDDA at 1.32 V
+(retention_current_tt and retention_current_ff above).
 
 ### Planted faults
 
@@ -190,7 +193,8 @@ decoder with word-line drivers 291, senses' latches and Q drivers 163, write dri
 | q_lanes_swapped: Q0 and Q2 exchanged in the macro's generator | lanes_tt | caught: 124 of 128 bits |
 | tie_spacing_widened: the array script's tie columns every 16 bit columns instead of 4 | rule_lu_b | caught: 304 violations |
 | rd_half_width: RD typed at half its width in the bitcell | iread_nom_ss | caught: 13.82 uA at ss |
-| latch_on_clk: the input latches open on CLK low instead of LOPEN | logic_bench | caught: 143,868 failures |
+| latch_on_clk: the input latches open on CLK low instead of LOPEN | logic_bench | caught: 144,076 failures |
+| slp_buffer_inverted: SLP's buffer one inverter short, so the clamps fight the word-line drivers in access | access_with_clamps | caught: 3.537 ns at ss, -40 C |
 
 Rows not met or not built yet are in `signoff/pending`, each with its reason. CI prints that list;
 see "Open items" below. Each block's shortest bench also ran once at the crossings of the
@@ -239,21 +243,25 @@ file. `signoff run` compares the two itself.
 ## Run time
 
 The control logic simulates as the kit's transistor netlists, so a whole-macro bench has about
-3,500 PSP devices. In the CI run of this landing, with up to eight runs sharing 8 cores, one
-checkerboard cycle took 14.7 s of ngspice time at tt (10 ns) and 18.2 s at ss (20 ns)
+3,500 PSP devices. In the CI run of commit 6c4980d, with up to eight runs sharing 8 cores, one
+checkerboard cycle took 18.8 s of ngspice time at tt (10 ns) and 22.2 s at ss (20 ns)
 (`sec_per_cycle`).
 
-On 8 cores, `.ci/run` on a clean clone of commit 6d4fa50 took 21.7 min in all, with an empty HOME:
-107 s for the Python tests (493 passed, and 1 listed miss of the estimator's own cases, not a
-failure), then the two sign-off configurations side by side: the drawn array's in about 2 min, and
-the macro's in 19.9 min (13.8 min for the rows, then 6.0 min for the six planted faults). The
-budget is 30 minutes. The cell model's and the estimator's benches, on one core each: model 11 to
-15 s a corner, rare 3 s, rare_access 46 s (eight column runs), rare_hold 11 s (CI; on this
-branch, with the checks at x*, rare 9 s, rare_access 52 s, rare_hold 26 s, and v_ret 112 to 148 s a
-corner with three corners sharing the machine: seven supplies a corner, each fitted afresh); logic about 25 s,
-flow about 42 s on two cores. What keeps it there: the mismatch rows run on short benches (one
-column, one cell, the decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps
-23 cycles; the leakage bench idles with a 1 ns step; the crossings, the datasheet's sweeps and the
+On 8 cores, `.ci/run` on a clean clone of commit 81bf413 took 26.3 min in all, with an empty
+HOME: the Python tests (568 passed, and 1 listed miss of the estimator's own cases, not a failure)
+beside the two sign-off configurations, the drawn array's in about 2 min and the macro's in
+26.2 min (19.2 min for the rows, then 7.0 min for the seven planted faults). The
+budget is 30 minutes. The README's first command, `make`, took 7.2 min before it in the same
+fresh clone. The longest runs are the whole macro's, on one core each: a checkerboard 6.8 to 9.9 min,
+energy 6.6 min, lanes 5.3 min, each of the six retention runs 2.8 to 3.1 min (a 40 us hold, then eight
+clock cycles), access 1.3 to 2.4 min a corner and temperature (that run, eight runs sharing 8 cores). The
+cell model's and the estimator's benches (CI of commit 6c4980d): model 11 to 16 s a
+corner, rare 7 s, rare_access 59 s (eight column runs), rare_hold 29 s (both with the checks at
+x*), v_ret 119 to 156 s a corner (seven supplies, each fitted afresh); logic about 35 s, flow about
+58 s on two cores. What keeps it there: the mismatch rows run on short benches (one column, one
+cell, the decoder alone), with 16, 30 and 15 samples a corner; the checkerboard keeps 23 cycles;
+the whole-macro runs of the project's own rows (lanes, retention) and v_ret start among the first,
+and the Python tests run beside the sign-off; the crossings, the datasheet's sweeps and the
 estimator study (about 2.5 min on 8 workers) run outside CI (`make crossings`, `make plots`,
 `python3 scripts/estimator_study.py`).
 
@@ -262,9 +270,10 @@ estimator study (about 2.5 min on 8 workers) run outside CI (`make crossings`, `
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it. One row is
 left:
 
-- row standby_macro: the whole macro idles at 6.01 nA a bit against 5 at ff, 1.32 V, 85 C, after
+- row standby_macro: the whole macro idles at 6.07 nA a bit against 5 at ff, 1.32 V, 85 C, after
   three recorded attempts; the control's 22 kit latches and the array with its precharge alone take
-  3.53 nA a bit (design notes, Repairs of the first cut).
+  3.56 nA a bit (design notes, Repairs of the first cut). The radio's low standby comes from the
+  retention mode instead: 8.23 pA a bit at tt, 27 C, with VDD off and VDDA at 0.34 V.
 
 Also open, though no row holds it:
 - an idle cycle (CE = 0) costs 0.64 pJ at 1.2 V, tt, against the architecture's 0.2 pJ budget
@@ -276,8 +285,14 @@ Also open, though no row holds it:
 - the failure rates are the model's, checked on transistors at each region's most likely failure
   point x* alone: a hold lobe's second mode and the region away from x* rest on the fit's shape,
   and the hold model has the four storage devices only (the pass gates at nominal);
-- the v_ret bench adds five runs of about 2 to 2.5 min on one core each to CI; no CI run of this
-  branch has been made;
+- the retention bench's current is a transient figure: over the 40 us hold the VDD domain's floating
+  nodes still settle, and the current over the window's second half is 2.1% above its first at tt;
+  cold (ss, sf) the figure is negative (charge returned), and no row asks for it there. V_ret rests
+  on the hold model (the four storage devices, the pass gates at nominal), checked on transistors
+  at each lobe's x*; the retention bench itself runs the nominal cells, without mismatch;
+- the clamps keep no word that the floating word lines would lose: with SLP's buffer on VDD (a
+  patched copy) the words were kept too and the retention current was lower, since the floating
+  word lines sat below VSS (design notes, Retention mode);
 - the estimator in many dimensions: a half-plane at 1e-9 in 24 dimensions took 16,845 evaluations
   for a relative half-width of 22% (ESS about 90 of 4,000) in the estimator study; and it finds a
   region's modes by 8 d random rays, so a mode narrower than the cone those rays are likely to miss

@@ -144,7 +144,7 @@ driver may sit on the user's always-on supply at the operating voltage while VDD
 | t_wake: SLP falling to the first access's CLK rise | at least 40 ns | two cycles at the 0.9 V period, both supply ranges; the retention bench's first access comes 25 ns after SLP falls at 0.9 V and 12.5 ns at 1.2 and 1.32 V, and reads right at every corner (CI); SLPC is below 10% 1.2 to 3.4 ns after SLP's 50% |
 | V_ret: lowest VDDA in retention | 0.29 V | the worst of the five corners (sf); tt 0.20, ss 0.24, ff 0.21, fs 0.26 V: the lowest VDDA on a 10 mV grid at which the hold failure rate of the cell model, checked on transistors at each lobe's most likely failure point, is below 1e-9 a bit with its whole interval (v_ret, model, CI) |
 | VDDA in retention | 0.34 V (V_ret + 50 mV) to 1.32 V | 256 cells kept and three reads, a write and its read right after exit at every corner with VDDA at 0.34 V and a 40 us hold (retention_ok, extracted array, CI) |
-| retention current, VDD off, VDDA = 0.34 V | 8.22 pA a bit (2.10 nA the macro) | tt, 27 C; over the hold's last quarter, still rising 2.1% across it; VDD's pin takes 0.27 nA back (retention_current_tt, at most 10; extracted array, CI) |
+| retention current, VDD off, VDDA = 0.34 V | 8.23 pA a bit (2.11 nA the macro) | tt, 27 C; over the hold's last quarter, still rising 2.1% across it; VDD's pin takes 0.27 nA back (retention_current_tt, at most 10; extracted array, CI) |
 | retention current, VDD off, VDDA = 1.32 V | 1.73 nA a bit | ff, 85 C (retention_current_ff, at most 2.5; extracted array, CI); at ff with VDDA at 0.34 V, 0.97 nA a bit; fs, 85 C, 0.34 V: 0.23 nA a bit |
 
 If VDD stays on through retention, the exit needs no reset: SLP falls while CLK is low and the
@@ -167,8 +167,8 @@ exactly t_wake, every word read back (128 checks of Q over the four runs, none f
 violation). The model's check bench runs 71 retention cases at each supply range: a full
 retention cycle keeps every word; an access in retention, one 1 ps before t_wake and one after VDD
 came back without the exit's reset leave their word and Q unknown and count one violation; VDD
-off with SLP low, or VDDA off, loses the words (logic, `make -s logic` on commit 56d1610, not yet
-in CI).
+off with SLP low, or VDDA off, loses the words (logic,
+CI).
 
 **On transistors.** The bench `retention` runs the whole macro with the extracted array through the
 sequence above: the 256 storage pairs preloaded with seeded words, one idle cycle, SLP up, VDD and
@@ -185,24 +185,26 @@ All at 0.9 V unless named. CI: this landing's `.ci/run` (README, Results).
 
 | figure | value | condition | run, from |
 |---|---|---|---|
-| access, CLK rise to Q 50% | at most 3.10 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
-| access | 2.20 ns / 1.90 ns | tt, -40 C / 85 C | access, CI, extracted |
-| access | 3.10 / 2.63, 1.58 / 1.40, 2.29 / 1.96, 2.16 / 1.88 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
-| read word line to Q, one column | 1.38 ns; mean + 3 sigma 1.63 ns over 16 mismatch samples | ss, -40 C | column, CI, schematic |
+| access, CLK rise to Q 50% | at most 3.13 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
+| access | 2.21 ns / 1.92 ns | tt, -40 C / 85 C | access, CI, extracted |
+| access | 3.13 / 2.66, 1.59 / 1.42, 2.31 / 1.97, 2.18 / 1.89 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
+| read word line to Q, one column | 1.38 ns; mean + 3 sigma 1.61 ns over 16 mismatch samples | ss, -40 C | column, CI, schematic |
 | write: word line to the cell's flip | 0.28 ns (mean + 3 sigma 0.34) in a 9.6 ns word-line pulse | ss, -40 C, 30 mismatch samples | write, CI, schematic |
-| read energy | 2.06 pJ a read (mean of 10; largest 2.19) | 1.2 V, tt, 27 C, the checkerboard's traffic | energy, CI, extracted |
-| write energy | 1.83 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
+| read energy | 2.10 pJ a read (mean of 10; largest 2.22) | 1.2 V, tt, 27 C, the checkerboard's traffic | energy, CI, extracted |
+| write energy | 1.84 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
 | idle cycle (CE = 0), CLK running | 0.64 pJ a cycle | 1.2 V, tt, 27 C | energy, CI, extracted |
 | leakage, the array alone | 1.88 nA a bit (0.035 at tt, 0.0006 at ss) | 1.32 V, ff, 85 C, worse of all 0s and all 1s | array_leak, CI, extracted array |
-| leakage on VDDA (array, precharge and restore, senses' front ends) | 2.45 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
-| standby of the whole macro, (VDDA + VDD) / 256 | 6.01 nA a bit (1539 nA): VDDA 627 nA, VDD 912 nA | 1.32 V, ff, 85 C, CLK stopped low, 150 ns after the last edge | leakage, CI, extracted |
+| leakage on VDDA (array, precharge and restore, senses' front ends, SLP's buffer) | 2.50 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
+| standby of the whole macro, (VDDA + VDD) / 256 | 6.07 nA a bit (1553 nA): VDDA 641 nA, VDD 912 nA | 1.32 V, ff, 85 C, CLK stopped low, 150 ns after the last edge | leakage, CI, extracted |
+| retention (SLP = 1, VDD off) | 8.23 pA a bit at VDDA 0.34 V, tt, 27 C; 1.73 nA a bit at VDDA 1.32 V, ff, 85 C | see Retention (SLP) | retention, CI, extracted |
 | hold margin | 388.5 mV (mean 407.1, sigma 6.1 over 100 mismatch samples, mean - 3 sigma) | ss, -40 C | hold, CI, schematic |
 | read held with CLK high | RBL at 0.999 VDD after 2 us | 0.9 V fs and 1.32 V ff, 85 C | column_keep, CI, schematic |
 | setup and hold that the pins saw | 0.96 ns and 0.43 ns (1.2 V, tt); 1.97 ns and 0.42 ns (ss) | the checkerboard's stimulus | checkerboard, CI, extracted |
 | VDDA - VDD of +50 and -50 mV | reads right; one column's VDDA idle current 37 to 40 nA at ff (38.7 with none) | every corner | column, CI, schematic |
 
 The standby is over the specification's 5 nA a bit, which binds the array's row (met); the project
-holds the whole macro to it too, and that row is open (README, Open items).
+holds the whole macro to it too, and that row is open (README, Open items). A user that idles long
+puts the macro in retention (SLP), where it keeps its words on picoamperes.
 
 ![The hold butterfly at ss, 0.9 V, -40 C, with each lobe's largest square](plots/butterfly_ss.png)
 

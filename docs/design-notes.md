@@ -638,16 +638,16 @@ node is compared with its preload at the hold's end, before the first access and
      0.5 um restore PMOS: a write bit-line restores in about 1.3 ns at ss, inside the 10 ns low
      phase; write_flip_3sigma at ss stayed 9.175 ns (write, ss, sim).
   Not tried: a header on the sense's skewed inverter (in the read-0 path, which read_delay_3sigma
-  holds to 1.7 ns with 73 ps to spare at ss), or RBL let down (SO would rise to VDDA into the
+  holds to 1.7 ns with 93 ps to spare at ss), or RBL let down (SO would rise to VDDA into the
   transmission gate's p+ drain in the n-well on VDD: a forward diode).
 - **A 3 us hold read 20% low (retention, tt, sim).** After the ramps the VDD domain's floating
   nodes sit below VSS (PCHB at -0.18 V, pulled down by the 48 precharge gates as VDDA fell) and
   recover over tens of microseconds; VDDA's current rose from 0.80 nA at 1 us into the hold to
   2.63 nA at 12 us. Its mean over the second half of a 3 us hold was 8.29 pA a bit against about
   10.4 settled. Fix: a 40 us hold with steps up to 200 ns, the current taken over its last quarter
-  and the drift between that window's halves printed (2.1% at tt). Cold (ss, sf)
-  the cells leak femtoamperes and the settling nodes return more charge than they draw: the figure
-  is negative there, and no row asks for it.
+  and the drift between that window's halves printed (2.1% at tt). Cold (ss, sf) the cells leak
+  femtoamperes and the settling nodes return more charge than they draw: the figure is negative
+  there, and no row asks for it.
 - **ngspice stopped with 'timestep too small' as VDD came back (retention, ss, sf, fs, sim).** The
   node named changed from run to run (CLK, the clock inverters, SLP's driver); at ss it stopped
   again at the start of VDDA's rise. A longer hold, itl4 = 100 or 50, reltol = 1e-4 or trapezoidal
@@ -662,8 +662,8 @@ node is compared with its preload at the hold's end, before the first access and
   stopped with "timestep too small" at the clock's 50 ohm node (a buffer's gate behind 50 ohm, a
   time constant of a fraction of a picosecond, under the trapezoidal rule). Tried: Gear integration
   in the macro benches' common include, which ran, but a checkerboard cycle then took 22.1 s at tt
-  in CI (commit 7c7106a) against 14.7 s before, and the whole CI run 31.3 min; 10 fF on the two
-  nodes, which ran (15 ns, a scratch copy). Kept: SLP tied low by the kit's tie cell
+  against 18.8 s under the trapezoidal rule (CI of commits 7c7106a and 6c4980d), and the whole CI
+  run 31.3 min; 10 fF on the two nodes, which ran (15 ns, a scratch copy). Kept: SLP tied low by the kit's tie cell
   (sg13g2_tielo), as a user who never uses retention ties the pin, and the trapezoidal rule as
   before. The retention bench keeps Gear (its own deck), and drives SLP through a buffer there.
 - **An access run counted four clock edges (access, fs, -40 C, CI of commit 7c7106a).** Started
@@ -681,8 +681,8 @@ node is compared with its preload at the hold's end, before the first access and
   right (retention, tt), 160 of 160 bits (checkerboard, tt). The lines restored in retention carry
   the first write after exit, and a write still flips a cell against a floating line that sits low.
   Not planted. SLP's buffer one inverter short (SLPC is SLP inverted: the clamps on against the
-  drivers in access, the headers off): access at ss, -40 C 3.568 ns, over the 3.196 ns of
-  access_with_clamps. Planted as `slp_buffer_inverted` (tests/faults/slp_buffer_inverted.patch).
+  drivers in access, the headers off): access at ss, -40 C 3.537 ns (CI of commit 6c4980d), over
+  the 3.196 ns of access_with_clamps. Planted as `slp_buffer_inverted` (tests/faults/slp_buffer_inverted.patch).
 - **PCHB is coupled above VDD while VDDA rises with VDD still off** (retention, every corner, sim):
   to 274 mV at tt and 182 mV at fs, for the 200 ns of VDDA's rise (ret_pchb_peak_mv); over the hold
   PCHB sits at or below VSS (ret_pchb_max_mv -15 mV at tt, 3.5 mV at ff with VDDA at 1.32 V). SO

@@ -70,8 +70,8 @@ Results marked sim come from `signoff sim signoff/dactyl.toml BENCH --corner C` 
 
 | finding | test or run | result |
 |---|---|---|
-| R20 the hold rate at 0.8 V was an extrapolation that the transistors contradict | model/check.py: every rate bench runs the bitcell at the estimator's own x* (of each lobe, for hold) at its row's corner and supply, prints the distance between the model's and the transistors' boundaries there (the transistors' margin over the model's gradient, sigma) and refits along x* past 0.05 sigma; project rows `hold_model_at_x` (rare_hold, ss, 0.8 V, the worse lobe) and `read_model_at_x` (rare_access, ss), at most 0.1 sigma; tests/test_check.py (linear margins with known distances, both lobe orders, a stand-in for the transistors, garbled input) | hold: +4.47 sigma at the old fit's x* (22.6 sigma; lobe 121.7 mV on transistors); now 0.050 after two refits, the rate 3.05e-173 at 28.1 sigma (sim). Read: -0.081 and -0.083 sigma before, -0.011 (access) and -0.040 (1e-3) after one refit; the access rate 3.93e-31 (sim). Design notes: The model checked at its own failure points |
-| R34 a transistor check in millivolts cannot certify 1e-9 at V_ret | the check is a distance in sigma, within 0.1 (R20's); bench `v_ret` (model/vret.py): the lowest VDDA on a 10 mV grid (bisection) where the checked hold model's rate, with its interval, is below 1e-9, at each corner's own supply; rows `v_ret` (at most 0.29 V) and `v_ret_model_at_x` (at most 0.1 sigma, at V_ret and 10 mV below), every corner; tests/test_vret.py (toy rates with known crossings, refusals) | V_ret tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V; distances at most 0.045 sigma (ff) (sim); the retention bench's VDDA 0.34 V |
-| R27 the control lines across the columns carried a 70 um wire estimate | cells/gen_macro.py reads the array's width from the layout script's own constants (16 bit cells of 5.64 um and five tie columns of 1.00 um: 95.24 um) and loads PCHB, WDEN, RCLK and SLPC with 19.05 fF each; the block benches rowdec and ordering take the same 19.05 fF; test_generated holds the macro to its generator | orderings met at every corner (CI): order1 worst RESULT_ORDER1, order7 RESULT_ORDER7 (ff); access at ss, -40 C RESULT_ACCESS ns with the clamps (row `access_with_clamps`, at most 3% over 3.103 ns) |
-| R33 the whole macro's standby stays over its project row | the row `standby_macro` stays open in signoff/pending as it was; the radio's low standby comes from the retention mode: bench `retention` (the whole macro, extracted array, VDD off, VDDA at V_ret + 50 mV = 0.34 V, a 40 us hold), rows `retention_current_tt` (at most 10 pA a bit, tt, 27 C) and `retention_current_ff` (at most 2.5 nA a bit, ff, 85 C, VDDA at 1.32 V), `retention_ok` at every corner; the README says so | RESULT_RETENTION |
-| R39 the README's first command failed on a fresh clone | the checkerboard target draws the array first (`checkerboard: ctrl layout`); tests/test_makefile.py runs `make -n` on a clean copy of the tree for every target that simulates the macro (all, checkerboard, plots, crossings, signoff, test) and finds the layout script before the first simulation, and sees a Makefile without it; `.ci/run` runs the README's two commands, `make` then `make test`, in its fresh clone with an empty HOME | RESULT_MAKE |
+| R20 the hold rate at 0.8 V was an extrapolation that the transistors contradict | model/check.py: every rate bench runs the bitcell at the estimator's own x* (of each lobe, for hold) at its row's corner and supply, prints the distance between the model's and the transistors' boundaries there (the transistors' margin over the model's gradient, sigma) and refits along x* past 0.05 sigma; project rows `hold_model_at_x` (rare_hold, ss, 0.8 V, the worse lobe) and `read_model_at_x` (rare_access, ss), at most 0.1 sigma; tests/test_check.py (linear margins with known distances, both lobe orders, a stand-in for the transistors, garbled input) | hold: +4.47 sigma at the old fit's x* (22.6 sigma; lobe 121.7 mV on transistors); now 0.050 after two refits, the rate 3.05e-173 at 28.1 sigma (CI). Read: -0.081 and -0.083 sigma before, -0.011 (access) and -0.040 (1e-3) after one refit; the access rate 3.93e-31 (CI). Design notes: The model checked at its own failure points |
+| R34 a transistor check in millivolts cannot certify 1e-9 at V_ret | the check is a distance in sigma, within 0.1 (R20's); bench `v_ret` (model/vret.py): the lowest VDDA on a 10 mV grid (bisection) where the checked hold model's rate, with its interval, is below 1e-9, at each corner's own supply; rows `v_ret` (at most 0.29 V) and `v_ret_model_at_x` (at most 0.1 sigma, at V_ret and 10 mV below), every corner; tests/test_vret.py (toy rates with known crossings, refusals) | V_ret tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V; distances at most 0.045 sigma (ff) (CI); the retention bench's VDDA 0.34 V |
+| R27 the control lines across the columns carried a 70 um wire estimate | cells/gen_macro.py reads the array's width from the layout script's own constants (16 bit cells of 5.64 um and five tie columns of 1.00 um: 95.24 um) and loads PCHB, WDEN, RCLK and SLPC with 19.05 fF each; the block benches rowdec and ordering take the same 19.05 fF; test_generated holds the macro to its generator | orderings met at every corner (CI): order1 worst 0.174 ns, order7 0.087 ns (ff); access at ss, -40 C 3.133 ns with the clamps (row `access_with_clamps`, at most 3% over 3.103 ns) |
+| R33 the whole macro's standby stays over its project row | the row `standby_macro` stays open in signoff/pending as it was; the radio's low standby comes from the retention mode: bench `retention` (the whole macro, extracted array, VDD off, VDDA at V_ret + 50 mV = 0.34 V, a 40 us hold), rows `retention_current_tt` (at most 10 pA a bit, tt, 27 C) and `retention_current_ff` (at most 2.5 nA a bit, ff, 85 C, VDDA at 1.32 V), `retention_ok` at every corner; the README says so | standby_macro open at 6.07 nA a bit (CI); in retention (CI, extracted array): 8.23 pA a bit at tt, 27 C, VDDA 0.34 V, and 1.73 nA a bit at ff, 85 C, VDDA 1.32 V; retention_ok met at every corner, 256 of 256 cells kept and 4 of 4 accesses right |
+| R39 the README's first command failed on a fresh clone | the checkerboard target draws the array first (`checkerboard: ctrl layout`); tests/test_makefile.py runs `make -n` on a clean copy of the tree for every target that simulates the macro (all, checkerboard, plots, crossings, signoff, test) and finds the layout script before the first simulation, and sees a Makefile without it; the README's two commands run once, in that order, on a fresh clone with an empty HOME: `make`, then `.ci/run` (which calls `make test`) | test_makefile passes (CI); on a fresh clone of commit 81bf413 with an empty HOME, `make` ran the checkerboard at tt (160 bits) in 429 s, then `.ci/run` passed in 26.3 min |
