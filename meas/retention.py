@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 from meas import retention_plan as plan
-from meas.waves import (WaveError, clock_rises, crossings, first_crossing, fmt, integrate, need,
-                        read_wrdata, run_dir, value_at)
+from meas.leakage import mean_delivered
+from meas.waves import (WaveError, clock_rises, crossings, first_crossing, fmt, need, read_wrdata,
+                        run_dir, value_at)
 
 BITS = 256
 HOLD_TOL = 1e-3       # V: the hold is where VDDA sits this close to its least value, VDD off
@@ -28,11 +29,6 @@ def held_interval(t, vdda, vdd):
     if stop - start < 1e-6:
         raise WaveError(f"the hold lasts {1e9 * (stop - start):.0f} ns, less than 1 us")
     return start, stop, vret
-
-
-def mean_delivered(t, i_branch, start, stop):
-    # ngspice's branch current flows into the source's + node: a supply delivers negative current
-    return -integrate(t, i_branch, start, stop) / (stop - start)
 
 
 def cells_right(w, t_at, expect):

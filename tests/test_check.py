@@ -1,8 +1,4 @@
-"""model/check.py: the distance between the model's and the transistors' failure boundaries at x*
-on known answers (a linear margin whose distance is known: a factor of 2 or a sign would show),
-the worse of two lobes in both orders, the boundary on a ray, the check and refit on a stand-in
-for the transistors, and garbled or missing input (a NaN margin, a failed transistor run, fit
-points missing), which must fail with a clear message. No ngspice run here: the benches run it."""
+"""Tests of model/check.py on known answers and a stand-in for the transistors."""
 import math
 
 import numpy as np

@@ -1,6 +1,4 @@
-"""model/vret.py: the V_ret bisection on toy rate functions with known crossings (and that it is a
-bisection, not a scan), its refusals when no grid point meets 1e-9 or the lowest already does,
-garbled rates, a supply whose nominal cell holds no state, and a bench run that cannot start."""
+"""Tests of model/vret.py's V_ret search on toy rate functions."""
 import math
 
 import numpy as np
