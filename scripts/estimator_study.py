@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """The estimator on regions with exact rates: its intervals' coverage over many seeds, its cost.
 
-Usage: python3 scripts/estimator_study.py [--seeds 100] [--jobs 8] [--n-keep K --burn B --n-second N
-       --defensive W --inflate C] [--no-speed]; writes markdown (docs/estimator-study.md) to stdout.
-"""The estimator on regions with exact rates: its intervals' coverage over many seeds, its cost.
-
 Usage: python3 scripts/estimator_study.py [--seeds 100] [--jobs 4] [--n-keep K --burn B
        --n-second N --defensive W --inflate C] [--no-speed]
        (docs/estimator-study.md: python3 scripts/estimator_study.py --seeds 100 --jobs 4)
