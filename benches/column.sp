@@ -15,16 +15,16 @@
 
 .include benches/column_circuit.inc
 
-.save v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
+.save v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) v(qle) v(RWLR) v(xrep.rblr) v(xrep.sobr) v(qlen) i(VDDA) i(VDD)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 50p $&tstop
-wrdata col_a.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
+wrdata col_a.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) v(qle) v(RWLR) v(xrep.rblr) v(xrep.sobr) v(qlen) i(VDDA) i(VDD)
 alterparam dfirst = 1
 reset
 tran 50p $&tstop
-wrdata col_b.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) i(VDDA) i(VDD)
+wrdata col_b.txt v(clki) v(renl) v(wenl) v(dl) v(RWL15) v(WWL15) v(RBL) v(Q) v(S15) v(SB15) v(VDD) v(xsa.so) v(rclk) v(dwl) v(PCHB) v(WDEN) v(WBL) v(WBLB) v(qle) v(RWLR) v(xrep.rblr) v(xrep.sobr) v(qlen) i(VDDA) i(VDD)
 .endc
 .end

@@ -6,6 +6,9 @@
 .param T = {vdd < 1.075 ? 20n : 10n}
 .param t0 = 2n
 .param dfirst = 0
+* rfirst = 1: c0 reads the far cell, which then holds dfirst from the start (a read alone, without
+* the write before it; the sense-enable model's runs)
+.param rfirst = 0
 .csparam tstop = {t0+4*T-0.5n}
 
 * ---- supplies: the array's (VDDA) apart from the periphery's (VDD); dva sets VDDA - VDD (the
@@ -18,11 +21,12 @@ VDD  VDD  0 {vdd}
 * CLK: high in the first half of each cycle, first rise at t0
 VCLK clk_s 0 PULSE(0 {vdd} {t0} 100p 100p {T/2-100p} {T})
 RCLK clk_s clk_p 50
-* latched read/write enables (c0 W, c1 R, c2 W, c3 R, then idle), changed at 0.75 T (low phase)
-VREN ren_s 0 PWL(0 0 {t0+0.75*T} 0 {t0+0.75*T+100p} {vdd} {t0+1.75*T} {vdd} {t0+1.75*T+100p} 0
+* latched read/write enables (c0 W, c1 R, c2 W, c3 R, then idle; c0 R with rfirst), changed at
+* 0.75 T (low phase)
+VREN ren_s 0 PWL(0 {rfirst*vdd} {t0+0.75*T} {rfirst*vdd} {t0+0.75*T+100p} {vdd} {t0+1.75*T} {vdd} {t0+1.75*T+100p} 0
 + {t0+2.75*T} 0 {t0+2.75*T+100p} {vdd} {t0+3.75*T} {vdd} {t0+3.75*T+100p} 0)
 RREN ren_s ren_p 50
-VWEN wen_s 0 PWL(0 {vdd} {t0+0.75*T} {vdd} {t0+0.75*T+100p} 0 {t0+1.75*T} 0 {t0+1.75*T+100p} {vdd}
+VWEN wen_s 0 PWL(0 {(1-rfirst)*vdd} {t0+0.75*T} {(1-rfirst)*vdd} {t0+0.75*T+100p} 0 {t0+1.75*T} 0 {t0+1.75*T+100p} {vdd}
 + {t0+2.75*T} {vdd} {t0+2.75*T+100p} 0)
 RWEN wen_s wen_p 50
 * data: dfirst for c0, its inverse for c2, changed after c1
@@ -44,8 +48,9 @@ XGR rclkn clki renl VDD 0 sg13g2_nand2_1
 XGR2 rclk rclkn VDD 0 sg13g2_inv_4
 XGW wclkn clki wenl VDD 0 sg13g2_nand2_1
 XGW2 wclk wclkn VDD 0 sg13g2_inv_4
-* RCLK: 15 other sense columns, 1.2 um of gate each (36 fF) + 80 um of wire (16 fF)
-CRCLK rclk 0 52f
+* RCLK: the replica column's NAND gate at the far end of the column row, over the array's width
+* (95 um, 19 fF)
+CRCLK rclk 0 19f
 * inverted clocks for the row NOR3s (one inverter serves the 16 rows: 16 NOR3 inputs, about 30 fF)
 XIR rclk_b rclk VDD 0 sg13g2_inv_2
 XIW wclk_b wclk VDD 0 sg13g2_inv_2
@@ -60,9 +65,9 @@ XRD15b RWL15 rd15 VDD 0 sg13g2_inv_4
 XWN15 wn15 lo lo wclk_b VDD 0 sg13g2_nor3_1
 XWD15a wd15 wn15 VDD 0 sg13g2_inv_1
 XWD15b WWL15 wd15 VDD 0 sg13g2_inv_4
-* row 15's other 15 columns and wire: RWL 15 RA gates 0.35 um (11 fF) + the extracted word line's
-* 24.5 fF; WWL 30 PG gates 0.20 um (12 fF) + the extracted 28.4 fF
-CRWL15 RWL15 0 36f
+* row 15's other 15 columns and wire: RWL 15 RA gates 0.50 um (15 fF) + the extracted word line's
+* 24.1 fF; WWL 30 PG gates 0.20 um (12 fF) + the extracted 28.4 fF
+CRWL15 RWL15 0 39f
 CWWL15 WWL15 0 40f
 * dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, on a whole WWL's load (32 PG gates
 * 0.20 um, 13 fF, and the extracted 28.4 fF of wire) plus 25%, as the decoder's dummy row has it
@@ -135,7 +140,7 @@ Xc14 WBL WBLB RBL WWL14 RWL14 S14 SB14 VDDA 0 dactyl_bitcell
 Xc15 WBL WBLB RBL WWL15 RWL15 S15 SB15 VDDA 0 dactyl_bitcell
 * bit-line wires as the drawn array's extraction gives them (signoff extract, capacitance only;
 * the first cut's estimate was 9 fF each)
-CRBL  RBL  0 11.8f
+CRBL  RBL  0 11.5f
 CWBL  WBL  0 10.8f
 CWBLB WBLB 0 8.8f
 * SLPC (the decoder's buffered SLP, low in access) from a kit buffer on VDDA behind 50 ohm
@@ -144,14 +149,25 @@ Rslpc slpc_s slpc_r 50
 Xslpc SLPC slpc_r VDDA 0 sg13g2_buf_1
 Xpre PCHB SLPC RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
-Xsa  RBL rclk Q VDDA VDD 0 dactyl_sense
+Xsa  RBL qle qlen Q VDDA VDD 0 dactyl_sense
+* the replica read word line: a row's NOR3 and driver, always selected, on a word line's wire (the
+* replica column holds its 16 RA gates)
+XRNR rnr lo lo rclk_b VDD 0 sg13g2_nor3_1
+XRDRa rdr rnr VDD 0 sg13g2_inv_1
+XRDRb RWLR rdr VDD 0 sg13g2_inv_4
+CRWLR RWLR 0 24.1f
+* the replica column and the output enables QLE and QLEN; their other 15 output stages (1.05 and
+* 1.65 um of gate each, 31 and 50 fF) and their wires across the columns (19 fF each)
+Xrep RWLR PCHB rclk qle qlen VDDA VDD 0 dactyl_replica
+CQLE qle 0 50f
+CQLEN qlen 0 69f
 * Q's load: a kit inverter and about 25 um of wire
 XQL ql Q VDD 0 sg13g2_inv_1
 CQ Q 0 5f
 
-* ---- states: far cell the inverse of the first write, the others the inverse of the first read,
-* Q the inverse of the first read; bit-lines precharged
-.param sfar = {1-dfirst}
+* ---- states: far cell the inverse of the first write (with rfirst, the value read), the others the
+* inverse of the first read, Q the inverse of the first read; bit-lines precharged
+.param sfar = {rfirst*dfirst + (1-rfirst)*(1-dfirst)}
 .param soth = {1-dfirst}
 .ic v(S15)={sfar*vdd} v(SB15)={(1-sfar)*vdd}
 .ic v(S0)={soth*vdd} v(SB0)={(1-soth)*vdd} v(S1)={soth*vdd} v(SB1)={(1-soth)*vdd}
@@ -162,6 +178,7 @@ CQ Q 0 5f
 .ic v(S10)={soth*vdd} v(SB10)={(1-soth)*vdd} v(S11)={soth*vdd} v(SB11)={(1-soth)*vdd}
 .ic v(S12)={soth*vdd} v(SB12)={(1-soth)*vdd} v(S13)={soth*vdd} v(SB13)={(1-soth)*vdd}
 .ic v(S14)={soth*vdd} v(SB14)={(1-soth)*vdd}
-.ic v(Q)={(1-dfirst)*vdd} v(xsa.ln)={dfirst*vdd} v(RBL)={vdd} v(WBL)={vdd} v(WBLB)={vdd}
+.ic v(Q)={(1-dfirst)*vdd} v(xsa.qb)={dfirst*vdd} v(RBL)={vdd} v(WBL)={vdd} v(WBLB)={vdd}
+.ic v(xrep.rblr)={vdd}
 
 .options method=gear reltol=1e-4

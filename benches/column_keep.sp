@@ -42,8 +42,9 @@ XGR rclkn clki renl VDD 0 sg13g2_nand2_1
 XGR2 rclk rclkn VDD 0 sg13g2_inv_4
 XGW wclkn clki wenl VDD 0 sg13g2_nand2_1
 XGW2 wclk wclkn VDD 0 sg13g2_inv_4
-* RCLK: 15 other sense columns, 1.2 um of gate each (36 fF) + 80 um of wire (16 fF)
-CRCLK rclk 0 52f
+* RCLK: the replica column's NAND gate at the far end of the column row, over the array's width
+* (95 um, 19 fF)
+CRCLK rclk 0 19f
 * inverted clocks for the row NOR3s (one inverter serves the 16 rows: 16 NOR3 inputs, about 30 fF)
 XIR rclk_b rclk VDD 0 sg13g2_inv_2
 XIW wclk_b wclk VDD 0 sg13g2_inv_2
@@ -58,9 +59,9 @@ XRD15b RWL15 rd15 VDD 0 sg13g2_inv_4
 XWN15 wn15 lo lo wclk_b VDD 0 sg13g2_nor3_1
 XWD15a wd15 wn15 VDD 0 sg13g2_inv_1
 XWD15b WWL15 wd15 VDD 0 sg13g2_inv_4
-* row 15's other 15 columns and wire: RWL 15 RA gates 0.35 um (11 fF) + the extracted word line's
-* 24.5 fF; WWL 30 PG gates 0.20 um (12 fF) + the extracted 28.4 fF
-CRWL15 RWL15 0 36f
+* row 15's other 15 columns and wire: RWL 15 RA gates 0.50 um (15 fF) + the extracted word line's
+* 24.1 fF; WWL 30 PG gates 0.20 um (12 fF) + the extracted 28.4 fF
+CRWL15 RWL15 0 39f
 CWWL15 WWL15 0 40f
 * dummy row: enable NOR2(WCLK, RCLK), a row's NOR3 and driver, on a whole WWL's load (32 PG gates
 * 0.20 um, 13 fF, and the extracted 28.4 fF of wire) plus 25%, as the decoder's dummy row has it
@@ -133,7 +134,7 @@ Xc14 WBL WBLB RBL WWL14 RWL14 S14 SB14 VDDA 0 dactyl_bitcell
 Xc15 WBL WBLB RBL WWL15 RWL15 S15 SB15 VDDA 0 dactyl_bitcell
 * bit-line wires as the drawn array's extraction gives them (signoff extract, capacitance only;
 * the first cut's estimate was 9 fF each)
-CRBL  RBL  0 11.8f
+CRBL  RBL  0 11.5f
 CWBL  WBL  0 10.8f
 CWBLB WBLB 0 8.8f
 * SLPC (the decoder's buffered SLP, low in access) from a kit buffer on VDDA behind 50 ohm
@@ -142,7 +143,15 @@ Rslpc slpc_s slpc_r 50
 Xslpc SLPC slpc_r VDDA 0 sg13g2_buf_1
 Xpre PCHB SLPC RBL WBL WBLB VDDA dactyl_precharge
 Xwd  dl WDEN WBL WBLB VDD 0 dactyl_wdrv
-Xsa  RBL rclk Q VDDA VDD 0 dactyl_sense
+Xsa  RBL qle qlen Q VDDA VDD 0 dactyl_sense
+* the replica read word line and the replica column, as benches/column_circuit.inc has them
+XRNR rnr lo lo rclk_b VDD 0 sg13g2_nor3_1
+XRDRa rdr rnr VDD 0 sg13g2_inv_1
+XRDRb RWLR rdr VDD 0 sg13g2_inv_4
+CRWLR RWLR 0 24.1f
+Xrep RWLR PCHB rclk qle qlen VDDA VDD 0 dactyl_replica
+CQLE qle 0 50f
+CQLEN qlen 0 69f
 * Q's load: a kit inverter and about 25 um of wire
 XQL ql Q VDD 0 sg13g2_inv_1
 CQ Q 0 5f
@@ -153,7 +162,7 @@ CQ Q 0 5f
 .ic v(S4)=0 v(SB4)={vdd} v(S5)=0 v(SB5)={vdd} v(S6)=0 v(SB6)={vdd} v(S7)=0 v(SB7)={vdd}
 .ic v(S8)=0 v(SB8)={vdd} v(S9)=0 v(SB9)={vdd} v(S10)=0 v(SB10)={vdd} v(S11)=0 v(SB11)={vdd}
 .ic v(S12)=0 v(SB12)={vdd} v(S13)=0 v(SB13)={vdd} v(S14)=0 v(SB14)={vdd}
-.ic v(Q)=0 v(xsa.ln)={vdd} v(RBL)={vdd} v(WBL)={vdd} v(WBLB)={vdd}
+.ic v(Q)=0 v(xsa.qb)={vdd} v(RBL)={vdd} v(WBL)={vdd} v(WBLB)={vdd} v(xrep.rblr)={vdd}
 
 .options method=gear reltol=1e-4
 .save v(clki) v(RWL15) v(RBL) v(Q) v(xsa.so) v(VDD)

@@ -4,7 +4,7 @@
 Usage: python3 benches/gen_ic.py access|leakage OUTPUT.inc
 
 access:  every word of macro xm holds 0x0000 (Q low, QB high on every storage pair) and every output
-         latch holds 1 (the sense latch node LN low, LNB high), so the first read moves all 16 outputs.
+         latch holds 1 (the hold latch node QB low), so the first read moves all 16 outputs.
 leakage: macro xm0 holds all 0s and macro xm1 all 1s.
 A storage net is set as v(<macro>.xarr.q<row>_<col>) and v(<macro>.xarr.qb<row>_<col>).
 """
@@ -30,7 +30,7 @@ def text(which):
     if which == "access":
         out += storage("xm", 0)
         for c in range(16):
-            out.append(f".ic v(xm.xsa{c}.ln)=0 v(xm.xsa{c}.lnb)={{vdd}}")
+            out.append(f".ic v(xm.xsa{c}.qb)=0")
     elif which == "leakage":
         out += storage("xm0", 0)
         out += storage("xm1", 1)

@@ -11,7 +11,7 @@ def names():
     n = [f"xm.wwl{r}" for r in range(16)] + [f"xm.rwl{r}" for r in range(16)]
     n += [f"xm.rbl{c}" for c in range(16)]
     n += [f"xm.al{i}" for i in range(4)] + [f"xm.dl{i}" for i in range(16)]
-    n += ["xm.pchb", "xm.lopen", "xm.wden", "xm.wclk", "xm.rclk", "xm.wsel"]
+    n += ["xm.pchb", "xm.lopen", "xm.wden", "xm.wclk", "xm.rclk", "xm.wsel", "xm.qle", "xm.qlen"]
     n += [f"xm.xdec.pan{i}" for i in range(4)] + [f"xm.xdec.pbn{i}" for i in range(4)]
     n += ["xm.xdec.wenb", "xm.xdec.renb", "xm.xdec.dwl"]
     return n

@@ -11,7 +11,7 @@
 * (bench subcircuit ordering_rowload: per WWL the 32 write access gates, one of each cell on a storage
 * node at 0 and one at VDD; per RWL the 16 read stacks of cells storing 0, as benches/rowdec.sp's
 * cells hold) and its wire; PCHB and WDEN carry the 16 column slices and their wires, LOPEN the
-* control's 22 latch gates, RCLK the 16 sense latches. Bit-lines are held at VDD. Figures by
+* control's 22 latch gates, RCLK the replica column (with RWLR). Bit-lines are held at VDD. Figures by
 * meas/ordering.py from ordering.txt.
 
 * Datasheet timing: period 20 ns below 1.075 V, 10 ns from there up.
@@ -24,7 +24,7 @@
 * drawn array's extraction gives it (capacitance only)
 .param cwire = 19.05f
 .param cwwl = 28.4f
-.param crwl = 24.5f
+.param crwl = 24.1f
 .csparam tstop = {t1+3.5*tper+4n}
 
 * ---- one row of the array as its word lines see it, bit-lines held (kit devices; m= on the kit's
@@ -33,8 +33,8 @@
 * write access gates 0.20/0.13: in each cell one on the storage node at 0, one on the node at VDD
 XPG0 BL WWL VSS  VSS sg13_lv_nmos w=0.20u l=0.13u m=16
 XPG1 BL WWL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u m=16
-* read stacks RA 0.35/0.13 over RD 0.60/0.13, RD on (the cells store 0: QB at VDD)
-XRA BL RWL RDN VSS sg13_lv_nmos w=0.35u l=0.13u m=16
+* read stacks RA 0.50/0.13 over RD 0.60/0.13, RD on (the cells store 0: QB at VDD)
+XRA BL RWL RDN VSS sg13_lv_nmos w=0.50u l=0.13u m=16
 XRD RDN VDDA VSS VSS sg13_lv_nmos w=0.60u l=0.13u m=16
 * the word lines' wires, as the extracted array gives them
 CWWL WWL VSS {cwwl}
@@ -88,7 +88,8 @@ Xlw ENWL ENW LOPEN VDRV 0 sg13g2_dlhq_1
 Xlr ENRL ENR LOPEN VDRV 0 sg13g2_dlhq_1
 Xgw WCLK CLK ENWL VDRV 0 sg13g2_lgcp_1
 Xgr rclk_g CLK ENRL VDRV 0 sg13g2_lgcp_1
-* RCLK also clocks the 16 sense latches: the control buffers it (kit buffer, as in dactyl_ctrl)
+* RCLK also enables the output stages through the replica column: the control buffers it (kit
+* buffer, as in dactyl_ctrl)
 Xbr RCLK rclk_g VDRV 0 sg13g2_buf_4
 * the control's other 16 input latches (data, CE, WE: 16 more gate pins on LOPEN): each pin is the
 * kit latch's (sg13g2_dlhq_1) input inverter on GATE, pmos 0.84 um and nmos 0.74 um, the sixteen as
@@ -96,30 +97,20 @@ Xbr RCLK rclk_g VDRV 0 sg13g2_buf_4
 * latches does not load LOPEN
 XlxP lxg LOPEN VDRV VDRV sg13_lv_pmos w=0.84u l=0.13u m=16
 XlxN lxg LOPEN 0 0 sg13_lv_nmos w=0.74u l=0.13u m=16
-* the sense latches' clock pins on RCLK: one kit inverter each stands for one
-XsR0 sr0 RCLK VDRV 0 sg13g2_inv_1
-XsR1 sr1 RCLK VDRV 0 sg13g2_inv_1
-XsR2 sr2 RCLK VDRV 0 sg13g2_inv_1
-XsR3 sr3 RCLK VDRV 0 sg13g2_inv_1
-XsR4 sr4 RCLK VDRV 0 sg13g2_inv_1
-XsR5 sr5 RCLK VDRV 0 sg13g2_inv_1
-XsR6 sr6 RCLK VDRV 0 sg13g2_inv_1
-XsR7 sr7 RCLK VDRV 0 sg13g2_inv_1
-XsR8 sr8 RCLK VDRV 0 sg13g2_inv_1
-XsR9 sr9 RCLK VDRV 0 sg13g2_inv_1
-XsR10 sr10 RCLK VDRV 0 sg13g2_inv_1
-XsR11 sr11 RCLK VDRV 0 sg13g2_inv_1
-XsR12 sr12 RCLK VDRV 0 sg13g2_inv_1
-XsR13 sr13 RCLK VDRV 0 sg13g2_inv_1
-XsR14 sr14 RCLK VDRV 0 sg13g2_inv_1
-XsR15 sr15 RCLK VDRV 0 sg13g2_inv_1
+* RCLK's next stage: the replica read column's NAND2 (its word line RWLR from the decoder, its
+* outputs QLE and QLEN loaded with the 16 output stages' gates, 34 and 53 fF, and their wires)
+Xrep RWLR PCHB RCLK qle qlen VDDA VDRV 0 dactyl_replica
+Cqle qle 0 {34f+cwire}
+Cqlen qlen 0 {53f+cwire}
 Cw_rclk RCLK 0 {cwire}
 
 * ---- the block under test (WSEL is the latched write enable, as ce_l & we_l in the control)
 Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR
 + PCHB LOPEN WDEN SLP SLPC VDDA vdec 0 dactyl_rowdec
+* the replica read word line's wire (the replica column holds its 16 RA gates)
+Cw_rwlr RWLR 0 {crwl}
 
 * ---- the array's 16 rows on the word lines
 Xrow0 WWL0 RWL0 BL VDDA 0 ordering_rowload

@@ -17,7 +17,7 @@
 .param cwire = 19.05f
 * the word lines' wire as the drawn array's extraction gives it (signoff extract, capacitance only)
 .param cwwl = 28.4f
-.param crwl = 24.5f
+.param crwl = 24.1f
 
 .include benches/rowdec_stim.inc
 
@@ -46,7 +46,8 @@ Xlw ENWL ENW LOPEN VDRV 0 sg13g2_dlhq_1
 Xlr ENRL ENR LOPEN VDRV 0 sg13g2_dlhq_1
 Xgw WCLK CLK ENWL VDRV 0 sg13g2_lgcp_1
 Xgr rclk_g CLK ENRL VDRV 0 sg13g2_lgcp_1
-* RCLK also clocks the 16 sense latches: the control buffers it (kit buffer, as in dactyl_ctrl)
+* RCLK also enables the output stages through the replica column: the control buffers it (kit
+* buffer, as in dactyl_ctrl)
 Xbr RCLK rclk_g VDRV 0 sg13g2_buf_4
 * the control's other 16 input latches (data, CE, WE: 16 more gate pins on LOPEN), holding 0
 Xlx0 lx0 0 LOPEN VDRV 0 sg13g2_dlhq_1
@@ -65,30 +66,20 @@ Xlx12 lx12 0 LOPEN VDRV 0 sg13g2_dlhq_1
 Xlx13 lx13 0 LOPEN VDRV 0 sg13g2_dlhq_1
 Xlx14 lx14 0 LOPEN VDRV 0 sg13g2_dlhq_1
 Xlx15 lx15 0 LOPEN VDRV 0 sg13g2_dlhq_1
-* the sense latches' clock pins on RCLK: one kit inverter each stands for one
-XsR0 sr0 RCLK VDRV 0 sg13g2_inv_1
-XsR1 sr1 RCLK VDRV 0 sg13g2_inv_1
-XsR2 sr2 RCLK VDRV 0 sg13g2_inv_1
-XsR3 sr3 RCLK VDRV 0 sg13g2_inv_1
-XsR4 sr4 RCLK VDRV 0 sg13g2_inv_1
-XsR5 sr5 RCLK VDRV 0 sg13g2_inv_1
-XsR6 sr6 RCLK VDRV 0 sg13g2_inv_1
-XsR7 sr7 RCLK VDRV 0 sg13g2_inv_1
-XsR8 sr8 RCLK VDRV 0 sg13g2_inv_1
-XsR9 sr9 RCLK VDRV 0 sg13g2_inv_1
-XsR10 sr10 RCLK VDRV 0 sg13g2_inv_1
-XsR11 sr11 RCLK VDRV 0 sg13g2_inv_1
-XsR12 sr12 RCLK VDRV 0 sg13g2_inv_1
-XsR13 sr13 RCLK VDRV 0 sg13g2_inv_1
-XsR14 sr14 RCLK VDRV 0 sg13g2_inv_1
-XsR15 sr15 RCLK VDRV 0 sg13g2_inv_1
+* RCLK's next stage: the replica read column's NAND2 (its word line RWLR from the decoder, its
+* outputs QLE and QLEN loaded with the 16 output stages' gates, 34 and 53 fF, and their wires)
+Xrep RWLR PCHB RCLK qle qlen VDDA VDRV 0 dactyl_replica
+Cqle qle 0 {34f+cwire}
+Cqlen qlen 0 {53f+cwire}
 Cw_rclk RCLK 0 {cwire}
 
 * the block under test (WSEL is the latched write enable, as ce_l & we_l in the control)
 Xdut AL0 AL1 AL2 AL3 CLK WCLK RCLK ENWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR
 + PCHB LOPEN WDEN SLP SLPC VDDA vdec 0 dactyl_rowdec
+* the replica read word line's wire (the replica column holds its 16 RA gates)
+Cw_rwlr RWLR 0 {crwl}
 
 * the array's rows: every word line drives its 16 cells (32 PG gates on WWL, 16 RA gates on RWL).
 * With every bit-line held at VDD the 16 cells of a row are one circuit: each row is the cell's eight

@@ -1,7 +1,7 @@
 * write: one dactyl cell written through the macro's write driver, both polarities, under mismatch
 * (architecture section 5, "Mismatch where matching matters": the write, at sf and ss, cold, 0.9 V).
 * One column as the macro has it: 16 cells on WBL/WBLB/RBL with their wires as the drawn array's
-* extraction gives them (10.8, 8.8 and 11.8 fF), the restore and precharge slice dactyl_precharge and the write
+* extraction gives them (10.8, 8.8 and 11.5 fF), the restore and precharge slice dactyl_precharge and the write
 * driver dactyl_wdrv. The far cell (row 15) holds 1 (.ic) and is written twice:
 *   c0 write 0 (0 into a 1), c1 write 1 (1 into a 0)
 * Its word line WWL15 comes from the decoder's own 2-inverter driver, dactyl_rowdec_drv, behind the
@@ -110,7 +110,7 @@ Xc14 WBL WBLB RBL woff roff S14 SB14 VDDA 0 dactyl_bitcell
 Xc15 WBL WBLB RBL WWL15 roff S15 SB15 VDDA 0 dactyl_bitcell
 * bit-line wires as the drawn array's extraction gives them (signoff extract, capacitance only;
 * the first cut's estimate was 9 fF each)
-CRBL  RBL  0 11.8f
+CRBL  RBL  0 11.5f
 CWBL  WBL  0 10.8f
 CWBLB WBLB 0 8.8f
 * SLPC (the decoder's buffered SLP, low in access) from a kit buffer on VDDA behind 50 ohm

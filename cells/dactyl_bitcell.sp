@@ -18,9 +18,12 @@ XPDR QB Q  VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 * node in under 0.2 ns at sf and ss
 XPGL WBL  WWL Q  VSS sg13_lv_nmos w=0.20u l=0.13u
 XPGR WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
-* read stack: RD gate QB (stored 0, QB high, discharges RBL), RA gate RWL. In idle with a stored 0,
-* RA is off with all of RBL's voltage across it: narrow, 0.35 um, to leak 0.6 nA. RD, on in that
-* state, is widened to 0.60 um instead, for about 20 uA of read current at ss (budget 15 uA)
+* read stack: RD gate QB (stored 0, QB high, discharges RBL), RA gate RWL. RD 0.60 for about 25 uA
+* of read current at ss (budget 15 uA). RA 0.50: at 0.35 it set the 1e-9 read current, 11.2 uA of
+* 20.4 at ss, too slow for the sense enable's 1.7 ns (0.50: 16.0 of 25.2 uA). Off with all of
+* RBL's voltage across it when the cell stores 0, it leaks 0.8 nA at ff, 1.32 V, 85 C (0.6 at
+* 0.35), and 1.9 pA more a cell storing 0 in retention (tt, 0.34 V); 0.60 would take 18.5 uA
+* at 1e-9 but leave no margin on the retention current's 10 pA
 XRD RDN QB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XRA RBL RWL RDN VSS sg13_lv_nmos w=0.35u l=0.13u
+XRA RBL RWL RDN VSS sg13_lv_nmos w=0.50u l=0.13u
 .ends dactyl_bitcell

@@ -4,6 +4,7 @@
 * A0..A3 are the latched address (AL from dactyl_ctrl). Two 2-to-4 NAND2 predecoders give the
 * active-low lines PAN0..3 (A1 A0) and PBN0..3 (A3 A2). WENB = not WCLK, RENB = not RCLK. Row r:
 * NOR3(PAN[r%4], PBN[r//4], WENB) -> two inverters -> WWL<r>, and the same with RENB -> RWL<r>.
+* Replica read row: NOR3(VSS, VSS, RENB) and the same driver -> RWLR, in every read.
 * Dummy row: DEN = NOR2(WCLK, RCLK) in place of the enable inverter, NOR3(DEN, VSS, VSS) and the same
 * driver -> DWL, on a WWL's load plus 25%, so DWL falls after every word line. Then
 *   PCHB  = CLK or DWL or WDEN      (precharge and restore off from CLK rising until DWL has fallen
@@ -16,9 +17,9 @@
 *
 * Loads (estimates, 0.2 fF/um of wire; gate capacitance about 1.5 fF/um nmos, 1.3 fF/um pmos):
 *   WWL 32 PG gates 0.20/0.13 (about 10 fF) + 28.4 fF of wire (the drawn array's extracted WWL),
-*   about 38 fF; RWL 16 RA gates 0.35/0.13 (about 8 fF) + 24.5 fF of wire (extracted), about 33 fF
+*   about 38 fF; RWL 16 RA gates 0.50/0.13 (about 12 fF) + 24.1 fF of wire (extracted), about 36 fF
 *   PAN/PBN line: 8 NOR3 inputs (1.8 um of gate each) + 10 fF wire down the 16 rows (about 30 fF)
-*   WENB/RENB:   16 NOR3 enable inputs (1.3 um each) + 10 fF wire (about 40 fF)
+*   WENB/RENB:   16 NOR3 enable inputs (RENB 17 with the replica row), 1.3 um each, + 10 fF wire
 *   PCHB: 16 precharge slices (48 PMOS gates about 1 um) + 19 fF wire (about 85 fF)
 *   LOPEN: the control's input-latch gate pins (about 22 x 2.2 fF)
 *   WDEN: 16 write drivers (32 NMOS gates 0.6 to 1 um) + 19 fF wire (about 55 fF)
@@ -51,11 +52,12 @@ XN3 Y EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * row's enable is on (design review R10): idle, the 16 off output PMOS of a word-line kind leak
 * through one off header instead of straight from VDD. Its n-well stays on VDD.
 .subckt dactyl_rowdec_drv IN WL VH VDD VSS
-* first inverter: its NMOS pulls the last stage's gate (about 6 fF) low for the WL rise; 0.3 um, as
-* it is off and leaking in every idle row (R10): with the header, access at ss, -40 C went from 2.66
-* to 2.89 ns on the schematic array, well inside 6 ns
+* first inverter: its NMOS pulls the last stage's gate (about 6 fF) low for the WL rise. It is off
+* and leaking in every idle row, so it was 0.3 um; 0.8 um brings RWL 0.12 ns earlier at ss, -40 C
+* (the last stage's slow gate had its output rise over 0.4 ns), for the access that the replica's
+* output enable lengthened
 XP1 nd IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XN1 nd IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN1 nd IN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 * last inverter: PMOS 3 um (about 180 uA at ss 0.9 V) lifts the word line in about 0.15 ns;
 * NMOS 1.2 um takes it back below 10% VDD in about 0.3 ns
 XP2 WL nd VH VDD sg13_lv_pmos w=3.0u l=0.13u
@@ -84,18 +86,18 @@ XN1 Y A n1  VSS sg13_lv_nmos w=1.5u l=0.13u
 XN2 n1 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends dactyl_rowdec_nand2
 
-* enable inverter WENB/RENB: 16 NOR3 enable inputs + wire (about 40 fF). NMOS 1.5 um brings the
-* enable down in about 0.25 ns at ss: no faster than needed, so the predecode lines win the race;
-* PMOS 2 um ends the access
+* enable inverter WENB/RENB: 16 NOR3 enable inputs + wire (about 40 fF). NMOS 2.0 um brings the
+* enable down in about 0.2 ns at ss (1.5 um: 0.25 ns, 0.08 ns more of access at ss, -40 C), no
+* faster, so the predecode lines win the race; PMOS 2 um ends the access
 .subckt dactyl_rowdec_einv A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 .ends dactyl_rowdec_einv
 
 * ---- the decoder ------------------------------------------------------------------------------------
 .subckt dactyl_rowdec A0 A1 A2 A3 CLK WCLK RCLK WSEL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR
 + PCHB LOPEN WDEN SLP SLPC VDDA VDD VSS
 
 * address inverters: true and complement of each bit, one inverter load on the control's latch
@@ -178,6 +180,12 @@ Xr12 PAN0 PBN3 RENB RWL12 VHR VDD VSS dactyl_rowdec_row
 Xr13 PAN1 PBN3 RENB RWL13 VHR VDD VSS dactyl_rowdec_row
 Xr14 PAN2 PBN3 RENB RWL14 VHR VDD VSS dactyl_rowdec_row
 Xr15 PAN3 PBN3 RENB RWL15 VHR VDD VSS dactyl_rowdec_row
+* replica read word line: a read row always selected (predecode inputs at VSS), for the replica
+* column's stacks beside column 15; a header of its own, as the dummy row's, so that the selected
+* row's driver and it each see one header as a read row's driver alone does
+XhRR VHRR RENB VDD VDD sg13_lv_pmos w=6.0u l=0.13u
+Cw_vhrr VHRR VSS 10f
+Xrr VSS VSS RENB RWLR VHRR VDD VSS dactyl_rowdec_row
 
 * ---- retention clamps (SLP, on VDDA) -----------------------------------------------------------------
 * SLP buffered by two inverters on VDDA, the supply that stays on in retention: SLPC holds the gate
@@ -186,7 +194,7 @@ Xr15 PAN3 PBN3 RENB RWL15 VHR VDD VSS dactyl_rowdec_row
 * first inverter: minimum, into the second's gates (about 3 fF)
 XslP1 SLPB SLP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XslN1 SLPB SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* second inverter: 33 clamp gates (about 15 fF), the 32 restore headers of the column slices
+* second inverter: 34 clamp gates (about 15 fF), the 32 restore headers of the column slices
 * (1.5/0.30 each, about 160 fF) and their wire (about 20 fF); SLP moves only on entry and exit, two
 * cycles ahead of the first access, so 1.2/0.6 um (a few ns at ss) is ample
 XslP2 SLPC SLPB VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
@@ -228,6 +236,7 @@ XcR13  RWL13  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XcR14  RWL14  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XcR15  RWL15  SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XcD    DWL    SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XcRR   RWLR   SLPC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * ---- dummy row ----------------------------------------------------------------------------------------
 * DEN = NOR2(WCLK, RCLK) stands in the enable inverter: low while either gated clock is high. Same

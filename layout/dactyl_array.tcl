@@ -5,7 +5,7 @@
 # (no generator, router or netlist writer): the bit cell dactyl_bitcell once, a tie column
 # dactyl_tie once, and the array of both, rows mirrored so that neighbouring rows share rails.
 # Devices as cells/dactyl_bitcell.sp, all sg13_lv: PU 0.15/0.30 pmos x2, PD 0.20/0.13 x2,
-# PG 0.20/0.13 x2, RD 0.60/0.13, RA 0.35/0.13. Units: um (Magic's grid is 5 nm).
+# PG 0.20/0.13 x2, RD 0.60/0.13, RA 0.50/0.13. Units: um (Magic's grid is 5 nm).
 # No dummy poly: the kit's deck asks for none. Its one poly density rule (GFil.g, 15%) is global,
 # for a whole chip with its GatPoly filler; the array alone is 11.5%.
 
@@ -40,9 +40,10 @@ proc via {layer x y} { r $layer [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10
 set c0 0.30; set g0 0.73; set c1 1.14; set g1 1.54; set c2 1.91; set g2 2.28; set c3 2.68
 set g3 3.09; set c4 3.52; set c5 4.05; set g4 4.39; set g5 4.91; set c6 5.34
 # y: VSS rail at the bottom edge, VDD rail at the top edge (each half in this cell, 0.17 wide so
-# that the array's outer rails stand alone); N contacts at 0.52, M1 track y1 (Q, and the word
-# line poly contacts) at 0.93, track y2 (QB) at 1.35, P contacts at 1.75.
-set yn 0.52; set y1 0.93; set y2 1.35; set yp 1.75
+# that the array's outer rails stand alone); N contacts at 0.52, M1 track y1 (Q, and the write
+# word line poly contacts) at 0.93, track y2 (QB) at 1.35, P contacts at 1.75; RA's poly contact
+# at ya 1.05, above RA's diffusion.
+set yn 0.52; set y1 0.93; set y2 1.35; set yp 1.75; set ya 1.05
 
 load dactyl_bitcell
 # N row of the 6T part: 0.20 wide at the gates, 0.30 at the contacts (contact enclosure 0.07,
@@ -52,10 +53,11 @@ foreach {a b} [list 0.15 [expr {$g0-0.135}] [expr {$g0+0.135}] [expr {$g1-0.135}
       [expr {$g1+0.135}] [expr {$g2-0.135}] [expr {$g2+0.135}] [expr {$g3-0.135}] \
       [expr {$g3+0.135}] 3.67] { r ndiff $a 0.37 $b 0.67 }
 # read stack: RD 0.60 wide from its VSS contact, RDN at RD's width for 0.23 past RD's gate (Act.c),
-# then RA 0.35 wide to RBL; 0.23 from the 6T row (Act.b 0.21). RA's poly pad stands 0.07 clear of
-# RD's drain (Gat.d) and its contact 0.14 (Cnt.e): RA's gate 0.52 from RD's
+# then RA 0.50 wide (y 0.32..0.82) to RBL; 0.23 from the 6T row (Act.b 0.21). RA's poly pad stands
+# 0.075 clear of RD's drain beside it and 0.08 above RA's diffusion (Gat.d 0.07), its contact 0.145
+# and 0.15 (Cnt.e 0.14): RA's gate 0.52 from RD's, its contact at ya
 r ndiff 3.90 0.32 [expr {$g4+0.295}] 0.92
-r ndiff [expr {$g4+0.295}] 0.32 5.49 0.67
+r ndiff [expr {$g4+0.295}] 0.32 5.49 0.82
 # N-well over the P row, the full cell width so that it reaches the tie columns: 0.315 from RD's
 # top (NW.c 0.31) and from the P row (NW.e enclosure 0.31); it meets the next row's well
 r nwell 0 1.285 $W $H
@@ -74,12 +76,13 @@ r poly [expr {$g3-0.065}] 0.24 [expr {$g3+0.065}] 0.78               ;# PGR
 r poly [expr {$g3-0.15}] 0.78 [expr {$g3+0.15}] 1.08
 r poly [expr {$g4-0.065}] 0.14 [expr {$g4+0.065}] 1.20               ;# RD
 r poly [expr {$g4-0.15}] 1.20 [expr {$g4+0.15}] 1.50
-r poly [expr {$g5-0.065}] 0.14 [expr {$g5+0.065}] 0.78               ;# RA
-r poly [expr {$g5-0.15}] 0.78 [expr {$g5+0.15}] 1.08
+r poly [expr {$g5-0.065}] 0.14 [expr {$g5+0.065}] 0.90               ;# RA, end cap 0.38
+r poly [expr {$g5-0.15}] [expr {$ya-0.15}] [expr {$g5+0.15}] [expr {$ya+0.15}]
 # contacts
 foreach x [list $c0 $c1 $c2 $c3 $c4 $c5 $c6] { ct ndc $x $yn }
 foreach x [list $c1 $c2 $c3] { ct pdc $x $yp }
-foreach x [list $g0 $g2 $g3 $g5] { ct pc $x $y1 }
+foreach x [list $g0 $g2 $g3] { ct pc $x $y1 }
+ct pc $g5 $ya
 foreach x [list $g1 $g4] { ct pc $x $y2 }
 # metal 1: half rails; VSS and VDD straps; Q and QB each a vertical (N to P contact) and a line
 # to the other inverter's gate (Q on y1, QB on y2, which also reaches RD); via pads 0.21 x 0.44
@@ -92,12 +95,15 @@ foreach x [list $c1 $c3] { r m1 [expr {$x-0.08}] 0.39 [expr {$x+0.08}] 1.88 }
 r m1 $c1 0.85 [expr {$g2+0.13}] 1.01
 r m1 [expr {$g1-0.13}] 1.27 [expr {$g4+0.13}] 1.43
 foreach x [list $c0 $c4 $c6] { r m1 [expr {$x-0.105}] 0.37 [expr {$x+0.105}] 0.81 }
-foreach x [list $g0 $g3 $g5] { r m1 [expr {$x-0.105}] 0.64 [expr {$x+0.105}] 1.08 }
+foreach x [list $g0 $g3] { r m1 [expr {$x-0.105}] 0.64 [expr {$x+0.105}] 1.08 }
+# RA's pad centred on ya: 0.22 from RBL's pad at c6 (M1.b 0.18), 0.285 from the QB line's end
+r m1 [expr {$g5-0.105}] [expr {$ya-0.22}] [expr {$g5+0.105}] [expr {$ya+0.22}]
 # via1 on the bit-line contacts and on the word-line poly contacts
 foreach x [list $c0 $c4 $c6] { via via1 $x $yn }
-foreach x [list $g0 $g3 $g5] { via via1 $x $y1 }
+foreach x [list $g0 $g3] { via via1 $x $y1 }
+via via1 $g5 $ya
 # metal 2: bit-lines WBL, WBLB, RBL over their contacts, 0.20 wide; pads 0.21 x 0.70 (M2.d area
-# 0.144) carry the word-line poly contacts to metal 3
+# 0.144) carry the word-line poly contacts to metal 3 (RWL's from via1 at ya to via2 at 1.70)
 foreach x [list $c0 $c4 $c6] { r m2 [expr {$x-0.10}] 0 [expr {$x+0.10}] $H }
 foreach x [list $g0 $g3] { r m2 [expr {$x-0.105}] 0.58 [expr {$x+0.105}] 1.28 }
 r m2 [expr {$g5-0.105}] 0.78 [expr {$g5+0.105}] 1.85

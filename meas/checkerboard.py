@@ -12,8 +12,9 @@ time1.txt (wall-clock seconds before and after the transient), and prints:
   order2_wl_pchb_ns  every word line below 10% before PCHB falls past 90% (precharge on)
   order3_wwl_wden_ns write drivers (WDEN) on until the write word line is below 10%
   order4_wl_in_ns    latched AL and DL unchanged until every word line is below 10%
-  order5_rclk_rbl_ns sense latch closed (RCLK below 10%) before a discharged RBL recovers past
-                     0.4 VDD (below the sense trip, so the margin is a conservative one)
+  order5_latch_rbl_ns output stages closed (QLE below 10% and QLEN above 90%, the later) before
+                     a discharged RBL recovers past 0.4 VDD (below the sense trip, so the margin
+                     is a conservative one)
   order6_pre_en_ns   predecode lines settled (within 10% of their rail) before the word-line
                      enable (WENB or RENB) starts to fall past 90%
   order7_wden_pchb_ns  after a write, restore turns on (PCHB falling past 90%) only after the write
@@ -46,6 +47,7 @@ PINS = ([f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
         + ["ce", "we", "rst_n"])
 CLK, VDD = "clk", "vdd"
 PCHB, WDEN, RCLK = "xm.pchb", "xm.wden", "xm.rclk"
+QLE, QLEN = "xm.qle", "xm.qlen"
 WENB, RENB = "xm.xdec.wenb", "xm.xdec.renb"
 NS = 1e9
 
@@ -206,11 +208,14 @@ def margins(w, vdd, rises, falls, ends):
             raise WaveError(f"cycle {k}: no latched address or data input moved; ordering (4) "
                             "cannot be measured")
         m[4].append(min(departs) - down)
-        # (5) RCLK below 10% before a discharged RBL recovers past 0.4 VDD
+        # (5) output stages closed (QLE below 10%, QLEN above 90%) before a discharged RBL
+        # recovers past 0.4 VDD
         if c["op"] == "read":
-            r_off = first_crossing(t, need(w, RCLK), 0.1 * vdd, "fall", s, e + 0.5e-9)
-            if r_off is None:
-                raise WaveError(f"cycle {k}: RCLK did not fall")
+            e_off = first_crossing(t, need(w, QLE), 0.1 * vdd, "fall", s, e + 0.5e-9)
+            n_off = first_crossing(t, need(w, QLEN), 0.9 * vdd, "rise", s, e + 0.5e-9)
+            if e_off is None or n_off is None:
+                raise WaveError(f"cycle {k}: QLE did not fall or QLEN did not rise")
+            r_off = max(e_off, n_off)
             for n in RBL:
                 v = need(w, n)
                 sel = (t >= s) & (t < e)
@@ -287,7 +292,7 @@ def main():
         lines = [fmt("bits_ok", bits_ok), fmt("idle_ok", idle_ok),
                  fmt("order1_pchb_wl_ns", m[1]), fmt("order2_wl_pchb_ns", m[2]),
                  fmt("order3_wwl_wden_ns", m[3]), fmt("order4_wl_in_ns", m[4]),
-                 fmt("order5_rclk_rbl_ns", m[5]), fmt("order6_pre_en_ns", m[6]),
+                 fmt("order5_latch_rbl_ns", m[5]), fmt("order6_pre_en_ns", m[6]),
                  fmt("order7_wden_pchb_ns", m[7]), fmt("wden_lead_ns", m["lead"]),
                  fmt("t_setup_pin_ns", su), fmt("t_hold_pin_ns", ho), fmt("sec_per_cycle", spc)]
     except WaveError as e:

@@ -18,6 +18,15 @@ prints:
                    rise: the earliest rise and the latest fall (printed only if one passed 50%)
   t_q_valid_ns     the latest last 50% crossing of any output in a read cycle, from CLK's rise:
                    from then on Q holds the read's value
+  q_transitions_max  over the eight reads (each from its CLK 50% rise to the next, the last to the
+                   data's end) and q0..q15, the most transitions of one output inside one read; a
+                   transition is Q passing from one logic level to the other: above 0.6 VDD after
+                   having been at 0, or below 0.4 VDD after having been at 1, the level at the
+                   read's start being the side of VDD/2 that Q stands on there
+                   (meas.waves.transitions). A pulse past 0.6 VDD and back below 0.4 VDD counts
+                   two; one that stays inside 0.4 to 0.6 VDD counts none
+  q_transitions_bit, q_transitions_cycle  the output and the cycle of the plan (0 the idle
+                   cycle, 9 to 16 the reads) that gave it, the first among equals
 Any missing vector, file or edge is an error (exit 1), never a default figure.
 """
 import os
@@ -27,7 +36,8 @@ import numpy as np
 
 from meas.checkerboard import (NS, QOUT, clock_edges, last_write, logic, supply,
                                word_lines_alone)
-from meas.waves import WaveError, crossings, fmt, need, read_wrdata, run_dir, value_at
+from meas.waves import (WaveError, crossings, fmt, most_transitions, need, read_wrdata, run_dir,
+                        value_at)
 
 # word address: data. Pairs (pattern, inverse) on addresses whose ones differ in number.
 WORDS = {1: 0xFF00, 14: 0x00FF, 2: 0xF0F0, 13: 0x0F0F, 4: 0xCCCC, 11: 0x3333, 8: 0xAAAA, 7: 0x5555}
@@ -81,6 +91,15 @@ def score(w, cyc):
     return bits_ok, pulses, t_valid
 
 
+def q_moves(w, cyc):
+    """(count, bit, cycle): the most transitions of one output in one read cycle."""
+    vdd = supply(w)
+    rises, _, ends = clock_edges(w, vdd, len(cyc))
+    reads = {k: (rises[k], ends[k]) for k, c in enumerate(cyc) if c["op"] == "read"}
+    n, name, cycle = most_transitions(w, vdd, reads, QOUT)
+    return n, QOUT.index(name), cycle
+
+
 def main():
     try:
         d = run_dir()
@@ -98,6 +117,9 @@ def main():
         if starts and ends:
             lines += [fmt("q_pulse_start_ns", min(starts) * NS), fmt("q_pulse_end_ns", max(ends) * NS)]
         lines.append(fmt("t_q_valid_ns", t_valid * NS))
+        n, bit, cycle = q_moves(w, cyc)
+        lines += [fmt("q_transitions_max", n), fmt("q_transitions_bit", bit),
+                  fmt("q_transitions_cycle", cycle)]
     except WaveError as e:
         sys.stderr.write(f"lanes: {e}\n")
         return 1

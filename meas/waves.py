@@ -149,6 +149,56 @@ def cycle_windows(t, clk, vdd, ncyc):
     return [(float(a), float(b)) for a, b in zip(rises, ends)]
 
 
+# Logic levels for counting transitions, fractions of VDD: past them Q has passed VDD/2, near which
+# the next gate switches, by a tenth of VDD; noise on a slow edge within that is not counted twice.
+LOW, HIGH = 0.4, 0.6
+
+
+def transitions(t, v, vdd, start, stop):
+    """Transitions of v in [start, stop] between logic levels, with hysteresis.
+
+    The level at start is the side of VDD/2 that v stands on there. A transition completes when v
+    passes above HIGH*vdd while at level 0, or below LOW*vdd while at level 1; a pulse that passes
+    both ways counts two, one that stays inside the band none. v is piecewise linear between the
+    samples, so its extremes are samples and none is missed. Raises WaveError on a non-finite
+    sample, a supply that is not positive or a window outside the data or empty."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise WaveError("time and vector differ in length or hold fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise WaveError("non-finite samples")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise WaveError(f"supply {vdd} V")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise WaveError(f"window [{start:.4g}, {stop:.4g}] outside the waveform or empty")
+    inner = (t > start) & (t < stop)
+    w = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
+    level = 1 if w[0] >= 0.5 * vdd else 0
+    # outside the band every sample sets the level; inside it holds the level
+    out = w[(w > HIGH * vdd) | (w < LOW * vdd)] > HIGH * vdd
+    states = np.concatenate(([level], out.astype(int)))
+    return int(np.count_nonzero(np.diff(states)))
+
+
+def most_transitions(w, vdd, windows, names):
+    """(count, name, cycle) of the most transitions of one vector in one window, over the vectors
+    `names` of the waveforms w and the windows {cycle: (start, stop)}; the first in cycle order,
+    then in the order of names, among equals. Raises WaveError on no windows, no names or a missing
+    vector."""
+    if not windows or not names:
+        raise WaveError("no cycles or no vectors to count transitions in")
+    t = need(w, "time")
+    best = None
+    for cycle in sorted(windows):
+        start, stop = windows[cycle]
+        for name in names:
+            n = transitions(t, need(w, name), vdd, start, stop)
+            if best is None or n > best[0]:
+                best = (n, name, cycle)
+    return best
+
+
 def fmt(name, value):
     if value is None or not math.isfinite(value):
         raise WaveError(f"figure {name} has no value")

@@ -17,8 +17,10 @@
 //                 (SLP high clamps WWL, RWL and DWL low)
 //   write drivers and array   16 words of 16 bits, unknown at power-up; a write word line with
 //                 WDEN high writes DL into its row
-//   senses and output latches   read bit-lines from the rows whose read word line is high, the
-//                 latch open while RCLK is high; Q valid T_ACCESS after CLK rises
+//   senses and output stages   read bit-lines from the rows whose read word line is high; the
+//                 macro enables its output stages from a replica read column while RCLK is high,
+//                 so Q moves at most once; here Q is unknown from T_QHOLD after CLK rises and
+//                 valid T_ACCESS after it, a bound on that one move
 //
 // What a real macro would corrupt, this model makes unknown (X), so that a broken control or a
 // user's timing error shows up as wrong data:
@@ -424,7 +426,7 @@ module dactyl #(
         r_bad = 1'b0;
     end
 
-    // output latch, open while RCLK is high, then the Q driver (on VDD)
+    // output stage and its hold latch, enabled while RCLK is high (on VDD)
     logic [NB-1:0] q_out = 'x;
     always @(rclk_v or so) begin
         if (rclk_v === 1'b1) q_lat = so;

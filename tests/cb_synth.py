@@ -3,7 +3,7 @@
 Every signal is piecewise linear with 0.1 ns ramps (times in ns below, from each CLK rise r):
 own word line up r+0.5..0.7, down r+5.5..5.7 (10% down at r+5.68); PCHB up r+0.1..0.2, down
 r+6.0..6.1; WDEN (writes) up r+0.3..0.4, down r+5.8..5.9; RCLK (reads) up r+0.3..0.4, down
-r+5.2..5.3; AL/DL move at r+7.0..7.1; a discharged RBL falls r+0.8..1.6 and recovers r+6.0..6.5;
+r+5.2..5.3; QLE (reads) up r+1.5..1.6, down with RCLK; QLEN (reads) down r+1.6..1.7, up r+5.2..5.3; AL/DL move at r+7.0..7.1; a discharged RBL falls r+0.8..1.6 and recovers r+6.0..6.5;
 WENB/RENB fall r+0.2..0.3; predecode lines take the distractor at r+7.0 and the next address at
 r+9.2..9.3 (setup side); Q takes the read data at r+2.0..2.1; pins change at r+0.4..0.5 and
 r+9.0..9.1. Known margins: (1) 0.33, (2) 0.33, (3) 0.13, (4) 1.33, (5) 0.91, (6) 0.92, (7) 0.12 ns;
@@ -42,7 +42,7 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, l
     """Return (names, matrix) of a synthetic run.
 
     shift: {(signal_key, cycle): ns} moves one timing event, keys 'pchb_up', 'pchb_down', 'wl_down',
-    'wden_down', 'rclk_down', 'latch_move', 'predec_set', 'en_fall', 'pin_hold' (the pins' change
+    'wden_down', 'rclk_down' (RCLK and QLE), 'qlen_up', 'latch_move', 'predec_set', 'en_fall', 'pin_hold' (the pins' change
     after cycle k's rise), 'pin_setup' (their change before cycle k+1's rise, keyed by k).
     latch_static: the latched AL and DL never move (a latch that never reopens).
     cycles: another plan's cycle list (default: the checkerboard's). q_pulse: (up, down) in ns from
@@ -71,8 +71,9 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, l
     for c in range(16):
         s[f"xm.rbl{c}"] = Sig(VDD)
         s[f"q{c}"] = Sig(VDD * stuck_q[c] if c in stuck_q else 0.0)
-    for name in ("xm.pchb", "xm.wden", "xm.rclk"):
+    for name in ("xm.pchb", "xm.wden", "xm.rclk", "xm.qle"):
         s[name] = Sig(0.0)
+    s["xm.qlen"] = Sig(VDD)
     s["xm.xdec.wenb"] = Sig(VDD)
     s["xm.xdec.renb"] = Sig(VDD)
 
@@ -129,6 +130,10 @@ def build(shift=None, extra_wl=None, skip_wl=None, stuck_q=None, idle_wl=None, l
             else:
                 s["xm.rclk"].ramp(r + 0.3, r + 0.4, VDD)
                 s["xm.rclk"].ramp(r + 5.2 + sh("rclk_down", k), r + 5.3 + sh("rclk_down", k), 0.0)
+                s["xm.qle"].ramp(r + 1.5, r + 1.6, VDD)
+                s["xm.qle"].ramp(r + 5.2 + sh("rclk_down", k), r + 5.3 + sh("rclk_down", k), 0.0)
+                s["xm.qlen"].ramp(r + 1.6, r + 1.7, 0.0)
+                s["xm.qlen"].ramp(r + 5.2 + sh("qlen_up", k), r + 5.3 + sh("qlen_up", k), VDD)
                 for b in range(16):
                     bit = (c["data"] >> b) & 1
                     if bit == 0:

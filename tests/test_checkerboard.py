@@ -12,7 +12,7 @@ import cb_synth  # noqa: E402
 
 SCRIPT = ["-m", "meas.checkerboard"]
 NOMINAL = {"order1_pchb_wl_ns": 0.33, "order2_wl_pchb_ns": 0.33, "order3_wwl_wden_ns": 0.13,
-           "order4_wl_in_ns": 1.33, "order5_rclk_rbl_ns": 0.91, "order6_pre_en_ns": 0.92,
+           "order4_wl_in_ns": 1.33, "order5_latch_rbl_ns": 0.91, "order6_pre_en_ns": 0.92,
            "order7_wden_pchb_ns": 0.12}
 # cycles of the plan (meas/checkerboard_plan.py): writes 1-5, 11, 14, 17, 19, 21; reads 7-10, 12,
 # 13, 15, 16, 18, 20, 22; idle 0 and 6 (reset)
@@ -75,7 +75,23 @@ def test_latches_reopen_early(tmp_path):
 
 def test_sense_latch_closes_late(tmp_path):
     f = synth(tmp_path, shift={("rclk_down", 22): 1.2})
-    assert f["order5_rclk_rbl_ns"] == pytest.approx(-0.29, abs=2e-3)
+    assert f["order5_latch_rbl_ns"] == pytest.approx(-0.29, abs=2e-3)
+
+
+def test_output_stage_closes_late_on_qlen(tmp_path):
+    # QLE falls in time, QLEN rises late: the later of the two closes the output stage
+    f = synth(tmp_path, shift={("qlen_up", 22): 1.2})
+    assert f["order5_latch_rbl_ns"] == pytest.approx(-0.29, abs=2e-3)
+
+
+def test_output_stage_enable_missing(tmp_path):
+    names, mat = cb_synth.build()
+    i = names.index("xm.qlen")
+    names = names[:i] + names[i + 1:]
+    mat = mat[:, [j for j in range(mat.shape[1]) if j != i]]
+    cb_synth.write(tmp_path, names, mat)
+    rc, figs, err = run(tmp_path)
+    assert rc != 0 and "qlen" in err and not figs
 
 
 def test_predecode_late(tmp_path):
@@ -171,7 +187,7 @@ ORDER_CASES = [
     ("order2_wl_pchb_ns", "wl_down", (2, 20), (0.30, 0.10), 0.03),
     ("order3_wwl_wden_ns", "wden_down", (1, 14), (-0.10, -0.05), 0.03),
     ("order4_wl_in_ns", "latch_move", (9, 20), (-1.00, -0.50), 0.33),
-    ("order5_rclk_rbl_ns", "rclk_down", (8, 22), (0.50, 0.20), 0.41),
+    ("order5_latch_rbl_ns", "rclk_down", (8, 22), (0.50, 0.20), 0.41),
     ("order6_pre_en_ns", "predec_set", (9, 20), (0.50, 0.20), 0.42),
     ("order7_wden_pchb_ns", "pchb_down", (1, 14), (-0.10, -0.05), 0.02),
 ]

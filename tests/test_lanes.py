@@ -132,3 +132,89 @@ def test_garbled_file_fails(tmp_path):
     p.write_text("\n".join(lines) + "\n")
     rc, f, err = run(tmp_path)
     assert rc != 0 and not f
+
+
+def bump(names, mat, bit, cycle, pulses):
+    """Add to q{bit} pulses [(ns from the cycle's CLK rise, fraction of VDD)], each 0.1 ns up,
+    0.3 ns flat and 0.1 ns down, on a grid with their corners added."""
+    r = cb_synth.TPER * (cycle + 1)
+    tp, vp = [0.0], [0.0]
+    for at, h in pulses:
+        tp += [r + at, r + at + 0.1, r + at + 0.4, r + at + 0.5]
+        vp += [0.0, h * cb_synth.VDD, h * cb_synth.VDD, 0.0]
+    old = mat[:, 0] * 1e9
+    grid = np.union1d(np.round(old, 6), np.round(tp[1:], 6))
+    out = np.column_stack([np.interp(grid, old, mat[:, i]) for i in range(mat.shape[1])])
+    out[:, 0] = grid * 1e-9
+    out[:, names.index(f"q{bit}")] += np.interp(grid, tp + [old[-1]], vp + [0.0])
+    return out
+
+
+def test_q_transitions_known_answers(tmp_path):
+    # no pulse: every output moves at most once; the first to move is q8 in the first read (cycle 9)
+    synth(tmp_path)
+    rc, f, err = run(tmp_path)
+    assert rc == 0, err
+    assert (f["q_transitions_max"], f["q_transitions_bit"], f["q_transitions_cycle"]) == (1, 8, 9)
+    # every read of 0 after 0 pulses to VDD and back: two, first in q0 of cycle 9
+    synth(tmp_path, q_pulse=(0.3, 0.8))
+    rc, f, err = run(tmp_path)
+    assert rc == 0, err
+    assert (f["q_transitions_max"], f["q_transitions_bit"], f["q_transitions_cycle"]) == (2, 0, 9)
+
+
+@pytest.mark.parametrize("height, count", [(0.55, 1), (0.65, 2), (1.0, 2)])
+def test_q_transitions_pulse_height(tmp_path, height, count):
+    # q3 reads 0 after 0 in cycle 9 and pulses to HEIGHT; the band is 0.4 to 0.6 VDD
+    names, mat = cb_synth.build(cycles=CYC)
+    write(tmp_path, names, bump(names, mat, 3, 9, [(3.0, height)]))
+    rc, f, err = run(tmp_path)
+    assert rc == 0, err
+    assert f["q_transitions_max"] == count
+    if count == 2:
+        assert (f["q_transitions_bit"], f["q_transitions_cycle"]) == (3, 9)
+
+
+def test_q_transitions_write_cycle_not_counted(tmp_path):
+    names, mat = cb_synth.build(cycles=CYC)
+    write(tmp_path, names, bump(names, mat, 5, 3, [(3.0, 1.0), (4.0, 1.0)]))
+    rc, f, err = run(tmp_path)
+    assert rc == 0, err
+    assert f["q_transitions_max"] == 1
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_q_transitions_worst_either_order(tmp_path, swap):
+    # q3 in cycle 9 and q10 in cycle 11 (both reads of 0 after 0) pulse once (2) or twice (4)
+    one, two = [(3.0, 1.0)], [(3.0, 1.0), (4.0, 1.0)]
+    names, mat = cb_synth.build(cycles=CYC)
+    mat = bump(names, mat, 3, 9, two if swap else one)
+    mat = bump(names, mat, 10, 11, one if swap else two)
+    write(tmp_path, names, mat)
+    rc, f, err = run(tmp_path)
+    assert rc == 0, err
+    assert f["q_transitions_max"] == 4
+    want = (3, 9) if swap else (10, 11)
+    assert (f["q_transitions_bit"], f["q_transitions_cycle"]) == want
+
+
+def test_q_transitions_nan_fails(tmp_path):
+    names, mat = cb_synth.build(cycles=CYC)
+    mat[len(mat) // 2, names.index("q4")] = np.nan
+    write(tmp_path, names, mat)
+    rc, f, err = run(tmp_path)
+    assert rc != 0 and not f
+
+
+def test_q_moves_missing_output_fails(tmp_path):
+    from meas.waves import WaveError, read_wrdata
+    synth(tmp_path)
+    w = read_wrdata(str(tmp_path / "ln.txt"))
+    assert lanes.q_moves(w, CYC) == (1, 8, 9)
+    del w["q12"]
+    with pytest.raises(WaveError, match="q12"):
+        lanes.q_moves(w, CYC)
+    # a plan of more cycles than the data hold
+    w = read_wrdata(str(tmp_path / "ln.txt"))
+    with pytest.raises(WaveError, match="CLK"):
+        lanes.q_moves(w, CYC + CYC[-1:])

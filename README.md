@@ -47,9 +47,18 @@ kit's stock OpenROAD flow.
                 | dactyl_precharge |   |  the restore's headers off in retention
                 +------------------+   v
                            +------------------------------+
-                 RCLK ---->| 16 x dactyl_sense: skewed    |----> Q[15:0]
-                           | inverter and RBL keeper      |
-                           | (VDDA), latch, Q driver      |
+                           | 16 x dactyl_sense: skewed    |----> Q[15:0]
+                           | inverter and RBL keeper      |      (moves once a read)
+                           | (VDDA), clocked output stage |
+                           | and hold latch               |
+                           +------------------------------+
+                                    ^ QLE, QLEN
+                           +--------+---------------------+
+  RWLR (decoder's replica  | dactyl_replica, beside       |
+  read row) and RCLK ----->| column 15: 4 read stacks on  |
+                           | a replica RBL with a delay   |
+                           | capacitor, a sense copy,     |
+                           | NAND2 with RCLK, drivers     |
                            +------------------------------+
 ```
 

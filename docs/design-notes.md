@@ -690,6 +690,75 @@ node is compared with its preload at the hold's end, before the first access and
   driver in the n-well on VDD is forward biased by at most 0.27 V, for 200 ns: no device drives a VDD
   node above VDD.
 
+## Q moves once: the replica column and the output stage (cells/dactyl_replica.sp, cells/dactyl_sense.sp)
+
+The output latch used to open on RCLK while RBL was still precharged, so Q swung to 1 at the start
+of every read of 0 after a 0. Now each sense drives Q through a clocked inverter from SO, enabled
+by QLE and QLEN from a replica read column beside column 15: two read stacks (RD tied on, RA on a
+replica read word line RWLR that the decoder drives as a read row, with a header of its own) on a
+replica bit-line with a column's 16 drains, its wire and an NMOS delay capacitor, into a copy of
+the skewed inverter and keeper; then a NAND2 with RCLK (which closes the stages before the
+bit-lines recover) and two inverters. QLE comes first and lets a read 0 pull Q low as soon as SO
+has risen; QLEN, one gate later, lets a read 1 lift Q and is the deadline: a read of 0 whose SO has
+not risen by then lifts Q first (two moves, and at that moment a wrong value).
+
+- **RA widened from 0.35 to 0.50 um (scratch DC grid at ss, 0.9 V, -40 C; the cell alone).** With
+  Q gated, the cell at the read's 1e-9 point must itself trip the sense within the column's 1.7 ns.
+  RA set that point: the least read current on a sphere of 6 sigma in (RD, RA) was 11.2 of 20.4 uA
+  (RA 0.35), 16.0 of 25.2 (RA 0.50) and 18.5 of 27.8 (RA 0.60). RA 0.60 would add about 1.6 pA a bit
+  to the retention current (two cells in an operating point at tt, 0.34 V: 4.7 pA at RA 0.35,
+  6.7 at 0.50, 8.0 at 0.60), which stood at 8.23 of its 10; 0.50 adds about 1 pA. The array's layout
+  takes it in the cell's own height (extracted RBL 11.47 fF, RWL 24.09 fF; the array's leakage at
+  ff 2.135 nA a bit against 1.876).
+- **Every gate costs about 0.25 ns at ss, 0.9 V, -40 C.** An inverter with a fan-out of five took
+  0.21 to 0.30 ns (scratch deck). So each gate between the enable and Q adds to RWL to Q, which the
+  column's 1.7 ns holds. Three recorded attempts at the path from the enable to Q (column bench, ss,
+  nominal, schematic cells):
+  1. SO buffered by two inverters into the old transmission-gate latch, its enable QLE = RCLK and
+     SAE from a NAND2 and one 3 um driver, the replica's capacitor 2 x (2.0 x 1.0 um): RWL to Q
+     2.44 ns (read_delay_3sigma 2.70). SAE to QLE took 0.46 ns and QLE to Q 0.62 (the local QLE
+     inverter, the gate's NMOS passing a high, the latch's feedback, Q's driver).
+  2. QLE and QLEN each driven (the NAND2 straight, then an inverter) and a clocked inverter as the
+     output stage from the buffered SO: Q 2.10 ns after RWL; still three loaded gates after SAE.
+  3. The output stage straight from SO (the two buffer inverters gone; SO carries its 3 um of data
+     gate, which the replica's NAND2 copies on SOR), QLE first and QLEN one gate later, the output
+     stage 2.0/1.0 um stacks, the replica's capacitor 2 x (1.2 x 1.0 um): RWL to Q 1.668 ns
+     (column_delay met) and 1.758 ns at mean + 3 sigma of 16 samples (read_delay_3sigma, over its
+     1.7). At the cell's 6-sigma point in (RD, RA) alone, SO rose 0.13 ns before QLEN fell at ss,
+     0.19 at sf and 0.29 at fs (scratch runs); the replica's delay is set from that point, and the
+     rate with the sense's and replica's own devices is read_sae_rate's.
+- **The access at ss, -40 C took 0.25 ns more, and the clamps' row missed (access bench, ss,
+  extracted array).** With Q enabled from the replica, access went from 3.13 to 3.378 ns against
+  access_with_clamps' 3.196. CLK to RWL was cut in the decoder (scratch runs of the access deck
+  first): the word-line driver's first NMOS 0.3 to 0.8 um (its output stage's gate fell slowly;
+  RWL 0.12 ns earlier, 3.249 ns), then the enable inverter's NMOS 1.5 to 2.0 um (RENB 0.04 ns
+  earlier, RWL 0.08; 3.174 ns, met). Tried and not kept: the control's RCLK buffer left out (RCLK's
+  load is now the decoder and the replica's NAND2 alone, but the clock gate's own inverter edged it
+  so slowly that RENB fell 0.12 ns later), the RWL drivers' header 6 to 12 um (RENB slower under
+  its gate; RWL 0.06 ns later), and the row NOR3's enable PMOS 1.0 to 1.5 um (0.02 ns later).
+- **The replica column and the output enables took 0.59 pJ a read, over the specification's 2.5
+  (full `signoff run` of the working tree before the fix: read_energy 2.685 pJ at tt, 1.2 V, against
+  2.096 in the last CI).** In the column bench's read cycle (tt) the read rose from 0.65 to 1.28 pJ:
+  0.165 on VDDA for the replica bit-line with its delay capacitor (about 115 fF, discharged fully),
+  0.21 for QLE's and QLEN's loads in the other 15 columns and their wires, 0.03 for RWLR's wire,
+  and the rest the enables' drivers and the replica row. The energy bench changes all 16 D pins
+  in every read, and the 16 data latches followed them onto the DL lines. Three attempts, the
+  first two on the control:
+  1. The data latches' enable gated, LOPEN and WE through a kit AND2 (energy bench at tt: 2.28
+     pJ): the flow's timer took the AND as a clock gate whose WE moves while LOPEN is high (setup
+     slack -3.30 ns at it), and the gate and its clock buffers closed the latches later (hold
+     -0.17 ns at DL). Not kept.
+  2. D gated by WE ahead of the latches (DL = D and WE): the AND in D's path left DL's output
+     setup at -0.07 ns at the slow Liberty corner. Not kept.
+  3. Kit latches with reset (sg13g2_dlhrq_1) on the latched WE: transparent on LOPEN as before and
+     held at 0 while we_l is low, so no gate stands in D's path or in the latch's enable. Flow:
+     setup slack 0.077 ns, hold 0.156 ns; energy bench 2.574 pJ (the latches' input stages still
+     follow D in a read). Kept, with the enables made leaner: the drivers of QLE and QLEN back to
+     6/3 and 3/6 um and the output stages' enable devices 1.5/0.75 um (their data devices stay
+     2.0/1.0), the delay capacitor then 2 x 2.5 um: energy bench 2.443 pJ at tt, 1.2 V
+     (`signoff sim energy --corner tt`), with column_delay 1.606 ns, read_delay_3sigma 1.684 ns and
+     read_sae_rate 2.2e-10 at ss (sim).
+
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
 Runs named here: `make logic` (tb/run.sh all) and `flow/run.sh` on the commits that brought the logic (and in CI), and the row
