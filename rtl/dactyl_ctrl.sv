@@ -1,7 +1,6 @@
 // dactyl_ctrl: the control logic of the dactyl SRAM macro (architecture sections 2 and 3).
 //
-// Input latches for A, D, CE and WE, transparent while LOPEN is high (those of D held at 0 unless
-// the cycle presents a write, so that DL stays still through reads). The row decoder makes
+// Input latches for A, D, CE and WE, transparent while LOPEN is high. The row decoder makes
 // LOPEN = not CLK and not DWL, so the latches close shortly after CLK rises and open again only
 // after the dummy word line (and so every word line) has fallen (design review R1).
 //
@@ -34,16 +33,10 @@ module dactyl_ctrl (
     always_latch begin
         if (LOPEN) begin
             AL   = A;
+            DL   = D;
             ce_l = CE & RST_N;
             we_l = WE & RST_N;
         end
-    end
-
-    // data latches: open while LOPEN is high, and held at 0 while the latched WE is low, so that a
-    // read or an idle cycle moves no DL line whatever D does (kit latches with reset, instantiated
-    // by name; D reaches them with no gate in its path, so its setup and hold stay the others')
-    for (genvar i = 0; i < 16; i++) begin : g_dl
-        sg13g2_dlhrq_1 u_dl (.Q(DL[i]), .D(D[i]), .GATE(LOPEN), .RESET_B(we_l));
     end
 
     assign wen  = ce_l & we_l;

@@ -753,11 +753,15 @@ not risen by then lifts Q first (two moves, and at that moment a wrong value).
   3. Kit latches with reset (sg13g2_dlhrq_1) on the latched WE: transparent on LOPEN as before and
      held at 0 while we_l is low, so no gate stands in D's path or in the latch's enable. Flow:
      setup slack 0.077 ns, hold 0.156 ns; energy bench 2.574 pJ (the latches' input stages still
-     follow D in a read). Kept, with the enables made leaner: the drivers of QLE and QLEN back to
-     6/3 and 3/6 um and the output stages' enable devices 1.5/0.75 um (their data devices stay
-     2.0/1.0), the delay capacitor then 2 x 2.5 um: energy bench 2.443 pJ at tt, 1.2 V
-     (`signoff sim energy --corner tt`), with column_delay 1.606 ns, read_delay_3sigma 1.684 ns and
-     read_sae_rate 2.2e-10 at ss (sim).
+     follow D in a read). But DL now waits for the latched WE to release the reset: at ss, 1.08 V
+     and the 10 ns period, with the inputs at their 1 ns setup, writes missed (checkerboard 56 of
+     160 bits), and at tt the checkerboard stopped on a time step too small at DL0. Not kept.
+  The control stays as it was. Of the enables' own cost, the drivers of QLE and QLEN went back to
+  6/3 and 3/6 um and the output stages' enable devices to 1.5/0.75 um (their data devices stay
+  2.0/1.0), with the delay capacitor 2 x 2.5 um: about 0.13 pJ less a read (column bench, tt), with
+  column_delay 1.606 ns, read_delay_3sigma 1.684 ns and read_sae_rate 2.2e-10 at ss (sim). The row
+  read_energy stays open (signoff/pending); the data latches that follow D in every read are the
+  lever that the energy issue takes up.
 
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
