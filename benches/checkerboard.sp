@@ -7,7 +7,9 @@
 .include benches/checkerboard_stim.inc
 .include benches/macro_bench.inc
 
-.tran 100p {(ncyc+1)*tper}
+* time step at most 1 ns: with the default (a fiftieth of the run) the ff run's first step
+* reached past 0.9 ns and stopped on a time step too small
+.tran 100p {(ncyc+1)*tper} 0 1n
 .save v(clk) v(vdd) v(a0) v(a1) v(a2) v(a3) v(ce) v(we) v(rst_n)
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13)
 + v(d14) v(d15)

@@ -6,8 +6,8 @@ from meas/lanes.py.
 
 Usage: python3 benches/gen_stim.py checkerboard|access|energy|lanes OUTPUT.inc
 
-Every source is a PWL with 100 ps edges behind 50 ohm and 10 fF of wire, and times are expressions
-of the deck's parameters tper (period), thold and tsetup, so one file serves every supply. CLK rises at
+Every source is a PWL with 100 ps edges behind 50 ohm, and times are expressions of the deck's
+parameters tper (period), thold and tsetup, so one file serves every supply. CLK rises at
 (k+1)*tper for cycle k. Each input holds its value until thold after the CLK rise, then changes to a
 distractor (the complement of the address and data, CE high and WE inverted: what a leaking latch
 would turn into a wrong access), and takes the next cycle's value at tsetup before the next CLK rise,
@@ -74,7 +74,6 @@ def source(name, seq):
     low = name.lower()
     return [f"V{low} {low}_s 0"] + pwl(pts) + [
         f"R{low} {low}_s {low}_r 50",
-        f"C{low} {low}_r 0 10f",
         f"Xdrv_{low} {name} {low}_r VDRV 0 sg13g2_buf_1",
     ]
 
@@ -86,9 +85,6 @@ def clock(n):
                 (f"{{{k + 1}*tper+tper/2-tedge/2}}", 1), (f"{{{k + 1}*tper+tper/2+tedge/2}}", 0)]
     return ["Vclk clk_s 0"] + pwl(pts) + [
         "Rclk clk_s clk_r 50",
-        "* the source's wire into the driver (10 fF; with none, the ff checkerboard's start-up stopped",
-        "* on a time step too small at clk_r)",
-        "Cclk clk_r 0 10f",
         "* CLK through a kit inverter chain, as a clock tree's last stages deliver it",
         "Xclk1 clk_n clk_r VDRV 0 sg13g2_inv_2",
         "Xclk2 CLK clk_n VDRV 0 sg13g2_inv_4",

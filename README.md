@@ -4,7 +4,8 @@ dactyl is a 16-word x 16-bit SRAM macro for IHP SG13G2. It uses sg13_lv MOS only
 1.32 V and -40 to 85 C. It is the packet buffer of a low-power radio. Each cell is an 8T cell whose
 two-transistor read stack never touches the storage nodes, so a read has the margin of a hold.
 One word is one row, with no column multiplexer. The macro does one read or write a cycle, starting
-on the rising clock edge. A retention mode (pin SLP) keeps the words with VDD switched off and the
+on the rising clock edge, and each output moves at most once a read: a replica read column enables
+the outputs only once the slowest cell, at the read's 1e-9 point, has tripped its sense. A retention mode (pin SLP) keeps the words with VDD switched off and the
 array's supply VDDA lowered to 0.34 V, for 8.2 pA a bit at 27 C: the radio's buffer sleeps on it.
 
 The 16 x 16 array is drawn (layout/dactyl_array.tcl, Magic) and passes the kit's DRC and LVS; every

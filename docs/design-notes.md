@@ -762,6 +762,12 @@ not risen by then lifts Q first (two moves, and at that moment a wrong value).
   column_delay 1.606 ns, read_delay_3sigma 1.684 ns and read_sae_rate 2.2e-10 at ss (sim). The row
   read_energy stays open (signoff/pending); the data latches that follow D in every read are the
   lever that the energy issue takes up.
+- **The checkerboard at ff stopped on a time step too small at 0.903 ns ("trouble with node
+  clk_r"; CI run of commit de4c9f4).** Nothing moves there: the run had taken one step from 0.828
+  ns with ngspice's default step ceiling, a fiftieth of the 250 ns run. The same deck stopped at a
+  3 ns end ran through; 10 fF on each 50 ohm source node did not help. Fix: the checkerboard's
+  .tran takes a step ceiling of 1 ns; a run to 3 ns of the failing deck passed with it (scratch
+  deck, not kept).
 
 ## Logic: behavioural model, Icarus benches and the OpenROAD flow (architecture section 8)
 
