@@ -46,8 +46,10 @@
 //   minimum period, 50% duty        20                    10              datasheet
 //   setup of A D CE WE RST_N         2                     1              datasheet
 //   hold of A D CE WE RST_N          0.4                   0.4            datasheet
-//   access, CLK rise to Q valid      3.10                  3.10           datasheet (worst corner, 0.9 V)
-//   Q held after CLK rise            0.25                  0.25           datasheet (earliest Q move, ff)
+//   access, CLK rise to Q valid      3.10                  3.10           datasheet's 3.03 (worst corner,
+//                                                                          0.9 V), rounded up
+//   Q held after CLK rise            0.25                  0.25           below the earliest Q move (the
+//                                                                          replica's enable, ff)
 //   t_wake, SLP falling to access   40                    40              datasheet (two 0.9 V periods)
 // The decoder's delays below are its slowest corner at 0.9 V (benches/rowdec.sp, ss, -40 C); the
 // 1.08 V range keeps them: a later end of the access only narrows the latches' open phase, which

@@ -5,8 +5,9 @@ dactyl is a 16-word x 16-bit SRAM macro for IHP SG13G2. It uses sg13_lv MOS only
 two-transistor read stack never touches the storage nodes, so a read has the margin of a hold.
 One word is one row, with no column multiplexer. The macro does one read or write a cycle, starting
 on the rising clock edge, and each output moves at most once a read: a replica read column enables
-the outputs only once the slowest cell, at the read's 1e-9 point, has tripped its sense. A retention mode (pin SLP) keeps the words with VDD switched off and the
-array's supply VDDA lowered to 0.34 V, for 8.2 pA a bit at 27 C: the radio's buffer sleeps on it.
+the outputs only once the slowest cell, at the read's 1e-9 point, has tripped its sense. A
+retention mode (pin SLP) keeps the words with VDD switched off and the array's supply VDDA lowered
+to 0.34 V, for 9.6 pA a bit at 27 C: the radio's buffer sleeps on it.
 
 The 16 x 16 array is drawn (layout/dactyl_array.tcl, Magic) and passes the kit's DRC and LVS; every
 bench of the whole macro simulates its **extracted** netlist (capacitance only), with the periphery
@@ -73,13 +74,11 @@ VDD may be off and VDDA at V_ret. The pins, the cycle and the timing are in
 ## Results
 
 Every figure below comes from one run unless a line says otherwise: the `.ci/run` of this landing
-on a clean clone (commit 81bf413, 2026-12-26, 26.3 min on 8 cores, empty HOME), that is the Python
+on a clean clone (commit 2fbe83d, 2026-12-26, 24.7 min on 8 cores, empty HOME), that is the Python
 tests and `signoff run` on both configurations, after the README's first command, `make`, in the same
-fresh clone (7.2 min). This landing adds the retention mode (its clamps and the write bit-lines'
-restore headers in the macro, so every whole-macro figure moved a little), the column wires at the
-drawn array's width, and the model checked on transistors at its own failure points (which moved
-rare_read, rate_at_access and hold_rate_0v8). A run of commit 6c4980d, with the same circuits and
-benches, gave every row's figure the same. Where each comes from:
+fresh clone (5.6 min). This landing makes Q move once a read (the replica read column, the senses'
+clocked output stages, RA widened to 0.50 um in the cell and its layout, CLK to RWL cut in the
+decoder), so most whole-macro and model figures moved. Where each comes from:
 - **extracted**: the macro benches (checkerboard, access, lanes, energy, leakage) simulate the drawn
   array's extracted netlist (Magic, capacitance only) inside the schematic periphery. signoff's own
   tables label these runs "schematic", since the periphery has no layout; each run's cell list
@@ -100,17 +99,17 @@ benches, gave every row's figure the same. Where each comes from:
 |---|---|---|---|---|---|
 | function_tt: checkerboard and inverse, five words, typical | at least 160 bits | 160 | tt | extracted | met |
 | checkerboard: the same at every corner | at least 160 bits | 160 at each | tt, ss, ff, sf, fs | extracted | met |
-| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 3.133 ns (ss, -40 C) | tt 2.210 / 1.922, ss 3.133 / 2.664, ff 1.587 / 1.416, sf 2.307 / 1.968, fs 2.178 / 1.892 ns (-40 / 85 C) | extracted | met |
+| access: CLK rise to Q, 0.9 V, worst corner | at most 6 ns | 3.027 ns (ss, -40 C) | tt 2.272 / 2.002, ss 3.027 / 2.667, ff 1.672 / 1.524, sf 2.275 / 2.012, fs 2.260 / 2.014 ns (-40 / 85 C); Q moves once, enabled by the replica column | extracted | met |
 | hold_margin: butterfly margin at 0.9 V, ss, -40 C, mean - 3 sigma | at least 150 mV | 388.5 mV | ss, 100 mismatch samples: mean 407.1 mV, sigma 6.14 mV | schematic | met |
-| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.504 nA | ff, the worse of all 0s and all 1s; VDDA: the array with the precharge, the senses' front ends and SLP's buffer | extracted | met |
-| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | 2.096 pJ (mean of 10 reads; largest 2.224) | tt | extracted | met |
+| leakage per bit, read port included, 1.32 V, ff, 85 C | at most 5 nA | 2.941 nA | ff, the worse of all 0s and all 1s; VDDA: the array with the precharge, the senses' front ends and SLP's buffer | extracted | met |
+| read_energy per access on the checkerboard, 1.2 V, tt, 27 C | at most 2.5 pJ | **2.583 pJ, missed** (mean of 10 reads; largest 2.719) | tt; 2.096 before the replica column and the output enables | extracted | open |
 | rule_lu_b: N+ within 20 um of a substrate tie (layout/rules.py) | 0 violations | 0 (worst 11.28 um) | the array's GDS | layout | met |
 | rule_wide_space: wide-metal spaces (layout/rules.py) | 0 violations | 0 | the array's GDS | layout | met |
-| array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 1.876 nA (ff) | tt 0.0354, ss 0.000607, ff 1.876 nA | layout (extracted array) | met |
-| model_iread: the model's read current against transistors at held-out points | at most 10% | 6.62% (ff) | tt 3.15, ss 1.84, ff 6.62, sf 1.75, fs 1.69 over 13 points: five on or beside the fit's rays, and the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees off them; the worst at ff is the 2 uA point turned by +40 degrees | model | met |
-| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 4.12% | ss, 0.9 V: 1.104e-3 [1.059, 1.148] against 1.060e-3 [0.997, 1.126] (1,060 hits), on the model refitted along x* | model | met |
-| rate_at_access (stretch, reported): read current below that which meets the access row | - | 3.93e-31 [3.76, 4.11]e-31 | ss, 0.9 V: below 4.69 uA (column runs with RD weakened), 11.5 sigma out; the model 0.011 sigma from the transistors at x* | model | printed |
-| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 3.05e-173 [2.83, 3.26]e-173 | ss, 0.8 V, -40 C: the two lobes part by part, 28.1 sigma out; the model 0.050 sigma from the transistors at x* | model | met |
+| array_leakage (signoff/dactyl_array.toml): the array alone, per bit | at most 5 nA | 2.135 nA (ff) | tt 0.0393, ss 0.000612, ff 2.135 nA (RA now 0.50 um) | layout (extracted array) | met |
+| model_iread: the model's read current against transistors at held-out points | at most 10% | 6.58% (tt) | tt 6.58, ss 3.69, ff 5.98, sf 3.49, fs 1.90 over 13 points: five on or beside the fit's rays, and the 1e-3 and 2 uA failure points each turned by +-20 and +-40 degrees off them; | model | met |
+| rare_read: the estimate at the model's 1e-3 threshold against 10^6-sample brute force | at most 20% | 0.41% | ss, 0.9 V, threshold 20.18 uA: 1.061e-3 [1.014, 1.107] against 1.065e-3 [1.002, 1.131] (1,065 hits); the model 0.034 sigma from the transistors at x* | model | met |
+| rate_at_access (stretch, reported): read current below that which meets the access row | - | 2.79e-56 [2.64, 2.95]e-56 | ss, 0.9 V: below 4.75 uA (column runs with RD weakened), 15.8 sigma out (RA 0.50 um); the model 0.027 sigma from the transistors at x* | model | printed |
+| hold_rate_0v8 (stretch): hold failure rate at 0.8 V | at most 1e-9 | 2.95e-173 [2.73, 3.17]e-173 | ss, 0.8 V, -40 C: the two lobes part by part, 28.1 sigma out; the model 0.050 sigma from the transistors at x* | model | met |
 | logic_bench: failures of the self-checking bench | 0 | 0 | 80,000 cycles, 143,948 checks of Q (128 of them after a retention sequence), RTL and synthesised netlist, both supply ranges | logic | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | 544 checks | logic | met |
 | flow_violations: routing violations | 0 | 0 | the control through the kit's stock OpenROAD flow | logic | met |
@@ -139,13 +138,13 @@ Orderings on the whole macro's checkerboard (extracted), ns, min 0 at every corn
 
 | row | worst | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| order1_precharge_off | 0.174 | 0.253 | 0.876 | 0.174 | 0.635 | 0.512 |
-| order2_wordline_off | 0.201 | 0.331 | 1.160 | 0.201 | 0.729 | 0.724 |
-| order3_write_drivers | 0.198 | 0.322 | 1.091 | 0.198 | 0.710 | 0.696 |
-| order4_inputs_held | 0.302 | 0.478 | 1.674 | 0.302 | 1.059 | 1.096 |
-| order5_sense_latch | 0.612 | 0.893 | 2.743 | 0.612 | 1.874 | 1.807 |
-| order6_predecode_setup | 0.590 | 0.590 | 1.026 | 0.669 | 1.227 | 1.285 |
-| order7_restore_after_drivers | 0.087 | 0.141 | 0.519 | 0.087 | 0.315 | 0.321 |
+| order1_precharge_off | 0.133 | 0.205 | 0.668 | 0.133 | 0.496 | 0.411 |
+| order2_wordline_off | 0.197 | 0.305 | 1.058 | 0.197 | 0.687 | 0.649 |
+| order3_write_drivers | 0.203 | 0.300 | 0.976 | 0.203 | 0.752 | 0.640 |
+| order4_inputs_held | 0.314 | 0.468 | 1.551 | 0.314 | 0.971 | 0.983 |
+| order5_sense_latch (output stages' enables) | 0.412 | 0.612 | 2.008 | 0.412 | 1.396 | 1.258 |
+| order6_predecode_setup | 0.585 | 0.585 | 0.857 | 0.664 | 1.107 | 1.216 |
+| order7_restore_after_drivers | 0.089 | 0.136 | 0.474 | 0.089 | 0.261 | 0.298 |
 | reset_idle (at least 1) | 1 | 1 | 1 | 1 | 1 | 1 |
 
 One column (schematic):
@@ -153,7 +152,7 @@ One column (schematic):
 | row | limit | worst | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | column_read (reads right) | at least 4 | 4 | 4 | 4 | 4 | 4 | 4 |
-| column_delay: RWL to Q (ns) | at most 1.7 | 1.379 | 0.380 | 1.379 | 0.263 | 1.035 | 0.760 |
+| column_delay: RWL to Q (ns) | at most 1.7 | 1.606 | 0.533 | 1.606 | 0.389 | 1.242 | 1.047 |
 | supplies_apart: reads right, VDDA - VDD = +50 and -50 mV | at least 4 | 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
 
 Mismatch (schematic, fixed seeds; architecture section 5):
@@ -161,10 +160,10 @@ Mismatch (schematic, fixed seeds; architecture section 5):
 | row | limit | figure | where |
 |---|---|---|---|
 | read_mismatch: reads right in every sample | at least 4 | 4 in all 32 samples | column, ss and fs, 16 samples each |
-| read_delay_3sigma: RWL to Q, mean + 3 sigma | at most 1.7 ns | 1.607 ns (ss) | 16 samples at ss and at fs; 1.627 ns before this landing's restore headers joined the column slice |
+| read_delay_3sigma: RWL to Q, mean + 3 sigma | at most 1.7 ns | 1.684 ns (ss) | 16 samples at ss and at fs, the replica column's devices drawn with the rest; 1.607 ns before Q waited for the replica |
 | write_mismatch: both writes hold in every sample | at least 1 | 1 in all 60 samples | one cell through the write driver, sf and ss, 0.9 V, -40 C, 30 samples each |
 | write_flip_3sigma: pulse's fall minus the flip, mean - 3 sigma | at least 0 | 9.175 ns (ss) | flip mean + 3 sigma 0.344 ns at ss, 0.261 ns at sf, in a 9.6 ns word-line pulse |
-| order1_mismatch, order2_mismatch, order3_mismatch, order7_mismatch: every sample | at least 0 ns | 0.165, 0.179, 0.195, 0.084 ns (ff) | the decoder and dummy row alone, ff and ss, 15 samples each |
+| order1_mismatch, order2_mismatch, order3_mismatch, order7_mismatch: every sample | at least 0 ns | 0.126, 0.170, 0.196, 0.085 ns (ff) | the decoder and dummy row alone, ff and ss, 15 samples each |
 
 Other rows:
 
@@ -174,25 +173,32 @@ Other rows:
 | lanes_tt: 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and inverses, every bit | at least 128 bits | 128 | tt | extracted |
 | rowdec_all_addresses: word lines right over 16 addresses, write and read | at least 32 | 32 | tt | schematic |
 | column_keeper: a read 1 held with CLK high for 2 us | at least 1 | 1 (RBL at 0.999 VDD at the end) | fs and ff, 85 C | schematic |
-| iread_nom_ss: the model's nominal read current | at least 15 uA | 20.47 uA | ss, 0.9 V, -40 C | model |
+| iread_nom_ss: the model's nominal read current | at least 15 uA | 25.17 uA (RA 0.50 um) | ss, 0.9 V, -40 C | model |
 | hold_model_at_x: the hold model's boundary against the transistors' at each lobe's x*, the worse | at most 0.1 sigma | 0.050 sigma | ss, 0.8 V: +1.97 and +0.83 sigma as fitted, two refits along x* | model against transistors |
-| read_model_at_x: the read model's boundary against the transistors' at x* of the rate at the access current | at most 0.1 sigma | 0.011 sigma | ss, 0.9 V: -0.081 as fitted, one refit (rare prints 0.039 at the 1e-3 threshold) | model against transistors |
+| read_model_at_x: the read model's boundary against the transistors' at x* of the rate at the access current | at most 0.1 sigma | 0.027 sigma | ss, 0.9 V: -0.165 as fitted, one refit (rare prints 0.034 at the 1e-3 threshold) | model against transistors |
 | v_ret: the lowest VDDA (10 mV grid) where the checked hold model's rate is below 1e-9 a bit | at most 0.29 V | 0.29 V (sf) | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V, each at the corner's temperature; the retention bench's VDDA 0.34 V | model |
 | v_ret_model_at_x: the hold model against the transistors at x*, at V_ret and 10 mV below | at most 0.1 sigma | 0.045 sigma (ff) | tt 0.001, ss 0.029, ff 0.045, sf 0.029, fs 0.026 | model against transistors |
 | logic_reset_wrong: known but wrong Q in the reset test's reads after reset | 0 | 0 | RTL and synthesised netlist, both supply ranges | logic |
 | retention_ok: 256 seeded cells kept through entry, VDD off, VDDA at 0.34 V (V_ret + 50 mV) for 40 us, and exit; three reads, a write and its read right | at least 1 | 1 at every corner | tt, ss, ff, sf, fs: every storage node right at the hold's end, before the first access and at the end; the first access 25 ns (0.9 V) and 12.5 ns (1.2, 1.32 V) after SLP falls | extracted |
-| retention_current_tt: (VDDA + VDD) per bit, VDD off, VDDA at 0.34 V | at most 10 pA | 8.23 pA | tt, 27 C: over the hold's last quarter (2.1% higher in its second half than its first); VDDA 2.11 nA, VDD's pin takes 0.27 nA back | extracted |
-| retention_current_ff: the same with VDDA kept at 1.32 V | at most 2.5 nA | 1.73 nA | ff, 85 C; at 0.34 V 0.97 nA (ff) and 0.23 nA (fs, 85 C) | extracted |
-| access_with_clamps: access at ss, -40 C, at most 3% over the 3.103 ns before the clamps | at most 3.196 ns | 3.133 ns | ss, 0.9 V, -40 C (+0.97%) | extracted |
-| standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.065 nA, missed** | ff, 1.32 V, 85 C | extracted |
+| retention_current_tt: (VDDA + VDD) per bit, VDD off, VDDA at 0.34 V | at most 10 pA | 9.61 pA | tt, 27 C: over the hold's last quarter (1.8% higher in its second half than its first); 8.23 before RA went from 0.35 to 0.50 um; VDD's pin takes 0.31 nA back | extracted |
+| retention_current_ff: the same with VDDA kept at 1.32 V | at most 2.5 nA | 2.05 nA | ff, 85 C | extracted |
+| access_with_clamps: access at ss, -40 C, at most 3% over the 3.103 ns before the clamps | at most 3.196 ns | 3.027 ns | ss, 0.9 V, -40 C, with the replica-timed output and CLK to RWL cut | extracted |
+| access_target: access at 0.9 V, every corner at -40 and 85 C | at most 3.9 ns | 3.027 ns (ss, -40 C) | as the access row | extracted |
+| q_once: most transitions of one output in one read of the access bench (a read of 0 after 0 among them) | at most 1 | 1 | every corner at -40 and 85 C, 0.9 V | extracted |
+| q_once_lanes: the same over the lanes bench's eight reads | at most 1 | 1 | tt | extracted |
+| read_sae_rate: a read of 0 whose sense has not tripped when QLEN falls, per bit | at most 1e-9 | 2.16e-10 [1.56, 2.77]e-10 (ss) | sf 1.49e-13, fs 2.65e-34; 27 devices, 29 column runs a corner | model fitted to the column's transistors |
+| read_sae_model_at_x: that timing model against the transistors at x* | at most 0.1 sigma | 0.019 sigma (fs) | ss 0.011, sf 0.009, fs 0.019; no refit | model against transistors |
+| standby_macro: the whole macro idle, (VDDA + VDD) / 256 | at most 5 nA | **6.357 nA, missed** | ff, 1.32 V, 85 C | extracted |
 
 standby_macro is open in signoff/pending after three recorded attempts (design notes, Repairs of
-the first cut). Its breakdown in the same run, nA: array 217, precharge and restore 321, senses'
-front ends 98, SLP's buffer 6 (these four on VDDA), control 443 (of which the 22 kit input latches
-about 374), decoder with word-line drivers 291, senses' latches and Q drivers 163, write drivers 15.
-A radio's buffer does not idle in this state: it sleeps in the retention mode, with VDD off and
-VDDA at 0.34 V, on 8.23 pA a bit at tt, 27 C, and 1.73 nA a bit at ff, 85 C with VDDA at 1.32 V
-(retention_current_tt and retention_current_ff above).
+the first cut). Its breakdown in the same run, nA: array 217, precharge and restore 386 (RA's
+leakage comes through RBL), senses' and replica's front ends 145, SLP's buffer 6 (these four on
+VDDA), control 443 (of which the 22 kit input latches about 374), decoder with word-line drivers
+331, senses' output stages and the replica's drivers 85, write drivers 15. A radio's buffer does
+not idle in this state: it sleeps in the retention mode, with VDD off and VDDA at 0.34 V, on
+9.61 pA a bit at tt, 27 C, and 2.05 nA a bit at ff, 85 C with VDDA at 1.32 V (retention_current_tt
+and retention_current_ff above). read_energy is open too (signoff/pending): the replica column
+and the output enables add about 0.46 pJ a read (design notes, Q moves once).
 
 ### Planted faults
 
@@ -202,7 +208,8 @@ VDDA at 0.34 V, on 8.23 pA a bit at tt, 27 C, and 1.73 nA a bit at ff, 85 C with
 | sense_skew_reversed: the sense inverter's skew reversed | column_delay | caught: 2.201 ns at ss |
 | q_lanes_swapped: Q0 and Q2 exchanged in the macro's generator | lanes_tt | caught: 124 of 128 bits |
 | tie_spacing_widened: the array script's tie columns every 16 bit columns instead of 4 | rule_lu_b | caught: 304 violations |
-| rd_half_width: RD typed at half its width in the bitcell | iread_nom_ss | caught: 13.82 uA at ss |
+| rd_half_width: RD typed at half its width in the bitcell | read_sae_rate (iread_nom_ss stays over 15 uA with RA at 0.50 um) | caught |
+| replica_k_doubled: eight replica stacks instead of four, so QLEN comes early | read_sae_rate | caught |
 | latch_on_clk: the input latches open on CLK low instead of LOPEN | logic_bench | caught: 144,076 failures |
 | slp_buffer_inverted: SLP's buffer one inverter short, so the clamps fight the word-line drivers in access | access_with_clamps | caught: 3.537 ns at ss, -40 C |
 
@@ -277,13 +284,17 @@ estimator study (about 2.5 min on 8 workers) run outside CI (`make crossings`, `
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built yet, and CI prints it. One row is
-left:
+`signoff/pending` lists everything that is not met or not built yet, and CI prints it. Two rows
+are left:
 
-- row standby_macro: the whole macro idles at 6.07 nA a bit against 5 at ff, 1.32 V, 85 C, after
+- row standby_macro: the whole macro idles at 6.36 nA a bit against 5 at ff, 1.32 V, 85 C, after
   three recorded attempts; the control's 22 kit latches and the array with its precharge alone take
-  3.56 nA a bit (design notes, Repairs of the first cut). The radio's low standby comes from the
-  retention mode instead: 8.23 pA a bit at tt, 27 C, with VDD off and VDDA at 0.34 V.
+  3.81 nA a bit (design notes, Repairs of the first cut). The radio's low standby comes from the
+  retention mode instead: 9.61 pA a bit at tt, 27 C, with VDD off and VDDA at 0.34 V.
+- row read_energy: 2.58 pJ a read at tt, 1.2 V, against the specification's 2.5, after three
+  recorded attempts (design notes, Q moves once): the replica column and the output enables add
+  about 0.46 pJ a read, and each way tried of holding the 16 data latches still in a read broke
+  another row. The energy issue takes it up.
 
 Also open, though no row holds it:
 - an idle cycle (CE = 0) costs 0.64 pJ at 1.2 V, tt, against the architecture's 0.2 pJ budget
@@ -296,7 +307,7 @@ Also open, though no row holds it:
   point x* alone: a hold lobe's second mode and the region away from x* rest on the fit's shape,
   and the hold model has the four storage devices only (the pass gates at nominal);
 - the retention bench's current is a transient figure: over the 40 us hold the VDD domain's floating
-  nodes still settle, and the current over the window's second half is 2.1% above its first at tt;
+  nodes still settle, and the current over the window's second half is 1.8% above its first at tt;
   cold (ss, sf) the figure is negative (charge returned), and no row asks for it there. V_ret rests
   on the hold model (the four storage devices, the pass gates at nominal), checked on transistors
   at each lobe's x*; the retention bench itself runs the nominal cells, without mismatch;
@@ -319,7 +330,7 @@ Until the pending list is empty, the verdict is SIGNOFF OPEN, not PASS.
 | rtl/ | the control logic in SystemVerilog and its Yosys script; `dactyl.sv`, the behavioural model of the whole macro (the user's view, with the datasheet's timing) |
 | tb/ | the Icarus benches: random traffic with its scoreboard, the reset test, the model's own timing checks; `run.sh` (`make logic`) |
 | flow/ | config.mk, constraints.sdc and the scripts that take the control logic through the kit's stock OpenROAD flow and time it at the slow and fast Liberty (`make flow`) |
-| model/ | the Python cell model (`cell.py`), its fit from the bitcell's transistors (`fit.py`), the model bench (`bench.py`), the estimator (`estimator.py`) and the rare-event benches (`rare.py`) |
+| model/ | the Python cell model (`cell.py`), its fit from the bitcell's transistors (`fit.py`), the model bench (`bench.py`), the estimator (`estimator.py`) and the rare-event benches (`rare.py`), and the read timing model at the output enable (`sae.py`) |
 | plots/ | the datasheet's curves, each drawn from a run (`make plots`) |
 | scripts/ | `ctrl_netlist.py` writes `build/ctrl/dactyl_ctrl.sp`, the synthesised logic as kit-cell instances; `crossings.py` runs the crossings (`make crossings`); `estimator_study.py` writes docs/estimator-study.md |
 | benches/ | plain ngspice decks, their includes, and the generators of the regular ones (`*_stim.inc`, `*_ic.inc`, `wl_loads.inc`, committed with their generators) |

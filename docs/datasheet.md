@@ -41,8 +41,8 @@ column's idle current then stays at nanoamperes, since no device on VDD meets a 
 | minimum period, 50% duty | 20 ns | 10 ns | 10 ns is run at 1.08 V, ss, -40 C (row checkerboard_10ns_1v08) |
 | setup: A, D, CE, WE, RST_N stable before CLK rises | 2 ns | 1 ns | covers the input latch and the predecoder before the word-line enable (ordering 6) |
 | hold: A, D, CE, WE, RST_N stable after CLK rises | 0.4 ns | 0.4 ns | the input latches close on LOPEN, shortly after CLK rises |
-| access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%; at most 3.10 ns at 0.9 V, 1.56 ns at 1.08 V |
-| Q valid: CLK rise to the last move of Q in a read | see "Q during a read" | | sample Q at CLK falling or later |
+| access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%; at most 3.03 ns at 0.9 V, 1.63 ns at 1.08 V; Q moves once, from 0.69 ns on |
+| Q valid: CLK rise to the one move of Q in a read | the access above | | Q moves at most once a read; see "Q during a read" |
 | t_wake: SLP falling to the first access's CLK rise | 40 ns | 40 ns | see "Retention (SLP)" |
 
 Setup and hold are given at the macro's pins; the checkerboard bench drives them from kit buffers and
@@ -80,17 +80,16 @@ line).
 ### Access against supply
 
 CLK rise to Q 50%, ns, at -40 C / 85 C, on the extracted array (one `signoff sim
-signoff/dactyl.toml access --at vdd=0.9,1.08,1.2,1.32` run on commit dff40bc, whose circuits and
-benches are this landing's; at 0.9 V the same figures as CI). The period is 20 ns below 1.08 V and
-10 ns from 1.08 V.
+signoff/dactyl.toml access --at vdd=0.9,1.08,1.2,1.32` run on commit 2fbe83d, the CI's circuits;
+at 0.9 V the same figures as CI). The period is 20 ns below 1.08 V and 10 ns from 1.08 V.
 
 | corner | 0.9 V | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|---|
-| tt | 2.20 / 1.90 | 1.23 / 1.19 | 0.92 / 0.97 | 0.75 / 0.81 |
-| ss | 3.10 / 2.63 | 1.56 / 1.54 | 1.15 / 1.19 | 0.90 / 0.98 |
-| ff | 1.58 / 1.40 | 0.94 / 0.93 | 0.75 / 0.76 | 0.62 / 0.66 |
-| sf | 2.29 / 1.96 | 1.24 / 1.21 | 0.94 / 0.95 | 0.76 / 0.81 |
-| fs | 2.16 / 1.88 | 1.21 / 1.18 | 0.92 / 0.94 | 0.74 / 0.81 |
+| tt | 2.27 / 2.00 | 1.30 / 1.29 | 1.02 / 1.04 | 0.82 / 0.89 |
+| ss | 3.03 / 2.67 | 1.63 / 1.61 | 1.22 / 1.29 | 0.98 / 1.06 |
+| ff | 1.67 / 1.52 | 1.03 / 1.06 | 0.83 / 0.86 | 0.69 / 0.74 |
+| sf | 2.27 / 2.01 | 1.29 / 1.29 | 1.01 / 1.03 | 0.81 / 0.87 |
+| fs | 2.26 / 2.01 | 1.30 / 1.32 | 1.00 / 1.05 | 0.82 / 0.90 |
 
 ![Access against supply at each corner](plots/access_supply.png)
 
@@ -102,25 +101,33 @@ period) only.
 
 ## Q during a read
 
-The output latch is transparent while the read clock is high, and it opens while the read bit-line
-is still precharged. So on every read of a 0 into an output that already holds 0, Q swings to the
-full rail and back: a pulse early in the high phase (design review R19). Q is right from the end of
-that pulse on, and always from CLK falling. The pulse, from the lanes bench (reads of 0 after 0 on
-eight words, extracted array; tt from CI, the other corners from one `signoff sim
-signoff/dactyl.toml lanes --corner ss,ff,sf,fs` on this landing's circuits), CLK 50% to Q 50%:
+Each output moves at most once a read. A sense's output stage is a clocked inverter from its
+skewed inverter's output SO, enabled by two lines from the replica read column beside column 15:
+QLE, which lets a read of 0 pull Q low as soon as SO has risen, and QLEN, one gate later, which
+lets a read of 1 lift Q. The replica (four read stacks on a bit-line with a column's load and a
+delay capacitor, a copy of the sense's front end, a NAND2 with RCLK) lowers QLEN only once a cell
+at the read's 1e-9 point has tripped its sense; RCLK falling closes the stages, and a hold latch
+keeps Q through idle and write cycles. A read of the same value as the last leaves Q still; no
+output pulses.
 
-| corner | pulse height | Q above 50% from | to | Q valid (last move of any Q) |
+| figure | value | condition | run, from |
+|---|---|---|---|
+| most transitions of one output in one read | 1 | every corner at -40 and 85 C, 0.9 V: the access bench's reads (0 after 1, 0 after 0, 1 after 0) | access, CI, extracted |
+| the same over the lanes bench's eight reads (0 after 0 among them) | 1; the highest level an output reading 0 after a 0 reached: 0.022 VDD; every output at its value from 1.04 ns after CLK | tt, 1.2 V | lanes, CI, extracted |
+| read failure rate at the enable: a read of 0 whose SO has not risen when QLEN falls | 2.16e-10 [1.56, 2.77]e-10 a bit at ss; 1.49e-13 at sf; 2.65e-34 at fs | 0.9 V, the corners' temperatures | read_sae, CI, model fitted to the column's transistors and checked at x* |
+
+CLK rise to the output enable QLEN's fall (the deadline by which a read's sense must have tripped),
+ns, at -40 C / 85 C, from the same run; Q follows it by 0.03 to 0.12 ns. Every output moved at most
+once in every read of that run (all 40 runs), and no Q moved earlier than 0.69 ns after CLK (ff,
+1.32 V, -40 C).
+
+| corner | 0.9 V | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.02 VDD | 0.34 ns | 0.92 ns | 0.93 ns (CI) |
-| ss, 0.9 V, -40 C | 1.05 VDD | 1.07 ns | 3.08 ns | 3.08 ns |
-| ff, 1.32 V, 85 C | 1.02 VDD | 0.25 ns | 0.66 ns | 0.66 ns |
-| sf, 0.9 V, -40 C | 1.02 VDD | 0.79 ns | 2.27 ns | 2.28 ns |
-| fs, 0.9 V, 85 C | 1.02 VDD | 0.69 ns | 1.87 ns | 1.87 ns |
-
-At ss, 0.9 V, -40 C, the pulse ends at 3.08 ns, within that corner's access time of 3.10 ns (the
-worst, in the Figures below). A user who samples Q at CLK falling (5 ns after the rise at the 10 ns
-period, 10 ns at 20 ns) never sees the pulse. A later revision may open the output latch from a
-replica column instead, so that Q moves once.
+| tt | 2.16 / 1.92 | 1.24 / 1.25 | 0.97 / 1.00 | 0.78 / 0.85 |
+| ss | 2.91 / 2.55 | 1.54 / 1.54 | 1.17 / 1.23 | 0.93 / 1.02 |
+| ff | 1.60 / 1.46 | 1.01 / 1.01 | 0.79 / 0.83 | 0.66 / 0.71 |
+| sf | 2.20 / 1.94 | 1.23 / 1.24 | 0.97 / 1.00 | 0.78 / 0.84 |
+| fs | 2.14 / 1.92 | 1.26 / 1.26 | 0.97 / 1.01 | 0.78 / 0.86 |
 
 ## Retention (SLP)
 
@@ -144,8 +151,8 @@ driver may sit on the user's always-on supply at the operating voltage while VDD
 | t_wake: SLP falling to the first access's CLK rise | at least 40 ns | two cycles at the 0.9 V period, both supply ranges; the retention bench's first access comes 25 ns after SLP falls at 0.9 V and 12.5 ns at 1.2 and 1.32 V, and reads right at every corner (CI); SLPC is below 10% 1.2 to 3.4 ns after SLP's 50% |
 | V_ret: lowest VDDA in retention | 0.29 V | the worst of the five corners (sf); tt 0.20, ss 0.24, ff 0.21, fs 0.26 V: the lowest VDDA on a 10 mV grid at which the hold failure rate of the cell model, checked on transistors at each lobe's most likely failure point, is below 1e-9 a bit with its whole interval (v_ret, model, CI) |
 | VDDA in retention | 0.34 V (V_ret + 50 mV) to 1.32 V | 256 cells kept and three reads, a write and its read right after exit at every corner with VDDA at 0.34 V and a 40 us hold (retention_ok, extracted array, CI) |
-| retention current, VDD off, VDDA = 0.34 V | 8.23 pA a bit (2.11 nA the macro) | tt, 27 C; over the hold's last quarter, still rising 2.1% across it; VDD's pin takes 0.27 nA back (retention_current_tt, at most 10; extracted array, CI) |
-| retention current, VDD off, VDDA = 1.32 V | 1.73 nA a bit | ff, 85 C (retention_current_ff, at most 2.5; extracted array, CI); at ff with VDDA at 0.34 V, 0.97 nA a bit; fs, 85 C, 0.34 V: 0.23 nA a bit |
+| retention current, VDD off, VDDA = 0.34 V | 9.61 pA a bit (2.46 nA the macro) | tt, 27 C; over the hold's last quarter, still rising 1.8% across it; VDD's pin takes 0.31 nA back (retention_current_tt, at most 10; extracted array, CI); 8.23 pA a bit before RA went from 0.35 to 0.50 um |
+| retention current, VDD off, VDDA = 1.32 V | 2.05 nA a bit | ff, 85 C (retention_current_ff, at most 2.5; extracted array, CI); at ff with VDDA at 0.34 V, 1.07 nA a bit; fs, 85 C, 0.34 V: 0.27 nA a bit |
 
 If VDD stays on through retention, the exit needs no reset: SLP falls while CLK is low and the
 first access follows t_wake later. The words are lost if VDDA goes off, or if VDD goes off while
@@ -185,25 +192,26 @@ All at 0.9 V unless named. CI: this landing's `.ci/run` (README, Results).
 
 | figure | value | condition | run, from |
 |---|---|---|---|
-| access, CLK rise to Q 50% | at most 3.13 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
-| access | 2.21 ns / 1.92 ns | tt, -40 C / 85 C | access, CI, extracted |
-| access | 3.13 / 2.66, 1.59 / 1.42, 2.31 / 1.97, 2.18 / 1.89 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
-| read word line to Q, one column | 1.38 ns; mean + 3 sigma 1.61 ns over 16 mismatch samples | ss, -40 C | column, CI, schematic |
+| access, CLK rise to Q 50% | at most 3.03 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
+| access | 2.27 ns / 2.00 ns | tt, -40 C / 85 C | access, CI, extracted |
+| access | 3.03 / 2.67, 1.67 / 1.52, 2.27 / 2.01, 2.26 / 2.01 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
+| read word line to Q, one column | 1.61 ns; mean + 3 sigma 1.68 ns over 16 mismatch samples (the replica column's devices drawn too) | ss, -40 C | column, CI, schematic |
 | write: word line to the cell's flip | 0.28 ns (mean + 3 sigma 0.34) in a 9.6 ns word-line pulse | ss, -40 C, 30 mismatch samples | write, CI, schematic |
-| read energy | 2.10 pJ a read (mean of 10; largest 2.22) | 1.2 V, tt, 27 C, the checkerboard's traffic | energy, CI, extracted |
-| write energy | 1.84 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
+| read energy | 2.58 pJ a read (mean of 10; largest 2.72): over the specification's 2.5 | 1.2 V, tt, 27 C, the checkerboard's traffic, all 16 D pins moving in every read | energy, CI, extracted |
+| write energy | 1.85 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
 | idle cycle (CE = 0), CLK running | 0.64 pJ a cycle | 1.2 V, tt, 27 C | energy, CI, extracted |
-| leakage, the array alone | 1.88 nA a bit (0.035 at tt, 0.0006 at ss) | 1.32 V, ff, 85 C, worse of all 0s and all 1s | array_leak, CI, extracted array |
-| leakage on VDDA (array, precharge and restore, senses' front ends, SLP's buffer) | 2.50 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
-| standby of the whole macro, (VDDA + VDD) / 256 | 6.07 nA a bit (1553 nA): VDDA 641 nA, VDD 912 nA | 1.32 V, ff, 85 C, CLK stopped low, 150 ns after the last edge | leakage, CI, extracted |
-| retention (SLP = 1, VDD off) | 8.23 pA a bit at VDDA 0.34 V, tt, 27 C; 1.73 nA a bit at VDDA 1.32 V, ff, 85 C | see Retention (SLP) | retention, CI, extracted |
+| leakage, the array alone | 2.13 nA a bit (0.039 at tt, 0.0006 at ss) | 1.32 V, ff, 85 C, worse of all 0s and all 1s | array_leak, CI, extracted array |
+| leakage on VDDA (array, precharge and restore, senses' and replica's front ends, SLP's buffer) | 2.94 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
+| standby of the whole macro, (VDDA + VDD) / 256 | 6.36 nA a bit (1627 nA): VDDA 753 nA, VDD 874 nA | 1.32 V, ff, 85 C, CLK stopped low, 150 ns after the last edge | leakage, CI, extracted |
+| retention (SLP = 1, VDD off) | 9.61 pA a bit at VDDA 0.34 V, tt, 27 C; 2.05 nA a bit at VDDA 1.32 V, ff, 85 C | see Retention (SLP) | retention, CI, extracted |
 | hold margin | 388.5 mV (mean 407.1, sigma 6.1 over 100 mismatch samples, mean - 3 sigma) | ss, -40 C | hold, CI, schematic |
 | read held with CLK high | RBL at 0.999 VDD after 2 us | 0.9 V fs and 1.32 V ff, 85 C | column_keep, CI, schematic |
 | setup and hold that the pins saw | 0.96 ns and 0.43 ns (1.2 V, tt); 1.97 ns and 0.42 ns (ss) | the checkerboard's stimulus | checkerboard, CI, extracted |
 | VDDA - VDD of +50 and -50 mV | reads right; one column's VDDA idle current 37 to 40 nA at ff (38.7 with none) | every corner | column, CI, schematic |
 
 The standby is over the specification's 5 nA a bit, which binds the array's row (met); the project
-holds the whole macro to it too, and that row is open (README, Open items). A user that idles long
+holds the whole macro to it too, and that row is open (README, Open items). So is the read energy
+(README, Open items): the replica column and the output enables add about 0.46 pJ a read. A user that idles long
 puts the macro in retention (SLP), where it keeps its words on picoamperes.
 
 ![The hold butterfly at ss, 0.9 V, -40 C, with each lobe's largest square](plots/butterfly_ss.png)
@@ -227,9 +235,10 @@ its own failure points).
 
 | figure | value | condition | evaluations: Gibbs (stage 1 + 2) / Monte Carlo / min-norm IS; ESS, modes | run, from |
 |---|---|---|---|---|
-| read current below 15.49 uA (the model's 1e-3 threshold) | 1.104e-3 [1.059, 1.148]e-3; brute force 1.060e-3 [0.997, 1.126]e-3 over 10^6 draws; the model 0.039 sigma from the transistors at x* | ss, 0.9 V, -40 C | 2,602 + 4,000 / 2.1e6 / 8,280; ESS 1,475, 2 modes | rare, sim, model checked on transistors |
-| read current below 4.69 uA, the read current that just meets the 6 ns access | 3.93e-31 [3.76, 4.11]e-31, nearest failure 11.5 sigma out; the model 0.011 sigma from the transistors at x* | ss, 0.9 V, -40 C | 1,661 + 4,000 / 5.0e33 / 27,043; ESS 1,318, 1 mode | rare_access, sim, model checked on transistors (the current from column runs) |
-| hold: a lobe of the butterfly closed | 3.05e-173 [2.83, 3.26]e-173, nearest failure 28.1 sigma out; the model 0.050 sigma from the transistors at x* | ss, 0.8 V, -40 C | 10,679 + 8,000 / 2.6e175 / 106,488; ESS 660 and 852 (the lobes), 2 modes a lobe | rare_hold, sim, model checked on transistors |
+| read current below 20.18 uA (the model's 1e-3 threshold) | 1.061e-3 [1.014, 1.107]e-3; brute force 1.065e-3 [1.002, 1.131]e-3 over 10^6 draws; the model 0.034 sigma from the transistors at x* | ss, 0.9 V, -40 C | 2,584 + 4,000 / 1.9e6 / 8,030; ESS 1,342, 2 modes | rare, CI, model checked on transistors |
+| read current below 4.75 uA, the read current that just meets the 6 ns access | 2.79e-56 [2.64, 2.95]e-56, nearest failure 15.8 sigma out; the model 0.027 sigma from the transistors at x* (0.165 as first fitted, one refit) | ss, 0.9 V, -40 C | 2,614 + 4,000 / 4.7e58 / 25,563; ESS 989, 2 modes | rare_access, CI, model checked on transistors (the current from column runs) |
+| hold: a lobe of the butterfly closed | 2.95e-173 [2.73, 3.17]e-173, nearest failure 28.1 sigma out; the model 0.050 sigma from the transistors at x* | ss, 0.8 V, -40 C | 10,624 + 8,000 / 2.4e175 / 105,728; ESS 885 and 607 (the lobes), 2 modes a lobe | rare_hold, CI, model checked on transistors |
+| a read of 0 whose sense has not tripped when the output enable QLEN falls | 2.16e-10 [1.56, 2.77]e-10 a bit at ss (x* at 6.25 sigma), 1.49e-13 at sf, 2.65e-34 at fs; the timing model 0.011, 0.009 and 0.019 sigma from the transistors at x* | 0.9 V; ss and sf at -40 C, fs at 85 C | 19,883, 29,708 and 19,282 (Gibbs); ESS 48, 18 and 10 | read_sae, CI, a timing model of 27 devices fitted to 29 column runs a corner and checked on transistors |
 | retention supply V_ret: the lowest VDDA (10 mV grid) with a hold rate below 1e-9 a bit | tt 0.20, ss 0.24, ff 0.21, sf 0.29, fs 0.26 V; at sf 1.58e-10 [1.53, 1.63]e-10 at 0.29 V, 1.94e-9 at 0.28 V | each corner at its own temperature | | v_ret, sim, model checked on transistors at each supply tried |
 
 The rate at the access current was 7.79e-31 before the read model was refitted with rays where one
@@ -240,13 +249,15 @@ At the rate's own x* it read 0.8% high (0.081 sigma, model optimistic); refitted
 0.011 sigma from the transistors there, and the rate is 3.93e-31.
 
 The access current: the column bench's circuit (extracted bit-line loads, precharge, keeper,
-sense and the control from kit cells) reads a 0 from its far cell with that cell's RD weakened in
-steps; 6 ns from CLK to Q is reached at 243 mV on RD's threshold, where one cell's DC read current
-is 4.69 uA against 20.45 nominal (rare_access, CI, schematic column). That run carries the sense's
-dynamic trip (RBL at 0.20 VDD when the sense output crosses half, against a static trip near 0.6)
-and the keeper's current against the weak cell (design review R15). The column's nominal CLK to Q,
-3.07 ns, is within 1% of the macro's access at the same corner (3.10 ns), so its clock path stands
-for the macro's.
+sense, the replica column and the control from kit cells) reads a 0 from its far cell with that
+cell's RD weakened in steps; 6 ns from CLK to Q is reached at 244 mV on RD's threshold, where one
+cell's DC read current is 4.75 uA against 25.22 nominal (rare_access, CI, schematic column). With
+the replica-timed output, a cell that slow lifts Q when QLEN falls and drops it once its sense
+trips, so this current bounds the access, not a read that moves Q once (the rate at the enable,
+above, holds that). That run carries the sense's dynamic trip (RBL at 0.18 VDD when the sense
+output crosses half, against a static trip near 0.6) and the keeper's current against the weak
+cell (design review R15). The column's nominal CLK to Q is 3.10 ns against the macro's 3.03 ns at
+the same corner.
 
 The hold rate rests on the model's lobes fitted out to +24 and -20 sigma a device; the nearest
 failure lies inside that range (design notes, Cell model).

@@ -1,7 +1,7 @@
 # dactyl review table
 
 Each finding of the design review (round one, R1 to R9; the review of the first cut, R10 to R19;
-and those of the later reviews that landed work covers, R21 to R24 and R38) and each of four cases
+and those of the later reviews that landed work covers, R20 to R24, R27, R31 to R34 and R36 to R39) and each of four cases
 found while the first cut was built, with the test or run that shows it and its result. Results marked CI come from the whole `signoff run` of each configuration that
 `.ci/run` made on a clean clone of this landing (README, Results): the macro's benches simulate the
 **extracted** array inside a **schematic** periphery, and the blocks' own benches (column, rowdec,
@@ -35,13 +35,13 @@ signoff/dactyl.toml BENCH --corner C` run, named beside each.
 | R16 RST_N is sampled like CE | the datasheet gives RST_N the setup and hold of CE; the logic bench (tb/dactyl_tb.sv, 20,000 cycles a run) moves RST_N exactly at its setup and hold limits like CE, and the behavioural model makes a pin moved inside its window unknown; the reset test (tb/dactyl_reset_tb.sv) fails on any unknown WCLK, RCLK or WSEL after reset | logic_bench 0 failures and logic_reset 0 unknown (CI), on the RTL and the synthesised netlist at both supply ranges |
 | R17 parts of the specification neither done nor listed | the row decoder bench loads each word line with the cell's devices as the kit's own with m=16 (benches/wl_loads.inc, typed from the cell), no m= on an own subcircuit; rtl/synth_ctrl.tcl finds the kit through PDK_ROOT; the one-cell scratch benches are gone and no note quotes them; the README says what runs on the schematic and what on the extracted array; the RD fault's pending reason says that a longer RD raises the read current; the datasheet promises no lowest clock rate; the crossings run (`make crossings`, docs/crossings.md) | rowdec_all_addresses met (CI); crossings: 43 of 43 cases with every row met (docs/crossings.md, commit 955254d) |
 | R18 the checkerboard could not see two lanes of equal parity swapped | bench `lanes`: eight words 0xFF00, 0xF0F0, 0xCCCC, 0xAAAA and their inverses written and read, every bit scored; project row `lanes_tt` (min 128, typical); planted fault `q_lanes_swapped` (Q0 and Q2 exchanged in cells/gen_macro.py) | met (CI): 128 of 128; the swap caught: 124 of 128 bits (CI) |
-| R19 Q swings full rail on every read of a 0 into an output at 0 | the lanes bench prints the pulse's height, its window from CLK and when Q is valid; the datasheet gives them at each corner ("Q during a read") | printed: full swing (1.02 to 1.05 VDD), window 0.34 to 0.92 ns at tt (CI) and 1.07 to 3.08 ns at ss (lanes, ss, sim); Q valid from 0.93 ns at tt and 3.08 ns at ss |
+| R19 Q swings full rail on every read of a 0 into an output at 0 | first: the lanes bench printed the pulse's height and window (full swing, 1.02 to 1.05 VDD; 0.34 to 0.92 ns at tt, CI of commit 81bf413); now repaired, see "Q moves once a read" below | repaired: Q moves once (rows q_once and q_once_lanes, CI) |
 
 ## Later reviews: the estimator (R21 to R24, R38)
 
-The other findings of the review of the specification built (R25, R26, R28 to R32) and of the
-plan's section 12 (R35 to R37) are open; the issues that take them up name them. R20, R27, R33, R34
-and R39 follow, under the retention mode.
+The other findings of the review of the specification built (R25, R26, R28 to R30) and of the
+plan's section 12 (R35) are open; the issues that take them up name them. R20, R27, R33, R34 and R39
+follow, under the retention mode; R19, R31, R32, R36 and R37 under "Q moves once a read".
 
 | finding | test or run | result |
 |---|---|---|
@@ -75,3 +75,16 @@ Results marked sim come from `signoff sim signoff/dactyl.toml BENCH --corner C` 
 | R27 the control lines across the columns carried a 70 um wire estimate | cells/gen_macro.py reads the array's width from the layout script's own constants (16 bit cells of 5.64 um and five tie columns of 1.00 um: 95.24 um) and loads PCHB, WDEN, RCLK and SLPC with 19.05 fF each; the block benches rowdec and ordering take the same 19.05 fF; test_generated holds the macro to its generator | orderings met at every corner (CI): order1 worst 0.174 ns, order7 0.087 ns (ff); access at ss, -40 C 3.133 ns with the clamps (row `access_with_clamps`, at most 3% over 3.103 ns) |
 | R33 the whole macro's standby stays over its project row | the row `standby_macro` stays open in signoff/pending as it was; the radio's low standby comes from the retention mode: bench `retention` (the whole macro, extracted array, VDD off, VDDA at V_ret + 50 mV = 0.34 V, a 40 us hold), rows `retention_current_tt` (at most 10 pA a bit, tt, 27 C) and `retention_current_ff` (at most 2.5 nA a bit, ff, 85 C, VDDA at 1.32 V), `retention_ok` at every corner; the README says so | standby_macro open at 6.07 nA a bit (CI); in retention (CI, extracted array): 8.23 pA a bit at tt, 27 C, VDDA 0.34 V, and 1.73 nA a bit at ff, 85 C, VDDA 1.32 V; retention_ok met at every corner, 256 of 256 cells kept and 4 of 4 accesses right |
 | R39 the README's first command failed on a fresh clone | the checkerboard target draws the array first (`checkerboard: ctrl layout`); tests/test_makefile.py runs `make -n` on a clean copy of the tree for every target that simulates the macro (all, checkerboard, plots, crossings, signoff, test) and finds the layout script before the first simulation, and sees a Makefile without it; the README's two commands run once, in that order, on a fresh clone with an empty HOME: `make`, then `.ci/run` (which calls `make test`) | test_makefile passes (CI); on a fresh clone of commit 81bf413 with an empty HOME, `make` ran the checkerboard at tt (160 bits) in 429 s, then `.ci/run` passed in 26.3 min |
+
+## Q moves once a read (R19, R31, R32, R36, R37)
+
+Results marked CI come from this landing's `.ci/run` on a clean clone; sim from one `signoff sim
+signoff/dactyl.toml BENCH --corner C` run before it (schematic column, model against transistors).
+
+| finding | test or run | result |
+|---|---|---|
+| R19 Q swings full rail on every read of a 0 into an output at 0 | the output latch gave way to a clocked output stage from the sense, enabled by QLE and QLEN from a replica read column (cells/dactyl_replica.sp); project rows `q_once` (the access bench, whose new cycle 1 reads a 0 right after a read of 0: the most transitions of one output in one read, at most 1, every corner at -40 and 85 C) and `q_once_lanes` (the lanes bench's eight reads, reads of 0 after 0 among them, tt); meas.waves.transitions counts with a 0.4/0.6 VDD hysteresis (tests/test_waves.py, test_access.py, test_lanes.py) | met (CI): 1 at every corner and temperature (access) and at tt (lanes); before, 2 on every read of 0 after 0 (lanes tt, the CI run of commit 81bf413: q8 in cycle 11) |
+| R31 Q still moved twice on every read of 0 | as R19 | as R19 |
+| R32 most of the slow corner's access is the kit's clock path | CLK to RWL cut in the decoder: the word-line driver's first NMOS 0.3 to 0.8 um and the enable inverter's NMOS 1.5 to 2.0 um (design notes, Q moves once); project row `access_target` (at most 3.9 ns at 0.9 V, every corner and temperature); `access_with_clamps` (at most 3.196 ns at ss, -40 C) kept | access_target met (CI): 3.027 ns at ss, -40 C (tt 2.272 / 2.002, ss 3.027 / 2.667, ff 1.672 / 1.524, sf 2.275 / 2.012, fs 2.260 / 2.014 ns at -40 / 85 C); access_with_clamps 3.027 ns (met; 3.378 before the cut, access, ss, sim) |
+| R36 the SAE race's rate counted the cell alone | bench `read_sae` (model/sae.py): m = t(QLEN falls) - t(SO rises) in a read of 0 at the far cell, a timing model fitted at the corner to 29 column runs (the column bench's circuit reading first) over 27 devices (the cell's RD and RA; the sense's XSP, XSN1, XSN2, XKP and the output stage's data devices; the replica's four stacks, skewed inverter, keepers, NAND2 and drivers), each device its own draw; its rate by the Gibbs-sampling estimator; run on transistors at x* and refitted along it past 0.05 sigma; rows `read_sae_rate` (at most 1e-9 a bit) and `read_sae_model_at_x` (at most 0.1 sigma) at ss, sf and fs; tests/test_sae.py; planted fault `replica_k_doubled` (eight replica stacks, so QLEN comes early) and `rd_half_width` now against read_sae_rate | met (CI): ss 2.16e-10 [1.56, 2.77]e-10 (x* at 6.25 sigma), sf 1.49e-13, fs 2.65e-34 a bit; the model 0.011, 0.009 and 0.019 sigma from the transistors at x*, no refit; 29 transient runs and 76 to 82 s a corner; nominal margin 0.51 ns at ss. replica_k_doubled and rd_half_width caught (CI) |
+| R37 a 1e-9 SAE and the access target meet head on | the replica's delay set from read_sae at ss first, then CLK to RWL cut (R32); RA widened from 0.35 to 0.50 um in the cell and its layout, which moved the 1e-9 read current at ss from 11.2 to 16.0 uA (design notes) | column_delay 1.606 ns and read_delay_3sigma 1.684 ns at ss (met, CI, schematic); three recorded attempts at the path from the enable to Q (design notes, Q moves once); read_energy 2.583 pJ at tt (open in signoff/pending after three recorded attempts: the replica and the enables add about 0.46 pJ a read) |
