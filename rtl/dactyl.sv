@@ -47,7 +47,8 @@
 //   setup of A D CE WE RST_N         2                     1              datasheet
 //   hold of A D CE WE RST_N          0.4                   0.4            datasheet
 //   access, CLK rise to Q valid      3.10                  3.10           datasheet's 3.03 (worst corner,
-//                                                                          0.9 V), rounded up
+//                                                                          0.9 V), rounded up; one
+//                                                                          sg13g2_inv_1 on each Q
 //   Q held after CLK rise            0.25                  0.25           below the earliest Q move (the
 //                                                                          replica's enable, ff)
 //   t_wake, SLP falling to access   40                    40              datasheet (two 0.9 V periods)

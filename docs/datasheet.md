@@ -41,7 +41,7 @@ column's idle current then stays at nanoamperes, since no device on VDD meets a 
 | minimum period, 50% duty | 20 ns | 10 ns | 10 ns is run at 1.08 V, ss, -40 C (row checkerboard_10ns_1v08) |
 | setup: A, D, CE, WE, RST_N stable before CLK rises | 2 ns | 1 ns | covers the input latch and the predecoder before the word-line enable (ordering 6) |
 | hold: A, D, CE, WE, RST_N stable after CLK rises | 0.4 ns | 0.4 ns | the input latches close on LOPEN, shortly after CLK rises |
-| access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%; at most 3.03 ns at 0.9 V, 1.63 ns at 1.08 V; Q moves once, from 0.69 ns on |
+| access: CLK rise to Q, a read that changes Q | see "Access against supply" | | CLK 50% to Q 50%, with one sg13g2_inv_1 and no wire on each Q; a heavier load on Q adds to the access; at most 3.03 ns at 0.9 V, 1.63 ns at 1.08 V; Q moves once, from 0.69 ns on |
 | Q valid: CLK rise to the one move of Q in a read | the access above | | Q moves at most once a read; see "Q during a read" |
 | t_wake: SLP falling to the first access's CLK rise | 40 ns | 40 ns | see "Retention (SLP)" |
 
@@ -72,14 +72,16 @@ buffers that the simulated transistor netlist of the control does not have.
 
 **Behavioural model.** rtl/dactyl.sv is the macro as a user sees it, for system simulation: the
 control RTL inside behavioural models of the decoder, array, write drivers and senses, with this
-datasheet's setup, hold and access. A pin that moves inside its setup or hold window makes that
+datasheet's setup, hold and access; its access (T_ACCESS) is the datasheet's, for that load (one
+sg13g2_inv_1 and no wire on each Q). A pin that moves inside its setup or hold window makes that
 input unknown for the access, and so the words it touches and Q; so does any internal ordering
 broken (an address or data latch moving, WDEN letting go or precharge turning on under a live word
 line).
 
 ### Access against supply
 
-CLK rise to Q 50%, ns, at -40 C / 85 C, on the extracted array (one `signoff sim
+CLK rise to Q 50%, ns, at -40 C / 85 C, with one sg13g2_inv_1 and no wire on each Q; a heavier
+load on Q adds to the access. On the extracted array (one `signoff sim
 signoff/dactyl.toml access --at vdd=0.9,1.08,1.2,1.32` run on commit 2fbe83d, the CI's circuits;
 at 0.9 V the same figures as CI). The period is 20 ns below 1.08 V and 10 ns from 1.08 V.
 
@@ -192,13 +194,13 @@ All at 0.9 V unless named. CI: this landing's `.ci/run` (README, Results).
 
 | figure | value | condition | run, from |
 |---|---|---|---|
-| access, CLK rise to Q 50% | at most 3.03 ns | worst of five corners at -40 and 85 C (ss, -40 C) | access, CI, extracted |
+| access, CLK rise to Q 50% | at most 3.03 ns | worst of five corners at -40 and 85 C (ss, -40 C); one sg13g2_inv_1 and no wire on each Q | access, CI, extracted |
 | access | 2.27 ns / 2.00 ns | tt, -40 C / 85 C | access, CI, extracted |
 | access | 3.03 / 2.67, 1.67 / 1.52, 2.27 / 2.01, 2.26 / 2.01 ns | ss, ff, sf, fs at -40 / 85 C | access, CI, extracted |
 | read word line to Q, one column | 1.61 ns; mean + 3 sigma 1.68 ns over 16 mismatch samples (the replica column's devices drawn too) | ss, -40 C | column, CI, schematic |
 | write: word line to the cell's flip | 0.28 ns (mean + 3 sigma 0.34) in a 9.6 ns word-line pulse | ss, -40 C, 30 mismatch samples | write, CI, schematic |
 | read energy | 2.58 pJ a read (mean of 10; largest 2.72): over the specification's 2.5 | 1.2 V, tt, 27 C, the checkerboard's traffic, all 16 D pins moving in every read | energy, CI, extracted |
-| write energy | 1.85 pJ a write (mean of 10) | 1.2 V, tt, 27 C | energy, CI, extracted |
+| write energy | 1.85 pJ a write (mean of 10) | 1.2 V, tt, 27 C, the checkerboard's ten writes, D still through eight of them; D pins that move in a cycle add to its energy | energy, CI, extracted |
 | idle cycle (CE = 0), CLK running | 0.64 pJ a cycle | 1.2 V, tt, 27 C | energy, CI, extracted |
 | leakage, the array alone | 2.13 nA a bit (0.039 at tt, 0.0006 at ss) | 1.32 V, ff, 85 C, worse of all 0s and all 1s | array_leak, CI, extracted array |
 | leakage on VDDA (array, precharge and restore, senses' and replica's front ends, SLP's buffer) | 2.94 nA a bit | 1.32 V, ff, 85 C, worse of all 0s and all 1s | leakage, CI, extracted |
